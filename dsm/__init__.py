@@ -1,0 +1,1 @@
+"""achbpdsm measurement code: spectra, resonances and the ngspice runner used by the benches."""
