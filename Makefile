@@ -1,0 +1,34 @@
+# achbpdsm: continuous-time bandpass delta-sigma modulator, IHP SG13G2.
+# Every target installs what it needs (setup) and runs through the sign-off command `signoff`.
+PY      ?= python3
+CONFIG  := signoff/achbpdsm.toml
+SIM     := signoff sim $(CONFIG)
+
+.PHONY: setup test typical corners layout spectrum datasheet clean
+
+setup:
+	@command -v signoff >/dev/null || { echo "signoff (the project's sign-off command) is not installed" >&2; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed" >&2; exit 1; }
+	$(PY) -m pip install -q -r requirements.txt
+
+# The tests of the measurement code, then the whole sign-off, then the open items.
+test: setup
+	$(PY) -m pytest -q tests
+	signoff lock
+	signoff run $(CONFIG)
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
+
+# The whole modulator on transistors at the typical corner: spectrum and bitstream.
+typical: setup
+	$(SIM) typical --corner tt
+	mkdir -p build/typical
+	cp build/signoff/achbpdsm.sim.typical/spec/typical/tt/spectrum.png \
+	   build/signoff/achbpdsm.sim.typical/spec/typical/tt/bitstream.txt build/typical/
+	@echo "wrote build/typical/spectrum.png and build/typical/bitstream.txt"
+
+corners layout spectrum datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+"""trim bench (command): the tuning table and the trimmed resonator at one corner.
+
+1. On the corner's process, res and cap models at 27 C and 1.2 V: AC of resonator + DAC +
+   quantizer at all 256 bank codes -> f0(code); the code nearest fs/4 + 0.1 % (R7) is the table's
+   entry for this process corner. Prints step_max_pct (largest f0 step between adjacent codes, as
+   a share of fs/4) and range_margin_pct (how far fs/4 lies inside f0(255) .. f0(0)).
+2. At the corner's own supply and temperature, with that code: f0_error_pct = |f0 - fs/4| / (fs/4),
+   q (signed, from the phase slope through f0: design review R2), f0_untrimmed_pct (signed, middle
+   code 128), and the signed Q at codes 0, 128 and 255 (R1, R3).
+
+Rule for the drawn resonator (a reviewer's case, not built yet: the resonator has no layout): once
+it is drawn, the figures of this bench are signed off only on the LVS-clean extracted resonator
+netlist with the DAC and quantizer attached, and the bench must fail when that netlist is missing or
+older than the layout. Until then it runs on the schematic with wire-load estimates, and the rows
+f0_trimmed and q_loaded stay on the pending list for that reason.
+"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dsm import runner, trimsearch  # noqa: E402
+
+FS4 = trimsearch.FS4
+
+
+def main():
+    c = runner.corner()
+    table = trimsearch.measure(list(range(256)), 11e6, 23e6, 481, "table", temp=27, vdd=1.2)
+    f0 = [r[1] for r in table]
+    steps = [abs(f0[i + 1] - f0[i]) / FS4 * 100 for i in range(255)]
+    margin = min(max(f0) - FS4, FS4 - min(f0)) / FS4 * 100
+    code = trimsearch.pick(table)
+    probe = [code, 0, 128, 255]
+    at = trimsearch.measure(probe, 10e6, 25e6, 751, "corner", temp=c["temp"], vdd=c["vdd"])
+    by = {r[0]: r for r in at}
+    _, f0c, qc, qbw = by[code]
+    if qc * qbw < 0 or (qbw == qbw and abs(abs(qc) - qbw) > 0.2 * qbw):
+        print(f"note: phase-slope Q {qc:.2f} and bandwidth |Q| {qbw:.2f} disagree", flush=True)
+    print(f"code = {code}")
+    print(f"f0_27c_mhz = {f0[code] / 1e6:.5f}")
+    print(f"step_max_pct = {max(steps):.4f}")
+    print(f"range_margin_pct = {margin:.3f}")
+    print(f"f0_mhz = {f0c / 1e6:.5f}")
+    print(f"f0_error_pct = {abs(f0c - FS4) / FS4 * 100:.4f}")
+    print(f"q = {qc:.3f}")
+    print(f"q_bw = {qbw:.3f}")
+    print(f"f0_untrimmed_pct = {(by[128][1] - FS4) / FS4 * 100:.3f}")
+    for k in (0, 128, 255):
+        print(f"q_code{k} = {by[k][2]:.3f}")
+    print(f"f0_code0_mhz = {by[0][1] / 1e6:.4f}")
+    print(f"f0_code255_mhz = {by[255][1] / 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except runner.RunError as e:
+        print(f"trim: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,147 @@
+"""typical bench (command): the whole modulator on transistors at one corner (tt in sign-off).
+
+1. Its own code search: AC of the top cell with the clock held low over the bank codes at this
+   corner's supply and temperature, picking the code nearest fs/4 + 0.1 % (benches share no
+   results).
+2. A transient of the top cell: 64 MHz clock, a -6 dBFS coherent tone near 16.25 MHz,
+   SETTLE periods to settle and PERIODS recorded, saving only q[6:0] and the supply currents.
+3. q[6:0] sampled at each falling clock edge (mid-window of qr, R6) -> bitstream.txt (q6..q0 per
+   line) and levels 2*popcount - 7 -> in-band SNDR (15-17 MHz); supply power averaged over the
+   record from the transient; spectrum.png. Also counts samples where q was not stable for
+   1.5 ns either side of the sampling edge (qr_unstable).
+
+Prints sndr_transistor_db, tone_dbfs, power_mw, code, run_time_s.
+Record: PERIODS below, with the reason when it is not 2048.
+"""
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dsm import runner, spectrum, trimsearch  # noqa: E402
+
+T = 1 / 64e6
+SETTLE = 128
+PERIODS = 2048
+TONE_DBFS = -6.0
+FULL_SCALE_V = 0.8      # differential peak
+
+
+def search_code():
+    coarse = trimsearch.measure(list(range(0, 256, 16)) + [255], 10e6, 25e6, 301, "search1")
+    c0 = trimsearch.pick(coarse)
+    fine = list(range(max(0, c0 - 16), min(255, c0 + 16) + 1))
+    table = trimsearch.measure(fine, 12e6, 21e6, 361, "search2")
+    return trimsearch.pick(table)
+
+
+def tran_deck(code, n_rec):
+    k = spectrum.coherent_bin(16.25e6, n_rec)
+    f_tone = k / (n_rec * T)
+    amp = FULL_SCALE_V * 10 ** (TONE_DBFS / 20) / 2        # per side
+    t_start = SETTLE * T
+    t_stop = (SETTLE + n_rec) * T + T
+    bits = trimsearch.bits(code)
+    c = runner.corner()
+    tv = "\n".join(f"Vt{7 - i} t{7 - i} 0 dc {b * c['vddd']:.4f}" for i, b in enumerate(bits))
+    q = " ".join(f"q{i}" for i in range(6, -1, -1))
+    t = " ".join(f"t{i}" for i in range(7, -1, -1))
+    body = f"""
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vddd}}
+Vclk clk 0 pulse(0 {{vddd}} 0 50p 50p {T / 2 - 50e-12:.6e} {T:.6e})
+Xdut inp inn clk {t} {q} vcm vdda vddd 0 bpdsm
+Ecm vcmb 0 vcm 0 1
+Vinp inp vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 0)
+Vinn inn vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 180)
+{tv}
+.option method=gear
+.save {' '.join(f'v(q{i})' for i in range(6, -1, -1))} i(vdda) i(vddd)
+.tran {T / 20:.6e} {t_stop:.6e} {t_start:.6e}
+.control
+set wr_singlescale
+set wr_vecnames=false
+run
+meas tran ia avg i(vdda) from={t_start:.6e} to={t_stop - T:.6e}
+meas tran id avg i(vddd) from={t_start:.6e} to={t_stop - T:.6e}
+echo "ia_a = $&ia"
+echo "id_a = $&id"
+wrdata q.txt {' '.join(f'v(q{i})' for i in range(6, -1, -1))}
+quit
+.endc
+"""
+    return body, k, f_tone, t_start
+
+
+def sample(a, t_start, n_rec, vth, offset):
+    """q bits at clk falling edges (+offset) from the q.txt columns (time, q6..q0).
+    clk rises at n*T and falls at n*T + T/2; qr moves at clkd rising (n*T + t_r)."""
+    ts = t_start + T + T / 2 + offset + T * np.arange(n_rec)
+    idx = np.searchsorted(a[:, 0], ts, side="right") - 1
+    if idx.min() < 0:
+        raise runner.RunError("record does not cover the sampling instants")
+    return (a[idx, 1:] > vth).astype(int)
+
+
+def main():
+    c = runner.corner()
+    t0 = time.time()
+    code = search_code()
+    body, k, f_tone, t_start = tran_deck(code, PERIODS)
+    text = runner.deck(body, "typical: whole modulator, transient", cells=trimsearch.CELLS)
+    log, dt_tran = runner.run(text, "tran", outputs=["q.txt"])
+    ia, idd = runner.need(runner.figures(log), "ia_a", "id_a")
+    a = np.loadtxt(runner.workdir() / "q.txt", ndmin=2)
+    if a.shape[1] != 8:
+        raise runner.RunError(f"q.txt: expected 8 columns, found {a.shape[1]}")
+    vth = c["vddd"] / 2
+    bits = sample(a, t_start, PERIODS, vth, 0.0)
+    early = sample(a, t_start, PERIODS, vth, -1.5e-9)
+    late = sample(a, t_start, PERIODS, vth, +1.5e-9)
+    unstable = int(np.sum(np.any(early != bits, axis=1) | np.any(late != bits, axis=1)))
+    # thermometer order in a row: q6 .. q0
+    lv = spectrum.level(bits)
+    r = spectrum.sndr(lv, tone_bin=k)
+    wd = runner.workdir()
+    np.savetxt(wd / "bitstream.txt", bits, fmt="%d", delimiter="",
+               header=f"q6..q0 at each falling clk edge; corner {c['name']}, code {code}, "
+                      f"tone {f_tone:.1f} Hz at {TONE_DBFS} dBFS; written by benches/typical.py")
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        f, p = spectrum.psd_db(lv)
+        fig, ax = plt.subplots(figsize=(6.4, 3.6))
+        ax.plot(f / 1e6, p, lw=0.6)
+        ax.axvspan(15, 17, color="0.9")
+        ax.set_xlabel("frequency (MHz)")
+        ax.set_ylabel("dBFS (Hann)")
+        ax.set_title(f"bpdsm transistor run, {c['name']}: SNDR {r['sndr_db']:.1f} dB in 15-17 MHz",
+                     fontsize=9)
+        ax.set_xlim(0, 32)
+        ax.set_ylim(-140, 5)
+        fig.tight_layout()
+        fig.savefig(wd / "spectrum.png", dpi=100)
+    except ImportError as e:
+        raise runner.RunError(f"matplotlib is needed for the spectrum plot: {e}") from e
+    power = -(ia * c["vdd"] + idd * c["vddd"]) * 1e3
+    print(f"code = {code}")
+    print(f"tone_hz = {f_tone:.1f}")
+    print(f"tone_dbfs = {r['tone_dbfs']:.2f}")
+    print(f"sndr_transistor_db = {r['sndr_db']:.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"qr_unstable = {unstable}")
+    print(f"periods = {PERIODS}")
+    print(f"tran_time_s = {dt_tran:.0f}")
+    print(f"run_time_s = {time.time() - t0:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (runner.RunError, ValueError) as e:
+        print(f"typical: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,45 @@
+* ladder -- reference ladder of the 7-level quantizer (achbpdsm)
+*
+* Six equal rppd segments of R_seg = 5 k carry I_lad = 10 uA: 50 mV per
+* segment, taps r6..r0 at vcmq + 150, 100, 50, 0, -50, -100, -150 mV.
+* Comparator k takes refp = r_k, refn = r_(6-k): threshold (k - 3) * 100 mV
+* differential. I_lad is mirrored 1:1 from iref (V_ref / R_rppd from the bias
+* block), so I_lad * R_seg does not move with the rppd corner (R4).
+* The middle tap r3 is vcmq: a PMOS source feeds r6, an NMOS sink takes r0,
+* and only their difference (mirror mismatch) flows into vcmq.
+*
+* Ports: r6 r5 r4 r3 r2 r1 r0 vcmq iref vdda vss
+.subckt ladder r6 r5 r4 r3 r2 r1 r0 vcmq iref vdda vss
+
+* iref input: diode-connected NMOS, 10 uA sourced by the bias block.
+* L = 2 um for output resistance of the mirrors; W = 4 um puts Vgs ~0.55-0.7 V
+Xmd   iref iref vss  vss  sg13_lv_nmos w=4u l=2u ng=2
+* bottom sink: r0 sits at vcmq - 0.15 V = 0.5 V, close to the diode's Vgs
+Xmsk  r0   iref vss  vss  sg13_lv_nmos w=4u l=2u ng=2
+* leg to the PMOS mirror
+Xmlg  pd   iref vss  vss  sg13_lv_nmos w=4u l=2u ng=2
+* PMOS diode and top source. r6 = vcmq + 0.15 V = 0.8 V leaves 0.28 V of
+* Vsd at 1.08 V: W/L = 8/1 keeps Vov near 0.1 V at ss -40 C
+Xmpd  pd   pd   vdda vdda sg13_lv_pmos w=8u l=1u ng=2
+Xmsr  r6   pd   vdda vdda sg13_lv_pmos w=8u l=1u ng=2
+
+* six equal segments, one unit: w = 1 um (matching, 0.4 % at sigma), 5.0 k
+Xr65  r6 r5 vss rppd w=1u l=18.9u
+Xr54  r5 r4 vss rppd w=1u l=18.9u
+Xr43  r4 r3 vss rppd w=1u l=18.9u
+Xr32  r3 r2 vss rppd w=1u l=18.9u
+Xr21  r2 r1 vss rppd w=1u l=18.9u
+Xr10  r1 r0 vss rppd w=1u l=18.9u
+* r3 is vcmq (a wire)
+Vw3   r3 vcmq 0
+
+* tap decoupling against comparator kickback: ~0.16 pF each, tau = R_tap*C
+* <= 1.2 ns, settled within the 7.8 ns reset half-period
+Xc6   r6 vss cap_cmim w=10u l=10u
+Xc5   r5 vss cap_cmim w=10u l=10u
+Xc4   r4 vss cap_cmim w=10u l=10u
+Xc2   r2 vss cap_cmim w=10u l=10u
+Xc1   r1 vss cap_cmim w=10u l=10u
+Xc0   r0 vss cap_cmim w=10u l=10u
+
+.ends ladder

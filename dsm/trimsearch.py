@@ -1,0 +1,93 @@
+"""AC of the resonator with its DAC and quantizer attached, over capacitor-bank codes.
+
+Used by the `trim` bench (the tuning table, step and range at 27 C and 1.2 V on the corner's
+process, then f0 and signed Q at the corner's own supply and temperature) and by the `typical`
+bench (its own code search; benches share no results).
+
+The fixture is the modulator's analog core without its loop closed: bias, resonator, DAC and
+quantizer as in the top cell, the clock held low (comparators in reset, DAC in its return-to-zero
+state, so its outputs load X with their real impedance). The input is driven differentially
+around vcm; the response is taken at the quantizer tap Y' (qp - qn), a clean bandpass
+s/D(s) when R_q (C_q + C_in) = R_p C_p.
+"""
+import numpy as np
+
+from dsm import resonance, runner
+
+FS4 = 16e6
+CELLS = ["resonator", "quantizer", "dac", "bpdsm"]   # levels above the leaves, children first
+AIM = 1.001                                   # the table aims f0 at fs/4 + 0.1 % (R7)
+
+
+def bits(code):
+    return [(code >> k) & 1 for k in range(7, -1, -1)]   # t7 .. t0
+
+
+def fixture():
+    """The top cell with its clock held low: comparators in reset, SR latches and retiming
+    flip-flops static, DAC in its return-to-zero state. No small signal passes the latches, so
+    this is the resonator loaded by the real DAC outputs and quantizer inputs, as in the loop."""
+    t = " ".join(f"t{k}" for k in range(7, -1, -1))
+    q = " ".join(f"q{k}" for k in range(6, -1, -1))
+    return f"""
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vddd}}
+Vclk clk 0 0
+Xdut inp inn clk {t} {q} vcm vdda vddd 0 bpdsm
+Ecm vcmb 0 vcm 0 1
+Vinp inp vcmb dc 0 ac 0.5
+Vinn inn vcmb dc 0 ac 0.5 180
+""" + "\n".join(f"Vt{k} t{k} 0 dc 0" for k in range(7, -1, -1))
+
+
+def ac_deck(codes, f_lo, f_hi, points, outfile, vbit):
+    """Control block: for each code set the bank bits (high = vbit), run AC, append Y'(f)."""
+    lines = [".control", "set wr_singlescale", "set appendwrite", "set wr_vecnames=false",
+             "option noinit"]
+    for c in codes:
+        for k, b in zip(range(7, -1, -1), bits(c)):
+            lines.append(f"alter vt{k} dc = {b * vbit:.4f}")
+        lines.append(f"ac lin {points} {f_lo} {f_hi}")
+        lines.append("let h = v(xdut.qp) - v(xdut.qn)")
+        lines.append(f"wrdata {outfile} real(h) imag(h)")
+        lines.append("destroy all")
+    lines.append("quit")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def sweep(codes, f_lo, f_hi, points, name, temp=None, vdd=None):
+    """Run the AC over codes; return a list of (freq, h) arrays, one per code."""
+    vddd = vdd  # vddd equals vdd at every corner of the specification
+    out = f"{name}.txt"
+    vbit = vddd if vddd is not None else runner.corner()["vddd"]
+    body = fixture() + "\n" + ac_deck(codes, f_lo, f_hi, points, out, vbit)
+    text = runner.deck(body, f"{name}: resonator with DAC and quantizer, AC over codes",
+                       cells=CELLS, temp=temp, vdd=vdd, vddd=vddd)
+    runner.run(text, name, outputs=[out])
+    a = np.loadtxt(runner.workdir() / out, ndmin=2)
+    if a.shape != (len(codes) * points, 3):
+        raise runner.RunError(f"{name}: expected {len(codes) * points} rows of 3 columns, "
+                              f"found {a.shape}")
+    res = []
+    for i in range(len(codes)):
+        blk = a[i * points:(i + 1) * points]
+        res.append((blk[:, 0], blk[:, 1] + 1j * blk[:, 2]))
+    return res
+
+
+def measure(codes, f_lo, f_hi, points, name, temp=None, vdd=None):
+    """f0, signed Q and |Q| from bandwidth for each code."""
+    out = []
+    for c, (f, h) in zip(codes, sweep(codes, f_lo, f_hi, points, name, temp, vdd)):
+        try:
+            f0, q, qbw = resonance.f0_q(f, h)
+        except resonance.ResonanceError as e:
+            raise runner.RunError(f"{name}: code {c}: {e}") from e
+        out.append((c, f0, q, qbw))
+    return out
+
+
+def pick(table, aim=AIM * FS4):
+    """Code whose f0 is nearest the aim, from a table of (code, f0, ...)."""
+    return min(table, key=lambda r: abs(r[1] - aim))[0]
