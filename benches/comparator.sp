@@ -1,118 +1,140 @@
 comparator bench: offset, decision time at 2 mV, input capacitance
 * One run draws one mismatch sample for each instance. x1 is the device
-* under test; x2..x12 are further independent instances on the same inputs, so
-* the run also prints the spread of offsets over 12 comparators.
+* under test; x2..x12 are further independent instances (refp = refn = vcmq),
+* so the run also prints the spread of offsets over 12 comparators.
 *
-* 1) offset: slow differential ramp (refp = refn = vcmq), one decision per
-*    clock cycle; the trip point of each instance is the mid-point between
-*    its last 0 and first 1.
+* 1) offset: bisection over 10 single-decision transients; every instance
+*    gets its own differential input vd_i (centred on vcmq) and is bisected
+*    in parallel from +-40 mV down to 0.08 mV.
 * 2) decision time: x1 gets its own offset +2 mV after a -50 mV cycle (q
-*    rises), then offset -2 mV after a +50 mV cycle (qb rises); clk rise to
-*    q or qb crossing vddd/2, the slower of the two.
-* 3) input capacitance of x1 per side at vcmq: AC current into inp with clk
-*    low (reset) and clk high (resolved), at 16 MHz.
+*    rises), then its offset -2 mV after a +50 mV cycle (qb rises); clk rise
+*    to q or qb crossing vddd/2, the slower of the two.
+* 3) input capacitance of x1 per side at the vcmq CM: AC current into inp
+*    at 16 MHz with clk low (reset) and clk high (resolved); cin_ff = larger.
 * Prints offset_mv, offset_sigma_mv, offset_mean_mv, tdec_ns, cin_ff,
 * cin_reset_ff, cin_eval_ff, power_uw (one comparator at 64 MHz).
 
-.param vcmq   = 0.65
-.param tper   = 15.625n
-.param tclk0  = 2n
-.param ncyc   = 200
-.param vspan  = 30m
-.param tramp  = {tclk0 + ncyc*tper}
-.param voff   = 0
-.param ka     = 1
-.param kb     = 0
-.param khi    = 0
+.param vcmq  = 0.65
+.param tper  = 15.625n
+.param te0   = 0.5n
 .option method=gear reltol=1e-4
+.csparam tper = {tper}
+.csparam te0 = {te0}
+.csparam vdc = {vddd}
 
 Vdd   vddd 0 {vddd}
-* clkc-like clock: 50 ps edges, 50 % duty; khi = 1 holds it high (AC only)
-Vclk  clk0 0 PULSE(0 {vddd} {tclk0} 50p 50p {tper/2-50p} {tper})
-Vhi   clk clk0 {khi*vddd}
-
-* differential input vd = ka*ramp + kb*steps, centred on vcmq
-Vr    vr 0 PWL(0 {-vspan} {tramp} {vspan})
-Vs    vs 0 PWL(0 -50m {tclk0+0.75*tper} -50m {tclk0+0.75*tper+0.1n} {voff+2m}
-+              {tclk0+1.75*tper} {voff+2m} {tclk0+1.75*tper+0.1n} 50m
-+              {tclk0+2.75*tper} 50m {tclk0+2.75*tper+0.1n} {voff-2m})
-Bp    inpx 0 V = {vcmq} + ({ka}*v(vr) + {kb}*v(vs))/2
-Bn    inn  0 V = {vcmq} - ({ka}*v(vr) + {kb}*v(vs))/2
-* x1's inp goes through a sensing source (AC drive for the capacitance)
-Vsen  inpx inp1 DC 0 AC 1
+* clkc-like clock: 50 ps edges, 50 % duty; Vhi lifts it to vddd for the
+* resolved-state AC only
+Vclk  clk0 0 PULSE(0 {vddd} {te0-25p} 50p 50p {tper/2-50p} {tper})
+Vhi   clk clk0 0
 Vrp   refp 0 {vcmq}
 Vrn   refn 0 {vcmq}
 
-x1  inp1 inn refp refn clk q1  qb1  vddd 0 comparator
-x2  inpx inn refp refn clk q2  qb2  vddd 0 comparator
-x3  inpx inn refp refn clk q3  qb3  vddd 0 comparator
-x4  inpx inn refp refn clk q4  qb4  vddd 0 comparator
-x5  inpx inn refp refn clk q5  qb5  vddd 0 comparator
-x6  inpx inn refp refn clk q6  qb6  vddd 0 comparator
-x7  inpx inn refp refn clk q7  qb7  vddd 0 comparator
-x8  inpx inn refp refn clk q8  qb8  vddd 0 comparator
-x9  inpx inn refp refn clk q9  qb9  vddd 0 comparator
-x10 inpx inn refp refn clk q10 qb10 vddd 0 comparator
-x11 inpx inn refp refn clk q11 qb11 vddd 0 comparator
-x12 inpx inn refp refn clk q12 qb12 vddd 0 comparator
+* x1: vd = Vd1 + steps (the steps start after the bisection window)
+.param ts1 = {te0+0.75*tper}
+.param ts2 = {te0+1.75*tper}
+.param ts3 = {te0+2.75*tper}
+.param ts4 = {te0+3.75*tper}
+Vst   d1 d1s PWL(0 0 {ts1} 0 {ts1+0.1n} -52m {ts2} -52m {ts2+0.1n} 0
++                {ts3} 0 {ts3+0.1n} 48m {ts4} 48m {ts4+0.1n} -4m)
+Vd1   d1s 0 0
+Bp1   inx1 0 V = {vcmq} + v(d1)/2
+Bn1   inn1 0 V = {vcmq} - v(d1)/2
+* sensing source in x1's inp (AC drive for the capacitance)
+Vsen  inx1 inp1 DC 0 AC 1
+x1    inp1 inn1 refp refn clk q1 qb1 vddd 0 comparator
 * load of q: one DAC retiming latch input (~5 fF), same on qb
-Cq1  q1  0 5f
-Cqb1 qb1 0 5f
+Cq1   q1  0 5f
+Cqb1  qb1 0 5f
+
+.subckt dut d vcm refp refn clk q qb vddd vss
+Bp  inp 0 V = v(vcm) + v(d)/2
+Bn  inn 0 V = v(vcm) - v(d)/2
+x   inp inn refp refn clk q qb vddd vss comparator
+.ends dut
+Vcm  vcm 0 {vcmq}
+Vd2  d2  0 0
+Vd3  d3  0 0
+Vd4  d4  0 0
+Vd5  d5  0 0
+Vd6  d6  0 0
+Vd7  d7  0 0
+Vd8  d8  0 0
+Vd9  d9  0 0
+Vd10 d10 0 0
+Vd11 d11 0 0
+Vd12 d12 0 0
+x2   d2  vcm refp refn clk q2  qb2  vddd 0 dut
+x3   d3  vcm refp refn clk q3  qb3  vddd 0 dut
+x4   d4  vcm refp refn clk q4  qb4  vddd 0 dut
+x5   d5  vcm refp refn clk q5  qb5  vddd 0 dut
+x6   d6  vcm refp refn clk q6  qb6  vddd 0 dut
+x7   d7  vcm refp refn clk q7  qb7  vddd 0 dut
+x8   d8  vcm refp refn clk q8  qb8  vddd 0 dut
+x9   d9  vcm refp refn clk q9  qb9  vddd 0 dut
+x10  d10 vcm refp refn clk q10 qb10 vddd 0 dut
+x11  d11 vcm refp refn clk q11 qb11 vddd 0 dut
+x12  d12 vcm refp refn clk q12 qb12 vddd 0 dut
 
 .control
 set noaskquit
 let nin = 12
-save clk q1 qb1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 vddd i(vdd)
-* ---- 1) offset ramp
-tran 20p {tramp+tper}
-let vh = 0.5*v(vddd)[0]
-let tp = {tper}
-let t0 = {tclk0}
-let sp = {vspan}
-let tr = {tramp}
-let step = 2*sp*tp/tr
-let offs = vector(12)
-let k = 0
-foreach i 1 2 3 4 5 6 7 8 9 10 11 12
-  let dq = v(q$i) - vh
-  meas tran tq when dq=0 rise=1
-  let n = floor((tq - t0)/tp)
-  let ts = t0 + 25p + n*tp
-  let offs[k] = -sp + 2*sp*ts/tr - step/2
-  let k = k + 1
+let lo = 0*vector(12) - 40m
+let hi = 0*vector(12) + 40m
+save q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 qb1 vddd i(vdd) i(vsen)
+* ---- 1) offset: bisection, all instances in parallel
+let tstop = te0 + 3n
+let it = 0
+while it < 10
+  let mid = (lo + hi)/2
+  let k = 0
+  foreach i 1 2 3 4 5 6 7 8 9 10 11 12
+    let dk = mid[k]
+    alter vd$i = $&dk
+    let k = k + 1
+  end
+  tran 20p $&tstop
+  let vh = 0.5*v(vddd)[0]
+  let k = 0
+  foreach i 1 2 3 4 5 6 7 8 9 10 11 12
+    let qv = v(q$i)
+    let qe = qv[length(qv)-1]
+    if qe > vh
+      let hi[k] = mid[k]
+    else
+      let lo[k] = mid[k]
+    end
+    let k = k + 1
+  end
+  destroy all
+  let it = it + 1
 end
+let offs = (lo + hi)/2
 let off1 = offs[0]
 let mo = mean(offs)
-let so = sqrt(sum((offs - mo)^2)/(nin - 1))
-* power of one comparator: mean supply current over the ramp, per instance
-meas tran iavg avg i(vdd) from={tclk0} to={tramp}
-let pw = -iavg*v(vddd)[0]/nin
+let so = sqrt(mean((offs - mo)^2)*nin/(nin - 1))
 let offmv = 1000*off1
 let somv = 1000*so
 let momv = 1000*mo
-let pwuw = 1e6*pw
-let stepmv = 1000*step
-echo "offsets_mv: $&offs"
-echo "ramp_step_mv = $&stepmv"
+let offsmv = 1000*offs
+echo "offsets_mv: $&offsmv"
 echo "offset_mv = $&offmv"
 echo "offset_sigma_mv = $&somv"
 echo "offset_mean_mv = $&momv"
-echo "power_uw = $&pwuw"
-* ---- 2) decision time at x1's offset +- 2 mV
-alterparam ka = 0
-alterparam kb = 1
-alterparam voff = $&off1
-reset
-tran 5p {tclk0+4*tper}
+* ---- 2) decision time of x1 at its offset +- 2 mV
+let v1 = off1 + 2m
+alter vd1 = $&v1
+let tstop = te0 + 4*tper + 3n
+tran 20p $&tstop
 let vh = 0.5*v(vddd)[0]
 let dq = v(q1) - vh
 let dqb = v(qb1) - vh
-let e1 = {tclk0} + 25p + {tper}
-let e3 = {tclk0} + 25p + 3*{tper}
-meas tran tq1 when dq=0 rise=1 td=$&e1
-meas tran tqb3 when dqb=0 rise=1 td=$&e3
-let tdr = tq1 - e1
-let tdf = tqb3 - e3
+let e2 = te0 + 2*tper
+let e4 = te0 + 4*tper
+meas tran tq2 when dq=0 rise=1 td=$&e2
+meas tran tqb4 when dqb=0 rise=1 td=$&e4
+let tdr = tq2 - e2
+let tdf = tqb4 - e4
 let tdec = tdr
 if tdf > tdr
   let tdec = tdf
@@ -123,24 +145,28 @@ let tdfns = 1e9*tdf
 echo "tdec_rise_ns = $&tdrns"
 echo "tdec_fall_ns = $&tdfns"
 echo "tdec_ns = $&tdecns"
-* ---- 3) input capacitance per side of x1 at vcmq (AC about an op)
-alterparam kb = 0
-reset
+* power of one comparator over cycles 1..4 (all 12 decide every cycle)
+let e1 = te0 + tper
+meas tran iavg avg i(vdd) from=$&e1 to=$&e4
+let pwuw = -1e6*iavg*v(vddd)[0]/nin
+echo "power_uw = $&pwuw"
+destroy all
+* ---- 3) input capacitance per side of x1 at the vcmq CM
+alter vd1 = 0
 ac lin 1 16meg 16meg
-let cr = abs(imag(i(vsen)))/(2*pi*16e6)
-alterparam khi = 1
-alterparam kb = 1
-alterparam voff = 0
-reset
+let crf = 1e15*abs(imag(i(vsen)))/(2*pi*16e6)
+echo "cin_reset_ff = $&crf"
+set crfs = $&crf
+
+alter vd1 = 50m
+alter vhi = $&vdc
 ac lin 1 16meg 16meg
-let ce = abs(imag(i(vsen)))/(2*pi*16e6)
-let crf = 1e15*cr[0]
-let cef = 1e15*ce[0]
+let cef = 1e15*abs(imag(i(vsen)))/(2*pi*16e6)
+let crf = $crfs
 let cin = crf
 if cef > crf
   let cin = cef
 end
-echo "cin_reset_ff = $&crf"
 echo "cin_eval_ff = $&cef"
 echo "cin_ff = $&cin"
 .endc

@@ -26,7 +26,7 @@ FS4 = trimsearch.FS4
 
 def main():
     c = runner.corner()
-    table = trimsearch.measure(list(range(256)), 11e6, 23e6, 481, "table", temp=27, vdd=1.2)
+    table = trimsearch.measure(list(range(256)), 11e6, 23e6, 321, "table", temp=27, vdd=1.2)
     f0 = [r[1] for r in table]
     steps = [abs(f0[i + 1] - f0[i]) / FS4 * 100 for i in range(255)]
     margin = min(max(f0) - FS4, FS4 - min(f0)) / FS4 * 100

@@ -24,22 +24,26 @@ Xmpd  pd   pd   vdda vdda sg13_lv_pmos w=8u l=1u ng=2
 Xmsr  r6   pd   vdda vdda sg13_lv_pmos w=8u l=1u ng=2
 
 * six equal segments, one unit: w = 1 um (matching, 0.4 % at sigma), 5.0 k
-Xr65  r6 r5 vss rppd w=1u l=18.9u
-Xr54  r5 r4 vss rppd w=1u l=18.9u
-Xr43  r4 r3 vss rppd w=1u l=18.9u
-Xr32  r3 r2 vss rppd w=1u l=18.9u
-Xr21  r2 r1 vss rppd w=1u l=18.9u
-Xr10  r1 r0 vss rppd w=1u l=18.9u
+Xr65  r6 r5 vss rppd w=1u l=18.3u
+Xr54  r5 r4 vss rppd w=1u l=18.3u
+Xr43  r4 r3 vss rppd w=1u l=18.3u
+Xr32  r3 r2 vss rppd w=1u l=18.3u
+Xr21  r2 r1 vss rppd w=1u l=18.3u
+Xr10  r1 r0 vss rppd w=1u l=18.3u
 * r3 is vcmq (a wire)
 Vw3   r3 vcmq 0
 
-* tap decoupling against comparator kickback: ~0.16 pF each, tau = R_tap*C
-* <= 1.2 ns, settled within the 7.8 ns reset half-period
-Xc6   r6 vss cap_cmim w=10u l=10u
-Xc5   r5 vss cap_cmim w=10u l=10u
-Xc4   r4 vss cap_cmim w=10u l=10u
-Xc2   r2 vss cap_cmim w=10u l=10u
-Xc1   r1 vss cap_cmim w=10u l=10u
-Xc0   r0 vss cap_cmim w=10u l=10u
+* tap decoupling against comparator kickback: 1.0 pF each. At the sampling
+* edge the tail of every comparator falls and kicks its reference gates
+* down through Cgs (~2 x 15 fF x 0.3 V per tap); r6 / r0 see 15 k to vcmq,
+* so with 0.15 pF they moved by -130 mV and the lower reference CM cut the
+* reference pairs' gm: thresholds compressed to 0.78 of (k-3)*100 mV.
+* 1 pF keeps the kick near 10 mV.
+Xc6   r6 vss cap_cmim w=25.8u l=25.8u
+Xc5   r5 vss cap_cmim w=25.8u l=25.8u
+Xc4   r4 vss cap_cmim w=25.8u l=25.8u
+Xc2   r2 vss cap_cmim w=25.8u l=25.8u
+Xc1   r1 vss cap_cmim w=25.8u l=25.8u
+Xc0   r0 vss cap_cmim w=25.8u l=25.8u
 
 .ends ladder

@@ -10,12 +10,14 @@ state, so its outputs load X with their real impedance). The input is driven dif
 around vcm; the response is taken at the quantizer tap Y' (qp - qn), a clean bandpass
 s/D(s) when R_q (C_q + C_in) = R_p C_p.
 """
+import re
+
 import numpy as np
 
 from dsm import resonance, runner
 
 FS4 = 16e6
-CELLS = ["resonator", "quantizer", "dac", "bpdsm"]   # levels above the leaves, children first
+CELLS = ["capbank", "resonator", "quantizer", "dac", "bpdsm"]   # levels above the leaves
 AIM = 1.001                                   # the table aims f0 at fs/4 + 0.1 % (R7)
 
 
@@ -56,12 +58,44 @@ def ac_deck(codes, f_lo, f_hi, points, outfile, vbit):
     return "\n".join(lines)
 
 
+def nodesets(name, temp=None, vdd=None, code=128):
+    """Operating point of the fixture at one code, as .nodeset lines for the AC runs.
+
+    The latches make the first operating point slow (gmin stepping fails, source stepping takes
+    thousands of iterations); seeded with this solution each later one takes a few."""
+    vbit = vdd if vdd is not None else runner.corner()["vddd"]
+    body = fixture()
+    sets = "\n".join(f"alter vt{k} dc = {b * vbit:.4f}"
+                     for k, b in zip(range(7, -1, -1), bits(code)))
+    body += f"""
+.control
+{sets}
+op
+set width=256
+print all > {name}_op.txt
+quit
+.endc
+"""
+    text = runner.deck(body, f"{name}: operating point of the open-loop core", cells=CELLS,
+                       temp=temp, vdd=vdd, vddd=vdd)
+    runner.run(text, f"{name}_op", outputs=[f"{name}_op.txt"])
+    lines = []
+    for ln in (runner.workdir() / f"{name}_op.txt").read_text().splitlines():
+        m = re.match(r"^(\S+) = (\S+)$", ln.strip())
+        if m and "#" not in m.group(1):
+            lines.append(f".nodeset v({m.group(1)})={float(m.group(2)):.6g}")
+    if len(lines) < 20:
+        raise runner.RunError(f"{name}: the operating point gave only {len(lines)} node voltages")
+    return "\n".join(lines)
+
+
 def sweep(codes, f_lo, f_hi, points, name, temp=None, vdd=None):
     """Run the AC over codes; return a list of (freq, h) arrays, one per code."""
     vddd = vdd  # vddd equals vdd at every corner of the specification
     out = f"{name}.txt"
     vbit = vddd if vddd is not None else runner.corner()["vddd"]
-    body = fixture() + "\n" + ac_deck(codes, f_lo, f_hi, points, out, vbit)
+    seeds = nodesets(name, temp, vdd, code=codes[len(codes) // 2])
+    body = fixture() + "\n" + seeds + "\n" + ac_deck(codes, f_lo, f_hi, points, out, vbit)
     text = runner.deck(body, f"{name}: resonator with DAC and quantizer, AC over codes",
                        cells=CELLS, temp=temp, vdd=vdd, vddd=vddd)
     runner.run(text, name, outputs=[out])

@@ -1,0 +1,76 @@
+dac_cell -- one split RZ DAC cell: currents in both phases, settling after clkd edges, headroom
+* Outputs held at the virtual-ground CM (0.72 V) by 0 V sources; i(vop) is the current the cell
+* draws from outp. Bias: the DAC's own bias branches, rebuilt here around one cell
+* (cascoded diode at 10 uA, 3 x 5.05u against 5u of cells/dac.sp; vbc branch at I_u/2).
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vxp xp 0 0.72
+vxn xn 0 0.72
+vop xp outp 0
+von xn outn 0
+* bias replica of cells/dac.sp
+iref vdda vbn 10u
+xmdc vbn vbc nd 0 sg13_lv_nmos w=2u l=0.5u m=3
+xmdm nd vbn 0 0 sg13_lv_nmos w=5.05u l=21u m=3
+ivc vdda vbc 3.3u
+xmvc vbc vbc 0 0 sg13_lv_nmos w=0.5u l=4.5u
+* clkd: 64 MHz, 50 %; d changes 1 ns before each clkd rise (data 1,1,0,0,1,...)
+vck clkd 0 pulse(0 {vddd} 4n 50p 50p 7.7625n 15.625n)
+vd  d 0 pulse(0 {vddd} 2.5n 50p 50p 31.2n 62.5n)
+xdut outp outn d clkd vbn vbc vddd vdda 0 dac_cell
+.option method=gear reltol=1e-4
+.save i(vop) i(von) v(clkd) v(d) v(xdut.sa) v(xdut.sb) v(xdut.ca) v(xdut.cb) v(vbn) v(vbc)
+.control
+tran 5p 70n 0 20p
+let ip = i(vop)
+let in = i(von)
+let idf = ip - in
+let isum = ip + in
+* clkd high, d = 1 (pulse from 19.625 n): sample at 26 n; d = 0 (pulse from 35.25 n): at 42 n
+meas tran ip_d1 find ip at=26n
+meas tran in_d1 find in at=26n
+meas tran ip_d0 find ip at=42n
+meas tran in_d0 find in at=42n
+* clkd low (RZ): halves to opposite sides
+meas tran ip_rz find ip at=32n
+meas tran in_rz find in at=32n
+meas tran isum_hi find isum at=26n
+meas tran isum_lo find isum at=32n
+let iu = ip_d1 + in_d1
+let iu_ua = iu*1e6
+let rz_diff_ua = (ip_rz - in_rz)*1e6
+let cm_step_pct = 100*(isum_hi - isum_lo)/isum_hi
+echo "iu_ua = $&iu_ua"
+echo "rz_diff_ua = $&rz_diff_ua"
+echo "cm_step_pct = $&cm_step_pct"
+let ipd1 = ip_d1*1e6
+let ind1 = in_d1*1e6
+let ipd0 = ip_d0*1e6
+let ind0 = in_d0*1e6
+let iprz = ip_rz*1e6
+let inrz = in_rz*1e6
+echo "ip_d1_ua = $&ipd1"
+echo "in_d1_ua = $&ind1"
+echo "ip_d0_ua = $&ipd0"
+echo "in_d0_ua = $&ind0"
+echo "ip_rz_ua = $&iprz"
+echo "in_rz_ua = $&inrz"
+* settling of the differential current to 2 % of the step (step = iu) after clkd rises
+* at 19.625 n (0 -> +iu) and falls at 27.3875 n (+iu -> 0)
+let err1 = abs(idf - ip_d1 + in_d1)/iu
+meas tran tr1 when err1=0.02 fall=last from=19.6n to=27n
+let err2 = abs(idf - ip_rz + in_rz)/iu
+meas tran tf1 when err2=0.02 fall=last from=27.3n to=33.5n
+let settle_rise_ns = (tr1 - 19.625n)*1e9
+let settle_fall_ns = (tf1 - 27.3875n)*1e9
+echo "settle_rise_ns = $&settle_rise_ns"
+echo "settle_fall_ns = $&settle_fall_ns"
+* headroom: switch source node (whole cascoded sink) and the sink's own drain
+meas tran vsa find v(xdut.sa) at=26n
+meas tran vca find v(xdut.ca) at=26n
+meas tran vbn_v find v(vbn) at=26n
+meas tran vbc_v find v(vbc) at=26n
+echo "headroom_v = $&vsa"
+echo "sink_vds_v = $&vca"
+.endc
+.end
