@@ -1,4 +1,6 @@
 bank_ron -- R_on of the bank MSB over the V_o swing, and the off-state load on Y
+* levels above the leaf cells (the harness supplies the leaves)
+.include cells/capbank.sp
 * C_p bank (a = V_o, b = Y): code 128 (MSB only), a swept 0.30..0.90 V, b at 0.72 V DC.
 *   Z_ab at f0 = 16 MHz: R_on = Re(Z), w0_ron_cmsb = Re(Z)/|Im(Z)| (= omega0*R_on*C_MSB).
 * C_n bank (a = X, b = V_o): code 128, a swept 0.62..0.82 V (X CM +-0.1 V).

@@ -1,4 +1,7 @@
 ota_startup -- the OTA in its resonator network reaches its operating point from a supply ramp
+* levels above the leaf cells (the harness supplies the leaves)
+.include cells/capbank.sp
+.include cells/resonator.sp
 * Supplies, bias current and the reference levels ramp from 0 V together in 1 us (the bias block
 * brings vcm, vocm, vcmq up with the supply); no .ic, no uic: the t = 0 point is the all-zero
 * state of zero supplies. Code 128. Figures at 5 us: V_o, X, Y common modes and the error of

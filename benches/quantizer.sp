@@ -1,4 +1,6 @@
 quantizer bench: thresholds, bubbles and power on a slow ramp at 64 MHz
+* levels above the leaf cells (the harness supplies the leaves)
+.include cells/quantizer.sp
 * A differential ramp of -0.4 V to +0.4 V around vcmq over 160 clock cycles
 * (5 mV a cycle). iref is sourced as the bias block makes it, V_ref / R_rppd
 * (10 unit ladder segments), so the ladder's I*R holds over the rppd corner.

@@ -11,7 +11,12 @@
    1.5 ns either side of the sampling edge (qr_unstable).
 
 Prints sndr_transistor_db, tone_dbfs, power_mw, code, run_time_s.
-Record: PERIODS below, with the reason when it is not 2048.
+
+Record: 128 settling + 1024 recorded periods, not 2048. Reason (design review R9): the top cell is
+~600 PSP devices through OSDI; measured here, each Newton iteration loads them in ~8 ms and a
+period takes ~100 time points at ~5 iterations, so ~3-4 s a period on one thread: 2176 periods
+would take two hours, past the 60 minutes the bench is allowed, and 1152 take about one hour.
+Integration: trapezoidal (gear's numerical damping would lower the resonator's Q in the run).
 """
 import sys
 import time
@@ -25,7 +30,7 @@ from dsm import runner, spectrum, trimsearch  # noqa: E402
 
 T = 1 / 64e6
 SETTLE = 128
-PERIODS = 2048
+PERIODS = 1024            # not 2048: see the docstring (R9)
 TONE_DBFS = -6.0
 FULL_SCALE_V = 0.8      # differential peak
 
@@ -58,7 +63,7 @@ Ecm vcmb 0 vcm 0 1
 Vinp inp vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 0)
 Vinn inn vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 180)
 {tv}
-.option method=gear
+.option method=trap
 .save {' '.join(f'v(q{i})' for i in range(6, -1, -1))} i(vdda) i(vddd)
 .tran {T / 20:.6e} {t_stop:.6e} {t_start:.6e}
 .control

@@ -1,0 +1,88 @@
+# Design failures met, with cause and fix
+
+Each entry names the block, what was seen, its cause and the fix (or that it is still open and
+where it is listed). Figures come from the block benches named, at the corner named.
+
+## OTA (cells/ota.sp)
+- **CM feedback saturated** (output CM sense 0.93 V, one output at 1.18 V). Cause: stage-1 load to
+  CMFB-diode ratio taken from the CMFB tail (40 uA) rather than its half at balance (20 uA).
+  Fix: ratio recomputed (the load was later split, below).
+- **A0 only 44-45 dB.** Cause: the stage-1 output CM (the stage-2 NMOS's Vgs, ~0.45 V) left the
+  NMOS input pair at Vds ~0.2 V, and sg13_lv gm/gds is ~15 at L = 0.5 um. Fix, partial: narrower
+  stage-2 NMOS (Vgs ~0.6 V) and a small cross-coupled PMOS pair on the stage-1 outputs.
+  Still open: A0 42.5-50 dB over corners against the 60 dB budget (ota_ac); listed in
+  signoff/pending under q_loaded, whose ss_hot miss it causes.
+- **Latch at power-up (a reviewer's case):** at ss_cold the operating point fell to V_o CM 0.06 V,
+  X 0.30 V, input pair off. Cause: nothing pulled the stage-1 outputs down while X was below Vth.
+  Fix: a detector on the output CM sense drives a start-up node that pulls the stage-1 outputs
+  down and lifts the outputs, and turns off above ~Vth (ota_startup: supply ramp from 0 V, no
+  initial conditions, all four corners reach the operating point).
+- **CM relaxation oscillation** after the start-up fix (tt: V_o CM swinging 0.03-1.1 V, ~0.8 us
+  period). Cause: all of the stage-1 load was CMFB-driven through L = 1 um devices, so the CM
+  node's pole (~50 MHz) sat inside the CM loop. Fix: the load split into a fixed mirror part and
+  a CMFB part (L 0.5 um); a 20 uA x 5 ns CM kick dies in < 20 ns. CMFB gain 2x and 3x oscillated
+  again at ff_cold: kept at 1.5x, which leaves up to 67 mV of output CM error at the ss corners.
+- **Growing resonance (Q = -90) at ff_cold, V_o CM 0.29 V.** Cause: the cross-coupled pair's CM
+  current follows the stage-1 output CM and drove the CMFB out of range. Fix: the cross pair
+  shrunk to 2/2 um; Q > 0 at every corner and code measured.
+- **Second DC solution at ss_hot, code 255** (V_o 0.22 V, X 0.41 V). Cause: at 105 C the
+  detector's subthreshold current beat the weak start-up pull-up. Fix: pull-up 0.3/4 um, detector
+  2/0.5 um; the operating point lands on V_o 0.664 V there.
+
+## Capacitor banks and resonator (cells/capbank.sp, capbank_bit.sp, resonator.sp)
+- **Q = 15.5 at tt, code 128, with the planned 20:39 ratio.** Cause, measured by taking pieces
+  out: the 25 fF wire estimate on Y (~0.012 in 1/Q), the bank switches (R_on losses, off-state
+  junctions, ~0.02) and 4.3/A0 add ~0.04 of damping; with an ideal OTA, no banks and no wire
+  loads the network gives Q = 39.3, as planned. Fix (first cut): C_p/C_n = 41:20 fixed with banks
+  of exactly 2x; the Q spread over corners that remains comes mostly from A0 (open, above).
+- **No switch has overdrive near mid-supply at ss_cold (R3).** A TG of PMOS 20.5 um + NMOS
+  10.2 um has R_on 9.9 k at 0.55 V (282 ohm at 0.30 V): omega0*R_on*C_MSB = 0.655 against 0.003,
+  and the off load on Y is 2.96 % of C_p against 0.5 % (bank_ron). Still open: listed in
+  signoff/pending (review row R3).
+
+## Comparator, ladder, quantizer (cells/comparator.sp, ladder.sp, quantizer.sp)
+- **Offset sigma 18 mV with a NAND SR latch on the StrongARM outputs.** Cause: the outputs fall
+  together to ~vddd/2 before they split, and the NAND (trip ~0.8 V) decided the race with its own
+  mismatch and state-dependent load (also hysteresis). Fix: inverters into a NOR SR latch (that
+  part 1.0 mV); total 5.2-7.3 mV over corners.
+- **Latch NMOS offset 8.3 mV at 2/0.13 um.** Fix: latch NMOS 6/0.2, input pairs 8/0.25.
+- **Decision 0.73 ns at ss_cold** (budget 0.6 ns). Cause: at 1.08 V, -40 C the latch PMOS turn on
+  only once the outputs reach ~0.54 V. Partial fix (stronger SR latch and latch PMOS): 0.632 ns.
+  Still open against the budget; the loop-delay row, which includes it, holds.
+- **Thresholds compressed to 0.78 x nominal with 0.15 pF on the ladder taps.** Cause: every
+  comparator's tail kicks its reference gates at the sampling edge; r6 and r0 see 15 k, so the
+  reference CM sat ~100 mV low and the reference pairs counted less. Fix: 1 pF MIM on each tap.
+- **Offset bench far too slow** (> 14 min for a 200-cycle ramp). Cause: `tran 20p` caps the step
+  at 20 ps. Fix: bisection over short single-edge transients, ~1 min a corner.
+
+## DAC, flip-flops, clocks, bias (cells/dac_cell.sp, dac.sp, dff.sp, clockgen.sp, bias.sp)
+- **DAC mirror 15 % off** (diode 9.09u against 3u sinks). Cause: the kit's narrow-width Vth
+  shift. Fix: a diode of 3 units of the sink's own width; the ratio is one width.
+- **Cascode bias ran to a rail** (vbc 2.9 V in the bench). Cause: a saturated sink replica under the
+  bias diode leaves its drain undefined. Fix: one weak diode, its L chosen over corners.
+- **DAC cells started each pulse with the previous data for ~0.1 ns** (loop delay 2.35 ns at
+  ss_cold). Cause: the gating clock came 0.07-0.12 ns before the flip-flops' outputs. Fix: a
+  gating chain that copies the flip-flop's clk->q path, so the gating edge lands after qr.
+- **Loop delay 2.31 ns at ss_hot.** Cause: the long-L delay chain is slowest hot, and the cascode
+  had 0.10 V of Vds so the cell settled with a 2 ns tail. Fix: cascode bias diode L 6 -> 4.5 um.
+  The remaining margin is small (see the loop-delay figures in the README).
+- **vbc kicked 4.7 mV by the 14 cascode gates at each edge**, recovering in ~2 ns. Fix: 1.9 pF on vbc.
+- **Constant-gm core gave 1.2 uA.** Cause: the K = 4 device drained into a dangling net. Fix: wired
+  to the PMOS diode; Rs 47 um for 10 uA.
+- **Loop-delay bench, ss_cold: the operating point failed** (gmin and source stepping). Fix in
+  the bench: `.option rshunt=1e12 itl1=500`.
+
+## Benches and integration (benches/, dsm/)
+- **Loop-delay bench left two cells out** (full-scale current 33 uA, 5 of 7 cells, at tt and
+  ff_cold): the outermost comparators did not trip 2 mV past the ladder's own r6 - r0. Cause:
+  their real thresholds sit a few mV from the tap voltages in that bench (tap kickback against an
+  ideal input). Fix: the bench first scans the two outermost thresholds as the comparators really
+  have them (0.5 mV steps), then applies 2 mV past those (a reviewer's case asked for exactly
+  this fresh, all-cell decision).
+- **The trim search took ~45 s a code** (256 codes: hours). Cause: the first operating point of the
+  open-loop core fails gmin stepping (latches) and takes ~4,000 source-stepping iterations. Fix:
+  one operating point, then `.nodeset` of every node for the AC runs: ~1 s a code.
+- **The whole-modulator transient ran at 5-6 s a period** (R9): ~740 PSP devices, ~100 time points
+  a period, ~5 Newton iterations a point, ~8 ms a load. Fixes: the bank switches' complements
+  made once for all four banks (-48 devices), a TSPC retiming flip-flop (11 devices against 26,
+  -105), trapezoidal integration; the record is 1024 periods, with the reason in the bench.
