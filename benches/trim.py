@@ -26,13 +26,15 @@ FS4 = trimsearch.FS4
 
 def main():
     c = runner.corner()
-    table = trimsearch.measure(list(range(256)), 11e6, 23e6, 321, "table", temp=27, vdd=1.2)
+    table = trimsearch.table("table", temp=27, vdd=1.2)
     f0 = [r[1] for r in table]
     steps = [abs(f0[i + 1] - f0[i]) / FS4 * 100 for i in range(255)]
     margin = min(max(f0) - FS4, FS4 - min(f0)) / FS4 * 100
     code = trimsearch.pick(table)
     probe = [code, 0, 128, 255]
-    at = trimsearch.measure(probe, 10e6, 25e6, 751, "corner", temp=c["temp"], vdd=c["vdd"])
+    seed = trimsearch.nodesets("seed", temp=27, vdd=1.2, code=code)
+    at = trimsearch.measure(probe, 5e6, 36e6, 1241, "corner", temp=c["temp"], vdd=c["vdd"],
+                            seed=seed)
     by = {r[0]: r for r in at}
     _, f0c, qc, qbw = by[code]
     if qc * qbw < 0 or (qbw == qbw and abs(abs(qc) - qbw) > 0.2 * qbw):
@@ -53,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except runner.RunError as e:
-        print(f"trim: {e}", file=sys.stderr)
-        sys.exit(1)
+    runner.bench_main(main, "trim")

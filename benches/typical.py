@@ -36,7 +36,7 @@ FULL_SCALE_V = 0.8      # differential peak
 
 
 def search_code():
-    coarse = trimsearch.measure(list(range(0, 256, 16)) + [255], 10e6, 25e6, 301, "search1")
+    coarse = trimsearch.measure(list(range(0, 256, 16)) + [255], 5e6, 36e6, 1241, "search1")
     c0 = trimsearch.pick(coarse)
     fine = list(range(max(0, c0 - 16), min(255, c0 + 16) + 1))
     table = trimsearch.measure(fine, 12e6, 21e6, 361, "search2")
@@ -145,8 +145,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (runner.RunError, ValueError) as e:
-        print(f"typical: {e}", file=sys.stderr)
-        sys.exit(1)
+    runner.bench_main(main, "typical")

@@ -3,7 +3,7 @@
 * the tap Y' on clkc rising; its SR latches feed the DAC's retiming flip-flops (clkd rising, t_r
 * after clk), whose outputs qr drive the seven RZ DAC cells into X and also leave as q[6:0]
 * (stable from t_r to T + t_r, design review R6). The DAC's outputs cross to the opposite X:
-* the sign that makes the loop negative at the sampling instants (see docs/datasheet.md, loop).
+* the sign that makes the loop negative at the sampling instants (README, "Loop: DAC sign and gain").
 * Ports: inp inn    differential input around vcm (full scale 0.8 V differential peak)
 *        clk        64 MHz sampling clock
 *        t7..t0     capacitor-bank code (static, vddd logic)

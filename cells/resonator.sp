@@ -6,7 +6,7 @@
 *   t7..t0  : static trim code (vddd logic), both banks together
 *   vocm    : OTA output CM reference (~0.6 V); vcmq: quantizer CM (R_q ends here)
 *   ibias   : 10 uA sourced by the bias block into the OTA's diode (shared here as a gate line)
-* Network per side (architecture.md s.1): outp -> R_n || C_n(+bank) -> xp (same side),
+* Network per side (architecture and budgets, section 1): outp -> R_n || C_n(+bank) -> xp (same side),
 *   outp -> C_p(+bank) -> yp -> R_p -> xn (cross-coupled, positive feedback), and the tap.
 * OTA wiring: xp -> ota inn, xn -> ota inp, so outp is inverting from xp (negative feedback via R_n).
 * Units: resistors from one rppd segment Ru = 1 x 19.2 um (~5.0 k at tt):
@@ -16,7 +16,7 @@
 *   Bank units cu = 1.2 x 1.2 um inside capbank: C_n bank 1..128 cu, C_p bank 2..256 cu (2x).
 *   Ratio: the planned 20:39 (delta = +2.5 %) gave Q = 15.5 at tt/128: the 25 fF wire load on Y
 *   (~0.012 in 1/Q), the bank switches (R_on, off junctions) and 4.3/A0 add ~0.04 of damping.
-*   41:20 with 2x banks (delta = -2.5 % at code 0, ~-1.3 % at 255) puts it back (see notes).
+*   41:20 with 2x banks (delta = -2.5 % at code 0, ~-1.3 % at 255) puts it back (design failures, "Capacitor banks and resonator").
 *   Bottom plates (MINUS) on the OTA outputs for the fixed C_n and C_p, so their substrate
 *   parasitic hangs on a driven node, not on X or Y.
 .subckt resonator inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq ibias vdda vddd vss

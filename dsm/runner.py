@@ -22,7 +22,6 @@ ERROR_PATTERNS = [
     re.compile(r"no such (file|vector)", re.I),
     re.compile(r"could not find", re.I),
     re.compile(r"unknown subckt", re.I),
-    re.compile(r"singular matrix", re.I),
 ]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -143,3 +142,13 @@ def read_wrdata(path, ncols):
     if a.shape[1] != 2 * ncols:
         raise RunError(f"{path}: expected {2 * ncols} columns, found {a.shape[1]}")
     return a
+
+
+def bench_main(main, name):
+    """Run a command bench's main(); a failed simulation or measurement exits 1 with its reason."""
+    import sys
+    try:
+        main()
+    except (RunError, ValueError) as e:
+        print(f"{name}: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -39,17 +39,21 @@ Xdut inp inn clk {t} {q} vcm vdda vddd 0 bpdsm
 Ecm vcmb 0 vcm 0 1
 Vinp inp vcmb dc 0 ac 0.5
 Vinn inn vcmb dc 0 ac 0.5 180
+* simulator aid for the latches' operating point at the cold corners: 1 Tohm from every node to
+* ground (pA at 1 V, far below any node's own conductance) and more DC iterations
+.option rshunt=1e12 itl1=500
 """ + "\n".join(f"Vt{k} t{k} 0 dc 0" for k in range(7, -1, -1))
 
 
-def ac_deck(codes, f_lo, f_hi, points, outfile, vbit):
-    """Control block: for each code set the bank bits (high = vbit), run AC, append Y'(f)."""
+def ac_deck(codes, windows, points, outfile, vbit):
+    """Control block: for each code set the bank bits (high = vbit), run AC over its window,
+    append Y'(f) to outfile."""
     lines = [".control", "set wr_singlescale", "set appendwrite", "set wr_vecnames=false",
              "option noinit"]
-    for c in codes:
+    for c, (f_lo, f_hi) in zip(codes, windows):
         for k, b in zip(range(7, -1, -1), bits(c)):
             lines.append(f"alter vt{k} dc = {b * vbit:.4f}")
-        lines.append(f"ac lin {points} {f_lo} {f_hi}")
+        lines.append(f"ac lin {points} {f_lo:.6g} {f_hi:.6g}")
         lines.append("let h = v(xdut.qp) - v(xdut.qn)")
         lines.append(f"wrdata {outfile} real(h) imag(h)")
         lines.append("destroy all")
@@ -58,13 +62,15 @@ def ac_deck(codes, f_lo, f_hi, points, outfile, vbit):
     return "\n".join(lines)
 
 
-def nodesets(name, temp=None, vdd=None, code=128):
+def nodesets(name, temp=None, vdd=None, code=128, seed=""):
     """Operating point of the fixture at one code, as .nodeset lines for the AC runs.
 
     The latches make the first operating point slow (gmin stepping fails, source stepping takes
-    thousands of iterations); seeded with this solution each later one takes a few."""
+    thousands of iterations); seeded with this solution each later one takes a few. seed:
+    .nodeset lines of a nearby solution (the 27 C table's for the corner's own temperature,
+    where the operating point from scratch failed at ss_cold)."""
     vbit = vdd if vdd is not None else runner.corner()["vddd"]
-    body = fixture()
+    body = fixture() + "\n" + seed
     sets = "\n".join(f"alter vt{k} dc = {b * vbit:.4f}"
                      for k, b in zip(range(7, -1, -1), bits(code)))
     body += f"""
@@ -89,13 +95,16 @@ quit
     return "\n".join(lines)
 
 
-def sweep(codes, f_lo, f_hi, points, name, temp=None, vdd=None):
-    """Run the AC over codes; return a list of (freq, h) arrays, one per code."""
+def sweep(codes, f_lo, f_hi, points, name, temp=None, vdd=None, seed=""):
+    """Run the AC over codes; return a list of (freq, h) arrays, one per code.
+    f_lo, f_hi: one window for every code, or lists of one window per code."""
+    if not hasattr(f_lo, "__len__"):
+        f_lo, f_hi = [f_lo] * len(codes), [f_hi] * len(codes)
     vddd = vdd  # vddd equals vdd at every corner of the specification
     out = f"{name}.txt"
     vbit = vddd if vddd is not None else runner.corner()["vddd"]
-    seeds = nodesets(name, temp, vdd, code=codes[len(codes) // 2])
-    body = fixture() + "\n" + seeds + "\n" + ac_deck(codes, f_lo, f_hi, points, out, vbit)
+    seeds = nodesets(name, temp, vdd, code=codes[len(codes) // 2], seed=seed)
+    body = fixture() + "\n" + seeds + "\n" + ac_deck(codes, list(zip(f_lo, f_hi)), points, out, vbit)
     text = runner.deck(body, f"{name}: resonator with DAC and quantizer, AC over codes",
                        cells=CELLS, temp=temp, vdd=vdd, vddd=vddd)
     runner.run(text, name, outputs=[out])
@@ -110,16 +119,28 @@ def sweep(codes, f_lo, f_hi, points, name, temp=None, vdd=None):
     return res
 
 
-def measure(codes, f_lo, f_hi, points, name, temp=None, vdd=None):
+def measure(codes, f_lo, f_hi, points, name, temp=None, vdd=None, seed=""):
     """f0, signed Q and |Q| from bandwidth for each code."""
     out = []
-    for c, (f, h) in zip(codes, sweep(codes, f_lo, f_hi, points, name, temp, vdd)):
+    for c, (f, h) in zip(codes, sweep(codes, f_lo, f_hi, points, name, temp, vdd, seed)):
         try:
             f0, q, qbw = resonance.f0_q(f, h)
         except resonance.ResonanceError as e:
             raise runner.RunError(f"{name}: code {c}: {e}") from e
         out.append((c, f0, q, qbw))
     return out
+
+
+def table(name, temp=None, vdd=None, codes=range(256)):
+    """f0 at every code: a wide sweep at every 16th code, then each code over a window of +-8 %
+    around f0 interpolated from those (1/f0 is nearly linear in the code), 161 points."""
+    coarse_codes = sorted(set(list(range(0, 256, 16)) + [255]))
+    coarse = measure(coarse_codes, 5e6, 36e6, 1241, name + "_coarse", temp, vdd)
+    cc = np.array([r[0] for r in coarse], dtype=float)
+    inv = np.array([1.0 / r[1] for r in coarse])
+    codes = list(codes)
+    pred = 1.0 / np.interp(np.array(codes, dtype=float), cc, inv)
+    return measure(codes, list(pred * 0.92), list(pred * 1.08), 161, name, temp, vdd)
 
 
 def pick(table, aim=AIM * FS4):
