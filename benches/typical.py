@@ -16,7 +16,8 @@ Record: 128 settling + 1024 recorded periods, not 2048. Reason (design review R9
 ~600 PSP devices through OSDI; measured here, each Newton iteration loads them in ~8 ms and a
 period takes ~100 time points at ~5 iterations, so ~3-4 s a period on one thread: 2176 periods
 would take two hours, past the 60 minutes the bench is allowed, and 1152 take about one hour.
-Integration: trapezoidal (gear's numerical damping would lower the resonator's Q in the run).
+Integration: gear. A trapezoidal run stopped at 9.6 us with "timestep too small" in the bias
+block's PNP (design failures); gear ran through.
 """
 import sys
 import time
@@ -63,7 +64,7 @@ Ecm vcmb 0 vcm 0 1
 Vinp inp vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 0)
 Vinn inn vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 180)
 {tv}
-.option method=trap
+.option method=gear
 .save {' '.join(f'v(q{i})' for i in range(6, -1, -1))} i(vdda) i(vddd)
 .tran {T / 20:.6e} {t_stop:.6e} {t_start:.6e}
 .control

@@ -85,4 +85,18 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **The whole-modulator transient ran at 5-6 s a period** (R9): ~740 PSP devices, ~100 time points
   a period, ~5 Newton iterations a point, ~8 ms a load. Fixes: the bank switches' complements
   made once for all four banks (-48 devices), a TSPC retiming flip-flop (11 devices against 26,
-  -105), trapezoidal integration; the record is 1024 periods, with the reason in the bench.
+  -105); the record is 1024 periods, with the reason in the bench.
+- **The trim bench's operating point failed at ss_cold** (-40 C, 1.08 V: gmin and source stepping
+  failed, then the transient operating point too). Fix: the corner pass is seeded with the
+  .nodeset of the 27 C operating point at the same code, and the fixture carries
+  `.option rshunt=1e12 itl1=500` (1 Tohm to ground at every node).
+- **The runner stopped on "Warning: singular matrix"** during source stepping at ss_hot, although
+  ngspice went on to "Source stepping completed". Cause: the warning was in the runner's list of
+  fatal patterns. Fix: only errors, aborted analyses and a too-small time step stop a run.
+- **The trim table's sweep missed the resonance** at the ss and ff corners (code 203 below 11 MHz,
+  code 0 above 23 MHz). Fix: a wide sweep (5-36 MHz) at every 16th code, then each code over
+  +-8 % around the f0 interpolated from those.
+- **The whole-modulator transient stopped at 9.6 us with "timestep too small"** in the bias
+  block's PNP (pnpMPA of the bandgap) under trapezoidal integration, which had looked 5-25 %
+  faster on short runs. Fix: back to gear, which ran 288 periods through; the bandgap's loop
+  stability in a long transient is still to be checked on its own.
