@@ -38,25 +38,26 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 
 ## Results
 
-Figures from ngspice on the schematic (with wire-load estimates; nothing is drawn yet), through
-`signoff sim signoff/achbpdsm.toml BENCH`, on 2026-12-19. Run names are the output folders
-(build/signoff/NAME). "pending" means listed in `signoff/pending` with its reason.
+Figures from ngspice on the schematic (with wire-load estimates; nothing is drawn yet). Run
+"ci-89fc5c4" is `bash .ci/run` (`make test`: `signoff run signoff/achbpdsm.toml`) on a clean clone
+of commit 89fc5c4, 2026-12-19/20; the figures are the benches' own prints in its
+build/signoff/achbpdsm/spec folders. "pending" means listed in `signoff/pending` with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | run | state |
 |---|---|---|---|---|---|---|
-| loop_delay (<= 2.5 ns) | 1.432 | 2.323 | 1.936 | 0.938 | ld4 | met |
-| f0_trimmed (<= 3 %) | 0.054 | 2.649 | 1.046 | 3.629 | trim4, trim_ss | pending (ff_cold) |
-| f0_trimmed_stretch (<= 1.5 %) | 0.054 | 2.649 | 1.046 | 3.629 | trim4, trim_ss | stretch |
-| f0_untrimmed (printed, %) | -3.01 | -21.29 | -18.80 | +20.72 | trim4, trim_ss | printed |
-| q_loaded (20 to 60) | 22.36 | 15.07 | 20.34 | 34.65 | trim4, trim_ss | pending (ss_hot) |
-| trim_step (<= 1 %) | 0.451 | 0.388 | 0.388 | 0.528 | trim4, trim_ss | met |
-| trim_range (>= 0 %) | 24.77 | 14.67 | 14.67 | 9.52 | trim4, trim_ss | met |
-| trim code | 115 | 44 | 44 | 200 | trim4, trim_ss | |
-| Q at codes 0 / 128 / 255 | 20.4 / 21.7 / 25.7 | 14.9 / 15.4 / 17.2 | 26.3 / 17.5 / 18.3 | 24.3 / 30.0 / 39.6 | trim4, trim_ss | |
+| loop_delay (<= 2.5 ns) | 1.432 | 2.323 | 1.936 | 0.938 | ci-89fc5c4 | met |
+| f0_trimmed (<= 3 %) | 0.057 | 2.649 | 1.046 | 3.632 | ci-89fc5c4 | pending (ff_cold) |
+| f0_trimmed_stretch (<= 1.5 %) | 0.057 | 2.649 | 1.046 | 3.632 | ci-89fc5c4 | stretch |
+| f0_untrimmed (printed, %) | -3.00 | -21.29 | -18.80 | +20.73 | ci-89fc5c4 | printed |
+| q_loaded (20 to 60) | 22.40 | 15.07 | 20.34 | 34.72 | ci-89fc5c4 | pending (ss_hot) |
+| trim_step (<= 1 %) | 0.451 | 0.388 | 0.388 | 0.528 | ci-89fc5c4 | met |
+| trim_range (>= 0 %) | 24.78 | 14.67 | 14.67 | 9.52 | ci-89fc5c4 | met |
+| trim code | 115 | 44 | 44 | 200 | ci-89fc5c4 | |
+| Q at codes 0 / 128 / 255 | 20.5 / 21.8 / 25.7 | 14.9 / 15.4 / 17.2 | 26.3 / 17.5 / 18.3 | 24.4 / 30.1 / 39.6 | ci-89fc5c4 | |
 | power (<= 6 mW, tt) | TYP_POWER | | | | TYP_RUN | TYP_POWER_STATE |
 | sndr_transistor (printed, tt, -6 dBFS) | TYP_SNDR | | | | TYP_RUN | printed |
-| ota_startup (+-100 mV, own row) | +11.8 | +63.7 | +66.8 | -45.2 | su4 | met |
-| bias_startup (own row) | 1 | 1 | 1 | 1 | su4 | met |
+| ota_startup (+-100 mV, own row) | +11.8 | +63.7 | +66.8 | -45.2 | ci-89fc5c4 | met |
+| bias_startup (own row) | 1 | 1 | 1 | 1 | ci-89fc5c4 | met |
 | sndr_peak, sndr_peak_mismatch, model_agreement | | | | | | not built yet (the model) |
 | ddc_bench, flow_setup, flow_hold, flow_drc | | | | | | not built yet (the logic) |
 
@@ -72,9 +73,10 @@ idac*R_rppd 262.6-266.0 mV over the four corners (bias_startup).
 The DAC's outputs cross to the opposite virtual ground (cells/bpdsm.sp: DAC outp to xn, outn to xp).
 With that sign the sampled RZ pulse response closes a negative loop: the transistor run shows the
 band's noise notch at fs/4 (build/typical/spectrum.png); the other sign was not simulated. The unit current is chosen so that A = 2 k_p I_u T g_q / (C_n LSB_d) is about 1
-(architecture and budgets, section 1), with the figures measured at tt: I_u = 6.61 uA (dac_cell
-bench), g_q = 0.89 and C_n = 0.920 pF at the tt trim code 115 (resonator_ac, trim), LSB_d = 100.3 mV
-(quantizer bench), k_p = 0.4873, T = 15.625 ns: A = 0.97. With the loop delay measured at tt
+(architecture and budgets, section 1), with these tt figures: I_u = 6.61 uA (dac_cell bench),
+g_q = 0.89 (resonator_ac: 0.884 at code 128, rising towards lower codes), C_n = 0.920 pF at the trim
+code 115 (from the unit sizes: 20 x 32.5 fF + 115 x 2.35 fF), LSB_d = 100.3 mV (quantizer bench),
+k_p = 0.4873, T = 15.625 ns: A = 0.97. With the loop delay measured at tt
 (DAC pulse start t_r = 0.85 ns, settled 1.43 ns: loopdelay) the phase is
 phi = pi/8 + omega0 t_d + phi_q = 27.4-30.7 degrees, and the equivalent NTF
 (1 + z^-2) / (1 + A sin(phi) z^-1 + (1 - A cos(phi)) z^-2) has its poles at |p| = 0.37-0.41,
