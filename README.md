@@ -41,7 +41,9 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 Figures from ngspice on the schematic (with wire-load estimates; nothing is drawn yet). Run
 "ci-89fc5c4" is `bash .ci/run` (`make test`: `signoff run signoff/achbpdsm.toml`) on a clean clone
 of commit 89fc5c4, 2026-12-19/20; the figures are the benches' own prints in its
-build/signoff/achbpdsm/spec folders. "pending" means listed in `signoff/pending` with its reason.
+build/signoff/achbpdsm/spec folders; it ended SIGNOFF OPEN. The commits after 89fc5c4 change only
+documents, the reasons in signoff/pending and the typical bench's time-out (90 to 110 min).
+"pending" means listed in `signoff/pending` with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | run | state |
 |---|---|---|---|---|---|---|
@@ -54,14 +56,14 @@ build/signoff/achbpdsm/spec folders. "pending" means listed in `signoff/pending`
 | trim_range (>= 0 %) | 24.78 | 14.67 | 14.67 | 9.52 | ci-89fc5c4 | met |
 | trim code | 115 | 44 | 44 | 200 | ci-89fc5c4 | |
 | Q at codes 0 / 128 / 255 | 20.5 / 21.8 / 25.7 | 14.9 / 15.4 / 17.2 | 26.3 / 17.5 / 18.3 | 24.4 / 30.1 / 39.6 | ci-89fc5c4 | |
-| power (<= 6 mW, tt) | TYP_POWER | | | | TYP_RUN | TYP_POWER_STATE |
-| sndr_transistor (printed, tt, -6 dBFS) | TYP_SNDR | | | | TYP_RUN | printed |
+| power (<= 6 mW, tt) | 2.25 mW | | | | ci-89fc5c4 | met |
+| sndr_transistor (printed, tt, -6 dBFS) | 38.5 dB | | | | ci-89fc5c4 | printed |
 | ota_startup (+-100 mV, own row) | +11.8 | +63.7 | +66.8 | -45.2 | ci-89fc5c4 | met |
 | bias_startup (own row) | 1 | 1 | 1 | 1 | ci-89fc5c4 | met |
 | sndr_peak, sndr_peak_mismatch, model_agreement | | | | | | not built yet (the model) |
 | ddc_bench, flow_setup, flow_hold, flow_drc | | | | | | not built yet (the logic) |
 
-The transistor run (`typical`): TYP_DETAIL
+The transistor run (`typical`): code 115 from its own AC search; tone 16.31250 MHz at -6.58 dBFS in the output; SNDR 38.54 dB in 15-17 MHz over 1024 recorded periods after 128 settling periods; supply power 2.249 mW averaged over the record; q[6:0] stable 1.5 ns either side of every sampling edge in 1024 of 1024 samples; transient 81 min, whole bench 86 min on one thread (run ci-89fc5c4). The record is 1024 periods, not 2048: 2176 periods would take about two hours (design review R9; the reason is in benches/typical.py). Spectrum: docs/spectrum_tt.png (written by benches/typical.py in that run).
 
 Block figures at tt (block benches, no row): OTA A0 47.5 dB, GBW 810 MHz, 1.6 mA (ota_ac);
 comparator offset sigma 6.5 mV, decision 0.34 ns at 2 mV (0.63 ns at ss_cold) (comparator);

@@ -13,10 +13,10 @@ listed as "not built yet" has a row in signoff/pending.
 | R3 | bank switches on the node with the largest swing | `bank_ron` bench at ss_cold and tt: MSB R_on over the swing and the off load on Y; `trim` Q at codes 0 and 255 at every corner | C_n bank switched at X, C_p bank at V_o with TGs; at ss_cold the C_p MSB's R_on peaks at 9.9 k near 0.55 V (omega0*R_on*C_MSB 0.655 against 0.003) and the off load on Y is 2.96 % of C_p (against 0.5 %). Not met: signoff/pending (review-R3). |
 | R4 | bias currents following 1/(mu R^2) | `bias_startup` at four corners (run ci-89fc5c4): idac*R_rppd; `dac_cell` sink headroom at ss_cold and ss_hot; `ota_ac` swing at ss_hot | I_u and the ladder current come from a current-mode bandgap over rppd: idac*R 262.6-266.0 mV over the four corners (-1.0 % to +0.3 % of tt), so full scale (7 k_p I_u R_in = 0.789 V at tt) follows it; DAC sink stack 0.444 V (ss_cold), 0.509 V (ss_hot); OTA swing 347 mV per side at ss_hot. The model's clipping at the OTA's swing: not built yet. |
 | R5 | virtual-ground CM window | `ota_startup` (transient from a supply ramp, not an .op) at four corners (run ci-89fc5c4); NMOS input pair; X CM set by the network and a 12 uA PMOS source per side | X CM 0.722 (tt), 0.746 (ss_hot), 0.759 (ss_cold), 0.678 V (ff_cold); V_o CM within +67 / -45 mV of vocm. A table of every saturation margin is not made yet. |
-| R6 | the logic sampling the quantizer while it changes | top cell: q[6:0] are the DAC's retimed flip-flop outputs qr; `typical` samples them at each falling clk edge and counts samples where they were not stable 1.5 ns either side; the bitstream is written from them | qr_unstable = QR_UNSTABLE over RUN_TYPICAL. The logic itself is not built yet. |
+| R6 | the logic sampling the quantizer while it changes | top cell: q[6:0] are the DAC's retimed flip-flop outputs qr; `typical` samples them at each falling clk edge and counts samples where they were not stable 1.5 ns either side; the bitstream is written from them | qr_unstable = 0 over 1024 samples of run ci-89fc5c4. The logic itself is not built yet. |
 | R7 | trim centring against rppd's temperature coefficient | `trim` aims the table at fs/4 + 0.1 % and prints f0_error_pct at all four corners (run ci-89fc5c4) | f0 error after trim 0.06 (tt), 2.65 (ss_hot), 1.05 (ss_cold), 3.63 % (ff_cold: pending, f0_trimmed); largest step 0.45 (tt), 0.39 (ss_hot, ss_cold), 0.53 % (ff_cold) (the 0.4 % target at the low-code end is not met at every corner where it exceeds 0.4). |
 | R8 | the quantizer tap is not unit gain | `comparator` bench: input capacitance 8.4 fF (reset) / 23.9 fF (deciding) at tt, ~0.11 pF for seven on average; the resonator's tap counts C_in = 0.10 pF; `resonator_ac` measures g_q and the tap phase | g_q 0.88 at code 128 (tt), 0.76-1.05 over codes, tap phase -10 to +8 degrees: R_q C_q is fixed while R_p C_p moves with the code. The model bench that takes g_q: not built yet. |
-| R9 | the whole-modulator transient and CI time | `typical` states its run time; record 1024 periods with the reason in the bench | RUN_TIME_SUMMARY. `make corners`: not built yet. |
+| R9 | the whole-modulator transient and CI time | `typical` states its run time; record 1024 periods with the reason in the bench | transient 81 min, bench 86 min for 1152 periods (run ci-89fc5c4): 2048 recorded periods do not fit in 60 minutes, so the record is 1024, with the reason in the bench. `make corners`: not built yet. |
 | issue 4, case 1 | the OTA can latch at power-up with outputs at 0 V | held: the ss_cold operating point fell into it. Fixed: start-up path in the OTA; row `ota_startup` (project's own) at all four corners: supply ramp from 0 V, no initial conditions | met at all four corners: V_o CM error +11.8 (tt), +63.7 (ss_hot), +66.8 (ss_cold), -45.2 mV (ff_cold) against +-100 mV (run ci-89fc5c4) |
 | issue 4, case 2 | the loop-delay bench can leave out the decision time | held: the first bench held the input past a threshold. Fixed: each measured sample follows one at the opposite full scale; a fresh 2 mV decision at the middle threshold (rising and falling) and an all-seven-cell step past the outermost one (rising and falling); the band is 2 % of the full-scale step; the worst of the four is delay_ns | loop_delay 1.432 (tt), 2.323 (ss_hot), 1.936 (ss_cold), 0.938 ns (ff_cold), all seven cells reversing (46.3 uA at tt) (run ci-89fc5c4) |
 | issue 4, case 3 | trim not tied to the extracted layout | not built yet: the resonator is not drawn. The rule is in the trim bench's description and in signoff/pending (resonator-layout): once drawn, trim's figures are signed off only on the LVS-clean extracted resonator with DAC and quantizer, and the bench fails when that netlist is missing or older than the layout | open until the layout exists |
