@@ -76,9 +76,11 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **Loop-delay bench left two cells out** (full-scale current 33 uA, 5 of 7 cells, at tt and
   ff_cold): the outermost comparators did not trip 2 mV past the ladder's own r6 - r0. Cause:
   their real thresholds sit a few mV from the tap voltages in that bench (tap kickback against an
-  ideal input). Fix: the bench first scans the two outermost thresholds as the comparators really
-  have them (0.5 mV steps), then applies 2 mV past those (a reviewer's case asked for exactly
-  this fresh, all-cell decision).
+  ideal input). (A reviewer's case asked for a fresh, all-cell decision.)
+  A first version found those thresholds by a scan in the same deck: at 0.25-0.5 mV steps with
+  a 50 ps print step it ran over 20 minutes at tt and still missed them (they sit 4-15 mV out).
+  Fix: the bench drives 20 mV past the outermost threshold for the all-cell step, and the fresh
+  2 mV decision is taken at the middle threshold, whose references are both the middle tap.
 - **The trim search took ~45 s a code** (256 codes: hours). Cause: the first operating point of the
   open-loop core fails gmin stepping (latches) and takes ~4,000 source-stepping iterations. Fix:
   one operating point, then `.nodeset` of every node for the AC runs: ~1 s a code.
