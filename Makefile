@@ -11,11 +11,13 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed" >&2; exit 1; }
 	$(PY) -m pip install -q -r requirements.txt
 
-# The tests of the measurement code, then the whole sign-off, then the open items.
+# The tests of the measurement code, then the whole sign-off (the locked corners, then the rows kept
+# from the crossed corners), then the open items.
 test: setup
 	$(PY) -m pytest -q tests
 	signoff lock
 	signoff run $(CONFIG)
+	signoff run signoff/crossed.toml
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
@@ -27,7 +29,15 @@ typical: setup
 	   build/signoff/achbpdsm.sim.typical/spec/typical/tt/bitstream.txt build/typical/
 	@echo "wrote build/typical/spectrum.png and build/typical/bitstream.txt"
 
-corners layout spectrum datasheet:
+# The whole modulator at the four corners with the long record (2048 periods, one core each, ~2.5 h;
+# outside CI), then the fixed-seed mismatch runs of the DAC cells and the comparators (8 samples).
+corners: setup
+	$(SIM) typical_long
+	$(SIM) dac_mm --samples 8
+	$(SIM) comparator --samples 8
+	@echo "results: build/signoff/achbpdsm.sim.*/spec/table.md (record them by run name in the README)"
+
+layout spectrum datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -11,7 +11,7 @@ comparator bench: offset, decision time at 2 mV, input capacitance
 *    to q or qb crossing vddd/2, the slower of the two.
 * 3) input capacitance of x1 per side at the vcmq CM: AC current into inp
 *    at 16 MHz with clk low (reset) and clk high (resolved); cin_ff = larger.
-* Prints offset_mv, offset_sigma_mv, offset_mean_mv, tdec_ns, cin_ff,
+* Prints offset_mv, offset_sigma_mv (and offset_sigma_u_mv, unbiased), offset_mean_mv, tdec_ns, cin_ff,
 * cin_reset_ff, cin_eval_ff, power_uw (one comparator at 64 MHz).
 
 .param vcmq  = 0.65
@@ -121,6 +121,10 @@ echo "offsets_mv: $&offsmv"
 echo "offset_mv = $&offmv"
 echo "offset_sigma_mv = $&somv"
 echo "offset_mean_mv = $&momv"
+* the same spread divided by c4(12) = 0.9776, so that its mean over mismatch samples estimates sigma
+* without the small-sample bias (the mismatch row takes that mean over 8 samples: 96 comparators)
+let sumv = somv/0.9776
+echo "offset_sigma_u_mv = $&sumv"
 * ---- 2) decision time of x1 at its offset +- 2 mV
 let v1 = off1 + 2m
 alter vd1 = $&v1

@@ -12,8 +12,11 @@ von xn outn 0
 iref vdda vbn 10u
 xmdc vbn vbc nd 0 sg13_lv_nmos w=2u l=0.5u m=3
 xmdm nd vbn 0 0 sg13_lv_nmos w=5.05u l=21u m=3
+* vbc branch as in cells/dac.sp: cascode replica on R_x (the bench's 3.3 uA is ideal, so I*R_x here
+* follows the rppd corner, where in the DAC it is constant)
 ivc vdda vbc 3.3u
-xmvc vbc vbc 0 0 sg13_lv_nmos w=0.5u l=4.5u
+xmvc vbc vbc rx 0 sg13_lv_nmos w=2u l=0.5u
+xrvc rx 0 0 rppd w=1u l=292u
 * clkd: 64 MHz, 50 %; d changes 1 ns before each clkd rise (data 1,1,0,0,1,...)
 vck clkd 0 pulse(0 {vddd} 4n 50p 50p 7.7625n 15.625n)
 vd  d 0 pulse(0 {vddd} 2.5n 50p 50p 31.2n 62.5n)

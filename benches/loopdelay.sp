@@ -18,6 +18,7 @@ loopdelay -- clk rise to DAC differential current settled within 2 % of a full-s
 * delay = clk rise (50 %) to the last time |i_d - i_final| > 2 % of the full-scale step, where
 * i_d = i(outp) - i(outn), i_final its value late in the same pulse (each pulse starts from the
 * RZ zero) and the full-scale step |i_final| of the all-cell samples. delay_ns is the worst of the four.
+* Also printed: clke_qd_skew_ns, the gating clock's margin after the retimed bit (design review V10).
 vdda  vdda  0 {vdd}
 vddq  vddq  0 {vddd}
 vddc  vddc  0 {vddd}
@@ -48,8 +49,16 @@ einn inn vcmq vd 0 -0.5
 xq inp inn clkc q6 q5 q4 q3 q2 q1 q0 vcmq iladn vddq vdda 0 quantizer
 xck clk clkc clkd vddc 0 clockgen
 xd outp outn q6 q5 q4 q3 q2 q1 q0 qr6 qr5 qr4 qr3 qr2 qr1 qr0 clkd idacn vddl vdda 0 dac
+* the logic's load on qr, as in the top cell (route and pins, 50 fF each: design review V10)
+xcq6 qr6 0 cparasitic c=50f
+xcq5 qr5 0 cparasitic c=50f
+xcq4 qr4 0 cparasitic c=50f
+xcq3 qr3 0 cparasitic c=50f
+xcq2 qr2 0 cparasitic c=50f
+xcq1 qr1 0 cparasitic c=50f
+xcq0 qr0 0 cparasitic c=50f
 .option method=gear reltol=1e-4 rshunt=1e12 itl1=500
-.save v(thr) i(vop) i(von) v(clk) v(clkc) v(clkd) v(q6) v(q3) v(q0) v(qr6) v(qr0) v(qr3) i(vddc) i(vddl) i(vdda) v(vddc)
+.save v(xd.clke) v(xd.qd3) v(xd.qd6) v(xd.qd0) v(thr) i(vop) i(von) v(clk) v(clkc) v(clkd) v(q6) v(q3) v(q0) v(qr6) v(qr0) v(qr3) i(vddc) i(vddl) i(vdda) v(vddc)
 .control
 tran 5p 221.750n 0 20p
 let vck = v(clk)/v(vddc)
@@ -107,6 +116,23 @@ echo "tdec_2mv_fall_ns = $&tdec_fall_ns"
 echo "ifs_ua = $&ifs_ua"
 echo "imid_rise_ua = $&imid_rise_ua"
 echo "imid_fall_ua = $&imid_fall_ua"
+* gating-clock margin (design review V10): clke rising after the flip-flop output qd that the cell
+* takes, at the four measured edges (qd3 rising, qd3 falling, qd6 rising, qd0 falling); the smallest
+* is clke_qd_skew_ns (> 0: the cell never starts its pulse with the old bit)
+let vce = v(xd.clke)/v(vddc)
+let vd3 = v(xd.qd3)/v(vddc)
+let vd6 = v(xd.qd6)/v(vddc)
+let vd0 = v(xd.qd0)/v(vddc)
+meas tran tea when vce=0.5 rise=1 from=$&ta
+meas tran teb when vce=0.5 rise=1 from=$&tb
+meas tran tec when vce=0.5 rise=1 from=$&tc
+meas tran ted when vce=0.5 rise=1 from=$&td
+meas tran tka when vd3=0.5 rise=1 from=$&ta
+meas tran tkb when vd3=0.5 fall=1 from=$&tb
+meas tran tkc when vd6=0.5 rise=1 from=$&tc
+meas tran tkd when vd0=0.5 fall=1 from=$&td
+let clke_qd_skew_ns = min(min(tea - tka, teb - tkb), min(tec - tkc, ted - tkd))*1e9
+echo "clke_qd_skew_ns = $&clke_qd_skew_ns"
 * clkd pulse width (one chain for both edges) in the first measured period
 meas tran tdfa when vcd=0.5 fall=4
 let clkd_pw_ns = (tdfa - tda)*1e9

@@ -1,8 +1,9 @@
 """typical bench (command): the whole modulator on transistors at one corner (tt in sign-off).
 
-1. Its own code search: AC of the top cell with the clock held low over the bank codes at this
-   corner's supply and temperature, picking the code nearest fs/4 + 0.1 % (benches share no
-   results).
+1. The product's code (design review V8): the tuning table's entry for this corner's process,
+   from the AC of the top cell with the clock held low at 27 C and 1.2 V, the code nearest
+   fs/4 + 0.1 %, as the trim bench builds it (its own search: benches share no results). The
+   transient then runs at the corner's own supply and temperature with that code.
 2. A transient of the top cell: 64 MHz clock, a -6 dBFS coherent tone near 16.25 MHz,
    SETTLE periods to settle and PERIODS recorded, saving only q[6:0] and the supply currents.
 3. q[6:0] sampled at each falling clock edge (mid-window of qr, R6) -> bitstream.txt (q6..q0 per
@@ -10,12 +11,18 @@
    record from the transient; spectrum.png. Also counts samples where q was not stable for
    1.5 ns either side of the sampling edge (qr_unstable).
 
-Prints sndr_transistor_db, tone_dbfs, power_mw, code, run_time_s.
+Prints sndr_transistor_db, tone_dbfs, power_mw, code (and f0_table_27c_mhz), periods, run_time_s.
 
-Record: 128 settling + 1024 recorded periods, not 2048. Reason (design review R9): the top cell is
-~600 PSP devices through OSDI; measured here, each Newton iteration loads them in ~8 ms and a
-period takes ~100 time points at ~5 iterations, so ~3-4 s a period on one thread: 2176 periods
-would take two hours, past the 60 minutes the bench is allowed, and 1152 take about one hour.
+Record: 64 settling + 512 recorded periods in sign-off (all four corners in CI, one core each),
+2048 with `--periods 2048` (make corners, outside CI). Reason (design review R9; docs, "Cost of the
+whole-modulator transient"): the top cell is ~650 PSP devices through OSDI; each Newton iteration
+loads them in ~7-9 ms and a period takes ~100 accepted and ~27 rejected time points at ~4.2
+iterations, so ~4-5 s a period on one thread: 577 periods take ~45-50 minutes, 2112 periods about
+2.5 hours. No simulator setting tried cut that without changing the result (same note). 64 settling
+periods: the loop's NTF poles are at |p| ~ 0.4, and the circuit starts from its operating point.
+Operating point: from scratch it fails at ss_cold (and falls back to a transient operating point at
+tt), so the transient starts from the open-loop core's operating point at this code, given as
+.nodeset (found at 27 C, 1.2 V and carried to the corner, as the trim bench does).
 Integration: gear. A trapezoidal run stopped at 9.6 us with "timestep too small" in the bias
 block's PNP (design failures); gear ran through.
 """
@@ -30,18 +37,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dsm import runner, spectrum, trimsearch  # noqa: E402
 
 T = 1 / 64e6
-SETTLE = 128
-PERIODS = 1024            # not 2048: see the docstring (R9)
+SETTLE = 64
+PERIODS = 512             # sign-off's record (see the docstring); `--periods 2048` for make corners
 TONE_DBFS = -6.0
 FULL_SCALE_V = 0.8      # differential peak
-
-
-def search_code():
-    coarse = trimsearch.measure(list(range(0, 256, 16)) + [255], 5e6, 36e6, 1241, "search1")
-    c0 = trimsearch.pick(coarse)
-    fine = list(range(max(0, c0 - 16), min(255, c0 + 16) + 1))
-    table = trimsearch.measure(fine, 12e6, 21e6, 361, "search2")
-    return trimsearch.pick(table)
 
 
 def tran_deck(code, n_rec):
@@ -64,7 +63,7 @@ Ecm vcmb 0 vcm 0 1
 Vinp inp vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 0)
 Vinn inn vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 180)
 {tv}
-.option method=gear
+.option method=gear rshunt=1e12 itl1=500
 .save {' '.join(f'v(q{i})' for i in range(6, -1, -1))} i(vdda) i(vddd)
 .tran {T / 20:.6e} {t_stop:.6e} {t_start:.6e}
 .control
@@ -93,10 +92,20 @@ def sample(a, t_start, n_rec, vth, offset):
 
 
 def main():
+    import argparse
+    ap = argparse.ArgumentParser(description="whole-modulator transient at one corner")
+    ap.add_argument("--periods", type=int, default=PERIODS, help="recorded periods after settling")
+    n_rec = ap.parse_args().periods
     c = runner.corner()
     t0 = time.time()
-    code = search_code()
-    body, k, f_tone, t_start = tran_deck(code, PERIODS)
+    code, f0_table = trimsearch.product_code("table")
+    # operating point at t = 0 (the clock starts low): the open-loop core's, at this code, found at
+    # 27 C and 1.2 V and carried to the corner's supply and temperature, given as .nodeset (from
+    # scratch, the transient operating point failed at ss_cold: design failures)
+    seed = trimsearch.nodesets("op27", temp=27, vdd=1.2, code=code)
+    seed = trimsearch.nodesets("op", code=code, seed=seed)
+    body, k, f_tone, t_start = tran_deck(code, n_rec)
+    body = seed + "\n" + body
     text = runner.deck(body, "typical: whole modulator, transient", cells=trimsearch.CELLS)
     log, dt_tran = runner.run(text, "tran", outputs=["q.txt"])
     ia, idd = runner.need(runner.figures(log), "ia_a", "id_a")
@@ -104,9 +113,9 @@ def main():
     if a.shape[1] != 8:
         raise runner.RunError(f"q.txt: expected 8 columns, found {a.shape[1]}")
     vth = c["vddd"] / 2
-    bits = sample(a, t_start, PERIODS, vth, 0.0)
-    early = sample(a, t_start, PERIODS, vth, -1.5e-9)
-    late = sample(a, t_start, PERIODS, vth, +1.5e-9)
+    bits = sample(a, t_start, n_rec, vth, 0.0)
+    early = sample(a, t_start, n_rec, vth, -1.5e-9)
+    late = sample(a, t_start, n_rec, vth, +1.5e-9)
     unstable = int(np.sum(np.any(early != bits, axis=1) | np.any(late != bits, axis=1)))
     # thermometer order in a row: q6 .. q0
     lv = spectrum.level(bits)
@@ -135,12 +144,14 @@ def main():
         raise runner.RunError(f"matplotlib is needed for the spectrum plot: {e}") from e
     power = -(ia * c["vdd"] + idd * c["vddd"]) * 1e3
     print(f"code = {code}")
+    print(f"f0_table_27c_mhz = {f0_table / 1e6:.5f}")
     print(f"tone_hz = {f_tone:.1f}")
     print(f"tone_dbfs = {r['tone_dbfs']:.2f}")
     print(f"sndr_transistor_db = {r['sndr_db']:.2f}")
     print(f"power_mw = {power:.3f}")
     print(f"qr_unstable = {unstable}")
-    print(f"periods = {PERIODS}")
+    print(f"periods = {n_rec}")
+    print(f"settle_periods = {SETTLE}")
     print(f"tran_time_s = {dt_tran:.0f}")
     print(f"run_time_s = {time.time() - t0:.0f}")
 

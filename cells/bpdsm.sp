@@ -15,4 +15,13 @@ Xclk clk clkc clkd vddd vss clockgen
 Xres inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq iota vdda vddd vss resonator
 Xq qp qn clkc d6 d5 d4 d3 d2 d1 d0 vcmq ilad vddd vdda vss quantizer
 Xdac xn xp d6 d5 d4 d3 d2 d1 d0 q6 q5 q4 q3 q2 q1 q0 clkd idac vddd vdda vss dac
+* route to the logic and its input pins, an estimate until the top is drawn (design review V10:
+* 20-50 fF; the upper end taken), on the DAC's logic buffers
+Xcq6 q6 vss cparasitic c=50f
+Xcq5 q5 vss cparasitic c=50f
+Xcq4 q4 vss cparasitic c=50f
+Xcq3 q3 vss cparasitic c=50f
+Xcq2 q2 vss cparasitic c=50f
+Xcq1 q1 vss cparasitic c=50f
+Xcq0 q0 vss cparasitic c=50f
 .ends bpdsm

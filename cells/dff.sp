@@ -7,7 +7,7 @@
 * leakage of minimum devices at 105 C moves a ~2 fF node by a few mV in that time.
 * Known TSPC habit: for d = 0, qb dips for a few tens of ps at clk rising before n2 falls. In the
 * DAC that edge is masked: the cells take qr only after the gating clock clke, which follows clkd
-* by four stages (dac.sp), and the logic samples qr at clk falling.
+* by four stages (dac.sp), and the logic samples its buffered copy at clk falling.
 .subckt dff d clk q qb vddd vss
 * stage 1: p-C2MOS, n1 = !d while clk is low
 XMa1 a1 d   vddd vddd sg13_lv_pmos w=0.6u l=0.13u
@@ -21,7 +21,8 @@ XMb3 b2 clk vss  vss  sg13_lv_nmos w=0.6u l=0.13u
 XMc1 qb n2  vddd vddd sg13_lv_pmos w=0.6u l=0.13u
 XMc2 qb n2  c2   vss  sg13_lv_nmos w=0.6u l=0.13u
 XMc3 c2 clk vss  vss  sg13_lv_nmos w=0.6u l=0.13u
-* output buffer: q = d, drives the DAC cell's decoder and the qr wire to the logic (~20 fF)
+* output buffer: q = d, drives the DAC cell's decoder only (~3 fF; the logic's copy has its own
+* buffer in the DAC, from qb)
 XMqp q  qb vddd vddd sg13_lv_pmos w=1.2u l=0.13u
 XMqn q  qb vss  vss  sg13_lv_nmos w=0.6u l=0.13u
 .ends dff

@@ -131,16 +131,40 @@ def measure(codes, f_lo, f_hi, points, name, temp=None, vdd=None, seed=""):
     return out
 
 
-def table(name, temp=None, vdd=None, codes=range(256)):
-    """f0 at every code: a wide sweep at every 16th code, then each code over a window of +-8 %
-    around f0 interpolated from those (1/f0 is nearly linear in the code), 161 points."""
-    coarse_codes = sorted(set(list(range(0, 256, 16)) + [255]))
-    coarse = measure(coarse_codes, 5e6, 36e6, 1241, name + "_coarse", temp, vdd)
-    cc = np.array([r[0] for r in coarse], dtype=float)
-    inv = np.array([1.0 / r[1] for r in coarse])
+def coarse(name, temp=None, vdd=None):
+    """f0 at every 16th code (and 255) over a wide window (5-36 MHz): the first step of a table."""
+    codes = sorted(set(list(range(0, 256, 16)) + [255]))
+    return measure(codes, 5e6, 36e6, 1241, name + "_coarse", temp, vdd)
+
+
+def fine(rough, name, temp=None, vdd=None, codes=range(256)):
+    """f0 at each of codes over a window of +-8 % around the f0 interpolated from the coarse
+    table rough (1/f0 is nearly linear in the code), 161 points."""
+    cc = np.array([r[0] for r in rough], dtype=float)
+    inv = np.array([1.0 / r[1] for r in rough])
     codes = list(codes)
     pred = 1.0 / np.interp(np.array(codes, dtype=float), cc, inv)
     return measure(codes, list(pred * 0.92), list(pred * 1.08), 161, name, temp, vdd)
+
+
+def table(name, temp=None, vdd=None, codes=range(256)):
+    """f0 at every code: coarse(), then fine() at each code."""
+    return fine(coarse(name, temp, vdd), name, temp, vdd, codes)
+
+
+def product_code(name):
+    """The product's code at this corner's process (design review V8): the tuning table is built
+    at 27 C and 1.2 V, and its entry is the code nearest fs/4 + 0.1 %. f0 falls monotonically with
+    the code, so the fine step is taken only at the 25 codes around the coarse pick, with the same
+    windows as the whole table's: the same code as the table's entry (the trim bench builds all 256).
+    Returns (code, f0 at 27 C of that code)."""
+    rough = coarse(name, temp=27, vdd=1.2)
+    c0 = pick(rough)
+    near = fine(rough, name, temp=27, vdd=1.2, codes=range(max(0, c0 - 12), min(255, c0 + 12) + 1))
+    code = pick(near)
+    if code in (near[0][0], near[-1][0]) and code not in (0, 255):
+        raise runner.RunError(f"{name}: the table's code {code} lies at the edge of the searched window")
+    return code, dict((r[0], r[1]) for r in near)[code]
 
 
 def pick(table, aim=AIM * FS4):

@@ -1,0 +1,82 @@
+dac_mm -- the seven DAC cells' currents in one mismatch sample, against their mean
+* levels above the leaf cells (the harness supplies the leaves)
+.include cells/dac.sp
+* The DAC of cells/dac.sp (retiming flip-flops, gating clock, its own bias and cancelling sources)
+* with its outputs held at the virtual-ground CM (0.72 V) by 0 V sources, iref an ideal 10 uA (the
+* bias block's common error is a gain error of all cells, not a cell error). The decisions step
+* through the thermometer codes n = 0..7, one a period (q_k = 1 for k < n), each set 3 ns before
+* the clkd edge that takes it. id = i(outp) - i(outn) with n cells on is (2n - 7) I_u plus the
+* offset of the cancelling sources, so cell k's current is I_u,k = (id(n = k+1) - id(n = k)) / 2,
+* the offset dropping out. id is read 6 ns after each clkd rise (settled: loop delay < 2.5 ns).
+* Prints iu0_ua .. iu6_ua, iu_mean_ua, iu_sigma_pct = sample standard deviation of the seven
+* over their mean (%) (and iu_sigma_u_pct, the same over c4(7), unbiased), iu_maxerr_pct = the largest |I_u,k - mean| / mean (%).
+* Budget (architecture and budgets, section 3): sigma(I_u)/I_u <= 0.3 %.
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vxp xp 0 0.72
+vxn xn 0 0.72
+vop xp outp 0
+von xn outn 0
+iref vdda iref 10u
+vck clkd 0 pulse(0 {vddd} 2n 50p 50p 7.7625n 15.625n)
+* q_k rises at (k+1) T - 3 ns: before edge k+1, while clkd is low
+vq0 q0 0 pwl(0 0 12.575n 0 12.625n {vddd})
+vq1 q1 0 pwl(0 0 28.200n 0 28.250n {vddd})
+vq2 q2 0 pwl(0 0 43.825n 0 43.875n {vddd})
+vq3 q3 0 pwl(0 0 59.450n 0 59.500n {vddd})
+vq4 q4 0 pwl(0 0 75.075n 0 75.125n {vddd})
+vq5 q5 0 pwl(0 0 90.700n 0 90.750n {vddd})
+vq6 q6 0 pwl(0 0 106.325n 0 106.375n {vddd})
+xd outp outn q6 q5 q4 q3 q2 q1 q0 qr6 qr5 qr4 qr3 qr2 qr1 qr0 clkd iref vddd vdda 0 dac
+.option method=gear reltol=1e-4 rshunt=1e12
+.save i(vop) i(von)
+.control
+tran 10p 128n 0 20p
+let id = i(vop) - i(von)
+* id with n cells on, at 2 ns + n T + 6 ns
+meas tran i0 find id at=8.000n
+meas tran i1 find id at=23.625n
+meas tran i2 find id at=39.250n
+meas tran i3 find id at=54.875n
+meas tran i4 find id at=70.500n
+meas tran i5 find id at=86.125n
+meas tran i6 find id at=101.750n
+meas tran i7 find id at=117.375n
+let iu = vector(7)
+let iu[0] = (i1 - i0)/2
+let iu[1] = (i2 - i1)/2
+let iu[2] = (i3 - i2)/2
+let iu[3] = (i4 - i3)/2
+let iu[4] = (i5 - i4)/2
+let iu[5] = (i6 - i5)/2
+let iu[6] = (i7 - i6)/2
+let iu = abs(iu)*1e6
+let m = mean(iu)
+let dev = iu - m
+let s = sqrt(mean(dev*dev)*7/6)
+let iu_mean_ua = m
+let iu_sigma_pct = 100*s/m
+let iu_maxerr_pct = 100*vecmax(abs(dev))/m
+let iu0_ua = iu[0]
+let iu1_ua = iu[1]
+let iu2_ua = iu[2]
+let iu3_ua = iu[3]
+let iu4_ua = iu[4]
+let iu5_ua = iu[5]
+let iu6_ua = iu[6]
+echo "iu0_ua = $&iu0_ua"
+echo "iu1_ua = $&iu1_ua"
+echo "iu2_ua = $&iu2_ua"
+echo "iu3_ua = $&iu3_ua"
+echo "iu4_ua = $&iu4_ua"
+echo "iu5_ua = $&iu5_ua"
+echo "iu6_ua = $&iu6_ua"
+echo "iu_mean_ua = $&iu_mean_ua"
+echo "iu_sigma_pct = $&iu_sigma_pct"
+echo "iu_maxerr_pct = $&iu_maxerr_pct"
+* the spread divided by c4(7) = 0.9594, so that its mean over mismatch samples estimates sigma without
+* the small-sample bias (the mismatch row takes that mean over 8 samples: 56 cells)
+let iu_sigma_u_pct = iu_sigma_pct/0.9594
+echo "iu_sigma_u_pct = $&iu_sigma_u_pct"
+.endc
+.end

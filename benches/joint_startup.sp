@@ -1,0 +1,63 @@
+joint_startup -- the whole analog core from one supply ramp: bias and resonator start together
+* levels above the leaf cells (the harness supplies the leaves)
+.include cells/capbank.sp
+.include cells/resonator.sp
+.include cells/quantizer.sp
+.include cells/dac.sp
+.include cells/bpdsm.sp
+* The top cell bpdsm with its own bias block (no ideal current or reference anywhere): vdda and
+* vddd ramp from 0 V in 1 us, no .ic, no uic (the t = 0 point is the all-zero state of zero
+* supplies). The input sits at the top's own vcm (an ideal driver buffers it, as the receiver's
+* driver does); the clock is held low (comparators in reset, DAC at its return-to-zero state), so
+* this is the start of bias, references and resonator together (design review V6); the clocked
+* loop's start is the settling of the `typical` bench. Code 128 (the bank bits ramp with vddd).
+* Figures at 8 us (the bias settles in ~2-3 us: bias_startup): the references, the OTA output CM
+* against vocm, the virtual-ground CM against vcm, the differential V_o, and the supply current.
+* startup_ok = 1 when vocm, vcmq, vcm are within 50 mV of 0.60 / 0.65 / 0.72 V, the V_o CM within
+* 100 mV of vocm (the ota_startup bound), X within 100 mV of vcm, and |V_o,dm| < 50 mV.
+vdda vdda 0 pwl(0 0 1u {vdd})
+vddd vddd 0 pwl(0 0 1u {vddd})
+vclk clk 0 0
+xdut inp inn clk t7 0 0 0 0 0 0 0 q6 q5 q4 q3 q2 q1 q0 vcm vdda vddd 0 bpdsm
+ecm vcmb 0 vcm 0 1
+rip vcmb inp 1m
+rin vcmb inn 1m
+vt7 t7 0 pwl(0 0 1u {vddd})
+.option method=gear reltol=1e-4
+.save v(vcm) v(xdut.vocm) v(xdut.vcmq) v(xdut.xp) v(xdut.xn) v(xdut.xres.outp) v(xdut.xres.outn) i(vdda) i(vddd)
+.control
+tran 5n 8u 0 10n
+let ocm = (v(xdut.xres.outp) + v(xdut.xres.outn))/2
+let xcm = (v(xdut.xp) + v(xdut.xn))/2
+let odm = v(xdut.xres.outp) - v(xdut.xres.outn)
+meas tran vocm find v(xdut.vocm) at=8u
+meas tran vcmq find v(xdut.vcmq) at=8u
+meas tran vcm find v(vcm) at=8u
+meas tran vo_cm find ocm at=8u
+meas tran x_cm find xcm at=8u
+meas tran vo_dm find odm at=8u
+meas tran ia find i(vdda) at=8u
+meas tran id find i(vddd) at=8u
+let vo_cm_err_mv = (vo_cm - vocm)*1000
+let x_cm_err_mv = (x_cm - vcm)*1000
+let vo_dm_mv = vo_dm*1000
+let idle_ua = -(ia + id)*1e6
+echo "vocm_v = $&vocm"
+echo "vcmq_v = $&vcmq"
+echo "vcm_v = $&vcm"
+echo "vo_cm_v = $&vo_cm"
+echo "x_cm_v = $&x_cm"
+echo "vo_cm_err_mv = $&vo_cm_err_mv"
+echo "x_cm_err_mv = $&x_cm_err_mv"
+echo "vo_dm_mv = $&vo_dm_mv"
+echo "idle_supply_ua = $&idle_ua"
+let ok = (abs(vocm - 0.60) lt 0.05)*(abs(vcmq - 0.65) lt 0.05)*(abs(vcm - 0.72) lt 0.05)
+let ok = ok*(abs(vo_cm_err_mv) lt 100)*(abs(x_cm_err_mv) lt 100)*(abs(vo_dm_mv) lt 50)
+echo "startup_ok = $&ok"
+* time at which the V_o CM last entered 20 mV of its final value
+let eo = abs(ocm - vo_cm)
+meas tran tset when eo=0.02 fall=last
+let tstart_us = tset*1e6
+echo "tstart_us = $&tstart_us"
+.endc
+.end

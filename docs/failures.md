@@ -102,3 +102,19 @@ where it is listed). Figures come from the block benches named, at the corner na
   block's PNP (pnpMPA of the bandgap) under trapezoidal integration, which had looked 5-25 %
   faster on short runs. Fix: back to gear, which ran 288 periods through; the bandgap's loop
   stability in a long transient is still to be checked on its own.
+
+## Crossed corners and the whole circuit (session of 2026-12-20)
+- **Loop delay 2.52 ns at slow transistors, fast passives, 105 C, 1.08 V** (crossed corner sf_hot,
+  `signoff sim signoff/crossed.toml loopdelay --corner sf_hot`), against 2.5 ns (design review V9).
+  Cause: the cascode bias was a weak diode (0.5u/4.5u) at I_u/2, whose Vgs grows with the current
+  more than the switch's and cascode's: the sinks' drains sat at 0.355 V there (0.21 V at ss_cold),
+  leaving the cascodes 0.15 V of Vds. Each switching dips the switch node ~50 mV (both switches
+  of a half are off for a moment, since an NMOS switch with its source at ~0.5 V conducts only
+  for gates above ~0.95 V), which pushed the cascode out of saturation; the sink's drain (~40 fF of
+  the long 5u/21u sink) then recovered through the cascode's weak-inversion gm with tau ~0.5 ns:
+  a +2.7 % tail 0.5 ns after the edge. A 10 fF or 20 fF capacitor on the switch node (to soften the
+  dip) made it no better (2.49 and 2.66 ns). Fix: the cascode bias is a replica of the cascode on an
+  rppd resistor R_x carrying I_u/2, so the sinks' drains sit at (I_u/2) R_x ~ 0.25 V at every corner
+  (I_u follows 1/R_rppd, so the product is constant): sf_hot 2.115 ns, ss_hot 2.165 ns (was 2.332),
+  ss_cold 2.028 ns (was 1.938: the cascode has a little less Vds there), runs of
+  `signoff sim ... loopdelay --corner X --samples 0` on 2026-12-20.
