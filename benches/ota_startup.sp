@@ -2,16 +2,17 @@ ota_startup -- the OTA in its resonator network reaches its operating point from
 * levels above the leaf cells (the harness supplies the leaves)
 .include cells/capbank.sp
 .include cells/resonator.sp
-* Supplies, bias current and the reference levels ramp from 0 V together in 1 us (the bias block
-* brings vcm, vocm, vcmq up with the supply); no .ic, no uic: the t = 0 point is the all-zero
-* state of zero supplies. Code 128. Figures at 5 us: V_o, X, Y common modes and the error of
-* the V_o CM against vocm.
+* Supplies ramp from 0 V in 1 us; the bias cell (its own start-up) brings iota (the OTA's ibias),
+* vocm, vcmq and vcm up with them, as in the circuit; the input driver holds inp/inn at vcm
+* (buffered). No .ic, no uic: the t = 0 point is the all-zero state of zero supplies. Code 128.
+* Figures at 5 us: V_o, X, Y common modes, the error of the V_o CM against vocm, and ibias.
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
-vocm vocm 0 pwl(0 0 1u 0.6)
-vcmq vcmq 0 pwl(0 0 1u 0.65)
-vcm  cm   0 pwl(0 0 1u 0.72)
-ib   vdda ibias pwl(0 0 1u 10u)
+xb idac ilad iota vcm vocm vcmq vdda 0 bias
+xdi idac idac 0 0 sg13_lv_nmos w=4u l=2u
+xdl ilad ilad 0 0 sg13_lv_nmos w=4u l=2u
+vmo iota ibias 0
+edrv cm 0 vcm 0 1
 rip  cm inp 1m
 rin  cm inn 1m
 vt7 t7 0 pwl(0 0 1u {vddd})
@@ -19,7 +20,7 @@ xdut inp inn xp xn qp qn t7 0 0 0 0 0 0 0 vocm vcmq ibias vdda vddd 0 resonator
 cinp qp 0 0.1p
 cinn qn 0 0.1p
 .option method=gear reltol=1e-4
-.save v(xp) v(xn) v(xdut.outp) v(xdut.outn) v(xdut.yp) v(xdut.yn) v(qp) v(qn) i(vdda)
+.save i(vmo) v(vocm) v(xp) v(xn) v(xdut.outp) v(xdut.outn) v(xdut.yp) v(xdut.yn) v(qp) v(qn) i(vdda)
 .tran 2n 5u 0 2n
 .control
 run
@@ -32,7 +33,11 @@ meas tran x_cm find xcm at=5u
 meas tran y_cm find ycm at=5u
 meas tran vo_dm_mv find odm at=5u
 meas tran t_settle when ocm=0.55 rise=1
-let err = (vo_cm-0.6)*1000
+meas tran vocm_ref find v(vocm) at=5u
+meas tran ib_a find i(vmo) at=5u
+let ibu = ib_a*1e6
+echo "startup_ibias_ua = $&ibu"
+let err = (vo_cm-vocm_ref)*1000
 echo "startup_vocm_err_mv = $&err"
 let tset = t_settle*1e6
 echo "startup_t_us = $&tset"

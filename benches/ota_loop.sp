@@ -1,0 +1,81 @@
+ota_loop -- the OTA's differential and common-mode loops, closed in the resonator network, on the bias cell
+* levels above the leaf cells (the harness supplies the leaves)
+.include cells/capbank.sp
+.include cells/resonator.sp
+* The resonator (code 128) runs from the bias cell: its OTA takes iota (constant-gm), the network
+* takes vocm, vcmq and vcm (inputs inp/inn held at vcm). idac and ilad sink into dummy NMOS diodes.
+* Neither loop can be opened without editing the resonator, so both are judged by closed-loop steps:
+*  DM: a 10 uA differential current step into X (the DAC's own disturbance) at 5 ns. X's voltage is
+*   v_X = I/(s C (1+T)) (C = C_x + C_n): a step of I/(C w_t) shaped by the loop. For a two-pole
+*   loop T = w_t/(s(1+s/p2)) the overshoot of v_X over its plateau is 47 / 34 / 23 / 15 / 7 % at
+*   PM 45 / 50 / 55 / 60 / 65 deg (zero at p2 in v_X): PM >= 55 deg <-> overshoot <= 23 %.
+*   The plateau is read 4 ns after the step (loop settled; V_o then ramps at I/C_n, and
+*   v_X moves with it only by V_o/A0).
+*  CM: a 10 mV step of vocm at 15 ns (the CM loop's reference input): V_o's CM follows through
+*   T_cm/(1+T_cm), whose overshoot is 23 / 18 / 13 / 9 / 5 % at PM 45..65 deg:
+*   PM >= 55 deg <-> overshoot <= 13 %. Settling to +-1 mV (10 %) and the static CM error are printed.
+.param code = 128
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xb idac ilad iota vcm vocm_b vcmq vdda 0 bias
+xdi idac idac 0 0 sg13_lv_nmos w=4u l=2u
+xdl ilad ilad 0 0 sg13_lv_nmos w=4u l=2u
+vmo iota ibias 0
+vst vocm vocm_b pwl(0 0 15n 0 15.05n 10m)
+vt7 t7 0 {vddd*(floor(code/128)-2*floor(code/256))}
+vt6 t6 0 {vddd*(floor(code/64)-2*floor(code/128))}
+vt5 t5 0 {vddd*(floor(code/32)-2*floor(code/64))}
+vt4 t4 0 {vddd*(floor(code/16)-2*floor(code/32))}
+vt3 t3 0 {vddd*(floor(code/8)-2*floor(code/16))}
+vt2 t2 0 {vddd*(floor(code/4)-2*floor(code/8))}
+vt1 t1 0 {vddd*(floor(code/2)-2*floor(code/4))}
+vt0 t0 0 {vddd*(floor(code/1)-2*floor(code/2))}
+xdut inp inp xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq ibias vdda vddd 0 resonator
+* the input driver holds inp/inn at vcm (a buffer: R_in's current must not load the reference)
+edrv inp 0 vcm 0 1
+cinp qp 0 0.1p
+cinn qn 0 0.1p
+ixp 0 xp pwl(0 0 5n 0 5.02n 10u)
+ixn xn 0 pwl(0 0 5n 0 5.02n 10u)
+.option method=gear reltol=1e-4
+* the bias cell's operating point fails gmin and source stepping at ss_cold without these (as in loopdelay, trim)
+.option rshunt=1e12 itl1=500
+.nodeset v(xdut.outp)=0.6 v(xdut.outn)=0.6 v(xp)=0.72 v(xn)=0.72 v(xdut.yp)=0.72 v(xdut.yn)=0.72
+.save v(xp) v(xn) v(xdut.outp) v(xdut.outn) v(vocm) i(vmo) v(vcm)
+.tran 2p 60n 0 5p
+.control
+run
+let xd = v(xp)-v(xn)
+let ocm = (v(xdut.outp)+v(xdut.outn))/2
+meas tran ibias_a find i(vmo) at=4n
+meas tran vocm0 find v(vocm) at=4n
+meas tran ocm0 find ocm at=4n
+meas tran xd0 find xd at=4.9n
+meas tran xdpk max xd from=5n to=7n
+meas tran xd7 find xd at=7n
+meas tran xd9 find xd at=9n
+* time of the peak, and the slow part (network) extrapolated back to it from 7-9 ns
+let win = (time ge 5n)*(time le 7n)
+let tsel = (xd ge xdpk*0.999999)*win*time
+let tpk = vecmax(tsel)
+let xdpl = xd7 - (xd9-xd7)/2n*(7n-tpk)
+let ib = ibias_a*1e6
+echo "ibias_ua = $&ib"
+let cmerr = (ocm0-vocm0)*1000
+echo "cm_err_mv = $&cmerr"
+let dmov = 100*(xdpk-xdpl)/(xdpl-xd0)
+let dmpl = (xdpl-xd0)*1000
+echo "dm_plateau_mv = $&dmpl"
+echo "dm_overshoot_pct = $&dmov"
+meas tran ocm1 find ocm at=14.9n
+meas tran ocmf find ocm at=60n
+meas tran ocmpk max ocm from=15n to=60n
+let cmov = 100*(ocmpk-ocmf)/(ocmf-ocm1)
+echo "cm_overshoot_pct = $&cmov"
+let cmdev = abs(ocm-ocmf) gt 0.1*abs(ocmf-ocm1)
+* last time the CM is outside +-10 % of its step
+let tlast = vecmax(cmdev*time)
+let cmst = (tlast-15n)*1e9
+echo "cm_settle_ns = $&cmst"
+.endc
+.end
