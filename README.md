@@ -24,7 +24,7 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 
 | block | file | what it is |
 |---|---|---|
-| ota | cells/ota.sp | two-stage Miller amplifier, NMOS input pair, resistive CM feedback |
+| ota | cells/ota.sp | two-stage Miller amplifier: NMOS pair into a folded cascode, PMOS second stage, resistive CM sense and CMFB (datasheet: docs/ota.md) |
 | capbank | cells/capbank.sp | 8-bit binary MIM bank with its switches |
 | resonator | cells/resonator.sp | single-op-amp resonator: R_in, R_n ∥ C_n, C_p, cross-coupled R_p, tap C_q/R_q |
 | comparator | cells/comparator.sp | StrongARM with signal and reference pairs, NAND SR latch |
@@ -66,7 +66,7 @@ documents, the reasons in signoff/pending and the typical bench's time-out (90 t
 The transistor run (`typical`): code 115 from its own AC search; tone 16.31250 MHz at -6.58 dBFS in the output; SNDR 38.54 dB in 15-17 MHz over 1024 recorded periods after 128 settling periods; supply power 2.249 mW averaged over the record; q[6:0] stable 1.5 ns either side of every sampling edge in 1024 of 1024 samples; transient 81 min, whole bench 86 min on one thread (run ci-89fc5c4). The record is 1024 periods, not 2048: 2176 periods would take about two hours (design review R9; the reason is in benches/typical.py). Spectrum: docs/spectrum_tt.png (written by benches/typical.py in that run).
 
 Block figures at tt, from the block benches (no row) run while designing with
-`signoff sim signoff/achbpdsm.toml BENCH --corner tt` on 2026-12-19, not part of the CI run: OTA A0 47.5 dB, GBW 810 MHz, 1.6 mA (ota_ac);
+`signoff sim signoff/achbpdsm.toml BENCH --corner tt` on 2026-12-19, not part of the CI run: OTA A0 47.5 dB, GBW 810 MHz, 1.6 mA (ota_ac; superseded by the folded-cascode OTA of 2026-12-20: docs/ota.md);
 comparator offset sigma 6.5 mV, decision 0.34 ns at 2 mV (0.63 ns at ss_cold) (comparator);
 quantizer 0.10 mW; DAC I_u 6.61 uA, sigma(I_u)/I_u 0.23 % over 16 seeds (dac_cell); bias 0.106 mW,
 idac*R_rppd 262.6-266.0 mV over the four corners (bias_startup).

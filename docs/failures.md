@@ -10,8 +10,7 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **A0 only 44-45 dB.** Cause: the stage-1 output CM (the stage-2 NMOS's Vgs, ~0.45 V) left the
   NMOS input pair at Vds ~0.2 V, and sg13_lv gm/gds is ~15 at L = 0.5 um. Fix, partial: narrower
   stage-2 NMOS (Vgs ~0.6 V) and a small cross-coupled PMOS pair on the stage-1 outputs.
-  Still open: A0 42.5-50 dB over corners against the 60 dB budget (ota_ac); listed in
-  signoff/pending under q_loaded, whose ss_hot miss it causes.
+  Superseded by the folded-cascode first stage (the cross-coupled pair is gone; below).
 - **Latch at power-up (a reviewer's case):** at ss_cold the operating point fell to V_o CM 0.06 V,
   X 0.30 V, input pair off. Cause: nothing pulled the stage-1 outputs down while X was below Vth.
   Fix: a detector on the output CM sense drives a start-up node that pulls the stage-1 outputs
@@ -28,6 +27,37 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **Second DC solution at ss_hot, code 255** (V_o 0.22 V, X 0.41 V). Cause: at 105 C the
   detector's subthreshold current beat the weak start-up pull-up. Fix: pull-up 0.3/4 um, detector
   2/0.5 um; the operating point lands on V_o 0.664 V there.
+
+- **A0 stuck at 42.5-50 dB (review V1).** Cause: a simple NMOS pair into PMOS loads gives
+  gm/gds ~15-25 (A1 ~24 dB), and the 10 k load caps stage 2 at ~20 dB. Fix: a cascoded first stage.
+  A telescopic stage (NMOS cascode + PMOS cascoded loads) under an NMOS second stage squeezed
+  the pair to nothing at fast/hot (o1 = Vgs2 falls with Vgs1); under a PMOS second stage
+  (o1 = vdda - Vsg2) it reached 63 dB at tt but only 47-56 dB at ss_cold and 36 dB at ss_hot:
+  o1 - tail was 0.21 V at 1.08 V for two devices (ota_ac). Final fix: folded cascode (pair at
+  Vds ~0.5 V) with a PMOS second stage: A0 65.4 dB tt, 66.7 ss_cold, 68.0 ff_cold, 59.1 ss_hot
+  (ota_ac on the bias cell). Still open: ss_hot 0.9 dB short, crossed hot corners 52.7-55.4 dB
+  (the pair's and the top sources' gds and the 0.15 um stage-2 PMOS at 105 C); signoff/pending.
+- **Phase margin lost to the second stage's gate (PMOS stage 2).** 80/0.2 um PMOS put ~0.15 pF on
+  o1 and a widened NMOS cascode (24/0.5) on the old telescopic node cost 9 deg. Fix: stage-2 PMOS
+  64/0.15 um, Rz 650 -> 870 ohm, Cc 0.22 -> 0.25 pF, top sources at L 0.5 (fold-node pole):
+  ota_ac PM 49 -> 59 deg at tt; DM step overshoot in the resonator 35 % -> 12.6 % (ota_loop).
+  Cascode (Ahuja) compensation into the cascode node oscillated (PM < 0 in ota_ac): dropped.
+- **CMFB pair offset ~30 mV.** Cause: the vocm-side device drained into vdda while the sense side
+  drained into the CMFB diode; at L 0.3 um DIBL unbalanced them. Fix: a matching diode on the
+  vocm side (mp_cd): output CM error 36 -> 11 mV at tt.
+- **CM loop: error against ringing.** The CM error is the mirror mismatch current over G_cm (the
+  o1 node's high gain does not help: KCL at o1 fixes the CMFB current). CMFB part 2x the diode:
+  11 mV error but 20 % overshoot of a vocm step at ff_cold; 1x: 3 % overshoot but -55 mV error at
+  ff_cold; 5/3x kept: +-20 mV (49 mV at ss_hot in the start-up bench), overshoot <= 11 %.
+- **ota_ac operating point failed at ss_cold on the bias cell** (gmin and source stepping, then a
+  latched root: outp 0.17 V, outn 1.05 V, pair half off). Causes: the bias cell's core at -40 C,
+  and the swing amplifier in the same deck. Fix: `.option rshunt=1e12 itl1=500`, .nodeset of the
+  intended levels, the DC feedback through 1 Mohm (1 Gohm read the pair's gate current, 0.44 V),
+  and the swing amplifier moved to its own bench (ota_swing).
+- **The loop-gain break cannot be placed inside the resonator without editing it** (another
+  helper's cell). Fix: the loops are judged by closed-loop steps in the resonator (ota_loop): a
+  differential current step into X (v_X overshoot) and a vocm step (V_o CM overshoot), with bounds
+  taken from a two-pole loop at PM = 55 deg (23 % and 13 %).
 
 ## Capacitor banks and resonator (cells/capbank.sp, capbank_bit.sp, resonator.sp)
 - **Q = 15.5 at tt, code 128, with the planned 20:39 ratio.** Cause, measured by taking pieces
