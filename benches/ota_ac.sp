@@ -59,6 +59,11 @@ meas ac a1_db find a1 at=1k
 meas ac gbw_hz when adb=0
 meas ac ph_ugf find ph at=gbw_hz
 let pm = ph_ugf + 180
+* input capacitance at inp with inn held (half of the pair's Cgs, all of Cgd and Cgb), at 100 MHz;
+* for a differential swing of X the pair's tail is still and a side sees up to twice this
+let yin = -i(vin)
+let cin = imag(yin)/(2*pi*frequency)*1e15
+meas ac cin_ff find cin at=100meg
 echo "pm_unity_deg = $&pm"
 let b = 0.85
 let lg = db(a*b)
