@@ -7,28 +7,29 @@
 * Stage 1: folded cascode -- NMOS pair into PMOS top sources (fixed mirror + CMFB part), PMOS
 *   cascodes down to o1, NMOS cascoded sinks. The pair keeps Vds ~0.5 V at every corner; a
 *   telescopic stage left pair + cascode ~0.21 V at ss, 1.08 V (design failures, OTA: gain).
-*   A1 = gm1 R_o1 ~45 dB at tt (ota_ac a1_db), 40 dB at ss_hot.
+*   A1 = gm1 R_o1 ~45 dB at tt (ota_ac a1_db), 41 dB at ss_hot, 32-37 dB at the crossed hot corners.
 * Stage 2: PMOS common source (o1 = vdda - Vsg2 ~0.45-0.65 V, inside the stage-1 stack's range),
-*   NMOS sinks. A2 = gm2 (10 k || ro2p || ro2n || 80 k) ~20 dB. A0 = A1 + A2 ~65 dB at tt.
+*   NMOS sinks. A2 = gm2 (10 k || ro2p || ro2n || 80 k) ~20 dB. A0 = A1 + A2: 65.4 dB tt, 60.2
+*   ss_hot, 66.0 ss_cold, 68.5 ff_cold; crossed 52.1 (ff_hot_lv) to 70.1 dB (ota_ac, bias cell).
 * Miller Cc (cap_cmim, bottom plate on the Rz side) with an rppd nulling resistor per side.
 * GBW = gm1/(2 pi Cc) with the resonator's load. gm1 follows iota, the constant-gm current
 *   (gm ~ 1/R_rppd); with Cc a MIM like C_n, GBW moves with the resonator's own 1/(R C): the
 *   ~2.1 f0/GBW pull keeps its sign and roughly its size over corners. Measured on the bias cell
-*   (ota_ac gbw_hz): 0.76 GHz tt; 0.54 ss_hot, 0.63 ss_cold, 1.06 ff_cold; crossed 0.64-0.89.
-*   Where GBW falls (ss_hot, -30 %) f0 untrimmed falls too (-21 %): f0/GBW moves by ~10 %, not 30 %.
+*   (ota_ac gbw_hz): 0.79 GHz tt; 0.56 ss_hot, 0.65 ss_cold, 1.08 ff_cold; crossed 0.69-0.91.
+*   Where GBW falls (ss_hot, -29 %) f0 untrimmed falls too (-21 %): f0/GBW moves by ~10 %, not 29 %.
 *   The pair runs in weak/moderate inversion (gm ~ I/(n kT/q)), so hot corners lose more gm than
-*   the constant-gm core restores: the spread 0.54-1.06 GHz is wider than 0.7-1.2 (pending).
+*   the constant-gm core restores: the spread 0.56-1.08 GHz is wider than 0.7-1.2 (pending).
 * CM loop: resistive sense (2 x 40 k), CMFB pair against vocm with matched diode loads, CMFB
 *   part of the top sources 5/3 x the CMFB diode. The CM error is (mirror mismatch current)/G_cm:
-*   +-20 mV over corners (ota_loop cm_err_mv); a larger CMFB share rings (failures note).
+*   -34..+23 mV over the locked corners (ota_loop cm_err_mv); a larger CMFB share rings (failures note).
 * Start-up: with V_o ~0 V (X pulled to ~0.3 V by the network, pair off, top sources pull the
 *   stage-1 outputs up, stage 2 off) the circuit can latch. The detector mn_sd (gate = output CM
 *   sense cms) is off while cms < Vth, so the weak mp_sw pulls su high: mn_k1/2 pull the stage-1
 *   outputs down (stage 2 on) and mp_su1/2 lift the outputs; once cms > ~Vth, mn_sd pulls su
 *   low and all start-up devices are off (~1 uA left in mp_sw).
 * Currents at tt (10 uA in): 10 (diode) + 2x200 (top sources: pair + cascode branches)
-*   + 2x500 (stage 2) + 60 (CMFB) + 10+10+10+20 (bias lines) ~1.52 mA; measured 1.56 mA,
-*   1.87 mW at 1.2 V (ota_ac ota_power_mw). 45 devices (36 before).
+*   + 2x500 (stage 2) + 60 (CMFB) + 10+10+10+20 (bias lines) ~1.52 mA; measured 1.55 mA,
+*   1.86 mW at 1.2 V (ota_ac ota_power_mw). 45 devices (36 before).
 .subckt ota inp inn outp outn vocm ibias vdda vss
 * --- bias: 10 uA in; the diode's gate line is the ibias pin itself (all NMOS mirrors: 2 um fingers, L 1 um)
 xmn_b   ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1       ; 10 uA reference diode, long L for matching
@@ -36,9 +37,9 @@ xmn_t1  tail  ibias vss vss sg13_lv_nmos w=40u l=1u ng=20     ; x20 -> 200 uA pa
 xmn_t4  pf    ibias vss vss sg13_lv_nmos w=2u l=1u ng=1       ; x1 -> 10 uA into the PMOS top-source diode
 xmp_bf  pf    pf    vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1   ; PMOS diode, 2 um fingers and L like the fixed top sources
 xmn_t5  vcp   ibias vss vss sg13_lv_nmos w=2u l=1u ng=1       ; x1 -> 10 uA into the PMOS cascode-gate diode
-xmp_cb  vcp   vcp   vdda vdda sg13_lv_pmos w=1u l=1u ng=1     ; weak PMOS diode: Vsg = Vth + ~0.5 V -> top sources keep 0.2-0.3 V
+xmp_cb  vcp   vcp   vdda vdda sg13_lv_pmos w=0.9u l=1u ng=1    ; weak PMOS diode: top sources keep 0.2-0.3 V (w 0.8-1.0 trades ss_hot against ff_hot_lv A0)
 xmp_t7  vcn   pf    vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1     ; 10 uA into the NMOS cascode-gate diode
-xmn_cn  vcn   vcn   vss vss sg13_lv_nmos w=0.5u l=1.5u ng=1      ; weak NMOS diode: Vgs = Vth + ~0.3 V -> bottom sinks keep ~0.2 V
+xmn_cn  vcn   vcn   vss vss sg13_lv_nmos w=0.7u l=1.5u ng=1    ; weak NMOS diode: sinks keep 0.15-0.3 V (w 0.5: cascode in triode at 105 C; w 1: sinks at -40 C)
 xmp_t6  nb    pf    vdda vdda sg13_lv_pmos w=4u l=0.5u ng=2     ; x2 of the PMOS diode -> 20 uA into the stage-2 sink diode
 xmn_sb  nb    nb    vss vss sg13_lv_nmos w=5u l=1.5u ng=1     ; NMOS diode for the stage-2 sinks (same L and finger)
 * --- stage 1: folded cascode. NMOS pair (100 uA a side) into the fold nodes f; PMOS top sources

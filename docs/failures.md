@@ -35,12 +35,16 @@ where it is listed). Figures come from the block benches named, at the corner na
   (o1 = vdda - Vsg2) it reached 63 dB at tt but only 47-56 dB at ss_cold and 36 dB at ss_hot:
   o1 - tail was 0.21 V at 1.08 V for two devices (ota_ac). Final fix: folded cascode (pair at
   Vds ~0.5 V) with a PMOS second stage: A0 65.4 dB tt, 66.7 ss_cold, 68.0 ff_cold, 59.1 ss_hot
-  (ota_ac on the bias cell). Still open: ss_hot 0.9 dB short, crossed hot corners 52.7-55.4 dB
-  (the pair's and the top sources' gds and the 0.15 um stage-2 PMOS at 105 C); signoff/pending.
+  (ota_ac on the bias cell).
+- **A0 59.1 dB at ss_hot, 52.9 at sf_hot.** Cause (operating point at sf_hot): the NMOS cascode
+  sat at Vds 0.155 V against Vdsat 0.23 V and the top sources at 0.27 against 0.29 V: at 105 C the
+  weak cascode-gate diodes' Vgs grows faster than the cascodes'. Fix: vcn diode 0.5 -> 0.7 um wide,
+  vcp diode 1.0 -> 0.9 um: ss_hot 60.2 dB, sf_hot 56.4, ss_cold 66.0 (w 1.0 on vcn lost 5 dB at
+  ss_cold). Still open: crossed hot corners 52.1-56.4 dB (signoff/pending).
 - **Phase margin lost to the second stage's gate (PMOS stage 2).** 80/0.2 um PMOS put ~0.15 pF on
   o1 and a widened NMOS cascode (24/0.5) on the old telescopic node cost 9 deg. Fix: stage-2 PMOS
   64/0.15 um, Rz 650 -> 870 ohm, Cc 0.22 -> 0.25 pF, top sources at L 0.5 (fold-node pole):
-  ota_ac PM 49 -> 59 deg at tt; DM step overshoot in the resonator 35 % -> 12.6 % (ota_loop).
+  ota_ac PM 49 -> 57 deg at tt; DM step overshoot in the resonator 35 % -> 14.7 % (ota_loop).
   Cascode (Ahuja) compensation into the cascode node oscillated (PM < 0 in ota_ac): dropped.
 - **CMFB pair offset ~30 mV.** Cause: the vocm-side device drained into vdda while the sense side
   drained into the CMFB diode; at L 0.3 um DIBL unbalanced them. Fix: a matching diode on the
@@ -48,7 +52,8 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **CM loop: error against ringing.** The CM error is the mirror mismatch current over G_cm (the
   o1 node's high gain does not help: KCL at o1 fixes the CMFB current). CMFB part 2x the diode:
   11 mV error but 20 % overshoot of a vocm step at ff_cold; 1x: 3 % overshoot but -55 mV error at
-  ff_cold; 5/3x kept: +-20 mV (49 mV at ss_hot in the start-up bench), overshoot <= 11 %.
+  ff_cold; 5/3x kept: -34..+23 mV over the locked corners, overshoot <= 12.2 % (ff_cold);
+  crossed sf_hot +51 mV and 14.3 % (signoff/pending).
 - **ota_ac operating point failed at ss_cold on the bias cell** (gmin and source stepping, then a
   latched root: outp 0.17 V, outn 1.05 V, pair half off). Causes: the bias cell's core at -40 C,
   and the swing amplifier in the same deck. Fix: `.option rshunt=1e12 itl1=500`, .nodeset of the

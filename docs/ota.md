@@ -4,63 +4,63 @@ Two-stage Miller OTA of the achbpdsm resonator. Ports: `inp inn outp outn vocm i
 (unchanged). NMOS input pair at X ≈ 0.72 V into a folded cascode (PMOS top sources, fixed mirror
 plus CMFB part, PMOS cascodes, NMOS cascoded sinks); PMOS common-source second stage with NMOS
 sinks; Miller C (MIM, 0.25 pF) with an rppd nulling resistor; resistive CM sense (2 × 40 k) and a
-CMFB pair against vocm; a start-up detector on the output CM (the R5 latch). 45 devices.
+CMFB pair against vocm; a start-up detector on the output CM (the R5 latch). 45 devices (36 before).
 
-All figures are ngspice runs through `signoff sim` on 2026-12-20, with ibias, vocm and the X level
-taken from the bias cell (constant-gm iota), commit of this datasheet. Locked corners from
-signoff/achbpdsm.toml, crossed corners from signoff/crossed.toml.
+All figures are ngspice runs through `signoff sim` on 2026-12-20, on the cell as committed with
+this datasheet, with ibias (the constant-gm current iota), vocm and the X level taken from the
+bias cell. Locked corners from signoff/achbpdsm.toml (tt, ss_hot, ss_cold, ff_cold), crossed corners
+from signoff/crossed.toml. Bold: short of the target (signoff/pending).
 
 ## Open loop, load 10 k to X and 0.4 pF per side (bench ota_ac)
 
-| corner | ibias (µA) | A0 (dB) | A1 (dB) | GBW (GHz) | PM β=1 / β=0.85 (°) | OTA power (mW) |
-|---|---|---|---|---|---|---|
-| tt | 10.00 | 65.4 | 45.0 | 0.764 | 58.8 / 66.7 | 1.87 |
-| ss_hot | 10.45 | **59.1** | 39.9 | **0.536** | 68.3 / 73.8 | 1.66 |
-| ss_cold | 7.05 | 66.7 | 47.2 | **0.626** | 64.2 / 71.1 | 1.11 |
-| ff_cold | 9.78 | 68.0 | 47.0 | 1.055 | 46.8 / 57.0 | 2.17 |
-| sf_cold | 9.08 | 66.2 | 46.6 | 0.790 | 52.5 / 59.7 | 1.41 |
-| sf_hot | 13.54 | **52.9** | 34.5 | **0.644** | 57.1 / 63.1 | 2.11 |
-| fs_cold | 7.59 | 68.7 | 47.7 | 0.884 | 57.0 / 68.6 | 1.73 |
-| fs_hot | 11.33 | **55.4** | 34.2 | 0.727 | 64.9 / 73.7 | 2.47 |
-| ff_hot_lv | 13.58 | **52.7** | 33.2 | 0.756 | 55.9 / 63.0 | 2.27 |
-| ss_cold_hv | 7.78 | 69.8 | 49.1 | 0.801 | 60.5 / 70.3 | 1.60 |
+| corner | ibias (µA) | A0 (dB) | A1 (dB) | GBW (GHz) | PM β=1 / β=0.85 (°) | C_in (fF) | OTA power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 10.00 | 65.4 | 45.0 | 0.785 | 57.1 / 65.4 | 76.4 | 1.86 |
+| ss_hot | 10.45 | 60.2 | 40.8 | **0.559** | 67.1 / 73.0 | 75.9 | 1.64 |
+| ss_cold | 7.05 | 66.0 | 46.4 | **0.649** | 62.3 / 69.7 | 73.1 | 1.10 |
+| ff_cold | 9.78 | 68.5 | 47.5 | 1.078 | 45.0 / 55.5 | 78.9 | 2.15 |
+| sf_cold | 9.08 | 65.5 | 45.9 | 0.815 | 50.5 / 58.1 | 75.5 | 1.39 |
+| sf_hot | 13.54 | **56.4** | 37.5 | **0.686** | 56.5 / 62.8 | 78.1 | 2.08 |
+| fs_cold | 7.59 | 69.2 | 48.2 | 0.907 | 55.0 / 67.1 | 76.0 | 1.72 |
+| fs_hot | 11.33 | **54.0** | 32.8 | 0.740 | 63.3 / 72.4 | 79.0 | 2.45 |
+| ff_hot_lv | 13.58 | **52.1** | 32.3 | 0.778 | 54.4 / 61.7 | 83.8 | 2.25 |
+| ss_cold_hv | 7.78 | 70.1 | 49.4 | 0.820 | 58.8 / 69.0 | 71.5 | 1.59 |
 
-Bold: short of A0 ≥ 60 dB or of GBW 0.7-1.2 GHz (signoff/pending). Input capacitance at one input
-with the other held: 72.5-78.3 fF over the locked corners (`cin_ff`; 66.0 fF for the earlier OTA at
-tt); for a differential swing of X a side sees up to about twice that.
+Targets: A0 ≥ 60 dB, GBW 0.7-1.2 GHz loaded, OTA power near 1.8 mW at tt (architecture and
+budgets, section 3). A1 is the first stage alone. C_in is the capacitance at one input with the
+other held (half of the pair's Cgs, all of Cgd and Cgb), 66.0 fF for the earlier OTA at tt; for a
+differential swing of X a side sees up to about twice that.
 
 GBW tracking: gm1 follows iota (gm ∝ 1/R_rppd in the constant-gm core) and Cc is a MIM like C_n,
-so GBW follows the resonator's 1/(RC) in direction: ss corners −18 to −30 %, ff_cold +38 %, against
-f0 untrimmed −19 to −21 % and +21 % (README). The pair runs in weak/moderate inversion, so hot corners
-lose more gm than the core restores, and the spread (0.54-1.06 GHz) is wider than the window.
+so GBW moves with the resonator's 1/(RC) in direction: ss corners −17 to −29 %, ff_cold +37 %,
+against f0 untrimmed −19 to −21 % and +21 % (README). The pair runs in weak/moderate inversion, so
+hot corners lose more gm than the core restores, and the spread is wider than the window.
 
-## In the resonator, code 128, on the bias cell (benches ota_loop, ota_startup)
+## In the resonator, code 128, on the bias cell (benches ota_loop, ota_startup, ota_swing)
 
-| corner | DM step overshoot (%) ≤ 23 | CM step overshoot (%) ≤ 13 | CM settle ±10 % (ns) | V_o CM error (mV) | start-up error (mV) |
-|---|---|---|---|---|---|
-| tt | 12.4 | 2.9 | 12.4 | +8.7 | +8.7 |
-| ss_hot | 0.0 | 10.5 | 32.6 | +49.2 | +49.2 |
-| ss_cold | 13.6 | 3.3 | 18.7 | +22.7 | +22.7 |
-| ff_cold | 18.0 | 10.7 | 10.0 | −18.7 | −18.7 |
-| sf_cold | 18.5 | 5.3 | 11.2 | +30.6 | +30.6 |
-| sf_hot | 0.0 | **20.6** | 27.3 | +80.1 | +80.1 |
-| fs_cold | 13.3 | 0.5 | 14.1 | −24.7 | −24.7 |
-| fs_hot | 0.0 | 0.1 | 13.2 | −4.6 | −4.6 |
-| ff_hot_lv | 0.0 | 9.8 | 11.5 | +39.4 | +39.4 |
-| ss_cold_hv | 17.9 | 0.5 | 14.2 | −12.3 | −12.3 |
+| corner | DM step overshoot (%) ≤ 23 | CM step overshoot (%) ≤ 13 | CM settle ±10 % (ns) | V_o CM error (mV) | start-up error (mV) | swing (mV) |
+|---|---|---|---|---|---|---|
+| tt | 14.7 | 2.8 | 12.0 | -10.6 | -10.6 | 570 |
+| ss_hot | 0.0 | 5.8 | 21.8 | +23.3 | +23.3 | 410 |
+| ss_cold | 16.5 | 2.7 | 17.0 | +4.2 | +4.2 | 446 |
+| ff_cold | 19.9 | 12.2 | 10.1 | -34.0 | -34.0 | 589 |
+| sf_cold | 21.8 | 5.3 | 10.6 | +10.7 | +10.7 | 446 |
+| sf_hot | 0.0 | **14.3** | 23.7 | +50.7 | +50.7 | 391 |
+| fs_cold | 15.1 | 0.5 | 14.1 | -39.1 | -39.1 | 588 |
+| fs_hot | 0.0 | 0.0 | 12.6 | -25.1 | -25.1 | 546 |
+| ff_hot_lv | 0.0 | 7.1 | 10.5 | +14.4 | +14.4 | 412 |
+| ss_cold_hv | 20.0 | 0.4 | 14.1 | -28.0 | -28.0 | 587 |
 
-DM: 10 µA differential current step into X; overshoot of v_X over its plateau (4.5-7.1 mV).
+DM: 10 µA differential current step into X; overshoot of v_X over its plateau (4.4-6.9 mV).
 CM: 10 mV step of vocm; overshoot of the V_o CM. Both bounds are PM = 55° of a two-pole loop
-(derivation in benches/ota_loop.sp). 0.0 reads a monotonic response (−0.003 %).
+(derivation in benches/ota_loop.sp); 0.0 reads a monotonic response (−0.003 %). The V_o CM error
+is read before the steps (ota_loop) and after a supply ramp from 0 V (ota_startup, row ±100 mV).
+Swing per side at the 90 %-gain point around vocm (ota_swing, target ≥ 300 mV at 1.08 V).
+Rows ota_dm_step, ota_cm_step, ota_gain and ota_startup are met at the four locked corners.
 
-## Swing per side at the 90 %-gain point (bench ota_swing)
+## Effect on the resonator (resonator_ac, code 128, as that bench stands: ideal 10 µA)
 
-tt 550, ss_hot 409, ss_cold 444, ff_cold 589; sf_cold 445, sf_hot 394, fs_cold 589, fs_hot 551,
-ff_hot_lv 411, ss_cold_hv 587 mV (≥ 300 mV everywhere; the 1.08 V corners are 394-445 mV).
-
-## Effect on the resonator (resonator_ac, code 128, ideal 10 µA as that bench stands)
-
-Q = 48.0 at tt (23.9 with the earlier OTA, same bench and commit of the resonator), 35.0 ss_hot,
-24.2 ss_cold, 69.5 ff_cold; f0 15.42 MHz at tt (15.55 before). The 41:20 ratio of C_p/C_n was
-chosen against the earlier OTA's 4.3/A0 damping; with A0 ≥ 59 dB the ratio should move back towards
-its planned value (for the resonator's owner).
+Q = 48.3 at tt (23.9 with the earlier OTA in the same bench), 33.1 ss_hot, 17.9 ss_cold, 70.5
+ff_cold; f0 15.44 MHz at tt (15.55 before). The C_p/C_n ratio 41:20 was chosen against the
+earlier OTA's 4.3/A0 damping; with A0 ≥ 60 dB the ratio should move back towards its planned
+value (for the resonator's owner: ff_cold is now above the 60 limit of q_loaded).
