@@ -71,5 +71,7 @@ meas ac f_loop when lg=0
 meas ac ph_loop find ph at=f_loop
 let pm085 = ph_loop + 180
 echo "pm_beta085_deg = $&pm085"
+* curves for the datasheet (benches/ota_plots.py), in the run folder
+wrdata ota_ac_bode.txt adb ph
 .endc
 .end

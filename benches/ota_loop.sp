@@ -9,8 +9,9 @@ ota_loop -- the OTA's differential and common-mode loops, closed in the resonato
 *   v_X = I/(s C (1+T)) (C = C_x + C_n): a step of I/(C w_t) shaped by the loop. For a two-pole
 *   loop T = w_t/(s(1+s/p2)) the overshoot of v_X over its plateau is 47 / 34 / 23 / 15 / 7 % at
 *   PM 45 / 50 / 55 / 60 / 65 deg (zero at p2 in v_X): PM >= 55 deg <-> overshoot <= 23 %.
-*   The plateau is read 4 ns after the step (loop settled; V_o then ramps at I/C_n, and
-*   v_X moves with it only by V_o/A0).
+*   The plateau: the line through v_X at 7 and 9 ns (loop settled; the network then moves X
+*   slowly), extrapolated back; overshoot = largest excess over it 0.1-2 ns after the step,
+*   over the plateau 0.5 ns after the step.
 *  CM: a 10 mV step of vocm at 15 ns (the CM loop's reference input): V_o's CM follows through
 *   T_cm/(1+T_cm), whose overshoot is 23 / 18 / 13 / 9 / 5 % at PM 45..65 deg:
 *   PM >= 55 deg <-> overshoot <= 13 %. Settling to +-1 mV (10 %) and the static CM error are printed.
@@ -51,19 +52,20 @@ meas tran ibias_a find i(vmo) at=4n
 meas tran vocm0 find v(vocm) at=4n
 meas tran ocm0 find ocm at=4n
 meas tran xd0 find xd at=4.9n
-meas tran xdpk max xd from=5n to=7n
 meas tran xd7 find xd at=7n
 meas tran xd9 find xd at=9n
-* time of the peak, and the slow part (network) extrapolated back to it from 7-9 ns
-let win = (time ge 5n)*(time le 7n)
-let tsel = (xd ge xdpk*0.999999)*win*time
-let tpk = vecmax(tsel)
-let xdpl = xd7 - (xd9-xd7)/2n*(7n-tpk)
+* the slow part (the network) as the line through 7 and 9 ns, extrapolated back; the overshoot is
+* the largest excess of X over that line between 5.1 and 7 ns (0 for a monotonic response)
+let slow = xd7 + (xd9-xd7)/2n*(time-7n)
+let win = (time ge 5.1n)*(time le 7n)
+let exc = (xd-slow)*win
+let excmax = vecmax(exc)
+let xdpl = xd7 - (xd9-xd7)/2n*1.5n
 let ib = ibias_a*1e6
 echo "ibias_ua = $&ib"
 let cmerr = (ocm0-vocm0)*1000
 echo "cm_err_mv = $&cmerr"
-let dmov = 100*(xdpk-xdpl)/(xdpl-xd0)
+let dmov = 100*excmax/(xdpl-xd0)
 let dmpl = (xdpl-xd0)*1000
 echo "dm_plateau_mv = $&dmpl"
 echo "dm_overshoot_pct = $&dmov"
@@ -77,5 +79,7 @@ let cmdev = abs(ocm-ocmf) gt 0.1*abs(ocmf-ocm1)
 let tlast = vecmax(cmdev*time)
 let cmst = (tlast-15n)*1e9
 echo "cm_settle_ns = $&cmst"
+* curves for the datasheet (benches/ota_plots.py), in the run folder
+wrdata ota_loop_steps.txt xd ocm
 .endc
 .end

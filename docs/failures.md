@@ -63,6 +63,14 @@ where it is listed). Figures come from the block benches named, at the corner na
   helper's cell). Fix: the loops are judged by closed-loop steps in the resonator (ota_loop): a
   differential current step into X (v_X overshoot) and a vocm step (V_o CM overshoot), with bounds
   taken from a two-pole loop at PM = 55 deg (23 % and 13 %).
+- **The DM step metric read 0 % at the hot corners while X rang** (seen in docs/ota_steps.png at
+  ss_hot). Cause: the peak was taken as the maximum over 5-7 ns, and at 105 C the network's slow
+  rise passes the first peak before 7 ns. Fix: overshoot = the largest excess of X over the slow
+  part (the line through 7 and 9 ns, extrapolated back), 0 for a monotonic response.
+- **Open: the V_o CM moves ~1.65x a vocm step** (ota_loop, all corners; docs/ota_steps.png), as if
+  a conductance of ~0.15 mS a side fed the V_o CM back positively into the stage-1 current
+  balance. The tail's output conductance through the X CM accounts for only ~0.04 mS; not found.
+  It also enlarges the static CM error over corners.
 
 ## Capacitor banks and resonator (cells/capbank.sp, capbank_bit.sp, resonator.sp)
 - **Q = 15.5 at tt, code 128, with the planned 20:39 ratio.** Cause, measured by taking pieces

@@ -13,6 +13,8 @@ from signoff/crossed.toml. Bold: short of the target (signoff/pending).
 
 ## Open loop, load 10 k to X and 0.4 pF per side (bench ota_ac)
 
+![open-loop gain and phase at the locked corners](ota_bode.png)
+
 | corner | ibias (µA) | A0 (dB) | A1 (dB) | GBW (GHz) | PM β=1 / β=0.85 (°) | C_in (fF) | OTA power (mW) |
 |---|---|---|---|---|---|---|---|
 | tt | 10.00 | 65.4 | 45.0 | 0.785 | 57.1 / 65.4 | 76.4 | 1.86 |
@@ -38,25 +40,30 @@ hot corners lose more gm than the core restores, and the spread is wider than th
 
 ## In the resonator, code 128, on the bias cell (benches ota_loop, ota_startup, ota_swing)
 
+![X after the differential current step; V_o CM after the vocm step](ota_steps.png)
+
 | corner | DM step overshoot (%) ≤ 23 | CM step overshoot (%) ≤ 13 | CM settle ±10 % (ns) | V_o CM error (mV) | start-up error (mV) | swing (mV) |
 |---|---|---|---|---|---|---|
-| tt | 14.7 | 2.8 | 12.0 | -10.6 | -10.6 | 570 |
-| ss_hot | 0.0 | 5.8 | 21.8 | +23.3 | +23.3 | 410 |
-| ss_cold | 16.5 | 2.7 | 17.0 | +4.2 | +4.2 | 446 |
-| ff_cold | 19.9 | 12.2 | 10.1 | -34.0 | -34.0 | 589 |
-| sf_cold | 21.8 | 5.3 | 10.6 | +10.7 | +10.7 | 446 |
-| sf_hot | 0.0 | **14.3** | 23.7 | +50.7 | +50.7 | 391 |
-| fs_cold | 15.1 | 0.5 | 14.1 | -39.1 | -39.1 | 588 |
-| fs_hot | 0.0 | 0.0 | 12.6 | -25.1 | -25.1 | 546 |
-| ff_hot_lv | 0.0 | 7.1 | 10.5 | +14.4 | +14.4 | 412 |
-| ss_cold_hv | 20.0 | 0.4 | 14.1 | -28.0 | -28.0 | 587 |
+| tt | 14.5 | 2.8 | 12.0 | -10.6 | -10.6 | 570 |
+| ss_hot | 6.9 | 5.8 | 21.8 | +23.3 | +23.3 | 410 |
+| ss_cold | 16.4 | 2.7 | 17.0 | +4.2 | +4.2 | 446 |
+| ff_cold | 19.6 | 12.2 | 10.1 | -34.0 | -34.0 | 589 |
+| sf_cold | 21.6 | 5.3 | 10.6 | +10.7 | +10.7 | 446 |
+| sf_hot | 9.9 | **14.3** | 23.7 | +50.7 | +50.7 | 391 |
+| fs_cold | 15.0 | 0.5 | 14.1 | -39.1 | -39.1 | 588 |
+| fs_hot | 7.0 | 0.0 | 12.6 | -25.1 | -25.1 | 546 |
+| ff_hot_lv | 9.2 | 7.1 | 10.5 | +14.4 | +14.4 | 412 |
+| ss_cold_hv | 19.7 | 0.4 | 14.1 | -28.0 | -28.0 | 587 |
 
-DM: 10 µA differential current step into X; overshoot of v_X over its plateau (4.4-6.9 mV).
+DM: 10 µA differential current step into X; overshoot of v_X over its plateau (4.4-6.4 mV),
+the network's slow rise taken out.
 CM: 10 mV step of vocm; overshoot of the V_o CM. Both bounds are PM = 55° of a two-pole loop
-(derivation in benches/ota_loop.sp); 0.0 reads a monotonic response (−0.003 %). The V_o CM error
+(derivation in benches/ota_loop.sp). The V_o CM error
 is read before the steps (ota_loop) and after a supply ramp from 0 V (ota_startup, row ±100 mV).
 Swing per side at the 90 %-gain point around vocm (ota_swing, target ≥ 300 mV at 1.08 V).
 Rows ota_dm_step, ota_cm_step, ota_gain and ota_startup are met at the four locked corners.
+The V_o CM moves ~1.65x a vocm step at every corner (plot); the cause is open (design failures).
+Curves: benches/ota_plots.py from the runs of ota_ac and ota_loop (its docstring).
 
 ## Effect on the resonator (resonator_ac, code 128, as that bench stands: ideal 10 µA)
 
