@@ -10,8 +10,7 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **A0 only 44-45 dB.** Cause: the stage-1 output CM (the stage-2 NMOS's Vgs, ~0.45 V) left the
   NMOS input pair at Vds ~0.2 V, and sg13_lv gm/gds is ~15 at L = 0.5 um. Fix, partial: narrower
   stage-2 NMOS (Vgs ~0.6 V) and a small cross-coupled PMOS pair on the stage-1 outputs.
-  Still open: A0 42.5-50 dB over corners against the 60 dB budget (ota_ac); listed in
-  signoff/pending under q_loaded, whose ss_hot miss it causes.
+  Superseded by the folded-cascode first stage (the cross-coupled pair is gone; below).
 - **Latch at power-up (a reviewer's case):** at ss_cold the operating point fell to V_o CM 0.06 V,
   X 0.30 V, input pair off. Cause: nothing pulled the stage-1 outputs down while X was below Vth.
   Fix: a detector on the output CM sense drives a start-up node that pulls the stage-1 outputs
@@ -28,6 +27,50 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **Second DC solution at ss_hot, code 255** (V_o 0.22 V, X 0.41 V). Cause: at 105 C the
   detector's subthreshold current beat the weak start-up pull-up. Fix: pull-up 0.3/4 um, detector
   2/0.5 um; the operating point lands on V_o 0.664 V there.
+
+- **A0 stuck at 42.5-50 dB (review V1).** Cause: a simple NMOS pair into PMOS loads gives
+  gm/gds ~15-25 (A1 ~24 dB), and the 10 k load caps stage 2 at ~20 dB. Fix: a cascoded first stage.
+  A telescopic stage (NMOS cascode + PMOS cascoded loads) under an NMOS second stage squeezed
+  the pair to nothing at fast/hot (o1 = Vgs2 falls with Vgs1); under a PMOS second stage
+  (o1 = vdda - Vsg2) it reached 63 dB at tt but only 47-56 dB at ss_cold and 36 dB at ss_hot:
+  o1 - tail was 0.21 V at 1.08 V for two devices (ota_ac). Final fix: folded cascode (pair at
+  Vds ~0.5 V) with a PMOS second stage: A0 65.4 dB tt, 66.7 ss_cold, 68.0 ff_cold, 59.1 ss_hot
+  (ota_ac on the bias cell).
+- **A0 59.1 dB at ss_hot, 52.9 at sf_hot.** Cause (operating point at sf_hot): the NMOS cascode
+  sat at Vds 0.155 V against Vdsat 0.23 V and the top sources at 0.27 against 0.29 V: at 105 C the
+  weak cascode-gate diodes' Vgs grows faster than the cascodes'. Fix: vcn diode 0.5 -> 0.7 um wide,
+  vcp diode 1.0 -> 0.9 um: ss_hot 60.2 dB, sf_hot 56.4, ss_cold 66.0 (w 1.0 on vcn lost 5 dB at
+  ss_cold). Still open: crossed hot corners 52.1-56.4 dB (signoff/pending).
+- **Phase margin lost to the second stage's gate (PMOS stage 2).** 80/0.2 um PMOS put ~0.15 pF on
+  o1 and a widened NMOS cascode (24/0.5) on the old telescopic node cost 9 deg. Fix: stage-2 PMOS
+  64/0.15 um, Rz 650 -> 870 ohm, Cc 0.22 -> 0.25 pF, top sources at L 0.5 (fold-node pole):
+  ota_ac PM 49 -> 57 deg at tt; DM step overshoot in the resonator 35 % -> 14.7 % (ota_loop).
+  Cascode (Ahuja) compensation into the cascode node oscillated (PM < 0 in ota_ac): dropped.
+- **CMFB pair offset ~30 mV.** Cause: the vocm-side device drained into vdda while the sense side
+  drained into the CMFB diode; at L 0.3 um DIBL unbalanced them. Fix: a matching diode on the
+  vocm side (mp_cd): output CM error 36 -> 11 mV at tt.
+- **CM loop: error against ringing.** The CM error is the mirror mismatch current over G_cm (the
+  o1 node's high gain does not help: KCL at o1 fixes the CMFB current). CMFB part 2x the diode:
+  11 mV error but 20 % overshoot of a vocm step at ff_cold; 1x: 3 % overshoot but -55 mV error at
+  ff_cold; 5/3x kept: -34..+23 mV over the locked corners, overshoot <= 12.2 % (ff_cold);
+  crossed sf_hot +51 mV and 14.3 % (signoff/pending).
+- **ota_ac operating point failed at ss_cold on the bias cell** (gmin and source stepping, then a
+  latched root: outp 0.17 V, outn 1.05 V, pair half off). Causes: the bias cell's core at -40 C,
+  and the swing amplifier in the same deck. Fix: `.option rshunt=1e12 itl1=500`, .nodeset of the
+  intended levels, the DC feedback through 1 Mohm (1 Gohm read the pair's gate current, 0.44 V),
+  and the swing amplifier moved to its own bench (ota_swing).
+- **The loop-gain break cannot be placed inside the resonator without editing it** (another
+  helper's cell). Fix: the loops are judged by closed-loop steps in the resonator (ota_loop): a
+  differential current step into X (v_X overshoot) and a vocm step (V_o CM overshoot), with bounds
+  taken from a two-pole loop at PM = 55 deg (23 % and 13 %).
+- **The DM step metric read 0 % at the hot corners while X rang** (seen in docs/ota_steps.png at
+  ss_hot). Cause: the peak was taken as the maximum over 5-7 ns, and at 105 C the network's slow
+  rise passes the first peak before 7 ns. Fix: overshoot = the largest excess of X over the slow
+  part (the line through 7 and 9 ns, extrapolated back), 0 for a monotonic response.
+- **Open: the V_o CM moves ~1.65x a vocm step** (ota_loop, all corners; docs/ota_steps.png), as if
+  a conductance of ~0.15 mS a side fed the V_o CM back positively into the stage-1 current
+  balance. The tail's output conductance through the X CM accounts for only ~0.04 mS; not found.
+  It also enlarges the static CM error over corners.
 
 ## Capacitor banks and resonator (cells/capbank.sp, capbank_bit.sp, resonator.sp)
 - **Q = 15.5 at tt, code 128, with the planned 20:39 ratio.** Cause, measured by taking pieces

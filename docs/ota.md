@@ -1,0 +1,73 @@
+# OTA (cells/ota.sp): datasheet
+
+Two-stage Miller OTA of the achbpdsm resonator. Ports: `inp inn outp outn vocm ibias vdda vss`
+(unchanged). NMOS input pair at X ≈ 0.72 V into a folded cascode (PMOS top sources, fixed mirror
+plus CMFB part, PMOS cascodes, NMOS cascoded sinks); PMOS common-source second stage with NMOS
+sinks; Miller C (MIM, 0.25 pF) with an rppd nulling resistor; resistive CM sense (2 × 40 k) and a
+CMFB pair against vocm; a start-up detector on the output CM (the R5 latch). 45 devices (36 before).
+
+All figures are ngspice runs through `signoff sim` on 2026-12-20, on the cell as committed with
+this datasheet, with ibias (the constant-gm current iota), vocm and the X level taken from the
+bias cell. Locked corners from signoff/achbpdsm.toml (tt, ss_hot, ss_cold, ff_cold), crossed corners
+from signoff/crossed.toml. Bold: short of the target (signoff/pending).
+
+## Open loop, load 10 k to X and 0.4 pF per side (bench ota_ac)
+
+![open-loop gain and phase at the locked corners](ota_bode.png)
+
+| corner | ibias (µA) | A0 (dB) | A1 (dB) | GBW (GHz) | PM β=1 / β=0.85 (°) | C_in (fF) | OTA power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 10.00 | 65.4 | 45.0 | 0.785 | 57.1 / 65.4 | 76.4 | 1.86 |
+| ss_hot | 10.45 | 60.2 | 40.8 | **0.559** | 67.1 / 73.0 | 75.9 | 1.64 |
+| ss_cold | 7.05 | 66.0 | 46.4 | **0.649** | 62.3 / 69.7 | 73.1 | 1.10 |
+| ff_cold | 9.78 | 68.5 | 47.5 | 1.078 | 45.0 / 55.5 | 78.9 | 2.15 |
+| sf_cold | 9.08 | 65.5 | 45.9 | 0.815 | 50.5 / 58.1 | 75.5 | 1.39 |
+| sf_hot | 13.54 | **56.4** | 37.5 | **0.686** | 56.5 / 62.8 | 78.1 | 2.08 |
+| fs_cold | 7.59 | 69.2 | 48.2 | 0.907 | 55.0 / 67.1 | 76.0 | 1.72 |
+| fs_hot | 11.33 | **54.0** | 32.8 | 0.740 | 63.3 / 72.4 | 79.0 | 2.45 |
+| ff_hot_lv | 13.58 | **52.1** | 32.3 | 0.778 | 54.4 / 61.7 | 83.8 | 2.25 |
+| ss_cold_hv | 7.78 | 70.1 | 49.4 | 0.820 | 58.8 / 69.0 | 71.5 | 1.59 |
+
+Targets: A0 ≥ 60 dB, GBW 0.7-1.2 GHz loaded, OTA power near 1.8 mW at tt (architecture and
+budgets, section 3). A1 is the first stage alone. C_in is the capacitance at one input with the
+other held (half of the pair's Cgs, all of Cgd and Cgb), 66.0 fF for the earlier OTA at tt; for a
+differential swing of X a side sees up to about twice that.
+
+GBW tracking: gm1 follows iota (gm ∝ 1/R_rppd in the constant-gm core) and Cc is a MIM like C_n,
+so GBW moves with the resonator's 1/(RC) in direction: ss corners −17 to −29 %, ff_cold +37 %,
+against f0 untrimmed −19 to −21 % and +21 % (README). The pair runs in weak/moderate inversion, so
+hot corners lose more gm than the core restores, and the spread is wider than the window.
+
+## In the resonator, code 128, on the bias cell (benches ota_loop, ota_startup, ota_swing)
+
+![X after the differential current step; V_o CM after the vocm step](ota_steps.png)
+
+| corner | DM step overshoot (%) ≤ 23 | CM step overshoot (%) ≤ 13 | CM settle ±10 % (ns) | V_o CM error (mV) | start-up error (mV) | swing (mV) |
+|---|---|---|---|---|---|---|
+| tt | 14.5 | 2.8 | 12.0 | -10.6 | -10.6 | 570 |
+| ss_hot | 6.9 | 5.8 | 21.8 | +23.3 | +23.3 | 410 |
+| ss_cold | 16.4 | 2.7 | 17.0 | +4.2 | +4.2 | 446 |
+| ff_cold | 19.6 | 12.2 | 10.1 | -34.0 | -34.0 | 589 |
+| sf_cold | 21.6 | 5.3 | 10.6 | +10.7 | +10.7 | 446 |
+| sf_hot | 9.9 | **14.3** | 23.7 | +50.7 | +50.7 | 391 |
+| fs_cold | 15.0 | 0.5 | 14.1 | -39.1 | -39.1 | 588 |
+| fs_hot | 7.0 | 0.0 | 12.6 | -25.1 | -25.1 | 546 |
+| ff_hot_lv | 9.2 | 7.1 | 10.5 | +14.4 | +14.4 | 412 |
+| ss_cold_hv | 19.7 | 0.4 | 14.1 | -28.0 | -28.0 | 587 |
+
+DM: 10 µA differential current step into X; overshoot of v_X over its plateau (4.4-6.4 mV),
+the network's slow rise taken out.
+CM: 10 mV step of vocm; overshoot of the V_o CM. Both bounds are PM = 55° of a two-pole loop
+(derivation in benches/ota_loop.sp). The V_o CM error
+is read before the steps (ota_loop) and after a supply ramp from 0 V (ota_startup, row ±100 mV).
+Swing per side at the 90 %-gain point around vocm (ota_swing, target ≥ 300 mV at 1.08 V).
+Rows ota_dm_step, ota_cm_step, ota_gain and ota_startup are met at the four locked corners.
+The V_o CM moves ~1.65x a vocm step at every corner (plot); the cause is open (design failures).
+Curves: benches/ota_plots.py from the runs of ota_ac and ota_loop (its docstring).
+
+## Effect on the resonator (resonator_ac, code 128, as that bench stands: ideal 10 µA)
+
+Q = 48.3 at tt (23.9 with the earlier OTA in the same bench), 33.1 ss_hot, 17.9 ss_cold, 70.5
+ff_cold; f0 15.44 MHz at tt (15.55 before). The C_p/C_n ratio 41:20 was chosen against the
+earlier OTA's 4.3/A0 damping; with A0 ≥ 60 dB the ratio should move back towards its planned
+value (for the resonator's owner: ff_cold is now above the 60 limit of q_loaded).
