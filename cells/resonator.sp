@@ -6,21 +6,39 @@
 *   t7..t0  : static trim code (vddd logic), both banks together
 *   vocm    : OTA output CM reference (~0.6 V); vcmq: quantizer CM (R_q ends here)
 *   ibias   : 10 uA sourced by the bias block into the OTA's diode (shared here as a gate line)
-* Network per side (architecture and budgets, section 1): outp -> R_n || C_n(+bank) -> xp (same side),
-*   outp -> C_p(+bank) -> yp -> R_p -> xn (cross-coupled, positive feedback), and the tap.
-* OTA wiring: xp -> ota inn, xn -> ota inp, so outp is inverting from xp (negative feedback via R_n).
-* Units: resistors from one rppd segment Ru = 1 x 19.2 um (~5.0 k at tt):
-*   R_p = 1 Ru, R_n = 2 Ru in series, R_in = 7 Ru in series (35 k), R_q = 2 Ru (10 k).
-* Capacitors from one MIM unit U = 4.6 x 4.6 um (~32.5 fF): C_n = 20 U, C_p = 41 U, C_q = 27 U
-*   (0.877 pF: R_q(C_q + C_in) = 9.8 ns with C_in = 0.10 pF).
-*   Bank units cu = 1.2 x 1.2 um inside capbank: C_n bank 1..128 cu, C_p bank 2..256 cu (2x).
-*   Ratio: the planned 20:39 (delta = +2.5 %) gave Q = 15.5 at tt/128: the 25 fF wire load on Y
-*   (~0.012 in 1/Q), the bank switches (R_on, off junctions) and 4.3/A0 add ~0.04 of damping.
-*   41:20 with 2x banks (delta = -2.5 % at code 0, ~-1.3 % at 255) puts it back (design failures, "Capacitor banks and resonator").
-*   Bottom plates (MINUS) on the OTA outputs for the fixed C_n and C_p, so their substrate
-*   parasitic hangs on a driven node, not on X or Y.
+* Two subcircuits: resonet is the passive network with its banks, CM source and tap, between
+* the amplifier's pins; resonator = ota + resonet. Benches put resonet around an ideal amplifier
+* (same network, f0_ideal) to show what the real one pulls.
 .subckt resonator inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq ibias vdda vddd vss
 xota xn xp outp outn vocm ibias vdda vss ota
+xnet inp inn xp xn outp outn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss resonet
+.ends resonator
+
+* resonet -- the network (architecture and budgets, section 1), per side:
+*   outp -> R_n -> xp (same side);  outp -> R_z -> zp -> C_n(+bank) -> xp  (R_n || (R_z + C_n));
+*   outp -> R_p -> yp -> C_p(+bank) -> xn (cross-coupled: gain -1, positive feedback);
+*   the tap outp -> C_q -> qp -> R_q -> vcmq.
+* OTA wiring (in resonator): xp -> ota inn, xn -> ota inp, so outp is inverting from xp.
+* Units: resistors from one rppd segment Ru = 1 x 19.2 um (~5.0 k at tt):
+*   R_p = 1 Ru, R_n = 2 Ru, R_in = 7 Ru (35 k), R_q = 2 Ru (10 k).
+* Capacitors: fixed parts from one MIM unit U = 4.6 x 4.6 um (~32.5 fF): C_n = 20 U, C_p = 41 U,
+*   C_q = 27 U (R_q(C_q + C_in) = 9.8 ns with C_in = 0.10 pF).
+* Ratio (design review R1, V3): C_p/C_n = 41:20 = 2(1 - delta), delta = -2.5 %, in the fixed
+*   parts AND in every bank bit: a C_p bit is 41/20 of its C_n bit (one MIM each, exact area), so
+*   delta no longer moves with the code (it went from -2.5 % at code 0 to -1.3 % at 255 with 2x
+*   banks). The negative delta returns the damping of the amplifier, switches and wiring (docs,
+*   review, "Damping terms of the resonator"). cpf: a fine C_p term in fF (one MIM, yp -> xn),
+*   (>= 2.2 fF: MIM area >= 1.3 um2); chosen on the extracted netlist.
+* V4 (R3): the C_p branch is the series pair R_p, C_p; their order is free (no other element on Y
+*   but the wire), so R_p sits at V_o and C_p with its bank at the virtual ground xn. Both banks
+*   are switched at X: a few mV of signal across every switch, R_on the same at every amplitude;
+*   the switches' junctions hang on X (C_x) and on the off bits' floating plates, not on V_o.
+* V2 (f0 pull): R_z, an rppd in series with C_n, puts a zero at 1/(R_z C_n) in the feedback:
+*   a phase lead that cancels the OTA's lag (omega/omega_t) near f0. R_z C_n is rppd x MIM like
+*   the OTA's 1/omega_t (gm follows 1/R_rppd through the constant-gm bias, Miller C is MIM), and
+*   omega0 R_z C_n = R_z/(2 R_p) does not move with the code. lz: R_z length (um, w = 2 um).
+.subckt resonet inp inn xp xn outp outn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss
++ cpf=24.2 wsn=0.1u wsp=0.06u wsd=0.03u rb=1.98
 * --- R_in: 7 units each side (35 k)
 xrinp1 inp  ip1 vss rppd w=1u l=19.2u b=0
 xrinp2 ip1  ip2 vss rppd w=1u l=19.2u b=0
@@ -58,19 +76,20 @@ xmti1p tb1 t1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmti1n tb1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmti0p tb0 t0 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmti0n tb0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* --- C_n = 20 U fixed + bank switched at X (quiet node, CM 0.72 V)
+* --- C_n = 20 U fixed + bank (LSB 2.35 fF), from the lead node z to X, switched at X
 xcnp xp outp cap_cmim w=4.6u l=4.6u m=20
 xcnn xn outn cap_cmim w=4.6u l=4.6u m=20
-xbnp xp outp t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank n0=1 n1=2 n2=4 n3=8 n4=16 n5=32 n6=64 n7=128 wpu=0.16u wnu=0.04u
-xbnn xn outn t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank n0=1 n1=2 n2=4 n3=8 n4=16 n5=32 n6=64 n7=128 wpu=0.16u wnu=0.04u
-* --- C_p = 39 U fixed + bank, V_o -> Y
-xcpp yp outp cap_cmim w=4.6u l=4.6u m=41
-xcpn yn outn cap_cmim w=4.6u l=4.6u m=41
-xbpp outp yp t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank n0=2 n1=4 n2=8 n3=16 n4=32 n5=64 n6=128 n7=256 wpu=0.08u wnu=0.04u
-xbpn outn yn t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank n0=2 n1=4 n2=8 n3=16 n4=32 n5=64 n6=128 n7=256 wpu=0.08u wnu=0.04u
-* --- R_p = 1 unit, Y cross-coupled to the opposite X
-xrpp yp xn vss rppd w=1u l=19.2u b=0
-xrpn yn xp vss rppd w=1u l=19.2u b=0
+xbnp xp outp t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu=2.35 wpu={wsn} wdu=0
+xbnn xn outn t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu=2.35 wpu={wsn} wdu=0
+* --- R_p = 1 unit at V_o, then C_p = 41 U fixed + bank (LSB 2.35*41/20 fF) + fine term, Y -> opposite X
+xrpp outp yp vss rppd w=1u l=19.2u b=0
+xrpn outn yn vss rppd w=1u l=19.2u b=0
+xcpp xn yp cap_cmim w=4.6u l=4.6u m=40
+xcpn xp yn cap_cmim w=4.6u l=4.6u m=40
+xbpp xn yp t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu={2.35*rb} wpu={wsp} wdu={wsd}
+xbpn xp yn t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu={2.35*rb} wpu={wsp} wdu={wsd}
+xcfp xn yp cap_cmim w={max(1.2,sqrt(cpf/1.5))*1u} l={(cpf-0.08*max(1.2,sqrt(cpf/1.5)))/(1.5*max(1.2,sqrt(cpf/1.5))+0.08)*1u}
+xcfn xp yn cap_cmim w={max(1.2,sqrt(cpf/1.5))*1u} l={(cpf-0.08*max(1.2,sqrt(cpf/1.5)))/(1.5*max(1.2,sqrt(cpf/1.5))+0.08)*1u}
 * --- quantizer tap: C_q = 27 U, R_q = 2 units to vcmq
 xcqp qp outp cap_cmim w=4.6u l=4.6u m=27
 xcqn qn outn cap_cmim w=4.6u l=4.6u m=27
@@ -93,4 +112,4 @@ xcwyp yp vss cparasitic c=25f
 xcwyn yn vss cparasitic c=25f
 xcwqp qp vss cparasitic c=25f
 xcwqn qn vss cparasitic c=25f
-.ends resonator
+.ends resonet
