@@ -15,28 +15,32 @@ xnet inp inn xp xn outp outn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd 
 .ends resonator
 
 * resonet -- the network (architecture and budgets, section 1), per side:
-*   outp -> R_n -> xp (same side);  outp -> R_z -> zp -> C_n(+bank) -> xp  (R_n || (R_z + C_n));
-*   outp -> R_p -> yp -> C_p(+bank) -> xn (cross-coupled: gain -1, positive feedback);
+*   outp -> R_n || C_n(+bank) -> xp (same side);
+*   outp -> R_p -> yp -> C_p(+bank, + fine term) -> xn (cross-coupled: gain -1, positive feedback);
 *   the tap outp -> C_q -> qp -> R_q -> vcmq.
 * OTA wiring (in resonator): xp -> ota inn, xn -> ota inp, so outp is inverting from xp.
 * Units: resistors from one rppd segment Ru = 1 x 19.2 um (~5.0 k at tt):
 *   R_p = 1 Ru, R_n = 2 Ru, R_in = 7 Ru (35 k), R_q = 2 Ru (10 k).
-* Capacitors: fixed parts from one MIM unit U = 4.6 x 4.6 um (~32.5 fF): C_n = 20 U, C_p = 41 U,
+* Capacitors: matched parts from one MIM unit U = 4.6 x 4.6 um (~32.5 fF): C_n = 20 U, C_p = 40 U,
 *   C_q = 27 U (R_q(C_q + C_in) = 9.8 ns with C_in = 0.10 pF).
-* Ratio (design review R1, V3): C_p/C_n = 41:20 = 2(1 - delta), delta = -2.5 %, in the fixed
-*   parts AND in every bank bit: a C_p bit is 41/20 of its C_n bit (one MIM each, exact area), so
-*   delta no longer moves with the code (it went from -2.5 % at code 0 to -1.3 % at 255 with 2x
-*   banks). The negative delta returns the damping of the amplifier, switches and wiring (docs,
-*   review, "Damping terms of the resonator"). cpf: a fine C_p term in fF (one MIM, yp -> xn),
-*   (>= 2.2 fF: MIM area >= 1.3 um2); chosen on the extracted netlist.
-* V4 (R3): the C_p branch is the series pair R_p, C_p; their order is free (no other element on Y
-*   but the wire), so R_p sits at V_o and C_p with its bank at the virtual ground xn. Both banks
-*   are switched at X: a few mV of signal across every switch, R_on the same at every amplitude;
-*   the switches' junctions hang on X (C_x) and on the off bits' floating plates, not on V_o.
-* V2 (f0 pull): R_z, an rppd in series with C_n, puts a zero at 1/(R_z C_n) in the feedback:
-*   a phase lead that cancels the OTA's lag (omega/omega_t) near f0. R_z C_n is rppd x MIM like
-*   the OTA's 1/omega_t (gm follows 1/R_rppd through the constant-gm bias, Miller C is MIM), and
-*   omega0 R_z C_n = R_z/(2 R_p) does not move with the code. lz: R_z length (um, w = 2 um).
+* Ratio (design review R1, V3): C_p/C_n = 2(1 - delta) with delta = +1 %, the same in the matched
+*   parts and in every bank bit (rb = 1.98: each C_p bit is one MIM of 1.98 x its C_n bit), so
+*   delta does not move with the code. The matched parts are 40 U : 20 U and the -1 % of C_p
+*   (-13 fF) goes into cpf with the compensation of the fixed load on Y (wire, off-bit overlaps):
+*   that load takes a share of C_p that shrinks as the bank grows, so it is returned by a fixed
+*   C_p term, not by the ratio. cpf = 24.2 fF (one MIM, yp -> xn), the fine term; its final value
+*   is chosen on the extracted netlist. With an ideal amplifier 1/Q = 0.010-0.015 at codes
+*   0/128/255 and all four corners (f0_ideal); the amplifier adds the rest (docs, review,
+*   "Damping terms of the resonator"): with today's OTA (A0 ~47 dB) Q ~30 at tt, with A0 >= 60 dB
+*   about 40-50.
+* V4 (R3): the C_p branch is the series pair R_p, C_p; their order is free (nothing on Y but the
+*   wire), so R_p sits at V_o and C_p with its bank at the virtual ground xn. Both banks are
+*   switched at X: a few mV of signal across every switch, R_on the same at every amplitude
+*   (bank_large). Switch widths per fF of bit (capbank_bit): C_n bank wsn = 0.10 um/fF (its R_on
+*   damps: in series with C_n it adds a conductance at X); C_p bank wsp = 0.06 um/fF (its R_on
+*   only moves f0 at omega R_p C_p = 1, and its gate overlap is what an off bit hangs on Y) plus an
+*   always-off dummy wsd = 0.03 um/fF that gives its off bits the C_n bank's junction share.
+* Bottom plates (MINUS) of the fixed C_n on V_o, of the fixed C_p and cpf on X: never on Y.
 .subckt resonet inp inn xp xn outp outn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss
 + cpf=24.2 wsn=0.1u wsp=0.06u wsd=0.03u rb=1.98
 * --- R_in: 7 units each side (35 k)
@@ -76,20 +80,20 @@ xmti1p tb1 t1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmti1n tb1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmti0p tb0 t0 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmti0n tb0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* --- C_n = 20 U fixed + bank (LSB 2.35 fF), from the lead node z to X, switched at X
+* --- C_n = 20 U fixed + bank (LSB 2.35 fF), V_o -> X, switched at X
 xcnp xp outp cap_cmim w=4.6u l=4.6u m=20
 xcnn xn outn cap_cmim w=4.6u l=4.6u m=20
 xbnp xp outp t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu=2.35 wpu={wsn} wdu=0
 xbnn xn outn t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu=2.35 wpu={wsn} wdu=0
-* --- R_p = 1 unit at V_o, then C_p = 41 U fixed + bank (LSB 2.35*41/20 fF) + fine term, Y -> opposite X
+* --- R_p = 1 unit at V_o, then C_p = 40 U fixed + bank (LSB 2.35 x rb fF) + fine term cpf, Y -> opposite X
 xrpp outp yp vss rppd w=1u l=19.2u b=0
 xrpn outn yn vss rppd w=1u l=19.2u b=0
-xcpp xn yp cap_cmim w=4.6u l=4.6u m=40
-xcpn xp yn cap_cmim w=4.6u l=4.6u m=40
+xcpp yp xn cap_cmim w=4.6u l=4.6u m=40
+xcpn yn xp cap_cmim w=4.6u l=4.6u m=40
 xbpp xn yp t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu={2.35*rb} wpu={wsp} wdu={wsd}
 xbpn xp yn t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu={2.35*rb} wpu={wsp} wdu={wsd}
-xcfp xn yp cap_cmim w={max(1.2,sqrt(cpf/1.5))*1u} l={(cpf-0.08*max(1.2,sqrt(cpf/1.5)))/(1.5*max(1.2,sqrt(cpf/1.5))+0.08)*1u}
-xcfn xp yn cap_cmim w={max(1.2,sqrt(cpf/1.5))*1u} l={(cpf-0.08*max(1.2,sqrt(cpf/1.5)))/(1.5*max(1.2,sqrt(cpf/1.5))+0.08)*1u}
+xcfp yp xn cap_cmim w={max(1.2,sqrt(cpf/1.5))*1u} l={(cpf-0.08*max(1.2,sqrt(cpf/1.5)))/(1.5*max(1.2,sqrt(cpf/1.5))+0.08)*1u}
+xcfn yn xp cap_cmim w={max(1.2,sqrt(cpf/1.5))*1u} l={(cpf-0.08*max(1.2,sqrt(cpf/1.5)))/(1.5*max(1.2,sqrt(cpf/1.5))+0.08)*1u}
 * --- quantizer tap: C_q = 27 U, R_q = 2 units to vcmq
 xcqp qp outp cap_cmim w=4.6u l=4.6u m=27
 xcqn qn outn cap_cmim w=4.6u l=4.6u m=27

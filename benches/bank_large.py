@@ -1,0 +1,166 @@
+"""bank_large bench (command): the bank switches judged large-signal (design review R3, V4).
+
+1. The corner's table code, as the product gets it: the tuning table from the AC of resonator + DAC +
+   quantizer at 27 C and 1.2 V on this corner's process, res and cap models (dsm/trimsearch.py, the
+   same search as the `trim` bench), its code nearest fs/4 + 0.1 %.
+2. At the corner's own supply and temperature, the resonator with that code, fed by the bias cell
+   (constant-gm OTA current, vcm buffered as the input's CM, vocm, vcmq), the tap loaded by
+   C_in = 0.10 pF a side: AC from the input to V_o (per side) and to the tap Y'.
+3. Two tones at 16.0 and 16.5 MHz into the input, each sized from that AC for 0.125 V a side at V_o
+   (0.25 V a side for the pair at its peak). After 5 us of settling (> 8 time constants at Q 30),
+   4 us of Y' on a 1 ns grid: bins of 0.25 MHz, all four tones on a bin, no window.
+   im3_dbc: the larger of the products at 15.5 and 17.0 MHz against the mean of the two tones.
+4. Ring-down at two amplitudes: a tone at this code's f0 sized for 0.25 V (large) and 0.025 V
+   (small) a side at V_o, switched off at 4 us; Q = pi f0 tau from the decay of the cycle peaks of
+   V_o over 0.1-1.6 us after the stop (tau from a straight-line fit of ln(peak)). The switches sit at
+   the virtual grounds, so Q must not depend on the amplitude: q_ring_spread_pct is
+   |q_large - q_small| / q_small.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dsm import runner, trimsearch  # noqa: E402
+
+CELLS = ["capbank", "resonator"]
+F1, F2 = 16.0e6, 16.5e6
+SIDE = 0.125           # V a side at V_o for each tone
+RING_LARGE = 0.25      # V a side at V_o when the ring-down starts
+T_OFF = 4e-6
+
+
+def fixture(code, drive):
+    """The resonator at one code, fed by the bias cell; drive: the input sources' lines."""
+    bits = trimsearch.bits(code)
+    tl = "\n".join(f"vt{k} t{k} 0 {{{b}*vddd}}" for k, b in zip(range(7, -1, -1), bits))
+    return f"""
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+xbr idr ilr iota vcm vocm vcmq vdda 0 bias
+vidr idr 0 0
+vilr ilr 0 0
+ecm vcmb 0 vcm 0 1
+{drive}
+xres inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq iota vdda vddd 0 resonator
+cinp qp 0 0.1p
+cinn qn 0 0.1p
+{tl}
+.option method=gear reltol=1e-4
+.nodeset v(xres.outp)=0.6 v(xres.outn)=0.6 v(xp)=0.72 v(xn)=0.72
+"""
+
+
+def ac(code):
+    drive = "vip inp vcmb dc 0 ac 0.5\nvin inn vcmb dc 0 ac -0.5"
+    body = fixture(code, drive) + """
+.control
+ac lin 3001 6meg 36meg
+let vo = v(xres.outp)
+let yq = v(qp) - v(qn)
+wrdata bl_ac.txt real(vo) imag(vo) real(yq) imag(yq)
+quit
+.endc
+"""
+    runner.run(runner.deck(body, "bank_large: AC at the corner", cells=CELLS), "bl_ac",
+               outputs=["bl_ac.txt"])
+    a = np.loadtxt(runner.workdir() / "bl_ac.txt", ndmin=2)
+    f = a[:, 0]
+    vo = a[:, 1] + 1j * a[:, 3]          # wrdata writes (x, y) pairs: f re f im f re f im
+    yq = a[:, 5] + 1j * a[:, 7]
+    i = int(np.argmax(np.abs(yq)))
+    if i in (0, len(f) - 1):
+        raise runner.RunError("bank_large: no resonance inside 6-36 MHz")
+    return f, vo, f[i]
+
+
+def tran(code, drive, name, tstop, save):
+    body = fixture(code, drive) + f"""
+.save {save}
+.control
+tran 0.5n {tstop} 0 0.5n
+let vo = v(xres.outp) - v(xres.outn)
+let yq = v(qp) - v(qn)
+wrdata {name}.txt vo yq
+quit
+.endc
+"""
+    runner.run(runner.deck(body, f"bank_large: {name}", cells=CELLS), name, outputs=[f"{name}.txt"])
+    a = runner.read_wrdata(runner.workdir() / f"{name}.txt", 2)
+    return a[:, 0], a[:, 1], a[:, 3]
+
+
+def two_tone(code, f, vo):
+    h1 = abs(np.interp(F1, f, vo.real) + 1j * np.interp(F1, f, vo.imag))
+    h2 = abs(np.interp(F2, f, vo.real) + 1j * np.interp(F2, f, vo.imag))
+    a1, a2 = SIDE / h1, SIDE / h2          # differential input amplitude for SIDE a side at V_o
+    drive = (f"vip1 inp ip1 dc 0 sin(0 {a1 / 2:.6g} {F1:.6g})\n"
+             f"vip2 ip1 vcmb dc 0 sin(0 {a2 / 2:.6g} {F2:.6g})\n"
+             f"vin1 inn in1 dc 0 sin(0 {-a1 / 2:.6g} {F1:.6g})\n"
+             f"vin2 in1 vcmb dc 0 sin(0 {-a2 / 2:.6g} {F2:.6g})")
+    t, vod, yq = tran(code, drive, "bl_twotone", "9u", "v(xres.outp) v(xres.outn) v(qp) v(qn)")
+    tg = 5e-6 + np.arange(4000) * 1e-9
+    y = np.interp(tg, t, yq)
+    vg = np.interp(tg, t, vod)
+    spec = np.abs(np.fft.rfft(y)) / len(y) * 2
+    fb = np.fft.rfftfreq(len(y), 1e-9)
+
+    def at(fx):
+        return spec[int(round(fx / (fb[1] - fb[0])))]
+    fund = 0.5 * (at(F1) + at(F2))
+    im3 = max(at(2 * F1 - F2), at(2 * F2 - F1))
+    print(f"vo_peak_side_v = {np.max(np.abs(vg)) / 2:.4f}")
+    print(f"tone_y_v = {fund:.5f}")
+    print(f"im3_lo_dbc = {20 * np.log10(at(2 * F1 - F2) / fund):.2f}")
+    print(f"im3_hi_dbc = {20 * np.log10(at(2 * F2 - F1) / fund):.2f}")
+    print(f"im3_dbc = {20 * np.log10(im3 / fund):.2f}")
+
+
+def ring(code, f, vo, f0, side, name):
+    h0 = abs(np.interp(f0, f, vo.real) + 1j * np.interp(f0, f, vo.imag))
+    a = side / h0
+    drive = (f"bip inp vcmb v = {a / 2:.6g}*sin(2*pi*{f0:.6g}*time)*(time < {T_OFF:g} ? 1 : 0)\n"
+             f"bin inn vcmb v = {-a / 2:.6g}*sin(2*pi*{f0:.6g}*time)*(time < {T_OFF:g} ? 1 : 0)")
+    t, vod, _ = tran(code, drive, name, "6u", "v(xres.outp) v(xres.outn) v(qp) v(qn)")
+    tg = np.arange(T_OFF + 0.1e-6, T_OFF + 1.6e-6, 0.25e-9)
+    v = np.interp(tg, t, vod)
+    per = int(round(1 / f0 / 0.25e-9))
+    tp, vp = [], []
+    for k in range(0, len(v) - per, per):
+        j = k + int(np.argmax(np.abs(v[k:k + per])))
+        tp.append(tg[j])
+        vp.append(abs(v[j]))
+    tp, vp = np.array(tp), np.array(vp)
+    if len(tp) < 10 or np.any(vp <= 0):
+        raise runner.RunError(f"{name}: too few ring-down peaks")
+    slope = np.polyfit(tp, np.log(vp), 1)[0]
+    if slope >= 0:
+        raise runner.RunError(f"{name}: the ring-down grows (Q < 0)")
+    # zero crossings for the ringing frequency
+    s = np.signbit(v)
+    zc = tg[1:][s[1:] != s[:-1]]
+    fr = (len(zc) - 1) / (2 * (zc[-1] - zc[0]))
+    q = np.pi * fr * (-1 / slope)
+    print(f"{name}_start_side_v = {vp[0] / 2:.4f}")
+    print(f"{name}_f_mhz = {fr / 1e6:.4f}")
+    return q
+
+
+def main():
+    table = trimsearch.table("table", temp=27, vdd=1.2)
+    code = trimsearch.pick(table)
+    print(f"code = {code}")
+    f, vo, f0 = ac(code)
+    print(f"f0_mhz = {f0 / 1e6:.4f}")
+    two_tone(code, f, vo)
+    ql = ring(code, f, vo, f0, RING_LARGE, "ring_large")
+    qs = ring(code, f, vo, f0, RING_LARGE / 10, "ring_small")
+    print(f"q_ring_large = {ql:.3f}")
+    print(f"q_ring_small = {qs:.3f}")
+    print(f"q_ring_spread_pct = {abs(ql - qs) / qs * 100:.3f}")
+
+
+if __name__ == "__main__":
+    runner.bench_main(main, "bank_large")

@@ -40,6 +40,40 @@ where it is listed). Figures come from the block benches named, at the corner na
   and the off load on Y is 2.96 % of C_p against 0.5 % (bank_ron). Still open: listed in
   signoff/pending (review row R3).
 
+- **R_on of the C_p bank followed the signal (V4).** With the switches at V_o no sg13_lv switch
+  has overdrive near 0.55 V at ss, -40 C, 1.08 V (above). Fix: the C_p branch is a series pair
+  (R_p, C_p) with nothing on its middle node but wire, so its order was swapped: R_p at V_o, C_p and
+  its bank from Y to the opposite virtual ground, where every switch sits (a few mV of signal, CM
+  ~0.72 V). PMOS only (an NMOS at X sees Vgs = 0.36 V at 1.08 V), each in an n-well tied to X: no
+  body effect, and the junctions of the floating plate lie across the switch. Shown large-signal by
+  the bank_large bench (two tones, ring-down at two amplitudes, crossed corner sf_cold).
+- **Wide transmission gates at X loaded Y through the off bits** (first try of the swap, TG at
+  0.1 um/fF in both banks, tt, ideal amplifier: Q 3 at code 0, 778 at code 255; f0_ideal bench).
+  Cause: an off bit hangs its floating plate's junction and gate overlap (to ground) on Y through
+  its own MIM. Fix: the n-well on X puts the junction across the switch (a capacitance of the
+  bank's own kind); what remains to ground is the gate overlap, so the C_p bank's switch is
+  narrower (0.06 um/fF) and an always-off dummy PMOS (0.03 um/fF, gate on X) brings its
+  junction share up to the C_n bank's (0.10 um/fF), so an off bit adds the same share to C_p and
+  C_n and the ratio holds at every code.
+- **Ratio 41:20 in the fixed parts and in every bit still moved Q with the code** (ideal
+  amplifier, tt: 1/Q 0.0012 at code 0, -0.0111 at 255; f0_ideal). Cause: the fixed load on Y
+  (wire estimate 25 fF, the off bits' overlap) weighs on C_p(code), so its share falls as the bank
+  grows; the bits carry none of it. Fix: the ratio 2(1 - delta) in the matched units (40 U : 20 U)
+  and in every bit (1.98 x, delta = +1 %), and a fixed C_p term (24.2 fF, one MIM: the Y-load
+  compensation and the fine term in one) that returns what the fixed Y load takes; ideal
+  amplifier 1/Q 0.0096-0.0147 over codes 0/128/255 and the four corners.
+- **A lead resistor R_z in series with C_n did not remove the f0 pull (V2).** Tried 0.13-2 k of
+  rppd (tt, f0_ideal): the pull grew (-5.0 % to -6.1 % at code 128) and Q fell (23 to 4.5 at 2 k).
+  Cause: R_z in series with C_n adds a conductance (omega^2 R_z C_n^2) at X, i.e. damping, not the
+  negative susceptance that the pull needs. The pull's first-order term is a capacitance
+  (2 G_n + G_in)/omega_t at X; with the OTA's gm following 1/R_rppd (constant-gm) and a MIM Miller
+  C it is already a ratio of MIMs, so what moves with temperature and supply is gm*R_rppd, the
+  second pole and A0 of the OTA, which no rppd x MIM element copies. Removed; the pull is now
+  measured against an ideal amplifier at every corner (f0_ideal) and judged by the trim bench.
+- **f0_ideal bench at ss_hot: X at 0.39 V, Q 4 (bench fault).** Cause: the inputs hung on the
+  bias cell's high-impedance vcm, which R_in loaded. Fix: vcm buffered by a VCVS, as the trim
+  fixture does.
+
 ## Comparator, ladder, quantizer (cells/comparator.sp, ladder.sp, quantizer.sp)
 - **Offset sigma 18 mV with a NAND SR latch on the StrongARM outputs.** Cause: the outputs fall
   together to ~vddd/2 before they split, and the NAND (trip ~0.8 V) decided the race with its own

@@ -20,3 +20,25 @@ listed as "not built yet" has a row in signoff/pending.
 | issue 4, case 1 | the OTA can latch at power-up with outputs at 0 V | held: the ss_cold operating point fell into it. Fixed: start-up path in the OTA; row `ota_startup` (project's own) at all four corners: supply ramp from 0 V, no initial conditions | met at all four corners: V_o CM error +11.8 (tt), +63.7 (ss_hot), +66.8 (ss_cold), -45.2 mV (ff_cold) against +-100 mV (run ci-89fc5c4) |
 | issue 4, case 2 | the loop-delay bench can leave out the decision time | held: the first bench held the input past a threshold. Fixed: each measured sample follows one at the opposite full scale; a fresh 2 mV decision at the middle threshold (rising and falling) and an all-seven-cell step past the outermost one (rising and falling); the band is 2 % of the full-scale step; the worst of the four is delay_ns | loop_delay 1.432 (tt), 2.323 (ss_hot), 1.936 (ss_cold), 0.938 ns (ff_cold), all seven cells reversing (46.3 uA at tt) (run ci-89fc5c4) |
 | issue 4, case 3 | trim not tied to the extracted layout | not built yet: the resonator is not drawn. The rule is in the trim bench's description and in signoff/pending (resonator-layout): once drawn, trim's figures are signed off only on the LVS-clean extracted resonator with DAC and quantizer, and the bench fails when that netlist is missing or older than the layout | open until the layout exists |
+
+## Damping terms of the resonator
+
+1/Q of the resonator is the sum of the ratio's term and what the amplifier, the switches and the
+wiring add (design review R1, V1, V3). Each line below is measured by taking a piece out or by
+putting the same network around an ideal amplifier (bench `f0_ideal`: a VCVS of gain 1e5 a side,
+no pole, at the corner's supply and temperature, with its own bias cell), on the schematic with
+the wire-load estimates, codes 0 / 128 / 255. Positive = damping (lowers Q).
+
+| term | how it is set or measured | 1/Q (tt) | spread over corners and codes |
+|---|---|---|---|
+| ratio, C_p/C_n = 2(1 - delta), delta = +1 % | matched 40 U : 20 U and every bank bit at 1.98x (V3) | +0.010 (design) | none with the code (the same ratio in every bit) |
+| fixed load on Y (wire 25 fF estimate, off bits' gate overlap) and its compensation | a fixed C_p term (cpf = 24.2 fF) returns what the fixed load takes, at every code | ~+0.001 net | net network (ratio + Y + switches), ideal amplifier: 0.0106 / 0.0116 / 0.0104 (tt), 0.0112 / 0.0146 / 0.0137 (ss_cold), 0.0103 / 0.0124 / 0.0115 (ss_hot), 0.0108 / 0.0110 / 0.0096 (ff_cold) |
+| switch R_on (C_n bank, in series with C_n: a conductance at X) | at X, PMOS 0.10 um/fF, well on X; C_p bank's R_on only moves f0 at omega R_p C_p = 1 | < +0.001 | +0.0035 at ss_cold, codes 128 and 255 (cold R_on), in the line above |
+| amplifier (4.3/A0 and the GBW terms) | real minus ideal, same network, same corner (f0_ideal), code 128 | +0.022 | +0.008 (ff_cold), +0.015 (ss_cold), +0.045 (ss_hot): today's OTA, A0 42.5-50 dB; at A0 >= 60 dB 4.3/A0 <= 0.0043 |
+| DAC outputs and quantizer inputs on X and Y' | trim fixture (loaded) against f0_ideal's real copy (unloaded), code 128 | see the trim rows | +0.008 (ff_cold), -0.003 (ss_hot) |
+
+With today's OTA the resonator's Q after trim is set mostly by the amplifier line; the network's
+own lines hold 1/Q within 0.0096-0.0146 over the four corners and three codes. The ratio is
+chosen so that Q stays inside 25-50 both with today's OTA (1/Q ~0.033 at tt: Q ~30) and with an
+OTA of A0 >= 60 dB (amplifier line ~0.011: Q ~45); with the OTA hot at ss (amplifier line
+0.045) it does not (Q ~18, the q_loaded row at ss_hot, pending on the OTA's gain).
