@@ -10,6 +10,9 @@
    (0.25 V a side for the pair at its peak). After 5 us of settling (> 8 time constants at Q 30),
    4 us of Y' on a 1 ns grid: bins of 0.25 MHz, all four tones on a bin, no window.
    im3_dbc: the larger of the products at 15.5 and 17.0 MHz against the mean of the two tones.
+   The same two tones (same input amplitudes) into the same network around an ideal amplifier
+   (VCVS, as in f0_ideal), settled 14 us (its Q is ~2x higher): im3_dbc_ideal_amp, what the
+   network and its switches give alone; the difference is the OTA's own distortion at that swing.
 4. Ring-down at two amplitudes: a tone at this code's f0 sized for 0.25 V (large) and 0.025 V
    (small) a side at V_o, switched off at 4 us; Q = pi f0 tau from the decay of the cycle peaks of
    V_o over 0.1-1.6 us after the stop (tau from a straight-line fit of ln(peak)). The switches sit at
@@ -32,7 +35,19 @@ RING_LARGE = 0.25      # V a side at V_o when the ring-down starts
 T_OFF = 4e-6
 
 
-def fixture(code, drive):
+AMP = {
+    "real": ("xres inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq iota vdda vddd 0 resonator",
+             "xres.outp", "xres.outn"),
+    # the same network (resonet) around a VCVS pair of gain 1e5 a side, output CM = vocm: what the
+    # network and its switches do alone (as in the f0_ideal bench)
+    "ideal": ("xdi iota iota 0 0 sg13_lv_nmos w=2u l=1u ng=1\nevo vob 0 vocm 0 1\n"
+              "eop outp vob xn xp 5e4\neon outn vob xp xn 5e4\n"
+              "xnet inp inn xp xn outp outn yp yn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq iota vdda vddd 0 resonet",
+              "outp", "outn"),
+}
+
+
+def fixture(code, drive, amp="real"):
     """The resonator at one code, fed by the bias cell; drive: the input sources' lines."""
     bits = trimsearch.bits(code)
     tl = "\n".join(f"vt{k} t{k} 0 {{{b}*vddd}}" for k, b in zip(range(7, -1, -1), bits))
@@ -44,12 +59,12 @@ vidr idr 0 0
 vilr ilr 0 0
 ecm vcmb 0 vcm 0 1
 {drive}
-xres inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq iota vdda vddd 0 resonator
+{AMP[amp][0]}
 cinp qp 0 0.1p
 cinn qn 0 0.1p
 {tl}
 .option method=gear reltol=1e-4
-.nodeset v(xres.outp)=0.6 v(xres.outn)=0.6 v(xp)=0.72 v(xn)=0.72
+.nodeset v({AMP[amp][1]})=0.6 v({AMP[amp][2]})=0.6 v(xp)=0.72 v(xn)=0.72
 """
 
 
@@ -76,12 +91,13 @@ quit
     return f, vo, f[i]
 
 
-def tran(code, drive, name, tstop, save):
-    body = fixture(code, drive) + f"""
-.save {save}
+def tran(code, drive, name, tstop, amp="real"):
+    op, on = AMP[amp][1], AMP[amp][2]
+    body = fixture(code, drive, amp) + f"""
+.save v({op}) v({on}) v(qp) v(qn)
 .control
 tran 0.5n {tstop} 0 0.5n
-let vo = v(xres.outp) - v(xres.outn)
+let vo = v({op}) - v({on})
 let yq = v(qp) - v(qn)
 wrdata {name}.txt vo yq
 quit
@@ -92,7 +108,7 @@ quit
     return a[:, 0], a[:, 1], a[:, 3]
 
 
-def two_tone(code, f, vo):
+def two_tone(code, f, vo, amp="real", settle=5e-6):
     h1 = abs(np.interp(F1, f, vo.real) + 1j * np.interp(F1, f, vo.imag))
     h2 = abs(np.interp(F2, f, vo.real) + 1j * np.interp(F2, f, vo.imag))
     a1, a2 = SIDE / h1, SIDE / h2          # differential input amplitude for SIDE a side at V_o
@@ -100,8 +116,9 @@ def two_tone(code, f, vo):
              f"vip2 ip1 vcmb dc 0 sin(0 {a2 / 2:.6g} {F2:.6g})\n"
              f"vin1 inn in1 dc 0 sin(0 {-a1 / 2:.6g} {F1:.6g})\n"
              f"vin2 in1 vcmb dc 0 sin(0 {-a2 / 2:.6g} {F2:.6g})")
-    t, vod, yq = tran(code, drive, "bl_twotone", "9u", "v(xres.outp) v(xres.outn) v(qp) v(qn)")
-    tg = 5e-6 + np.arange(4000) * 1e-9
+    name = "bl_twotone" if amp == "real" else "bl_twotone_ideal"
+    t, vod, yq = tran(code, drive, name, f"{(settle + 4e-6) * 1e6:g}u", amp)
+    tg = settle + np.arange(4000) * 1e-9
     y = np.interp(tg, t, yq)
     vg = np.interp(tg, t, vod)
     spec = np.abs(np.fft.rfft(y)) / len(y) * 2
@@ -111,11 +128,12 @@ def two_tone(code, f, vo):
         return spec[int(round(fx / (fb[1] - fb[0])))]
     fund = 0.5 * (at(F1) + at(F2))
     im3 = max(at(2 * F1 - F2), at(2 * F2 - F1))
-    print(f"vo_peak_side_v = {np.max(np.abs(vg)) / 2:.4f}")
-    print(f"tone_y_v = {fund:.5f}")
-    print(f"im3_lo_dbc = {20 * np.log10(at(2 * F1 - F2) / fund):.2f}")
-    print(f"im3_hi_dbc = {20 * np.log10(at(2 * F2 - F1) / fund):.2f}")
-    print(f"im3_dbc = {20 * np.log10(im3 / fund):.2f}")
+    sfx = "" if amp == "real" else "_ideal_amp"
+    print(f"vo_peak_side_v{sfx} = {np.max(np.abs(vg)) / 2:.4f}")
+    print(f"tone_y_v{sfx} = {fund:.5f}")
+    print(f"im3_lo_dbc{sfx} = {20 * np.log10(at(2 * F1 - F2) / fund):.2f}")
+    print(f"im3_hi_dbc{sfx} = {20 * np.log10(at(2 * F2 - F1) / fund):.2f}")
+    print(f"im3_dbc{sfx} = {20 * np.log10(im3 / fund):.2f}")
 
 
 def ring(code, f, vo, f0, side, name):
@@ -123,7 +141,7 @@ def ring(code, f, vo, f0, side, name):
     a = side / h0
     drive = (f"bip inp vcmb v = {a / 2:.6g}*sin(2*pi*{f0:.6g}*time)*(time < {T_OFF:g} ? 1 : 0)\n"
              f"bin inn vcmb v = {-a / 2:.6g}*sin(2*pi*{f0:.6g}*time)*(time < {T_OFF:g} ? 1 : 0)")
-    t, vod, _ = tran(code, drive, name, "6u", "v(xres.outp) v(xres.outn) v(qp) v(qn)")
+    t, vod, _ = tran(code, drive, name, "6u")
     tg = np.arange(T_OFF + 0.1e-6, T_OFF + 1.6e-6, 0.25e-9)
     v = np.interp(tg, t, vod)
     per = int(round(1 / f0 / 0.25e-9))
@@ -155,6 +173,7 @@ def main():
     f, vo, f0 = ac(code)
     print(f"f0_mhz = {f0 / 1e6:.4f}")
     two_tone(code, f, vo)
+    two_tone(code, f, vo, amp="ideal", settle=14e-6)
     ql = ring(code, f, vo, f0, RING_LARGE, "ring_large")
     qs = ring(code, f, vo, f0, RING_LARGE / 10, "ring_small")
     print(f"q_ring_large = {ql:.3f}")

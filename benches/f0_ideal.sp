@@ -32,7 +32,7 @@ eon outni vob xpi xni 5e4
 ecmi vcmbi 0 vcmi 0 1
 vipi inpi vcmbi dc 0 ac 0.5
 vini inni vcmbi dc 0 ac -0.5
-xnet inpi inni xpi xni outpi outni qpi qni t7 t6 t5 t4 t3 t2 t1 t0 vcmqi iotai vdda vddd 0 resonet
+xnet inpi inni xpi xni outpi outni ypi yni qpi qni t7 t6 t5 t4 t3 t2 t1 t0 vcmqi iotai vdda vddd 0 resonet
 cinpi qpi 0 0.1p
 cinni qni 0 0.1p
 * --- code (altered in the control block)

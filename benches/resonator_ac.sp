@@ -28,7 +28,7 @@ cinn qn 0 0.1p
 .option method=gear reltol=1e-4
 * the DC solution has a second (latched, V_o ~0.2 V) root that gmin/source stepping can find
 * (met at ss_hot, code 255): start the operating point near the intended CM
-.nodeset v(xdut.outp)=0.6 v(xdut.outn)=0.6 v(xp)=0.72 v(xn)=0.72 v(xdut.yp)=0.72 v(xdut.yn)=0.72
+.nodeset v(xdut.outp)=0.6 v(xdut.outn)=0.6 v(xp)=0.72 v(xn)=0.72 v(xdut.yp)=0.6 v(xdut.yn)=0.6
 .control
 op
 let xcm = (v(xp)+v(xn))/2
@@ -41,7 +41,8 @@ echo "op_vo_cm = $&ocm"
 echo "idd_ma = $&idd"
 ac lin 6401 8meg 40meg
 let vo = v(xdut.outp)-v(xdut.outn)
-let y  = v(xdut.yp)-v(xdut.yn)
+* the bandpass signal s/D(s): the R_p current times R_p (Y now sits between R_p and C_p)
+let y  = (v(xdut.outp)-v(xdut.yp))-(v(xdut.outn)-v(xdut.yn))
 let yq = v(qp)-v(qn)
 let mvo = abs(vo)
 let dm = deriv(mvo)

@@ -7,11 +7,11 @@
 *   vocm    : OTA output CM reference (~0.6 V); vcmq: quantizer CM (R_q ends here)
 *   ibias   : 10 uA sourced by the bias block into the OTA's diode (shared here as a gate line)
 * Two subcircuits: resonet is the passive network with its banks, CM source and tap, between
-* the amplifier's pins; resonator = ota + resonet. Benches put resonet around an ideal amplifier
+* the amplifier's pins (Y brought out for probes); resonator = ota + resonet. Benches put resonet around an ideal amplifier
 * (same network, f0_ideal) to show what the real one pulls.
 .subckt resonator inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq ibias vdda vddd vss
 xota xn xp outp outn vocm ibias vdda vss ota
-xnet inp inn xp xn outp outn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss resonet
+xnet inp inn xp xn outp outn yp yn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss resonet
 .ends resonator
 
 * resonet -- the network (architecture and budgets, section 1), per side:
@@ -41,7 +41,7 @@ xnet inp inn xp xn outp outn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd 
 *   only moves f0 at omega R_p C_p = 1, and its gate overlap is what an off bit hangs on Y) plus an
 *   always-off dummy wsd = 0.03 um/fF that gives its off bits the C_n bank's junction share.
 * Bottom plates (MINUS) of the fixed C_n on V_o, of the fixed C_p and cpf on X: never on Y.
-.subckt resonet inp inn xp xn outp outn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss
+.subckt resonet inp inn xp xn outp outn yp yn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss
 + cpf=24.2 wsn=0.1u wsp=0.06u wsd=0.03u rb=1.98
 * --- R_in: 7 units each side (35 k)
 xrinp1 inp  ip1 vss rppd w=1u l=19.2u b=0

@@ -37,8 +37,8 @@ where it is listed). Figures come from the block benches named, at the corner na
   of exactly 2x; the Q spread over corners that remains comes mostly from A0 (open, above).
 - **No switch has overdrive near mid-supply at ss_cold (R3).** A TG of PMOS 20.5 um + NMOS
   10.2 um has R_on 9.9 k at 0.55 V (282 ohm at 0.30 V): omega0*R_on*C_MSB = 0.655 against 0.003,
-  and the off load on Y is 2.96 % of C_p against 0.5 % (bank_ron). Still open: listed in
-  signoff/pending (review row R3).
+  and the off load on Y is 2.96 % of C_p against 0.5 % (bank_ron). Fixed by moving every switch
+  to a virtual ground (next entry).
 
 - **R_on of the C_p bank followed the signal (V4).** With the switches at V_o no sg13_lv switch
   has overdrive near 0.55 V at ss, -40 C, 1.08 V (above). Fix: the C_p branch is a series pair
@@ -73,6 +73,15 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **f0_ideal bench at ss_hot: X at 0.39 V, Q 4 (bench fault).** Cause: the inputs hung on the
   bias cell's high-impedance vcm, which R_in loaded. Fix: vcm buffered by a VCVS, as the trim
   fixture does.
+
+- **IM3 of Y' -44.0 dBc at sf_cold with the switches at X** (bank_large: code 214, two tones
+  0.243 V a side at V_o; bound -50 dBc). Cause, by the same tones into the same network around an
+  ideal amplifier: -70.0 dBc there, so the products are the OTA's own at 0.25 V a side, 1.08 V,
+  -40 C; the switches no longer follow the signal (ring-down Q 31.08 at 0.20 V, 31.18 at 0.02 V a
+  side). Open: signoff/pending (bank_im3), with the OTA's swing (V1).
+- **bank_large bench: "no resonance inside 6-36 MHz" (bench fault).** Cause: wrdata writes an
+  (x, y) pair of columns for every vector; the bench read them as one x column and y columns.
+  Fix: columns 1/3 and 5/7.
 
 ## Comparator, ladder, quantizer (cells/comparator.sp, ladder.sp, quantizer.sp)
 - **Offset sigma 18 mV with a NAND SR latch on the StrongARM outputs.** Cause: the outputs fall

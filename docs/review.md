@@ -10,7 +10,7 @@ listed as "not built yet" has a row in signoff/pending.
 |---|---|---|---|
 | R1 | Q must come from the C_p/C_n ratio, not from amplifier damping | `trim` bench: signed Q at the trim code and at codes 0, 128, 255, at every corner (run ci-89fc5c4); damping terms measured by taking pieces out of the resonator (design failures, "Capacitor banks and resonator") | ratio alone (ideal OTA, no banks, no wire loads): Q = 39.3; with the 25 fF Y estimate (~0.012 in 1/Q), the bank switches (~0.02) and 4.3/A0 (0.013-0.032) the planned 20:39 gave 15.5, so the first cut uses 41:20 with 2x banks. Q after trim 22.40 (tt), 15.07 (ss_hot), 20.34 (ss_cold), 34.72 (ff_cold); at codes 0/128/255 from 14.9 (ss_hot, code 0) to 39.6 (ff_cold, code 255), all positive. Not met at ss_hot: signoff/pending (q_loaded). |
 | R2 | AC magnitude can't see a negative Q | tests/test_resonance.py: synthetic Q = -30 resonance (same magnitude as +30) comes back negative; `trim` prints q from the phase slope and cross-checks it with the bandwidth's |Q| | the test passes; every Q measured by `trim` is positive (run ci-89fc5c4). The model's refusal of Q <= 0 belongs to the model: not built yet (signoff/pending, model). |
-| R3 | bank switches on the node with the largest swing | `bank_ron` bench at ss_cold and tt: MSB R_on over the swing and the off load on Y; `trim` Q at codes 0 and 255 at every corner | C_n bank switched at X, C_p bank at V_o with TGs; at ss_cold the C_p MSB's R_on peaks at 9.9 k near 0.55 V (omega0*R_on*C_MSB 0.655 against 0.003) and the off load on Y is 2.96 % of C_p (against 0.5 %). Not met: signoff/pending (review-R3). |
+| R3 | bank switches on the node with the largest swing | `bank_ron` (sf_cold, tt): MSB R_on at X over the X CM +-0.1 V and the off load on Y; `bank_large` (crossed corner sf_cold, at its table code): two tones 0.25 V a side at V_o, IM3 of Y', ring-down Q at two amplitudes; `trim` Q at codes 0, 128, 255 | helper branch h-res: the C_p branch reordered (R_p at V_o, C_p and its bank at the opposite X), so both banks are switched at a virtual ground; PMOS switches in wells tied to X. bank_ron at sf_cold: omega0*R_on*C_MSB 0.026 (C_p bank), 0.016 (C_n bank), was 0.655; off load on Y 25 fF = 1.9 % of C_p(0), was 2.96 % (budget 0.003 and 0.5 %: still missed as small-signal budgets; the fixed part of the load is returned by the fixed C_p term, and Q after trim holds over codes: 42.0 / 34.0 / 32.9 at ss_cold, 30.0 / 27.4 / 27.4 at tt). bank_large: see signoff/pending (bank_im3, bank_ring_q). |
 | R4 | bias currents following 1/(mu R^2) | `bias_startup` at four corners (run ci-89fc5c4): idac*R_rppd; `dac_cell` sink headroom at ss_cold and ss_hot; `ota_ac` swing at ss_hot | I_u and the ladder current come from a current-mode bandgap over rppd: idac*R 262.6-266.0 mV over the four corners (-1.0 % to +0.3 % of tt), so full scale (7 k_p I_u R_in = 0.789 V at tt) follows it; DAC sink stack 0.444 V (ss_cold), 0.509 V (ss_hot); OTA swing 347 mV per side at ss_hot. The model's clipping at the OTA's swing: not built yet. |
 | R5 | virtual-ground CM window | `ota_startup` (transient from a supply ramp, not an .op) at four corners (run ci-89fc5c4); NMOS input pair; X CM set by the network and a 12 uA PMOS source per side | X CM 0.722 (tt), 0.746 (ss_hot), 0.759 (ss_cold), 0.678 V (ff_cold); V_o CM within +67 / -45 mV of vocm. A table of every saturation margin is not made yet. |
 | R6 | the logic sampling the quantizer while it changes | top cell: q[6:0] are the DAC's retimed flip-flop outputs qr; `typical` samples them at each falling clk edge and counts samples where they were not stable 1.5 ns either side; the bitstream is written from them | qr_unstable = 0 over 1024 samples of run ci-89fc5c4. The logic itself is not built yet. |
@@ -20,6 +20,9 @@ listed as "not built yet" has a row in signoff/pending.
 | issue 4, case 1 | the OTA can latch at power-up with outputs at 0 V | held: the ss_cold operating point fell into it. Fixed: start-up path in the OTA; row `ota_startup` (project's own) at all four corners: supply ramp from 0 V, no initial conditions | met at all four corners: V_o CM error +11.8 (tt), +63.7 (ss_hot), +66.8 (ss_cold), -45.2 mV (ff_cold) against +-100 mV (run ci-89fc5c4) |
 | issue 4, case 2 | the loop-delay bench can leave out the decision time | held: the first bench held the input past a threshold. Fixed: each measured sample follows one at the opposite full scale; a fresh 2 mV decision at the middle threshold (rising and falling) and an all-seven-cell step past the outermost one (rising and falling); the band is 2 % of the full-scale step; the worst of the four is delay_ns | loop_delay 1.432 (tt), 2.323 (ss_hot), 1.936 (ss_cold), 0.938 ns (ff_cold), all seven cells reversing (46.3 uA at tt) (run ci-89fc5c4) |
 | issue 4, case 3 | trim not tied to the extracted layout | not built yet: the resonator is not drawn. The rule is in the trim bench's description and in signoff/pending (resonator-layout): once drawn, trim's figures are signed off only on the LVS-clean extracted resonator with DAC and quantizer, and the bench fails when that netlist is missing or older than the layout | open until the layout exists |
+| V2 | f0 moves after the 27 C trim (GBW pull) | `f0_ideal`: f0 of the resonator against the same network (resonet) around an ideal amplifier, codes 0/128/255, every corner; `trim` at every corner (helper branch h-res) | pull at code 128: -5.01 % (tt), -4.48 % (ss_cold), -5.88 % (ss_hot), -4.47 % (ff_cold); at code 255 on the ff process -5.27 % at 27 C, 1.2 V against -3.58 % at -40 C, 1.32 V: +1.7 % of drift, with the Q of the same runs (14 against 52) showing that the OTA's A0 moves most of it. f0 error after trim 0.01 (tt), 2.92 (ss_hot), 1.33 (ss_cold), 3.64 % (ff_cold). A lead resistor in series with C_n did not help (design failures). Open: signoff/pending (f0_trimmed). |
+| V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta), delta = +1 %, in the matched units and in every bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM, any value) for the Y load and the fine tuning; `f0_ideal` (ideal amplifier) and `trim` (today's OTA) at codes 0/128/255, every corner | ideal amplifier: Q 94/86/96 (tt), 89/68/73 (ss_cold), 98/80/87 (ss_hot), 92/91/104 (ff_cold); after trim with today's OTA: 30.0/27.4/27.4 (tt), 42.0/34.0/32.9 (ss_cold), 19.3/18.2/18.4 (ss_hot), 42.1/36.6/36.2 (ff_cold), all positive. Damping terms: section below. |
+| V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | see R3 and signoff/pending |
 
 ## Damping terms of the resonator
 
