@@ -18,6 +18,7 @@
    V_o over 0.1-1.6 us after the stop (tau from a straight-line fit of ln(peak)). The switches sit at
    the virtual grounds, so Q must not depend on the amplitude: q_ring_spread_pct is
    |q_large - q_small| / q_small.
+5. bank_large.png in the run folder: both two-tone spectra and the ring-down peaks.
 """
 import sys
 from pathlib import Path
@@ -134,6 +135,7 @@ def two_tone(code, f, vo, amp="real", settle=5e-6):
     print(f"im3_lo_dbc{sfx} = {20 * np.log10(at(2 * F1 - F2) / fund):.2f}")
     print(f"im3_hi_dbc{sfx} = {20 * np.log10(at(2 * F2 - F1) / fund):.2f}")
     print(f"im3_dbc{sfx} = {20 * np.log10(im3 / fund):.2f}")
+    return fb, spec / fund
 
 
 def ring(code, f, vo, f0, side, name):
@@ -163,7 +165,36 @@ def ring(code, f, vo, f0, side, name):
     q = np.pi * fr * (-1 / slope)
     print(f"{name}_start_side_v = {vp[0] / 2:.4f}")
     print(f"{name}_f_mhz = {fr / 1e6:.4f}")
-    return q
+    return q, tp - T_OFF, vp / 2
+
+
+def plot(code, sr, si, rl, rs):
+    """bank_large.png in the run folder: the two-tone spectra of Y' and the ring-down peaks."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError as e:
+        raise runner.RunError(f"matplotlib is needed for the plot: {e}") from e
+    c = runner.corner()["name"]
+    fig, ax = plt.subplots(1, 2, figsize=(10, 4))
+    for (fb, sp), lab in ((sr, "resonator (OTA)"), (si, "same network, ideal amplifier")):
+        m = (fb > 13e6) & (fb < 19.5e6)
+        ax[0].plot(fb[m] / 1e6, 20 * np.log10(np.maximum(sp[m], 1e-8)), ".-", label=lab)
+    ax[0].set_xlabel("MHz")
+    ax[0].set_ylabel("Y' (dBc)")
+    ax[0].set_title(f"two tones, 0.25 V a side at V_o ({c}, code {code})")
+    ax[0].legend(fontsize=8)
+    ax[0].grid(True)
+    for (t, v, q), lab in ((rl, "large"), (rs, "small")):
+        ax[1].semilogy(t * 1e6, v / v[0], ".", label=f"{lab}: {v[0]:.3f} V a side, Q {q:.2f}")
+    ax[1].set_xlabel("us after the stop")
+    ax[1].set_ylabel("cycle peak of V_o / first peak")
+    ax[1].set_title("ring-down")
+    ax[1].legend(fontsize=8)
+    ax[1].grid(True)
+    fig.tight_layout()
+    fig.savefig(runner.workdir() / "bank_large.png", dpi=80)
 
 
 def main():
@@ -172,10 +203,11 @@ def main():
     print(f"code = {code}")
     f, vo, f0 = ac(code)
     print(f"f0_mhz = {f0 / 1e6:.4f}")
-    two_tone(code, f, vo)
-    two_tone(code, f, vo, amp="ideal", settle=14e-6)
-    ql = ring(code, f, vo, f0, RING_LARGE, "ring_large")
-    qs = ring(code, f, vo, f0, RING_LARGE / 10, "ring_small")
+    sr = two_tone(code, f, vo)
+    si = two_tone(code, f, vo, amp="ideal", settle=14e-6)
+    ql, tl, vl = ring(code, f, vo, f0, RING_LARGE, "ring_large")
+    qs, ts, vs = ring(code, f, vo, f0, RING_LARGE / 10, "ring_small")
+    plot(code, sr, si, (tl, vl, ql), (ts, vs, qs))
     print(f"q_ring_large = {ql:.3f}")
     print(f"q_ring_small = {qs:.3f}")
     print(f"q_ring_spread_pct = {abs(ql - qs) / qs * 100:.3f}")

@@ -1,10 +1,10 @@
 * capbank -- 8-bit binary trim bank: one MIM a bit, switched at its a end (IHP SG13G2)
 * Ports: a b t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss
 *   a     : switched end, a virtual ground X in both banks of the resonator (CM ~0.72 V, quiet).
-*   b     : plain end (C_n bank: the lead node behind R_z, i.e. V_o; C_p bank: Y).
+*   b     : plain end (C_n bank: V_o; C_p bank: Y, between R_p and C_p).
 *   t7..t0: static trim code, vddd logic levels, t = 1 switches the bit in.
 *   tb7..tb0: their complements, made once in the resonator for all four banks.
-*   vddd/vss: switch-driver supply; PMOS switch wells on vddd.
+*   vddd/vss: the switch gates' rails (tb = vddd: off); the PMOS wells sit on a (capbank_bit).
 * Parameters:
 *   cu   : capacitance of the LSB in fF (C_n bank 2.35 fF = 0.35 % of C_n(0), the old 1.2 x 1.2 um
 *          unit); bit k holds 2^k cu, one MIM whose width is sqrt(area) (>= 1.2 um) and whose
@@ -13,6 +13,9 @@
 *          non-integer multiple (the ratio) of its C_n bit.
 *   wpu  : PMOS switch width per fF of bit (R_on scales as 1/C: the same omega*R_on*C for
 *          every bit); the small bits floor at minimum width.
+*   wdu  : always-off dummy PMOS per fF of bit (junction and overlap of the floating plate to a
+*          only), to give a bank the same off-state share as another bank (see resonator.sp); it
+*          floors at 0.15 um (wdu = 0: a minimum dummy on every bit).
 .subckt capbank a b t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss
 + cu=2.35 wpu=0.05u wdu=0
 xb0 a b t0 tb0 vddd vss capbank_bit cw={max(1.2,sqrt(cu*1/1.5))*1u} cl={(cu*1-0.08*max(1.2,sqrt(cu*1/1.5)))/(1.5*max(1.2,sqrt(cu*1/1.5))+0.08)*1u} wp={max(0.3u,cu*1*wpu)} wd={max(0.15u,cu*1*wdu)}

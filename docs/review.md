@@ -22,7 +22,7 @@ listed as "not built yet" has a row in signoff/pending.
 | issue 4, case 3 | trim not tied to the extracted layout | not built yet: the resonator is not drawn. The rule is in the trim bench's description and in signoff/pending (resonator-layout): once drawn, trim's figures are signed off only on the LVS-clean extracted resonator with DAC and quantizer, and the bench fails when that netlist is missing or older than the layout | open until the layout exists |
 | V2 | f0 moves after the 27 C trim (GBW pull) | `f0_ideal`: f0 of the resonator against the same network (resonet) around an ideal amplifier, codes 0/128/255, every corner; `trim` at every corner (helper branch h-res) | pull at code 128: -5.01 % (tt), -4.48 % (ss_cold), -5.88 % (ss_hot), -4.47 % (ff_cold); at code 255 on the ff process -5.27 % at 27 C, 1.2 V against -3.58 % at -40 C, 1.32 V: +1.7 % of drift, with the Q of the same runs (14 against 52) showing that the OTA's A0 moves most of it. f0 error after trim 0.01 (tt), 2.92 (ss_hot), 1.33 (ss_cold), 3.64 % (ff_cold). A lead resistor in series with C_n did not help (design failures). Open: signoff/pending (f0_trimmed). |
 | V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta), delta = +1 %, in the matched units and in every bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM, any value) for the Y load and the fine tuning; `f0_ideal` (ideal amplifier) and `trim` (today's OTA) at codes 0/128/255, every corner | ideal amplifier: Q 94/86/96 (tt), 89/68/73 (ss_cold), 98/80/87 (ss_hot), 92/91/104 (ff_cold); after trim with today's OTA: 30.0/27.4/27.4 (tt), 42.0/34.0/32.9 (ss_cold), 19.3/18.2/18.4 (ss_hot), 42.1/36.6/36.2 (ff_cold), all positive. Damping terms: section below. |
-| V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | see R3 and signoff/pending |
+| V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold, its table code 214 (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | switches moved to the virtual grounds (R3). Ring-down Q 31.08 at 0.196 V and 31.18 at 0.021 V a side (0.3 %, met); IM3 of Y' -43.98 dBc with 0.243 V a side at V_o (bound -50 dBc, missed) against -69.96 dBc for the same network and switches around an ideal amplifier: the products are the OTA's (pending bank_im3). Plot: docs/bank_large_sf_cold.png (written by benches/bank_large.py). |
 
 ## Damping terms of the resonator
 
