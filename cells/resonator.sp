@@ -31,8 +31,9 @@ xnet inp inn xp xn outp outn yp yn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda
 *   C_p term, not by the ratio. cpf = 24.2 fF (one MIM, yp -> xn), the fine term; its final value
 *   is chosen on the extracted netlist. With an ideal amplifier 1/Q = 0.010-0.015 at codes
 *   0/128/255 and all four corners (f0_ideal); the amplifier adds the rest (docs, review,
-*   "Damping terms of the resonator"): with today's OTA (A0 ~47 dB) Q ~30 at tt, with A0 >= 60 dB
-*   about 40-50.
+*   "Damping terms of the resonator"): with today's OTA (A0 ~47 dB) Q 27-30 at tt after trim; with
+*   a one-pole amplifier of A0 = 60 dB, GBW 810 MHz in its place Q is 49-61 (tt, ss_cold), so once
+*   the OTA has its gain, delta goes to ~1.5 % (rb = 1.97, cpf = 17.7 fF), measured again then.
 * V4 (R3): the C_p branch is the series pair R_p, C_p; their order is free (nothing on Y but the
 *   wire), so R_p sits at V_o and C_p with its bank at the virtual ground xn. Both banks are
 *   switched at X: a few mV of signal across every switch, R_on the same at every amplitude

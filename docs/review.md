@@ -41,7 +41,11 @@ the wire-load estimates, codes 0 / 128 / 255. Positive = damping (lowers Q).
 | DAC outputs and quantizer inputs on X and Y' | trim fixture (loaded) against f0_ideal's real copy (unloaded), code 128 | see the trim rows | +0.008 (ff_cold), -0.003 (ss_hot) |
 
 With today's OTA the resonator's Q after trim is set mostly by the amplifier line; the network's
-own lines hold 1/Q within 0.0096-0.0146 over the four corners and three codes. The ratio is
-chosen so that Q stays inside 25-50 both with today's OTA (1/Q ~0.033 at tt: Q ~30) and with an
-OTA of A0 >= 60 dB (amplifier line ~0.011: Q ~45); with the OTA hot at ss (amplifier line
-0.045) it does not (Q ~18, the q_loaded row at ss_hot, pending on the OTA's gain).
+own lines hold 1/Q within 0.0096-0.0146 over the four corners and three codes. With today's OTA
+Q after trim is 27.4 (tt), 37.8 (ss_cold), 36.1 (ff_cold) and 18.8 (ss_hot: amplifier line 0.045,
+the q_loaded row, pending on the OTA's gain). A one-pole amplifier of A0 = 60 dB and GBW 810 MHz
+put in the OTA's place in the f0_ideal deck (a run by hand, not a bench) adds 0.0066 to 1/Q at tt:
+Q 54.7 / 54.9 / 60.6 (tt) and 56.0 / 48.7 / 51.8 (ss_cold) at codes 0 / 128 / 255, above the
+25-50 target. So once the OTA has its gain, delta goes from +1 % to about +1.5 % (rb = 1.97,
+cpf = 17.7 fF: two parameters of resonet), measured again with f0_ideal and trim; the fine term
+is then set on the extracted netlist.
