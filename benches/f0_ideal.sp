@@ -1,6 +1,7 @@
 f0_ideal -- f0 of the resonator against the same network around an ideal amplifier (design review V2)
 * levels above the leaf cells (the harness supplies the leaves: ota, capbank_bit, bias)
 .include cells/capbank.sp
+.include cells/resonet.sp
 .include cells/resonator.sp
 * Two copies at the corner's supply and temperature, each fed by its own bias cell (the OTA's
 * constant-gm current, vcm (buffered, as the input's CM), vocm, vcmq as in the top cell), the tap loaded by C_in = 0.10 pF:

@@ -1,6 +1,7 @@
 joint_startup -- the whole analog core from one supply ramp: bias and resonator start together
 * levels above the leaf cells (the harness supplies the leaves)
 .include cells/capbank.sp
+.include cells/resonet.sp
 .include cells/resonator.sp
 .include cells/quantizer.sp
 .include cells/dac.sp

@@ -1,6 +1,7 @@
 ota_loop -- the OTA's differential and common-mode loops, closed in the resonator network, on the bias cell
 * levels above the leaf cells (the harness supplies the leaves)
 .include cells/capbank.sp
+.include cells/resonet.sp
 .include cells/resonator.sp
 * The resonator (code 128) runs from the bias cell: its OTA takes iota (constant-gm), the network
 * takes vocm, vcmq and vcm (inputs inp/inn held at vcm). idac and ilad sink into dummy NMOS diodes.

@@ -1,6 +1,7 @@
 ota_startup -- the OTA in its resonator network reaches its operating point from a supply ramp
 * levels above the leaf cells (the harness supplies the leaves)
 .include cells/capbank.sp
+.include cells/resonet.sp
 .include cells/resonator.sp
 * Supplies ramp from 0 V in 1 us; the bias cell (its own start-up) brings iota (the OTA's ibias),
 * vocm, vcmq and vcm up with them, as in the circuit; the input driver holds inp/inn at vcm

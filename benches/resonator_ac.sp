@@ -1,6 +1,7 @@
 resonator_ac -- AC of the resonator: f0, signed Q, tap gain and phase, CM levels
 * levels above the leaf cells (the harness supplies the leaves)
 .include cells/capbank.sp
+.include cells/resonet.sp
 .include cells/resonator.sp
 * Voltage drive into X through R_in (inp/inn at vcm 0.72 V +- 0.5 AC); DAC and quantizer absent
 * (their loads: C_in of the comparators is in the tap design, 0.10 pF per side, added here).

@@ -17,7 +17,7 @@ import numpy as np
 from dsm import resonance, runner
 
 FS4 = 16e6
-CELLS = ["capbank", "resonator", "quantizer", "dac", "bpdsm"]   # levels above the leaves
+CELLS = ["capbank", "resonet", "resonator", "quantizer", "dac", "bpdsm"]   # levels above the leaves
 AIM = 1.001                                   # the table aims f0 at fs/4 + 0.1 % (R7)
 
 
