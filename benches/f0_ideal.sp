@@ -103,6 +103,8 @@ foreach c 0 128 255
   echo "pull_pct_code$c = $&pull"
   echo "q_real_code$c = $&qr"
   echo "q_ideal_code$c = $&qi"
+* the same, under one name for the row q_ratio (judged at each of the three codes)
+  echo "q_ratio = $&qi"
 end
 .endc
 .end
