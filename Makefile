@@ -11,15 +11,22 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed" >&2; exit 1; }
 	$(PY) -m pip install -q -r requirements.txt
 
-# The tests of the measurement code, then the whole sign-off (the locked corners, then the rows kept
-# from the crossed corners), then the open items.
+# The tests of the measurement code, then the whole sign-off: the locked corners (signoff/achbpdsm.toml,
+# all cores) and, beside it on one core each, the rows kept from the crossed corners
+# (signoff/crossed.toml) and the drawn resonator alone (signoff/resonator.toml, when it exists); then the
+# open items. Each run's last line is its verdict; make test fails when any run fails.
+SIDE := signoff/crossed.toml $(wildcard signoff/resonator.toml)
 test: setup
 	$(PY) -m pytest -q tests
 	signoff lock
-	signoff run $(CONFIG)
-	signoff run signoff/crossed.toml
-	@echo "== signoff/pending: what is not met or not built yet =="
-	@cat signoff/pending
+	@mkdir -p build; rc=0; pids=""; \
+	for c in $(SIDE); do n=$$(basename $$c .toml); \
+	  signoff run $$c -j 1 --out build/signoff/$$n > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run $(CONFIG) || rc=1; \
+	for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(SIDE); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/$$n.signoff.log; done; \
+	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; \
+	exit $$rc
 
 # The whole modulator on transistors at the typical corner: spectrum and bitstream.
 typical: setup

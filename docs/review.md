@@ -20,9 +20,16 @@ listed as "not built yet" has a row in signoff/pending.
 | issue 4, case 1 | the OTA can latch at power-up with outputs at 0 V | held: the ss_cold operating point fell into it. Fixed: start-up path in the OTA; row `ota_startup` (project's own) at all four corners: supply ramp from 0 V, no initial conditions | met at all four corners: V_o CM error +11.8 (tt), +63.7 (ss_hot), +66.8 (ss_cold), -45.2 mV (ff_cold) against +-100 mV (run ci-89fc5c4) |
 | issue 4, case 2 | the loop-delay bench can leave out the decision time | held: the first bench held the input past a threshold. Fixed: each measured sample follows one at the opposite full scale; a fresh 2 mV decision at the middle threshold (rising and falling) and an all-seven-cell step past the outermost one (rising and falling); the band is 2 % of the full-scale step; the worst of the four is delay_ns | loop_delay 1.432 (tt), 2.323 (ss_hot), 1.936 (ss_cold), 0.938 ns (ff_cold), all seven cells reversing (46.3 uA at tt) (run ci-89fc5c4) |
 | issue 4, case 3 | trim not tied to the extracted layout | not built yet: the resonator is not drawn. The rule is in the trim bench's description and in signoff/pending (resonator-layout): once drawn, trim's figures are signed off only on the LVS-clean extracted resonator with DAC and quantizer, and the bench fails when that netlist is missing or older than the layout | open until the layout exists |
+| V1 | OTA gain short of budget | `ota_ac` on the bias cell at every locked and crossed corner (OTA helper's runs, and `signoff sim ... --out build/short4` on 2026-12-20); row ota_gain (>= 60 dB) | folded-cascode first stage (docs/ota.md): A0 65.4 (tt), 60.2 (ss_hot), 66.0 (ss_cold), 68.5 dB (ff_cold), met; GBW 0.785 / 0.559 / 0.649 / 1.078 GHz (the 0.7-1.2 window missed at ss_hot and ss_cold: pending); C_in 76 fF a side; 1.86 mW at tt. Crossed hot corners 52.1-56.4 dB (pending). With this OTA the amplifier's damping term turned negative (C_x/C_n > R_n/R_in: f0_ideal, Q of the real resonator above the ideal-amplifier Q at tt, ss_cold, ff_cold), so the ratio must give more damping (V3). |
 | V2 | f0 moves after the 27 C trim (GBW pull) | `f0_ideal`: f0 of the resonator against the same network (resonet) around an ideal amplifier, codes 0/128/255, every corner; `trim` at every corner (helper branch h-res) | pull at code 128: -5.01 % (tt), -4.48 % (ss_cold), -5.88 % (ss_hot), -4.47 % (ff_cold); at code 255 on the ff process -5.27 % at 27 C, 1.2 V against -3.58 % at -40 C, 1.32 V: +1.7 % of drift, with the Q of the same runs (14 against 52) showing that the OTA's A0 moves most of it. f0 error after trim 0.01 (tt), 2.92 (ss_hot), 1.33 (ss_cold), 3.64 % (ff_cold). A lead resistor in series with C_n did not help (design failures). Open: signoff/pending (f0_trimmed). |
 | V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta), delta = +1 %, in the matched units and in every bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM, any value) for the Y load and the fine tuning; `f0_ideal` (ideal amplifier) and `trim` (today's OTA) at codes 0/128/255, every corner | ideal amplifier: Q 94/86/96 (tt), 89/68/73 (ss_cold), 98/80/87 (ss_hot), 92/91/104 (ff_cold); after trim with today's OTA: 30.0/27.4/27.4 (tt), 42.0/34.0/32.9 (ss_cold), 19.3/18.2/18.4 (ss_hot), 42.1/36.6/36.2 (ff_cold), all positive. Damping terms: section below. |
 | V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold, its table code 214 (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | switches moved to the virtual grounds (R3). Ring-down Q 31.08 at 0.196 V and 31.18 at 0.021 V a side (0.3 %, met); IM3 of Y' -43.98 dBc with 0.243 V a side at V_o (bound -50 dBc, missed) against -69.96 dBc for the same network and switches around an ideal amplifier: the products are the OTA's (pending bank_im3). Plot: docs/bank_large_sf_cold.png (written by benches/bank_large.py). |
+| V5 | CM loop marginal; benches on an ideal bias | `ota_ac`, `ota_loop`, `ota_startup` now on the bias cell (ibias = iota, vocm and the input CM from it) at every corner (OTA helper's runs and `signoff sim ... --out build/short4`, 2026-12-20); CMFB rebuilt (docs/ota.md) | OTA bias current 10.0 (tt), 10.45 (ss_hot), 7.05 (ss_cold), 9.78 uA (ff_cold); swing per side 570 / 410 / 446 / 589 mV; V_o CM error -10.6 / +23.3 / +4.2 / -34.0 mV; CM step overshoot 2.7 / 5.0 / 1.0 / 10.0 % (row ota_cm_step, <= 13 %: met). Crossed sf_hot: 14.3 % and +50.7 mV (pending). Open and not understood: the output CM moves ~1.65x a vocm step (docs/ota.md). |
+| V6 | stability and start-up not all shown | rows at every corner: `ota_dm_step` and `ota_cm_step` (ota_loop), `bandgap_loop` and `constant_gm_loop` (bias_loop: a 50 nA step pulled out of the loop's output node by its hierarchical name), `joint_startup` (top cell from one supply ramp, clock held low), `ota_startup` kept; `signoff sim ... --out build/short4` on 2026-12-20 | DM step overshoot -0 / -0 / 1.0 / 3.8 % (tt, ss_hot, ss_cold, ff_cold; <= 23 %); bandgap and constant-gm loops: no overshoot at any locked or crossed corner (settling 134-333 ns and 40-52 ns); ota_startup -10.6 / +23.3 / +4.2 / -34.0 mV. joint_startup met at tt, ss_hot, ss_cold; missed at ff_cold: the OTA and X start right (V_o CM -31 mV from vocm, X -38 mV from vcm) but vcmq and vcm sit 52 and 54 mV above nominal, past the bench's 50 mV window: the ladder's top source and bottom sink differ by ~1 uA at 1.32 V and the difference flows into vcmq, a ~50 k node of the reference string (pending, joint_startup). |
+| V8 | the whole-circuit run used a code the product never gets | `typical` takes the product's code: the table's entry at 27 C and 1.2 V on the corner's process (dsm/trimsearch.product_code: the trim table's coarse step, then its fine step at the 25 codes around the coarse pick, same windows), then runs at the corner; it prints the code and its 27 C f0 | in place; figures at every corner in the README (run of the clean-clone CI) |
+| V9 | loop delay at slow transistors with fast passives, hot | `loopdelay` at the crossed corner sf_hot (`signoff sim signoff/crossed.toml loopdelay --corner sf_hot --samples 0`), kept as the row loop_delay_sf_hot with 8 mismatch samples in signoff/crossed.toml | held: 2.525 ns there (row 2.5 ns). Cause: the weak cascode-bias diode left the cascodes 0.15 V of Vds (design failures). Fix: cascode bias = cascode replica on an rppd R_x, sinks' drains at ~0.25 V at every corner: sf_hot 2.115, ss_hot 2.165 (was 2.332), ss_cold 2.028 (was 1.938), ff_cold 0.941, tt 1.414 ns |
+| V10 | the logic's load on q[6:0] in no deck | the logic's copy of each retimed bit has its own inverter from the flip-flop's qb (cells/dac.sp); 50 fF cparasitic on q6..q0 in the top cell and in `loopdelay`; `loopdelay` prints clke_qd_skew_ns (gating clock after the bit the cell takes, smallest of four edges) | clke after qd by 0.096 (tt), 0.154 (ss_hot), 0.147 (ss_cold), 0.063 ns (ff_cold), 0.148 ns (sf_hot); all positive |
+| crossed corners | each block's shortest bench at the crossings the ranges allow (issue "Crossed corners"): signoff/crossed.toml, corners sf_cold, sf_hot (ss MOS, bcs passives, 1.08 V, -40 / 105 C), fs_cold, fs_hot (ff MOS, wcs passives, 1.32 V), ff_hot_lv (ff, bcs, 1.08 V, 105 C), ss_cold_hv (ss, wcs, 1.32 V, -40 C); `signoff sim signoff/crossed.toml BENCH --corner ... --samples 0` on 2026-12-20 | comparator: decision at 2 mV 0.22-0.63 ns (worst sf_cold 0.633), all deciding. DAC cell: I_u 6.58-6.69 uA, settling 0.18-0.42 ns, sink headroom >= 0.443 V (sf_cold). Bias: idac*R_rppd 258.5-268.0 mV; bias_startup's own window (each current 10 uA +-30 %) missed at sf_hot and ff_hot_lv, where the constant-gm current is 13.6 uA (its 1/(mu R^2) law at 105 C with fast passives; the core has started): listed. bias_loop: no overshoot. Quantizer: LSB 95.1-105.4 mV. Loop delay: the sf_hot case above (V9, kept as a row). OTA (helper's runs): A0 56.4 (sf_hot), 54.0 (fs_hot), 52.1 dB (ff_hot_lv) against 60; ota_startup met at all six. Banks: bank_large at sf_cold kept as rows bank_im3 and bank_ring_q (V4). |
 
 ## Damping terms of the resonator
 
