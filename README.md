@@ -10,14 +10,14 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 ## Block diagram
 
 ```
- inp,inn ──R_in──►(X) virtual ground ◄── DAC (7 split RZ cells, i_d = v·I_u)
-                   │        ▲
-                   ▼        │ R_p cross-coupled (gain -1, positive feedback)
-            ┌── OTA ──► V_o ──C_p(+bank)──► Y ─┘
-            │   ▲  (R_n ∥ C_n+bank, V_o→X; C_n bank switched at X)
-            │   └──────────────────────────────
-            └► V_o ──C_q──► Y' ──R_q──► vcmq        (quantizer tap, outside the loop filter)
-                              │
+ inp,inn ──R_in──► X (virtual ground) ◄── DAC (7 split RZ cells, i_d = v·I_u)
+                   │
+                   ▼
+                  OTA ──► V_o ──R_n ∥ C_n(+bank)──► X, same side (bank switched at X)
+                           ├──R_p──► Y ──C_p(+bank)──► X, other side (bank switched at X;
+                           │                           cross-coupled: gain -1, positive feedback)
+                           └──C_q──► Y' ──R_q──► vcmq  (quantizer tap, outside the loop filter)
+                                     │
                    7 StrongARM + rppd ladder ──► SR ──► DAC flip-flops (clkd) ──► DAC, and q[6:0] out
  clk ─► clockgen ─► clkc (comparators), clkd (DAC, delayed t_r)      bias ─► all
 ```
@@ -25,12 +25,13 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 | block | file | what it is |
 |---|---|---|
 | ota | cells/ota.sp | two-stage Miller amplifier: NMOS pair into a folded cascode, PMOS second stage, resistive CM sense and CMFB (datasheet: docs/ota.md) |
-| capbank | cells/capbank.sp | 8-bit binary MIM bank with its switches |
-| resonator | cells/resonator.sp | single-op-amp resonator: R_in, R_n ∥ C_n, C_p, cross-coupled R_p, tap C_q/R_q |
-| comparator | cells/comparator.sp | StrongARM with signal and reference pairs, NAND SR latch |
+| capbank, capbank_bit | cells/capbank.sp, cells/capbank_bit.sp | 8-bit binary bank, one MIM a bit, PMOS switch in a well tied to X |
+| resonet | cells/resonet.sp | the resonator's network: R_in, R_n ∥ C_n(+bank), R_p then C_p(+bank) cross-coupled, ratio 2(1 - delta) in the fixed parts and in every bank bit, fine C_p term, tap C_q/R_q, X's CM source |
+| resonator | cells/resonator.sp | ota + resonet; drawn as one layout (layout/resonator.py) |
+| comparator | cells/comparator.sp | StrongARM with signal and reference pairs, SR latch |
 | ladder | cells/ladder.sp | six-segment rppd reference ladder |
 | quantizer | cells/quantizer.sp | seven comparators and the ladder |
-| dac_cell, dac | cells/dac_cell.sp, cells/dac.sp | split return-to-zero current cells, retiming flip-flops |
+| dac_cell, dac | cells/dac_cell.sp, cells/dac.sp | split return-to-zero current cells, retiming flip-flops, buffered copy of the bits for the logic, cascode bias on R_x |
 | dff | cells/dff.sp | the retiming flip-flop |
 | clockgen | cells/clockgen.sp | clock buffers and the t_r delay |
 | bias | cells/bias.sp | V/R currents, constant-gm OTA bias, reference voltages, start-up |
@@ -89,23 +90,33 @@ angle +-127 degrees, with a largest out-of-band gain of 9.2-9.5 dB. Full scale i
 ## Commands
 
     make typical    # the whole modulator on transistors at tt: build/typical/spectrum.png, bitstream.txt
-    make test       # the measurement tests, then `signoff run signoff/achbpdsm.toml`, then signoff/pending
+    make layout     # draws the resonator core (build/layout/resonator.gds, never committed) and docs/layout_resonator.png
+    make corners    # typical at the four corners with 2048 recorded periods (~2.5 h a corner, outside CI),
+                    # then the 8-sample mismatch runs of the DAC cells and the comparators
+    make test       # the measurement tests, then the sign-off runs, then signoff/pending
 
 `make test` is what CI runs (`.ci/run`). Not built yet, and listed in `signoff/pending`:
-`make corners`, `make layout`, `make spectrum`, `make datasheet`.
+`make spectrum`, `make datasheet` (the model and the logic).
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` (with ngspice and the IHP SG13G2 kit under
-`$PDK_ROOT`), which come with the machine. `signoff run signoff/achbpdsm.toml` judges every row of the
-specification; its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
-means that everything failing is on the pending list `signoff/pending`, which `make test` prints:
-every row not met, with its figure and reason, and every part of the specification not built yet.
+The project needs the sign-off command `signoff` (with ngspice, KLayout, Magic and the IHP SG13G2 kit
+under `$PDK_ROOT`), which come with the machine. `make test` runs three sign-off configurations:
+`signoff/achbpdsm.toml` (every row of the specification at the four locked corners, and the project's
+own rows), `signoff/crossed.toml` (the rows kept from the crossed corners) and
+`signoff/resonator.toml` (the drawn resonator alone: DRC, LVS, extraction and its row). Each prints
+its verdict on its last line, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything failing is on the pending list `signoff/pending`, which `make test` prints: every row not
+met, with its figure and reason, and every part of the specification not built yet. The cells and
+benches of the first two are in `signoff/benches.toml`; the locked limits are
+`signoff/achbpdsm.limits.toml`, an equal copy of the specification's.
 
 ## Repository
 
 `cells/` one subcircuit a file; `benches/` decks and bench scripts; `dsm/` the Python measurement code
-(SNDR, signed Q, the ngspice runner, the bank-code search); `tests/` its tests, with the project's own
-cases in `tests/cases/`; `signoff/` the configuration, the locked limits copy and the pending list;
-`docs/` the review table and the design failures; `model/`, `rtl/`, `tb/`, `flow/`, `layout/` are for
-the parts not built yet.
+(SNDR, signed Q, the ngspice runner, the bank-code search and the product's code); `layout/` the
+klayout.db script of the resonator core and its renderer; `tests/` the measurement tests, with the
+project's own cases in `tests/cases/` and the planted faults in `tests/faults/`; `signoff/` the
+configurations, the locked limits copy and the pending list; `docs/` the review table, the design
+failures, the OTA's datasheet, the simulation-speed note and the plots. `model/`, `rtl/`, `tb/`,
+`flow/` are for the parts not built yet.
