@@ -204,3 +204,21 @@ where it is listed). Figures come from the block benches named, at the corner na
   (I_u follows 1/R_rppd, so the product is constant): sf_hot 2.115 ns, ss_hot 2.165 ns (was 2.332),
   ss_cold 2.028 ns (was 1.938: the cascode has a little less Vds there), runs of
   `signoff sim ... loopdelay --corner X --samples 0` on 2026-12-20.
+- **typical: the transient's operating point failed at ss_cold** ("Transient op failed, timestep too
+  small" from scratch; at tt the .op fails and the transient operating point rescues it). Cause: the
+  latches and the self-biased blocks of the top cell. Fix: the bench finds the open-loop core's
+  operating point at its code (the trim fixture, clock held low: the same circuit as the transient at
+  t = 0), at 27 C and 1.2 V and then at the corner from that seed, and gives it as .nodeset; ss_cold
+  then runs through (64-period test record on 2026-12-20).
+- **Simulator settings that stop the whole-modulator transient:** trtol = 20 ("timestep too small" at
+  1.11 us in the clock buffer) and chgtol = 1e-13 (at 3.17 us, vcmq); reltol = 3e-3 runs 21 % faster
+  but loses ~6 dB of SNDR (docs, "Cost of the whole-modulator transient"). Kept: gear, default
+  tolerances.
+- **Comparator offset over budget once sampled properly:** one mismatch sample of 12 comparators gave
+  sigma 6.5 mV (first cut); the 8-sample row (96 comparators) gives 8.11 mV against 8 mV. Cause: the
+  single sample was a low draw. Open: signoff/pending (comparator_offset_mismatch).
+- **References 50-63 mV high at 1.32 V** (joint_startup at ff_cold, and at the crossed fs_cold and
+  fs_hot): the ladder's top PMOS source (L = 1 um, Vsd 0.52 V at 1.32 V) and its bottom NMOS sink
+  differ by ~1 uA, and the difference flows into vcmq, the middle of the ~50 k reference string, which
+  lifts vocm, vcmq and vcm together. Start-up itself is right at every corner. Open: signoff/pending
+  (joint_startup).
