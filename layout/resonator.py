@@ -1,0 +1,446 @@
+# resonator.py -- layout of the achbpdsm resonator core (IHP SG13G2), klayout.db.
+# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/resonator.py
+#      (make layout); writes build/layout/resonator.gds.
+#
+# What is drawn is read from the schematic (cells/resonator.sp and its children, flattened), so a
+# change of sizes or counts there is redrawn by running this again. Devices are the kit's PCells
+# (library SG13_dev), one instance each, parameters as strings.
+#
+# Floor plan: devices sit in rows by kind (NMOS, PMOS on vdda, PMOS on vddd, rppd, MIM). Every
+# device pin is brought onto Metal2 and runs straight up (drains, sources, upper resistor ends,
+# MIM bottom plates) or straight down (gates, lower resistor ends, MIM top plates) to a channel of
+# Metal3 tracks, one track per net on that side of the row. Each track runs right to its net's
+# Metal4 spine; the spines stand side by side to the right of the rows, and carry the port labels.
+# Nothing is searched: every wire is a straight line between places the script already knows.
+#
+# Matching: the OTA input pair is split in halves in one row, dummy A B B A dummy (common
+#   centroid in x). C_n, C_p and C_q are unit MIMs (the schematic's U) in one array: rows of the
+#   p side and of the n side alternate P N N P P N N P (common centroid in y for the two sides;
+#   within a row the three capacitors are interleaved about its centre, the n rows mirrored),
+#   with a dummy at each row end and a dummy row above and below.
+# Banks: each bank bit is drawn as ONE MIM of the bit's summed area (n x 1.2 x 1.2 um); LVS merges
+#   the schematic's n parallel units.
+import os
+import re
+import math
+import pya
+
+ROOT = os.environ.get("ROOT", os.getcwd())
+OUT = os.path.join(ROOT, "build", "layout", "resonator.gds")
+TOP = "resonator"
+ROW_W = 170.0          # um, a row is wrapped past this width
+GAP = 1.6              # um between devices in a row
+TRK = 0.8              # um, Metal3 track pitch (0.3 wide) and Metal4 spine pitch
+W3 = 0.3
+
+# ---------------------------------------------------------------- schematic (flattened)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def num(s):
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", s.strip())
+    if not m:
+        raise ValueError(s)
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def value(s, env):
+    s = s.strip()
+    if s.startswith("{"):
+        expr = s[1:-1]
+        expr = re.sub(r"(\d+(?:\.\d+)?)(u|n|f|p)\b", lambda m: repr(num(m.group(0))), expr)
+        return float(eval(expr, {"max": max, "min": min, "floor": math.floor}, dict(env)))
+    return num(s)
+
+
+def read_subckts(files):
+    subs = {}
+    for f in files:
+        lines = []
+        for raw in open(os.path.join(ROOT, f)):
+            raw = raw.split(";")[0].rstrip()
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            elif raw and not raw.startswith("*"):
+                lines.append(raw)
+        cur = None
+        for ln in lines:
+            tok = ln.split()
+            if tok[0].lower() == ".subckt":
+                ports = [t for t in tok[2:] if "=" not in t]
+                params = dict(t.split("=") for t in tok[2:] if "=" in t)
+                cur = subs[tok[1]] = {"ports": ports, "params": params, "inst": []}
+            elif tok[0].lower() == ".ends":
+                cur = None
+            elif cur is not None:
+                cur["inst"].append(tok)
+    return subs
+
+
+KIT = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2, "cparasitic": 2}
+
+
+def flatten(subs, name, prefix, netmap, env, out):
+    sub = subs[name]
+    for tok in sub["inst"]:
+        iname = tok[0]
+        args = [t for t in tok[1:] if "=" not in t]
+        kw = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
+        model = args[-1]
+        nets = [netmap.get(n, prefix + n) for n in args[:-1]]
+        if model in KIT:
+            p = {k: value(v, env) for k, v in kw.items()}
+            out.append({"name": prefix + iname, "model": model, "nets": nets, "p": p})
+        else:
+            child = subs[model]
+            cenv = {k: value(v, {}) for k, v in child["params"].items()}
+            cenv.update({k: value(v, env) for k, v in kw.items()})
+            flatten(subs, model, prefix + iname + ".", dict(zip(child["ports"], nets)), cenv, out)
+    return out
+
+
+SUBS = read_subckts(["cells/resonator.sp", "cells/ota.sp", "cells/capbank.sp", "cells/capbank_bit.sp"])
+PORTS = SUBS[TOP]["ports"]
+DEVS = [d for d in flatten(SUBS, TOP, "", {p: p for p in PORTS}, {}, []) if d["model"] != "cparasitic"]
+
+# ---------------------------------------------------------------- layout and layers
+ly = pya.Layout()
+ly.dbu = 0.001
+top = ly.create_cell(TOP)
+L = {n: ly.layer(a, b) for n, (a, b) in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0),
+    "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "M4pin": (50, 2), "M4txt": (50, 25),
+    "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "NWell": (31, 0)}.items()}
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def sq(layer, x, y, a, b=None):
+    b = a if b is None else b
+    box(layer, x - a / 2, y - b / 2, x + a / 2, y + b / 2)
+
+
+PCELLS = {}
+
+
+def pcell(kind, params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in PCELLS:
+        PCELLS[key] = ly.create_cell(kind, "SG13_dev", params)
+    return PCELLS[key]
+
+
+def um(v):
+    return "%gu" % round(v * 1e6, 4)
+
+
+# ---------------------------------------------------------------- devices as footprints with pins
+# A footprint: cell, size (w, h, y0 below its origin), pins: (net, x, y, 'up'|'down', level)
+# level 1 = the pin is on Metal1 (Via1 there), 5 = on Metal5 (Via4/3/2 stack).
+class Fp:
+    def __init__(self, name, kind, w, h, y0, draw, pins, well=None):
+        self.name, self.kind, self.w, self.h, self.y0 = name, kind, w, h, y0
+        self.draw, self.pins, self.well = draw, pins, well
+
+
+def mos_fp(name, model, d, g, s, b, w, l, ng):
+    kind = "nmos" if "nmos" in model else "pmos"
+    c = pcell(kind, {"model": model, "w": um(w), "l": um(l), "ng": str(int(ng))})
+    wf = w / ng
+    lu = l * 1e6
+    wfu = round(wf * 1e6, 3)
+    # S/D strips of the PCell: x = 0.07 .. 0.23 then every (lu + 0.38) um (read back from the cell)
+    strips = sorted({round(s_.bbox().left * ly.dbu, 3) for s_ in c.shapes(L["M1"]).each()})
+    fingers = []
+    for s_ in c.shapes(L["GatPoly"]).each():
+        bb = s_.bbox()
+        fingers.append((bb.left * ly.dbu, bb.right * ly.dbu, bb.bottom * ly.dbu))
+    fingers = sorted(set(fingers))
+    cx = (fingers[len(fingers) // 2][0] + fingers[len(fingers) // 2][1]) / 2
+    pins = []
+    for i, x in enumerate(strips):
+        net = s if i % 2 == 0 else d
+        pins.append((net, x + 0.08, max(0.0, wfu - 0.29) + 0.145, "up", 1))
+    pins.append((g, cx, -0.36, "down", 1))
+    width = strips[-1] + 0.23 + (0.31 if kind == "pmos" else 0.0)
+
+    def draw(x, y):
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
+        for i, sx in enumerate(strips):
+            yb = y + max(0.0, wfu - 0.29)
+            box("M1", x + sx + 0.08 - 0.145, yb, x + sx + 0.08 + 0.145, yb + 0.29)
+        gl = min(fingers[0][0], cx - 0.15)
+        gr = max(fingers[-1][1], cx + 0.15)
+        box("GatPoly", x + gl, y - 0.51, x + gr, y - 0.18)
+        for fl, fr, fb in fingers:           # fingers that stop short of the bar (narrow, dog-bone devices)
+            box("GatPoly", x + fl, y - 0.2, x + fr, y + fb + 0.01)
+        sq("Cont", x + cx, y - 0.36, 0.16)
+        box("M1", x + cx - 0.145, y - 0.505, x + cx + 0.145, y - 0.215)
+    return Fp(name, kind, width, max(wfu, 0.29), 0.6, draw, pins, well=b if kind == "pmos" else None)
+
+
+def rppd_fp(name, a, b, w, l):
+    c = pcell("rppd", {"w": um(w), "l": um(l), "b": "0"})
+    wu, lu = w * 1e6, l * 1e6
+    pins = [(a, wu / 2, -0.28, "down", 1), (b, wu / 2, lu + 0.28, "up", 1)]
+
+    def draw(x, y):
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x + 0.2, y)))
+    return Fp(name, "rppd", wu + 0.4, lu + 0.6, 0.65, draw, [(n, px + 0.2, py, dr, lv) for n, px, py, dr, lv in pins])
+
+
+def mim_fp(name, top_net, bot_net, w, l):
+    c = pcell("cmim", {"w": um(w), "l": um(l)})
+    wu, lu = round(w * 1e6, 3), round(l * 1e6, 3)
+    # bottom plate (Metal5, 0.6 um around the MIM): stack at its upper left corner
+    # top plate (TopMetal1): a 1.64 um tab down to a Metal5 island below the plate, TopVia1 there
+    tx = max(wu / 2, 0.82)
+    iy = -0.6 - 0.21 - 0.31
+    pins = [(bot_net, -0.3, lu + 0.3, "up", 5), (top_net, tx, iy, "down", 5)]
+
+    def draw(x, y):
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
+        box("TM1", x + tx - 0.82, y + iy - 0.63, x + tx + 0.82, y + 0.41 + 0.5)
+        sq("TV1", x + tx, y + iy, 0.42)
+        sq("M5", x + tx, y + iy, 0.62)
+    return Fp(name, "mim", wu + 1.2, lu + 0.6, 2.1, draw, [(n, px + 0.6, py, dr, lv) for n, px, py, dr, lv in pins]), 0.6
+
+
+def tap_fp(name, kind, net):
+    c = pcell("ptap1" if kind == "ptap" else "ntap1", {"w": "1u", "l": "1u"})
+
+    def draw(x, y):
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x + 0.3, y)))
+    return Fp(name, kind, 1.6, 1.0, 0.3, draw, [(net, 0.8, 0.5, "up", 1)])
+
+
+def place_mim(fp_off):
+    fp, off = fp_off
+    d0 = fp.draw
+    fp.draw = lambda x, y: d0(x + off, y)
+    return fp
+
+
+# ---------------------------------------------------------------- sort the flattened devices
+def mos(dv, suffix="", w=None, ng=None, nets=None):
+    d, g, s, b = nets or dv["nets"]
+    return mos_fp(dv["name"] + suffix, dv["model"], d, g, s, b, w or dv["p"]["w"], dv["p"]["l"],
+                  ng or dv["p"].get("ng", 1))
+
+
+byname = {d["name"]: d for d in DEVS}
+nrow, prow_a, prow_d, rrow, mrow = [], [], [], [], []
+pair = [byname.pop("xota.xmn_1p"), byname.pop("xota.xmn_1n")]
+units = {}
+for dv in byname.values():
+    if dv["model"] == "sg13_lv_nmos":
+        nrow.append(mos(dv))
+    elif dv["model"] == "sg13_lv_pmos":
+        (prow_d if dv["nets"][3] == "vddd" else prow_a).append(mos(dv))
+    elif dv["model"] == "rppd":
+        rrow.append(rppd_fp(dv["name"], dv["nets"][0], dv["nets"][1], dv["p"]["w"], dv["p"]["l"]))
+    elif dv["model"] == "cap_cmim":
+        m = int(dv["p"].get("m", 1))
+        if ".xcu" in dv["name"]:              # a bank bit: one MIM of the summed area
+            side = math.sqrt(m) * dv["p"]["w"]
+            side = math.ceil(side * 1e8) / 1e8 // 1
+            a = math.sqrt(m * dv["p"]["w"] * dv["p"]["l"])
+            a = round(a * 1e8) / 1e8
+            mrow.append(place_mim(mim_fp(dv["name"], dv["nets"][0], dv["nets"][1], a, a)))
+        elif m > 1:                           # C_n, C_p, C_q: unit array
+            units[dv["name"]] = dv
+        else:
+            mrow.append(place_mim(mim_fp(dv["name"], dv["nets"][0], dv["nets"][1], dv["p"]["w"], dv["p"]["l"])))
+
+# input pair: dummy A B B A dummy, each half ng/2 fingers
+p1, p2 = pair
+half_w, half_ng = p1["p"]["w"] / 2, p1["p"]["ng"] // 2
+fw = p1["p"]["w"] / p1["p"]["ng"]
+dummy = lambda k: mos_fp("xota.dummy%d" % k, p1["model"], "vss", "vss", "vss", "vss", fw, p1["p"]["l"], 1)
+pairrow = [dummy(0), mos(p1, "#a", half_w, half_ng), mos(p2, "#a", half_w, half_ng),
+           mos(p2, "#b", half_w, half_ng), mos(p1, "#b", half_w, half_ng), dummy(1)]
+
+
+# unit MIM array: 8 rows P N N P P N N P, a dummy at each end, a dummy row below and above
+def unit_rows():
+    side = {"p": [u for u in units.values() if u["nets"][1] == "outp"],
+            "n": [u for u in units.values() if u["nets"][1] == "outn"]}
+    rows = []
+    nr = 4
+    for sd in "pn":
+        per = []
+        for r in range(nr):
+            seq = []
+            for u in side[sd]:
+                k = int(u["p"]["m"])
+                cnt = k // nr + (1 if r < k % nr else 0)
+                seq += [u] * cnt
+            per.append(seq)
+        side[sd] = per
+    w, l = units_w = next(iter(units.values()))["p"]["w"], next(iter(units.values()))["p"]["l"]
+
+    def interleave(seq):
+        # spread each capacitor evenly along the row, from the centre outwards
+        kinds = {}
+        for u in seq:
+            kinds.setdefault(u["name"], []).append(u)
+        slots = []
+        for name, lst in kinds.items():
+            n = len(lst)
+            for i in range(n):
+                slots.append(((i + 0.5) / n, name, lst[i]))
+        slots.sort(key=lambda t: (t[0], t[1]))
+        return [t[2] for t in slots]
+    order = "pnnppnnp"
+    cnt = {"p": 0, "n": 0}
+    dum_row = lambda k, n: [place_mim(mim_fp("dummy_u%d_%d" % (k, i), "vss", "vss", w, l)) for i in range(n)]
+    body = []
+    for sd in order:
+        seq = interleave(side[sd][cnt[sd]])
+        if sd == "n" or cnt[sd] % 2:
+            seq = seq[::-1]
+        cnt[sd] += 1
+        bot = "out" + sd
+        fps = [place_mim(mim_fp("dummy_%s%d_l" % (sd, cnt[sd]), bot, bot, w, l))]
+        for i, u in enumerate(seq):
+            fps.append(place_mim(mim_fp("%s#%d" % (u["name"], i), u["nets"][0], u["nets"][1], w, l)))
+        fps.append(place_mim(mim_fp("dummy_%s%d_r" % (sd, cnt[sd]), bot, bot, w, l)))
+        body.append(fps)
+    n = max(len(r) for r in body)
+    return [dum_row(0, n)] + body + [dum_row(1, n)]
+
+
+# ---------------------------------------------------------------- rows
+def wrap(fps, first=None):
+    rows, cur, x = [], [], 0.0
+    for fp in fps:
+        if cur and x + fp.w > ROW_W:
+            rows.append(cur)
+            cur, x = [], 0.0
+        cur.append(fp)
+        x += fp.w + GAP
+    if cur:
+        rows.append(cur)
+    return rows
+
+
+def with_tap(rows, kind, net):
+    return [[tap_fp("tap", kind, net)] + r for r in rows]
+
+
+nrow.sort(key=lambda f: f.name)
+prow_a.sort(key=lambda f: f.name)
+prow_d.sort(key=lambda f: f.name)
+rrow.sort(key=lambda f: (f.h, f.name))
+mrow.sort(key=lambda f: f.name)
+ROWS = []
+ROWS += [("mim", r) for r in unit_rows()]
+ROWS += [("mim", r) for r in wrap(mrow)]
+ROWS += [("res", r) for r in with_tap(wrap(rrow), "ptap", "vss")]
+ROWS += [("nmos", r) for r in with_tap([pairrow], "ptap", "vss")]
+ROWS += [("nmos", r) for r in with_tap(wrap(nrow), "ptap", "vss")]
+ROWS += [("pmos", r) for r in with_tap(wrap(prow_a), "ntap", "vdda")]
+ROWS += [("pmos", r) for r in with_tap(wrap(prow_d), "ntap", "vddd")]
+
+# ---------------------------------------------------------------- place rows, stubs and tracks
+tracks = {}          # net -> list of (y, xmin, xmax)
+y = 0.0
+xmax_all = 0.0
+
+
+def channel(pins, y_edge, direction):
+    """Tracks for the nets of these pins, stacked away from the row edge; returns (height, {net: y})."""
+    nets = []
+    for p in sorted(pins, key=lambda p: p[1]):
+        if p[0] not in nets:
+            nets.append(p[0])
+    ys = {}
+    for i, n in enumerate(nets):
+        ys[n] = y_edge + direction * (0.9 + i * TRK)
+    return 0.9 + len(nets) * TRK + 0.5, ys
+
+
+def stub(net, x, yp, level, yt):
+    # the pin's via stack, a Metal2 line to the track, Via2 there
+    if level == 1:
+        sq("V1", x, yp, 0.19)
+    else:
+        sq("V4", x, yp, 0.19)
+        sq("M4", x, yp, 0.42)
+        sq("V3", x, yp, 0.19)
+        sq("M3", x, yp, 0.42)
+        sq("V2", x, yp, 0.19)
+    lo, hi = min(yp, yt) - 0.145, max(yp, yt) + 0.145
+    box("M2", x - 0.1, lo, x + 0.1, hi)
+    sq("V2", x, yt, 0.19)
+    tracks.setdefault(net, []).append((yt, x, x))
+
+
+for kind, row in ROWS:
+    # bottom channel (pins going down), then the row, then the top channel (pins going up)
+    x = 0.0
+    placed = []
+    for fp in row:
+        placed.append((fp, x))
+        x += fp.w + GAP
+    xmax_all = max(xmax_all, x)
+    down = [(n, x0 + px, py, lv) for fp, x0 in placed for n, px, py, dr, lv in fp.pins if dr == "down"]
+    up = [(n, x0 + px, py, lv) for fp, x0 in placed for n, px, py, dr, lv in fp.pins if dr == "up"]
+    y0 = max(fp.y0 for fp in row)
+    hb, ysb = channel(down, 0.0, -1)
+    base = y + hb + y0                      # device origins
+    for n, px, py, lv in down:
+        stub(n, px, base + py, lv, base - y0 + ysb[n])
+    htop = max(fp.h for fp in row)
+    ht, yst = channel(up, 0.0, 1)
+    for n, px, py, lv in up:
+        stub(n, px, base + py, lv, base + htop + yst[n])
+    for fp, x0 in placed:
+        fp.draw(x0, base)
+    if kind == "pmos":
+        xs = [x0 for fp, x0 in placed]
+        box("NWell", -0.5, base - 0.45, x + 0.2, base + htop + 0.35)
+    y = base + htop + ht
+H = y
+
+# ---------------------------------------------------------------- spines and labels
+nets = sorted(tracks)
+xs0 = xmax_all + 3.0
+spine_x = {}
+k = 0
+for n in nets:
+    ys = sorted({t[0] for t in tracks[n]})
+    if len(ys) == 1 and n not in PORTS:
+        # one track only: no spine needed
+        xs = [t[1] for t in tracks[n]]
+        box("M3", min(xs) - 0.25, ys[0] - W3 / 2, max(xs) + 0.25, ys[0] + W3 / 2)
+        continue
+    sx = xs0 + k * TRK
+    k += 1
+    spine_x[n] = sx
+    for yt in ys:
+        xs = [t[1] for t in tracks[n] if t[0] == yt]
+        box("M3", min(xs) - 0.25, yt - W3 / 2, sx + 0.25, yt + W3 / 2)
+        sq("V3", sx, yt, 0.19)
+    box("M4", sx - W3 / 2, ys[0] - 0.3, sx + W3 / 2, max(ys[-1], ys[0] + 1.0) + 0.3)
+    if n in PORTS:
+        yl = ys[0]
+        box("M4pin", sx - W3 / 2, yl - 0.3, sx + W3 / 2, yl + 0.7)
+        top.shapes(L["M4txt"]).insert(pya.DText(n, pya.DTrans(sx, yl + 0.2)))
+missing = [p for p in PORTS if p not in spine_x]
+if missing:
+    raise SystemExit("ports with no pin in the layout: %s" % missing)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+# the schematic that LVS compares: cells/resonator.sp without its wire-load estimates (cparasitic),
+# which the drawing replaces (the extracted netlist carries the real wiring)
+with open(os.path.join(os.path.dirname(OUT), "resonator.sp"), "w") as f:
+    for ln in open(os.path.join(ROOT, "cells/resonator.sp")):
+        if not re.match(r"\s*x\S+\s.*\bcparasitic\b", ln):
+            f.write(ln)
+top.flatten(True) if os.environ.get("FLAT") else None
+ly.write(OUT)
+print("resonator: %d devices, %d rows, %d spines, %.1f x %.1f um -> %s" %
+      (len(DEVS), len(ROWS), len(spine_x), xs0 + k * TRK, H, OUT))
