@@ -113,12 +113,19 @@ L = {n: ly.layer(a, b) for n, (a, b) in {
     "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "NWell": (31, 0)}.items()}
 
 
+def g(v):
+    # the kit's 5 nm drawing grid
+    return round(v / 0.005) * 0.005
+
+
 def box(layer, x1, y1, x2, y2):
-    top.shapes(L[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    top.shapes(L[layer]).insert(pya.DBox(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
 
 
 def sq(layer, x, y, a, b=None):
+    # a square (or a box) about a centre on the grid, so that vias keep their exact size
     b = a if b is None else b
+    x, y = g(x), g(y)
     box(layer, x - a / 2, y - b / 2, x + a / 2, y + b / 2)
 
 
@@ -162,22 +169,21 @@ def mos_fp(name, model, d, g, s, b, w, l, ng):
     pins = []
     for i, x in enumerate(strips):
         net = s if i % 2 == 0 else d
-        pins.append((net, x + 0.08, max(0.0, wfu - 0.29) + 0.145, "up", 1))
+        pins.append((net, x + 0.08, max(0.0, wfu - 0.32) + 0.16, "up", 1))
     pins.append((g, cx, -0.36, "down", 1))
     width = strips[-1] + 0.23 + (0.31 if kind == "pmos" else 0.0)
 
     def draw(x, y):
         top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
         for i, sx in enumerate(strips):
-            yb = y + max(0.0, wfu - 0.29)
-            box("M1", x + sx + 0.08 - 0.145, yb, x + sx + 0.08 + 0.145, yb + 0.29)
+            sq("M1", x + sx + 0.08, y + max(0.0, wfu - 0.32) + 0.16, 0.29, 0.32)   # Via1 landing, area >= 0.09
         gl = min(fingers[0][0], cx - 0.15)
         gr = max(fingers[-1][1], cx + 0.15)
         box("GatPoly", x + gl, y - 0.51, x + gr, y - 0.18)
         for fl, fr, fb in fingers:           # fingers that stop short of the bar (narrow, dog-bone devices)
             box("GatPoly", x + fl, y - 0.2, x + fr, y + fb + 0.01)
         sq("Cont", x + cx, y - 0.36, 0.16)
-        box("M1", x + cx - 0.145, y - 0.505, x + cx + 0.145, y - 0.215)
+        box("M1", x + cx - 0.165, y - 0.505, x + cx + 0.165, y - 0.215)   # 0.33 x 0.29: M1 area >= 0.09
     return Fp(name, kind, width, max(wfu, 0.29), 0.6, draw, pins, well=b if kind == "pmos" else None)
 
 
@@ -196,13 +202,18 @@ def mim_fp(name, top_net, bot_net, w, l):
     wu, lu = round(w * 1e6, 3), round(l * 1e6, 3)
     # bottom plate (Metal5, 0.6 um around the MIM): stack at its upper left corner
     # top plate (TopMetal1): a 1.64 um tab down to a Metal5 island below the plate, TopVia1 there
-    tx = max(wu / 2, 0.82)
+    tx = g(max(wu / 2, 0.82))
+    tm = c.dbbox_per_layer(L["TM1"])           # the PCell's own top plate
     iy = -0.6 - 0.21 - 0.31
     pins = [(bot_net, -0.3, lu + 0.3, "up", 5), (top_net, tx, iy, "down", 5)]
 
     def draw(x, y):
         top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
-        box("TM1", x + tx - 0.82, y + iy - 0.63, x + tx + 0.82, y + 0.41 + 0.5)
+        # the tab covers a small MIM's whole plate (its own TopMetal1 is narrower than 1.64 um)
+        if wu < 3.0:
+            box("TM1", x + min(tm.left, tx - 0.82), y + iy - 0.63, x + max(tm.right, tx + 0.82), y + tm.top)
+        else:
+            box("TM1", x + tx - 0.82, y + iy - 0.63, x + tx + 0.82, y + 0.91)
         sq("TV1", x + tx, y + iy, 0.42)
         sq("M5", x + tx, y + iy, 0.62)
     return Fp(name, "mim", wu + 1.2, lu + 0.6, 2.1, draw, [(n, px + 0.6, py, dr, lv) for n, px, py, dr, lv in pins]), 0.6
@@ -244,10 +255,8 @@ for dv in byname.values():
     elif dv["model"] == "cap_cmim":
         m = int(dv["p"].get("m", 1))
         if ".xcu" in dv["name"]:              # a bank bit: one MIM of the summed area
-            side = math.sqrt(m) * dv["p"]["w"]
-            side = math.ceil(side * 1e8) / 1e8 // 1
             a = math.sqrt(m * dv["p"]["w"] * dv["p"]["l"])
-            a = round(a * 1e8) / 1e8
+            a = round(a / 5e-9) * 5e-9                  # on the 5 nm grid: area within 0.3 %
             mrow.append(place_mim(mim_fp(dv["name"], dv["nets"][0], dv["nets"][1], a, a)))
         elif m > 1:                           # C_n, C_p, C_q: unit array
             units[dv["name"]] = dv
@@ -326,8 +335,21 @@ def wrap(fps, first=None):
     return rows
 
 
-def with_tap(rows, kind, net):
-    return [[tap_fp("tap", kind, net)] + r for r in rows]
+def with_tap(rows, kind, net, every=14.0):
+    # a tie at the row start and wherever the next device would end more than `every` um past
+    # the last tie (LU.a, LU.b: every active within 20 um of a tie), and one at the row end
+    out = []
+    for r in rows:
+        new, x = [tap_fp("tap", kind, net)], 0.0
+        for fp in r:
+            if x + fp.w > every:
+                new.append(tap_fp("tap", kind, net))
+                x = 0.0
+            new.append(fp)
+            x += fp.w + GAP
+        new.append(tap_fp("tap", kind, net))
+        out.append(new)
+    return out
 
 
 nrow.sort(key=lambda f: f.name)
@@ -338,7 +360,7 @@ mrow.sort(key=lambda f: f.name)
 ROWS = []
 ROWS += [("mim", r) for r in unit_rows()]
 ROWS += [("mim", r) for r in wrap(mrow)]
-ROWS += [("res", r) for r in with_tap(wrap(rrow), "ptap", "vss")]
+ROWS += [("res", r) for r in with_tap(wrap(rrow), "ptap", "vss", every=1e9)]
 ROWS += [("nmos", r) for r in with_tap([pairrow], "ptap", "vss")]
 ROWS += [("nmos", r) for r in with_tap(wrap(nrow), "ptap", "vss")]
 ROWS += [("pmos", r) for r in with_tap(wrap(prow_a), "ntap", "vdda")]
@@ -364,6 +386,7 @@ def channel(pins, y_edge, direction):
 
 def stub(net, x, yp, level, yt):
     # the pin's via stack, a Metal2 line to the track, Via2 there
+    x, yp, yt = g(x), g(yp), g(yt)
     if level == 1:
         sq("V1", x, yp, 0.19)
     else:
@@ -383,14 +406,14 @@ for kind, row in ROWS:
     x = 0.0
     placed = []
     for fp in row:
-        placed.append((fp, x))
-        x += fp.w + GAP
+        placed.append((fp, g(x)))
+        x = g(x) + fp.w + GAP
     xmax_all = max(xmax_all, x)
     down = [(n, x0 + px, py, lv) for fp, x0 in placed for n, px, py, dr, lv in fp.pins if dr == "down"]
     up = [(n, x0 + px, py, lv) for fp, x0 in placed for n, px, py, dr, lv in fp.pins if dr == "up"]
     y0 = max(fp.y0 for fp in row)
     hb, ysb = channel(down, 0.0, -1)
-    base = y + hb + y0                      # device origins
+    base = g(y + hb + y0)                   # device origins
     for n, px, py, lv in down:
         stub(n, px, base + py, lv, base - y0 + ysb[n])
     htop = max(fp.h for fp in row)
