@@ -190,6 +190,13 @@ def mos_fp(name, model, d, g, s, b, w, l, ng):
 def rppd_fp(name, a, b, w, l):
     c = pcell("rppd", {"w": um(w), "l": um(l), "b": "0"})
     wu, lu = w * 1e6, l * 1e6
+    if lu > 30.0:
+        # a long one lies on its side (row height): R90 about the origin, ends at x = -lu-0.28 and +0.28
+        pins = [(a, lu + 0.28 + 0.65, wu / 2, "up", 1), (b, -0.28 + 0.65, wu / 2, "up", 1)]
+
+        def draw(x, y):
+            top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(x + lu + 0.65, y))))
+        return Fp(name, "rppd", lu + 1.3, wu + 0.4, 0.4, draw, pins)
     pins = [(a, wu / 2, -0.28, "down", 1), (b, wu / 2, lu + 0.28, "up", 1)]
 
     def draw(x, y):
@@ -272,53 +279,104 @@ pairrow = [dummy(0), mos(p1, "#a", half_w, half_ng), mos(p2, "#a", half_w, half_
            mos(p2, "#b", half_w, half_ng), mos(p1, "#b", half_w, half_ng), dummy(1)]
 
 
-# unit MIM array: 8 rows P N N P P N N P, a dummy at each end, a dummy row below and above
-def unit_rows():
-    side = {"p": [u for u in units.values() if u["nets"][1] == "outp"],
-            "n": [u for u in units.values() if u["nets"][1] == "outn"]}
-    rows = []
-    nr = 4
-    for sd in "pn":
-        per = []
-        for r in range(nr):
-            seq = []
-            for u in side[sd]:
-                k = int(u["p"]["m"])
-                cnt = k // nr + (1 if r < k % nr else 0)
-                seq += [u] * cnt
-            per.append(seq)
-        side[sd] = per
-    w, l = units_w = next(iter(units.values()))["p"]["w"], next(iter(units.values()))["p"]["l"]
+# unit MIM array in columns. A column is k units of one capacitor stacked with their Metal5 bottom
+# plates abutted (one plate) and their TopMetal1 top plates strapped, so the array holds no wire;
+# each column brings its two plates down to the channel below. Every capacitor has an even number
+# of columns a side; the p column of a pair stands at i and at its mirror, the n column at i+1
+# and its mirror (both centroids at the array's centre in x). Dummies: units on top of every
+# column up to the array's height plus one, a dummy column at each end and a dummy row below, all
+# with both plates on vss.
+UP = 5.8                 # unit pitch in a column (Metal5 abutted: 4.6 + 2 x 0.6)
+CP = 6.1                 # column pitch (TopMetal1 plates 2.32 apart, Metal5 0.3)
+HMAX = 11                # units in the tallest column
 
-    def interleave(seq):
-        # spread each capacitor evenly along the row, from the centre outwards
-        kinds = {}
-        for u in seq:
-            kinds.setdefault(u["name"], []).append(u)
-        slots = []
-        for name, lst in kinds.items():
-            n = len(lst)
-            for i in range(n):
-                slots.append(((i + 0.5) / n, name, lst[i]))
-        slots.sort(key=lambda t: (t[0], t[1]))
-        return [t[2] for t in slots]
-    order = "pnnppnnp"
-    cnt = {"p": 0, "n": 0}
-    dum_row = lambda k, n: [place_mim(mim_fp("dummy_u%d_%d" % (k, i), "vss", "vss", w, l)) for i in range(n)]
-    body = []
-    for sd in order:
-        seq = interleave(side[sd][cnt[sd]])
-        if sd == "n" or cnt[sd] % 2:
-            seq = seq[::-1]
-        cnt[sd] += 1
-        bot = "out" + sd
-        fps = [place_mim(mim_fp("dummy_%s%d_l" % (sd, cnt[sd]), bot, bot, w, l))]
-        for i, u in enumerate(seq):
-            fps.append(place_mim(mim_fp("%s#%d" % (u["name"], i), u["nets"][0], u["nets"][1], w, l)))
-        fps.append(place_mim(mim_fp("dummy_%s%d_r" % (sd, cnt[sd]), bot, bot, w, l)))
-        body.append(fps)
-    n = max(len(r) for r in body)
-    return [dum_row(0, n)] + body + [dum_row(1, n)]
+
+def dummy_stack(x, y, n, pins, top_extra=True):
+    """n abutted dummy units from (x, y) up, both plates on vss (TopVia1 above the last unit)."""
+    c = pcell("cmim", {"w": "4.6u", "l": "4.6u"})
+    for i in range(n):
+        top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y + i * UP)))
+    yt = y + (n - 1) * UP
+    box("M5", x - 0.6, yt + 5.2, x + 5.2, yt + 5.6)                 # room for the TopVia1
+    box("TM1", x + 0.41, y + 0.41, x + 4.19, yt + 5.1 + 0.63)
+    sq("TV1", x + 2.3, yt + 5.1, 0.42)
+    pins.append(("vss", x + 4.9, y + 0.3, "down", 5))
+
+
+def unit_array():
+    side = {sd: sorted([u for u in units.values() if u["nets"][1] == "out" + sd], key=lambda u: u["name"])
+            for sd in "pn"}
+    # columns per capacitor (even), units per column (as even as possible, at most HMAX)
+    kinds = []
+    for up, un in zip(side["p"], side["n"]):
+        m = int(up["p"]["m"])
+        ncol = 2
+        while -(-m // ncol) > HMAX:
+            ncol += 2
+        counts = [m // ncol + (1 if i < m % ncol else 0) for i in range(ncol)]
+        kinds.append((up, un, counts))
+    # pairs of left-half positions, handed out round-robin so the capacitors interleave
+    pairs = []
+    left = {id(k): list(k[2]) for k in kinds}
+    while any(left.values()):
+        for k in kinds:
+            if left[id(k)]:
+                a, b = left[id(k)][0], left[id(k)][1]
+                del left[id(k)][:2]
+                pairs.append((k[0], k[1], a, b))
+    half = 2 * len(pairs)
+    ncols = 2 * half
+    cols = [None] * ncols
+    for j, (up, un, a, b) in enumerate(pairs):
+        i = 2 * j
+        cols[i], cols[ncols - 1 - i] = (up, a), (up, b)
+        cols[i + 1], cols[ncols - 2 - i] = (un, a), (un, b)
+    H = max(k for _, k in cols)
+    pins = []
+    ybot = 9.4                                   # a dummy row below the columns
+    c = pcell("cmim", {"w": "4.6u", "l": "4.6u"})
+
+    def draw(x0, y0):
+        pass
+    drawn = []
+    for ci in range(-1, ncols + 1):
+        x = (ci + 1) * CP + 0.6
+        drawn.append(("drow", x, 0.6))
+        if ci < 0 or ci >= ncols:
+            drawn.append(("dcol", x, ybot + 0.6, H + 1))
+            continue
+        u, k = cols[ci]
+        drawn.append(("col", x, ybot + 0.6, u, k, H - k + 1))
+    width = (ncols + 2) * CP
+    height = ybot + 0.6 + H * UP + 0.3 + UP + 0.6
+
+    def draw(x0, y0):
+        for d in drawn:
+            if d[0] == "drow":
+                dummy_stack(x0 + d[1], y0 + d[2], 1, [])
+            elif d[0] == "dcol":
+                dummy_stack(x0 + d[1], y0 + d[2], d[3], [])
+            else:
+                _, x, y, u, k, nd = d
+                for i in range(k):
+                    top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x0 + x, y0 + y + i * UP)))
+                    if i:
+                        box("TM1", x0 + x + 1.48, y0 + y + (i - 1) * UP + 4.0, x0 + x + 3.12, y0 + y + i * UP + 0.6)
+                box("TM1", x0 + x + 1.48, y0 + y - 1.75, x0 + x + 3.12, y0 + y + 0.6)   # tab to the island
+                sq("TV1", x0 + x + 2.3, y0 + y - 1.12, 0.42)
+                sq("M5", x0 + x + 2.3, y0 + y - 1.12, 0.62)
+                dummy_stack(x0 + x, y0 + y + k * UP + 0.3, nd, [])
+    for d in drawn:
+        if d[0] == "drow":
+            pins.append(("vss", d[1] + 4.9, d[2] + 0.3, "down", 5))
+        elif d[0] == "dcol":
+            pins.append(("vss", d[1] + 4.9, d[2] + 0.3, "down", 5))
+        else:
+            _, x, y, u, k, nd = d
+            pins.append((u["nets"][1], x - 0.3, y - 0.3, "down", 5))      # bottom plate (Metal5)
+            pins.append((u["nets"][0], x + 2.3, y - 1.12, "down", 5))     # top plate (island)
+            pins.append(("vss", x + 4.9, y + k * UP + 0.3 + 0.3, "down", 5))  # its dummies
+    return [Fp("units", "mim", width, height, 0.0, draw, pins)]
 
 
 # ---------------------------------------------------------------- rows
@@ -358,7 +416,7 @@ prow_d.sort(key=lambda f: f.name)
 rrow.sort(key=lambda f: (f.h, f.name))
 mrow.sort(key=lambda f: f.name)
 ROWS = []
-ROWS += [("mim", r) for r in unit_rows()]
+ROWS += [("mim", unit_array())]
 ROWS += [("mim", r) for r in wrap(mrow)]
 ROWS += [("res", r) for r in with_tap(wrap(rrow), "ptap", "vss", every=1e9)]
 ROWS += [("nmos", r) for r in with_tap([pairrow], "ptap", "vss")]
