@@ -27,7 +27,15 @@ typical: setup
 	   build/signoff/achbpdsm.sim.typical/spec/typical/tt/bitstream.txt build/typical/
 	@echo "wrote build/typical/spectrum.png and build/typical/bitstream.txt"
 
-corners layout spectrum datasheet:
+# The drawn resonator core: GDS and the schematic that LVS compares (build/layout/), and the PNG
+# in docs/. Its DRC, LVS, extraction and row: signoff run signoff/resonator.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/resonator.py
+	$(KLAYOUT) -r layout/render.py
+
+corners spectrum datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

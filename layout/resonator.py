@@ -32,6 +32,10 @@ ROW_W = 170.0          # um, a row is wrapped past this width
 GAP = 1.6              # um between devices in a row
 TRK = 0.8              # um, Metal3 track pitch (0.3 wide) and Metal4 spine pitch
 W3 = 0.3
+# nets whose wiring capacitance moves f0 and Q: their tracks and spines keep wider spaces
+SENSITIVE = {"xp", "xn", "yp", "yn", "qp", "qn", "outp", "outn", "xota.o1n", "xota.o1p", "xota.zp", "xota.zn"}
+SGAP_T = 2.0           # um, track pitch next to a sensitive net
+SGAP_S = 4.0           # um, spine pitch next to a sensitive net
 
 # ---------------------------------------------------------------- schematic (flattened)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -249,12 +253,12 @@ def mos(dv, suffix="", w=None, ng=None, nets=None):
 
 
 byname = {d["name"]: d for d in DEVS}
-nrow, prow_a, prow_d, rrow, mrow = [], [], [], [], []
+nrow, brow_n, prow_a, prow_d, rrow, mrow = [], [], [], [], [], []
 pair = [byname.pop("xota.xmn_1p"), byname.pop("xota.xmn_1n")]
 units = {}
 for dv in byname.values():
     if dv["model"] == "sg13_lv_nmos":
-        nrow.append(mos(dv))
+        (brow_n if ".xb" in dv["name"] else nrow).append(mos(dv))
     elif dv["model"] == "sg13_lv_pmos":
         (prow_d if dv["nets"][3] == "vddd" else prow_a).append(mos(dv))
     elif dv["model"] == "rppd":
@@ -289,6 +293,7 @@ pairrow = [dummy(0), mos(p1, "#a", half_w, half_ng), mos(p2, "#a", half_w, half_
 UP = 5.8                 # unit pitch in a column (Metal5 abutted: 4.6 + 2 x 0.6)
 CP = 6.1                 # column pitch (TopMetal1 plates 2.32 apart, Metal5 0.3)
 HMAX = 11                # units in the tallest column
+XGAP = 1.5               # more between columns of opposite sides (outp and outn plates side by side)
 
 
 def dummy_stack(x, y, n, pins, top_extra=True):
@@ -339,15 +344,22 @@ def unit_array():
     def draw(x0, y0):
         pass
     drawn = []
+    xcol, x = [], 0.6
     for ci in range(-1, ncols + 1):
-        x = (ci + 1) * CP + 0.6
+        xcol.append(x)
+        nxt = cols[ci + 1] if ci + 1 < ncols else None
+        cur = cols[ci] if 0 <= ci < ncols else None
+        apart = cur and nxt and cur[0]["nets"][1] != nxt[0]["nets"][1]
+        x += CP + (XGAP if apart else 0.0)
+    for ci in range(-1, ncols + 1):
+        x = xcol[ci + 1]
         drawn.append(("drow", x, 0.6))
         if ci < 0 or ci >= ncols:
             drawn.append(("dcol", x, ybot + 0.6, H + 1))
             continue
         u, k = cols[ci]
         drawn.append(("col", x, ybot + 0.6, u, k, H - k + 1))
-    width = (ncols + 2) * CP
+    width = xcol[-1] + CP
     height = ybot + 0.6 + H * UP + 0.3 + UP + 0.6
 
     def draw(x0, y0):
@@ -415,14 +427,19 @@ prow_a.sort(key=lambda f: f.name)
 prow_d.sort(key=lambda f: f.name)
 rrow.sort(key=lambda f: (f.h, f.name))
 mrow.sort(key=lambda f: f.name)
+brow_n.sort(key=lambda f: f.name)
+# Rows from the bottom: bank switches (PMOS on vddd with the code inverters, NMOS), bank MIMs, the
+# unit array, resistors, the OTA's input pair, the PMOS on vdda (X's CM sources), the other NMOS. X and Y, the
+# nodes that every picofarad of wiring moves, then span only the lower rows.
 ROWS = []
-ROWS += [("mim", unit_array())]
+ROWS += [("pmos", r) for r in with_tap(wrap(prow_d), "ntap", "vddd")]
+ROWS += [("nmos", r) for r in with_tap(wrap(brow_n), "ptap", "vss")]
 ROWS += [("mim", r) for r in wrap(mrow)]
+ROWS += [("mim", unit_array())]
 ROWS += [("res", r) for r in with_tap(wrap(rrow), "ptap", "vss", every=1e9)]
 ROWS += [("nmos", r) for r in with_tap([pairrow], "ptap", "vss")]
-ROWS += [("nmos", r) for r in with_tap(wrap(nrow), "ptap", "vss")]
 ROWS += [("pmos", r) for r in with_tap(wrap(prow_a), "ntap", "vdda")]
-ROWS += [("pmos", r) for r in with_tap(wrap(prow_d), "ntap", "vddd")]
+ROWS += [("nmos", r) for r in with_tap(wrap(nrow), "ptap", "vss")]
 
 # ---------------------------------------------------------------- place rows, stubs and tracks
 tracks = {}          # net -> list of (y, xmin, xmax)
@@ -437,9 +454,13 @@ def channel(pins, y_edge, direction):
         if p[0] not in nets:
             nets.append(p[0])
     ys = {}
+    off = 0.9
     for i, n in enumerate(nets):
-        ys[n] = y_edge + direction * (0.9 + i * TRK)
-    return 0.9 + len(nets) * TRK + 0.5, ys
+        if n in SENSITIVE and i:
+            off += SGAP_T - TRK
+        ys[n] = y_edge + direction * off
+        off += SGAP_T if n in SENSITIVE else TRK
+    return off + 0.5, ys
 
 
 def stub(net, x, yp, level, yt):
@@ -487,10 +508,13 @@ for kind, row in ROWS:
 H = y
 
 # ---------------------------------------------------------------- spines and labels
-nets = sorted(tracks)
+# sensitive spines nearest the rows (short tracks), each with wide spaces; the rest after them
+nets = sorted(tracks, key=lambda n: (n not in SENSITIVE, n))
 xs0 = xmax_all + 3.0
 spine_x = {}
 k = 0
+sx = xs0 - TRK
+prev = None
 for n in nets:
     ys = sorted({t[0] for t in tracks[n]})
     if len(ys) == 1 and n not in PORTS:
@@ -498,7 +522,8 @@ for n in nets:
         xs = [t[1] for t in tracks[n]]
         box("M3", min(xs) - 0.25, ys[0] - W3 / 2, max(xs) + 0.25, ys[0] + W3 / 2)
         continue
-    sx = xs0 + k * TRK
+    sx += SGAP_S if (n in SENSITIVE or prev in SENSITIVE) else TRK
+    prev = n
     k += 1
     spine_x[n] = sx
     for yt in ys:
@@ -524,4 +549,4 @@ with open(os.path.join(os.path.dirname(OUT), "resonator.sp"), "w") as f:
 top.flatten(True) if os.environ.get("FLAT") else None
 ly.write(OUT)
 print("resonator: %d devices, %d rows, %d spines, %.1f x %.1f um -> %s" %
-      (len(DEVS), len(ROWS), len(spine_x), xs0 + k * TRK, H, OUT))
+      (len(DEVS), len(ROWS), len(spine_x), sx + 1.0, H, OUT))

@@ -102,3 +102,36 @@ where it is listed). Figures come from the block benches named, at the corner na
   block's PNP (pnpMPA of the bandgap) under trapezoidal integration, which had looked 5-25 %
   faster on short runs. Fix: back to gear, which ran 288 periods through; the bandgap's loop
   stability in a long transient is still to be checked on its own.
+
+## Layout of the resonator core (layout/resonator.py, signoff/resonator.toml)
+- **LVS refused the schematic: ideal elements.** Cause: cells/resonator.sp carries the six
+  `cparasitic` wire-load estimates, which nothing can draw. Fix (first cut): `make layout` writes
+  build/layout/resonator.sp, the same schematic less those lines, and signoff/resonator.toml
+  compares against it; cells/resonator.sp keeps them until the modulator's configuration is moved
+  onto the drawn resonator (then they go from the schematic itself).
+- **LVS: ten gate nets open** (bank switches of 0.15 um, the code inverters' NMOS). Cause: the kit's
+  PCell draws a narrow device as a dog-bone whose gate stops 0.105 um below the active, short of
+  the gate bar drawn 0.18 um below. Fix: each finger is carried down to the bar.
+- **DRC: off-grid metal and vias, M1 area, LU.a/LU.b, TM1.a.** Causes: finger widths such as
+  2.048 um and MIM sides such as sqrt(2 x 1.44) put edges off the 5 nm grid; the 0.29 um Via1
+  landings were 0.084 um2; one tie per 170 um row; a small bank MIM's own top plate (0.9 to 1.3 um)
+  is narrower than TopMetal1's 1.64 um. Fixes: every edge and placement on the grid (vias from
+  centres, so they keep 0.19/0.42 um), landings of 0.29 x 0.32 um, a tie every 14 um and at both
+  row ends, MIM sides rounded to the grid (area within 0.3 %), the top-plate tab covering a small
+  MIM's whole plate.
+- **The first extracted resonator had Q = 12.0 and f0 = 13.6 MHz at tt** (schematic without wire
+  loads: Q = 33.1, 15.65 MHz; resonator_ac, code 128). Cause: wiring of ~490 fF on X and
+  ~360 fF on Y, most of it coupling: the unit MIMs in interleaved rows had a Metal3 track per net
+  in every row's channel (qp-yp 82 fF, qp-xp 71 fF), and the Metal4 spines stood 0.8 um apart in
+  name order (xp beside the bank nodes xbnp_xb0/1_m, 42 fF each; yp beside yn). A second cut
+  that only strapped the array in columns made it worse (Q = 6.2: yp-yn 94 fF, spines side by
+  side). Fixes: unit MIMs in columns with abutted bottom plates and strapped top plates (no wire
+  inside the array, one channel below it), spines and tracks of X, Y, V_o, the tap and the OTA's
+  stage-1 nodes 4 um and 2 um from their neighbours, rows ordered so X and Y span only the lower
+  rows, 1.5 um more between columns of opposite sides. Now X 176-233 fF, Y 115-129 fF, V_o
+  440-510 fF; Q = 10.5, f0 = 14.57 MHz at tt (resonator_drawn). Still far from the 25 fF budget
+  on X and Y: open (signoff/pending).
+- **The operating point on the extracted netlist took the latched root at ss_cold** (V_o CM
+  0.03 V, the R5 case) with the six nodesets of resonator_ac, although the schematic found the
+  right one. Fix: the bench resonator_drawn also sets the start-up nodes (cms 0.6 V, su 0, sb at
+  the supply), and a row on op_vo_cm (0.45 to 0.75 V) fails such a run instead of judging its Q.
