@@ -30,10 +30,13 @@ xdut inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq ibias vdda vddd 0 res
 cinp qp 0 0.1p
 cinn qn 0 0.1p
 .option method=gear reltol=1e-4
+* more Newton iterations before gmin stepping, and 1 Tohm at every node (as the trim bench's fixture):
+* on the extracted netlist at ss_cold the stepping otherwise ends on the latched root
+.option itl1=500 rshunt=1e12
 * the DC solution has a second (latched, V_o ~0.2 V) root that gmin/source stepping can find
 * (met at ss_hot, code 255): start the operating point near the intended CM
 .nodeset v(xdut.outp)=0.6 v(xdut.outn)=0.6 v(xp)=0.72 v(xn)=0.72 v(xdut.yp)=0.72 v(xdut.yn)=0.72
-+ v(xdut.xota.cms)=0.6 v(xdut.xota.su)=0 v(xdut.xota.sb)={vdd}
++ v(xdut.xota.cms)=0.6 v(xdut.xota.su)=0 v(xdut.xota.sb)=1.0
 .control
 op
 let xcm = (v(xp)+v(xn))/2

@@ -171,16 +171,32 @@ def mos_fp(name, model, d, g, s, b, w, l, ng):
     fingers = sorted(set(fingers))
     cx = (fingers[len(fingers) // 2][0] + fingers[len(fingers) // 2][1]) / 2
     pins = []
-    for i, x in enumerate(strips):
-        net = s if i % 2 == 0 else d
-        pins.append((net, x + 0.08, max(0.0, wfu - 0.32) + 0.16, "up", 1))
+    pc = max(0.0, wfu - 0.32) + 0.16              # Via1 landings at the strips' upper ends
+    strap = len(strips) > 2                       # several fingers: strapped in the device, one pin a net
+    if strap:
+        # drains: Via1 on each landing and a Metal2 strap through them; sources: the strips go on up
+        # past the active to a Metal1 strap, one Via1 on it. Two Metal2 lines leave the device.
+        drains = strips[1::2]
+        pins.append((d, drains[-1] + 0.08, pc, "up", 2))
+        pins.append((s, strips[0] - 0.2, wfu + 0.45, "up", 1))
+    else:
+        for i, x in enumerate(strips):
+            net = s if i % 2 == 0 else d
+            pins.append((net, x + 0.08, pc, "up", 1))
     pins.append((g, cx, -0.36, "down", 1))
     width = strips[-1] + 0.23 + (0.31 if kind == "pmos" else 0.0)
 
     def draw(x, y):
         top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
         for i, sx in enumerate(strips):
-            sq("M1", x + sx + 0.08, y + max(0.0, wfu - 0.32) + 0.16, 0.29, 0.32)   # Via1 landing, area >= 0.09
+            sq("M1", x + sx + 0.08, y + pc, 0.29, 0.32)   # Via1 landing, area >= 0.09
+            if strap and i % 2:
+                sq("V1", x + sx + 0.08, y + pc, 0.19)
+            elif strap:
+                box("M1", x + sx, y + wfu - 0.1, x + sx + 0.16, y + wfu + 0.6)
+        if strap:
+            box("M2", x + drains[0] + 0.08 - 0.145, y + pc - 0.15, x + drains[-1] + 0.08 + 0.145, y + pc + 0.15)
+            box("M1", x + strips[0] - 0.35, y + wfu + 0.3, x + strips[-1] + 0.16, y + wfu + 0.6)
         gl = min(fingers[0][0], cx - 0.15)
         gr = max(fingers[-1][1], cx + 0.15)
         box("GatPoly", x + gl, y - 0.51, x + gr, y - 0.18)
@@ -188,7 +204,8 @@ def mos_fp(name, model, d, g, s, b, w, l, ng):
             box("GatPoly", x + fl, y - 0.2, x + fr, y + fb + 0.01)
         sq("Cont", x + cx, y - 0.36, 0.16)
         box("M1", x + cx - 0.165, y - 0.505, x + cx + 0.165, y - 0.215)   # 0.33 x 0.29: M1 area >= 0.09
-    return Fp(name, kind, width, max(wfu, 0.29), 0.6, draw, pins, well=b if kind == "pmos" else None)
+    return Fp(name, kind, width, max(wfu, 0.29) + (0.65 if strap else 0.0), 0.6, draw, pins,
+              well=b if kind == "pmos" else None)
 
 
 def rppd_fp(name, a, b, w, l):
@@ -422,20 +439,34 @@ def with_tap(rows, kind, net, every=14.0):
     return out
 
 
-nrow.sort(key=lambda f: f.name)
-prow_a.sort(key=lambda f: f.name)
-prow_d.sort(key=lambda f: f.name)
-rrow.sort(key=lambda f: (f.h, f.name))
-mrow.sort(key=lambda f: f.name)
-brow_n.sort(key=lambda f: f.name)
+def near_spines(f):
+    # devices on X, Y and the tap go to the rows' right ends, beside the spines: short tracks
+    return (sum(1 for p in f.pins if p[0] in SENSITIVE and not p[0].startswith("out")), f.name)
+
+
+nrow.sort(key=near_spines)
+prow_a.sort(key=near_spines)
+prow_d.sort(key=near_spines)
+rrow.sort(key=near_spines)
+mrow.sort(key=near_spines)
+brow_n.sort(key=near_spines)
 # Rows from the bottom: bank switches (PMOS on vddd with the code inverters, NMOS), bank MIMs, the
 # unit array, resistors, the OTA's input pair, the PMOS on vdda (X's CM sources), the other NMOS. X and Y, the
 # nodes that every picofarad of wiring moves, then span only the lower rows.
 ROWS = []
 ROWS += [("pmos", r) for r in with_tap(wrap(prow_d), "ntap", "vddd")]
 ROWS += [("nmos", r) for r in with_tap(wrap(brow_n), "ptap", "vss")]
+# Y's neighbours join the array's row, at its right end (beside the spines): the C_p bank MIMs
+# (top plates on Y) and R_p, so Y is one track in the array's channel and needs no spine
+on_y = lambda f: any(p[0] in ("yp", "yn") for p in f.pins)
+yrow = [f for f in mrow if on_y(f)] + [f for f in rrow if on_y(f)]
+mrow = [f for f in mrow if not on_y(f)]
+rrow = [f for f in rrow if not on_y(f)]
 ROWS += [("mim", r) for r in wrap(mrow)]
-ROWS += [("mim", unit_array())]
+# (the n side's to the left of the array, the p side's to the right: each Y track spans half)
+yleft = [f for f in yrow if any(p[0] == "yn" for p in f.pins)][::-1]
+yright = [f for f in yrow if any(p[0] == "yp" for p in f.pins)]
+ROWS += [("mim", yleft + unit_array() + yright)]
 ROWS += [("res", r) for r in with_tap(wrap(rrow), "ptap", "vss", every=1e9)]
 ROWS += [("nmos", r) for r in with_tap([pairrow], "ptap", "vss")]
 ROWS += [("pmos", r) for r in with_tap(wrap(prow_a), "ntap", "vdda")]
@@ -468,6 +499,8 @@ def stub(net, x, yp, level, yt):
     x, yp, yt = g(x), g(yp), g(yt)
     if level == 1:
         sq("V1", x, yp, 0.19)
+    elif level == 2:
+        pass                                      # already on Metal2 (a device's strap)
     else:
         sq("V4", x, yp, 0.19)
         sq("M4", x, yp, 0.42)
@@ -550,3 +583,9 @@ top.flatten(True) if os.environ.get("FLAT") else None
 ly.write(OUT)
 print("resonator: %d devices, %d rows, %d spines, %.1f x %.1f um -> %s" %
       (len(DEVS), len(ROWS), len(spine_x), sx + 1.0, H, OUT))
+if os.environ.get("WIRES"):
+    for n in os.environ["WIRES"].split(","):
+        for yt in sorted({t[0] for t in tracks[n]}):
+            xs = [t[1] for t in tracks[n] if t[0] == yt]
+            print("%s track y=%.1f from x=%.1f to %.1f (%d stubs)" % (n, yt, min(xs), spine_x.get(n, max(xs)), len(xs)))
+        print("%s spine x=%.1f" % (n, spine_x.get(n, -1)))
