@@ -125,13 +125,21 @@ where it is listed). Figures come from the block benches named, at the corner na
   in every row's channel (qp-yp 82 fF, qp-xp 71 fF), and the Metal4 spines stood 0.8 um apart in
   name order (xp beside the bank nodes xbnp_xb0/1_m, 42 fF each; yp beside yn). A second cut
   that only strapped the array in columns made it worse (Q = 6.2: yp-yn 94 fF, spines side by
-  side). Fixes: unit MIMs in columns with abutted bottom plates and strapped top plates (no wire
-  inside the array, one channel below it), spines and tracks of X, Y, V_o, the tap and the OTA's
-  stage-1 nodes 4 um and 2 um from their neighbours, rows ordered so X and Y span only the lower
-  rows, 1.5 um more between columns of opposite sides. Now X 176-233 fF, Y 115-129 fF, V_o
-  440-510 fF; Q = 10.5, f0 = 14.57 MHz at tt (resonator_drawn). Still far from the 25 fF budget
-  on X and Y: open (signoff/pending).
+  side). On the schematic, 120 fF on each Y alone takes Q from 33 to 11.6, while 230 fF on each X
+  alone raises it to 37: Y is the node that the drawing must keep small. Fixes: unit MIMs in
+  columns with abutted bottom plates and strapped top plates (no wire inside the array); the C_p
+  bank MIMs and R_p in the array's row, the n side's left of it and the p side's right, so each Y
+  is one Metal3 track with no spine; spines and tracks of X, Y, V_o, the tap and the OTA's stage-1
+  nodes 4 um and 2 um from their neighbours; multi-finger MOS strapped inside the device (one
+  Metal2 line a terminal instead of one a finger: X to the C_n MSB's inner node fell from 70 to
+  ~29 fF); 1.5 um more between columns of opposite sides. Now (extracted, total per net) X
+  271-328 fF, Y 78-91 fF, V_o 400-436 fF, tap 80 fF; Q = 16.8, f0 = 14.68 MHz at tt
+  (resonator_drawn). Still above the 25 fF estimate: the capacitor ratio has to be re-centred
+  on the drawn parasitics (signoff/pending).
 - **The operating point on the extracted netlist took the latched root at ss_cold** (V_o CM
-  0.03 V, the R5 case) with the six nodesets of resonator_ac, although the schematic found the
-  right one. Fix: the bench resonator_drawn also sets the start-up nodes (cms 0.6 V, su 0, sb at
-  the supply), and a row on op_vo_cm (0.45 to 0.75 V) fails such a run instead of judging its Q.
+  0.02-0.03 V, the R5 case): Newton from the nodesets failed, gmin and source stepping failed, and
+  the transient operating point ended latched, although the schematic converged from the same
+  nodesets. Fix: resonator_drawn also sets the start-up nodes (cms 0.6 V, su 0 V, sb 1.0 V) and
+  carries `.option itl1=500 rshunt=1e12` (as the trim bench's fixture); a row on op_vo_cm
+  (0.45 to 0.75 V) fails such a run instead of judging its Q. Whether the start-up circuit lifts
+  the drawn OTA in a supply ramp at ss_cold is not checked here (ota_startup runs the schematic).
