@@ -481,7 +481,8 @@ xmax_all = 0.0
 def channel(pins, y_edge, direction):
     """Tracks for the nets of these pins, stacked away from the row edge; returns (height, {net: y})."""
     nets = []
-    for p in sorted(pins, key=lambda p: p[1]):
+    # the sensitive nets' tracks nearest the row (shortest stubs), then the rest by first pin
+    for p in sorted(pins, key=lambda p: (p[0] not in SENSITIVE, p[1])):
         if p[0] not in nets:
             nets.append(p[0])
     ys = {}
