@@ -12,14 +12,20 @@
 # Metal3 tracks, one track per net on that side of the row. Each track runs right to its net's
 # Metal4 spine; the spines stand side by side to the right of the rows, and carry the port labels.
 # Nothing is searched: every wire is a straight line between places the script already knows.
+# A MOS of several fingers is strapped inside its own footprint (drains on Metal2, sources on
+# Metal1 above the active), so one line a terminal leaves it.
 #
 # Matching: the OTA input pair is split in halves in one row, dummy A B B A dummy (common
-#   centroid in x). C_n, C_p and C_q are unit MIMs (the schematic's U) in one array: rows of the
-#   p side and of the n side alternate P N N P P N N P (common centroid in y for the two sides;
-#   within a row the three capacitors are interleaved about its centre, the n rows mirrored),
-#   with a dummy at each row end and a dummy row above and below.
+#   centroid in x). C_n, C_p and C_q are unit MIMs (the schematic's U) in one array of columns: a
+#   column is one capacitor's units with abutted bottom plates and strapped top plates; every
+#   capacitor has an even number of columns a side, placed p at i and its mirror, n at i+1 and its
+#   mirror (both sides' centroids at the centre); dummies on top of every column, a dummy column
+#   at each end and a dummy row below, on vss.
+# Y: the C_p bank MIMs and R_p stand in the array's row (n side left, p side right), so each Y
+#   is one Metal3 track; Y is the node whose wiring moves Q most (design failures).
 # Banks: each bank bit is drawn as ONE MIM of the bit's summed area (n x 1.2 x 1.2 um); LVS merges
 #   the schematic's n parallel units.
+# Debug: WIRES=yp,xp prints those nets' tracks and spines.
 import os
 import re
 import math
@@ -313,7 +319,7 @@ HMAX = 11                # units in the tallest column
 XGAP = 1.5               # more between columns of opposite sides (outp and outn plates side by side)
 
 
-def dummy_stack(x, y, n, pins, top_extra=True):
+def dummy_stack(x, y, n, pins):
     """n abutted dummy units from (x, y) up, both plates on vss (TopVia1 above the last unit)."""
     c = pcell("cmim", {"w": "4.6u", "l": "4.6u"})
     for i in range(n):
@@ -357,9 +363,6 @@ def unit_array():
     pins = []
     ybot = 9.4                                   # a dummy row below the columns
     c = pcell("cmim", {"w": "4.6u", "l": "4.6u"})
-
-    def draw(x0, y0):
-        pass
     drawn = []
     xcol, x = [], 0.6
     for ci in range(-1, ncols + 1):
@@ -536,7 +539,6 @@ for kind, row in ROWS:
     for fp, x0 in placed:
         fp.draw(x0, base)
     if kind == "pmos":
-        xs = [x0 for fp, x0 in placed]
         box("NWell", -0.5, base - 0.45, x + 0.2, base + htop + 0.35)
     y = base + htop + ht
 H = y

@@ -132,10 +132,11 @@ where it is listed). Figures come from the block benches named, at the corner na
   is one Metal3 track with no spine; spines and tracks of X, Y, V_o, the tap and the OTA's stage-1
   nodes 4 um and 2 um from their neighbours; multi-finger MOS strapped inside the device (one
   Metal2 line a terminal instead of one a finger: X to the C_n MSB's inner node fell from 70 to
-  ~29 fF); 1.5 um more between columns of opposite sides. Now (extracted, total per net) X
-  271-328 fF, Y 78-91 fF, V_o 400-436 fF, tap 80 fF; Q = 16.8, f0 = 14.68 MHz at tt
-  (resonator_drawn). Still above the 25 fF estimate: the capacitor ratio has to be re-centred
-  on the drawn parasitics (signoff/pending).
+  ~29 fF); the sensitive nets' tracks nearest their rows (short stubs); 1.5 um more between
+  columns of opposite sides. Now (extracted, all neighbours) X 202-247 fF, Y 77-90 fF, V_o
+  380-396 fF, tap 79-82 fF; at code 128 Q = 21.4 and f0 = 14.88 MHz at tt (resonator_drawn;
+  ss_hot 13.8, ss_cold 16.6, ff_cold 36.2). Still above the 25 fF estimate on Y: the capacitor
+  ratio has to be re-centred on the drawn parasitics, or Y drawn shorter (signoff/pending).
 - **The operating point on the extracted netlist took the latched root at ss_cold** (V_o CM
   0.02-0.03 V, the R5 case): Newton from the nodesets failed, gmin and source stepping failed, and
   the transient operating point ended latched, although the schematic converged from the same
