@@ -42,6 +42,7 @@ W3 = 0.3
 SENSITIVE = {"xp", "xn", "yp", "yn", "qp", "qn", "outp", "outn", "xota.o1n", "xota.o1p", "xota.zp", "xota.zn"}
 SGAP_T = 2.0           # um, track pitch next to a sensitive net
 SGAP_S = 4.0           # um, spine pitch next to a sensitive net
+SGAP_O = 1.6           # um, spine pitch of the OTA's inner nets
 
 # ---------------------------------------------------------------- schematic (flattened)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -443,8 +444,10 @@ def with_tap(rows, kind, net, every=14.0):
 
 
 def near_spines(f):
-    # devices on X, Y and the tap go to the rows' right ends, beside the spines: short tracks
-    return (sum(1 for p in f.pins if p[0] in SENSITIVE and not p[0].startswith("out")), f.name)
+    # the OTA's devices, then those on X, Y and the tap, go to the rows' right ends, beside the
+    # spines: short tracks (the OTA's CM loop fails with ~200 fF on cmc and cms, design failures)
+    return (f.name.startswith("xota."),
+            sum(1 for p in f.pins if p[0] in SENSITIVE and not p[0].startswith("out")), f.name)
 
 
 nrow.sort(key=near_spines)
@@ -517,9 +520,11 @@ def stub(net, x, yp, level, yt):
     tracks.setdefault(net, []).append((yt, x, x))
 
 
+# rows flush right, against the spines
+WMAX = max(sum(g(fp.w) + GAP for fp in row) for kind, row in ROWS)
 for kind, row in ROWS:
     # bottom channel (pins going down), then the row, then the top channel (pins going up)
-    x = 0.0
+    x = x_start = g(WMAX - sum(g(fp.w) + GAP for fp in row))
     placed = []
     for fp in row:
         placed.append((fp, g(x)))
@@ -539,13 +544,13 @@ for kind, row in ROWS:
     for fp, x0 in placed:
         fp.draw(x0, base)
     if kind == "pmos":
-        box("NWell", -0.5, base - 0.45, x + 0.2, base + htop + 0.35)
+        box("NWell", x_start - 0.5, base - 0.45, x + 0.2, base + htop + 0.35)
     y = base + htop + ht
 H = y
 
 # ---------------------------------------------------------------- spines and labels
 # sensitive spines nearest the rows (short tracks), each with wide spaces; the rest after them
-nets = sorted(tracks, key=lambda n: (n not in SENSITIVE, n))
+nets = sorted(tracks, key=lambda n: (n not in SENSITIVE, not n.startswith("xota."), n))
 xs0 = xmax_all + 3.0
 spine_x = {}
 k = 0
@@ -558,7 +563,7 @@ for n in nets:
         xs = [t[1] for t in tracks[n]]
         box("M3", min(xs) - 0.25, ys[0] - W3 / 2, max(xs) + 0.25, ys[0] + W3 / 2)
         continue
-    sx += SGAP_S if (n in SENSITIVE or prev in SENSITIVE) else TRK
+    sx += SGAP_S if (n in SENSITIVE or prev in SENSITIVE) else (SGAP_O if n.startswith("xota.") else TRK)
     prev = n
     k += 1
     spine_x[n] = sx
