@@ -133,10 +133,21 @@ where it is listed). Figures come from the block benches named, at the corner na
   nodes 4 um and 2 um from their neighbours; multi-finger MOS strapped inside the device (one
   Metal2 line a terminal instead of one a finger: X to the C_n MSB's inner node fell from 70 to
   ~29 fF); the sensitive nets' tracks nearest their rows (short stubs); 1.5 um more between
-  columns of opposite sides. Now (extracted, all neighbours) X 202-247 fF, Y 77-90 fF, V_o
-  380-396 fF, tap 79-82 fF; at code 128 Q = 21.4 and f0 = 14.88 MHz at tt (resonator_drawn;
-  ss_hot 13.8, ss_cold 16.6, ff_cold 36.2). Still above the 25 fF estimate on Y: the capacitor
-  ratio has to be re-centred on the drawn parasitics, or Y drawn shorter (signoff/pending).
+  columns of opposite sides. After these: X 202-247 fF, Y 77-90 fF, V_o 380-396 fF; Q = 21.4 and
+  f0 = 14.88 MHz at tt. Then the OTA's nets were shortened (next note), which took X down to
+  154-184 fF and V_o to 289-307 fF, and with X Q too: 14.1 at tt (ss_hot 10.7, ss_cold 12.6,
+  ff_cold 17.8), f0 14.93 MHz. Y is still 3 times its estimate: the capacitor ratio has to be
+  re-centred on the drawn parasitics, or Y drawn shorter (signoff/pending).
+- **The OTA in the drawn resonator latched in a supply ramp** (ota_startup on the extracted
+  netlist, tt: V_o CM 0.03 V at 5 us; the schematic starts). Cause, bisected on tt by keeping
+  only some of the extracted capacitors: those on the CMFB nodes cmc (202 fF) and cms (156 fF)
+  alone make it latch; su, sb, pb, pf, o1, tail and the signal nets alone do not. The OTA's
+  devices sat at the left of 170 um rows, and every track ran to spines ~300 um away. Fix (part):
+  rows flush right against the spines, the OTA's devices at the right ends and its inner nets'
+  spines next to the signal spines: cmc 75 fF, cms 68 fF, su 83 fF (from 267), pb 107 fF (from
+  249). ss_hot and ss_cold now start; tt and ff_cold still latch (V_o CM 0.079, 0.023 V), and
+  with only the cmc/cms/ct capacitors of this layout tt still latches: open (signoff/pending),
+  for the OTA's CM loop or a compact OTA layout.
 - **The operating point on the extracted netlist took the latched root at ss_cold** (V_o CM
   0.02-0.03 V, the R5 case): Newton from the nodesets failed, gmin and source stepping failed, and
   the transient operating point ended latched, although the schematic converged from the same
