@@ -39,7 +39,10 @@ GAP = 1.6              # um between devices in a row
 TRK = 0.8              # um, Metal3 track pitch (0.3 wide) and Metal4 spine pitch
 W3 = 0.3
 # nets whose wiring capacitance moves f0 and Q: their tracks and spines keep wider spaces
-SENSITIVE = {"xp", "xn", "yp", "yn", "qp", "qn", "outp", "outn", "xota.o1n", "xota.o1p", "xota.zp", "xota.zn"}
+SENSITIVE = {"xp", "xn", "yp", "yn", "qp", "qn", "outp", "outn", "xota.o1n", "xota.o1p", "xota.zp", "xota.zn",
+             "xota.cmc", "xota.cms", "xota.ct"}
+# the OTA's CM-loop nodes: their spines nearest the rows (the loop latches with ~70 fF on them)
+CMLOOP = ("xota.cmc", "xota.cms", "xota.ct")
 SGAP_T = 2.0           # um, track pitch next to a sensitive net
 SGAP_S = 4.0           # um, spine pitch next to a sensitive net
 SGAP_O = 1.6           # um, spine pitch of the OTA's inner nets
@@ -550,7 +553,7 @@ H = y
 
 # ---------------------------------------------------------------- spines and labels
 # sensitive spines nearest the rows (short tracks), each with wide spaces; the rest after them
-nets = sorted(tracks, key=lambda n: (n not in SENSITIVE, not n.startswith("xota."), n))
+nets = sorted(tracks, key=lambda n: (n not in CMLOOP, n not in SENSITIVE, not n.startswith("xota."), n))
 xs0 = xmax_all + 3.0
 spine_x = {}
 k = 0

@@ -135,8 +135,8 @@ where it is listed). Figures come from the block benches named, at the corner na
   ~29 fF); the sensitive nets' tracks nearest their rows (short stubs); 1.5 um more between
   columns of opposite sides. After these: X 202-247 fF, Y 77-90 fF, V_o 380-396 fF; Q = 21.4 and
   f0 = 14.88 MHz at tt. Then the OTA's nets were shortened (next note), which took X down to
-  154-184 fF and V_o to 289-307 fF, and with X Q too: 14.1 at tt (ss_hot 10.7, ss_cold 12.6,
-  ff_cold 17.8), f0 14.93 MHz. Y is still 3 times its estimate: the capacitor ratio has to be
+  158-188 fF and V_o to 295-314 fF, and with X Q too: 14.35 at tt (ss_hot 10.85, ss_cold
+  12.80, ff_cold 18.26), f0 14.93 MHz. Y is still 3 times its estimate: the capacitor ratio has to be
   re-centred on the drawn parasitics, or Y drawn shorter (signoff/pending).
 - **The OTA in the drawn resonator latched in a supply ramp** (ota_startup on the extracted
   netlist, tt: V_o CM 0.03 V at 5 us; the schematic starts). Cause, bisected on tt by keeping
@@ -145,9 +145,11 @@ where it is listed). Figures come from the block benches named, at the corner na
   devices sat at the left of 170 um rows, and every track ran to spines ~300 um away. Fix (part):
   rows flush right against the spines, the OTA's devices at the right ends and its inner nets'
   spines next to the signal spines: cmc 75 fF, cms 68 fF, su 83 fF (from 267), pb 107 fF (from
-  249). ss_hot and ss_cold now start; tt and ff_cold still latch (V_o CM 0.079, 0.023 V), and
-  with only the cmc/cms/ct capacitors of this layout tt still latches: open (signoff/pending),
-  for the OTA's CM loop or a compact OTA layout.
+  249). ss_hot and ss_cold then started, tt and ff_cold still latched (V_o CM 0.079, 0.023 V),
+  and with only the cmc/cms/ct capacitors of that layout tt still latched. Fix: cmc, cms and ct
+  counted as sensitive nets, their spines first beside the rows and 4 um apart: cmc 19 fF,
+  cms 26 fF; ota_startup on the extracted netlist now starts at all four corners. The CM loop's
+  margin against wiring stays small (signoff/pending).
 - **The operating point on the extracted netlist took the latched root at ss_cold** (V_o CM
   0.02-0.03 V, the R5 case): Newton from the nodesets failed, gmin and source stepping failed, and
   the transient operating point ended latched, although the schematic converged from the same
