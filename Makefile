@@ -37,7 +37,15 @@ corners: setup
 	$(SIM) comparator --samples 8
 	@echo "results: build/signoff/achbpdsm.sim.*/spec/table.md (record them by run name in the README)"
 
-layout spectrum datasheet:
+# The drawn resonator core: GDS and the schematic that LVS compares (build/layout/), and the PNG
+# in docs/. Its DRC, LVS, extraction and row: signoff run signoff/resonator.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/resonator.py
+	$(KLAYOUT) -r layout/render.py
+
+spectrum datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

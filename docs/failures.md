@@ -204,3 +204,57 @@ where it is listed). Figures come from the block benches named, at the corner na
   (I_u follows 1/R_rppd, so the product is constant): sf_hot 2.115 ns, ss_hot 2.165 ns (was 2.332),
   ss_cold 2.028 ns (was 1.938: the cascode has a little less Vds there), runs of
   `signoff sim ... loopdelay --corner X --samples 0` on 2026-12-20.
+## Layout of the resonator core (layout/resonator.py, signoff/resonator.toml)
+- **LVS refused the schematic: ideal elements.** Cause: cells/resonator.sp carries the six
+  `cparasitic` wire-load estimates, which nothing can draw. Fix (first cut): `make layout` writes
+  build/layout/resonator.sp, the same schematic less those lines, and signoff/resonator.toml
+  compares against it; cells/resonator.sp keeps them until the modulator's configuration is moved
+  onto the drawn resonator (then they go from the schematic itself).
+- **LVS: ten gate nets open** (bank switches of 0.15 um, the code inverters' NMOS). Cause: the kit's
+  PCell draws a narrow device as a dog-bone whose gate stops 0.105 um below the active, short of
+  the gate bar drawn 0.18 um below. Fix: each finger is carried down to the bar.
+- **DRC: off-grid metal and vias, M1 area, LU.a/LU.b, TM1.a.** Causes: finger widths such as
+  2.048 um and MIM sides such as sqrt(2 x 1.44) put edges off the 5 nm grid; the 0.29 um Via1
+  landings were 0.084 um2; one tie per 170 um row; a small bank MIM's own top plate (0.9 to 1.3 um)
+  is narrower than TopMetal1's 1.64 um. Fixes: every edge and placement on the grid (vias from
+  centres, so they keep 0.19/0.42 um), landings of 0.29 x 0.32 um, a tie every 14 um and at both
+  row ends, MIM sides rounded to the grid (area within 0.3 %), the top-plate tab covering a small
+  MIM's whole plate.
+- **The first extracted resonator had Q = 12.0 and f0 = 13.6 MHz at tt** (schematic without wire
+  loads: Q = 33.1, 15.65 MHz; resonator_ac, code 128). Cause: wiring of ~490 fF on X and
+  ~360 fF on Y, most of it coupling: the unit MIMs in interleaved rows had a Metal3 track per net
+  in every row's channel (qp-yp 82 fF, qp-xp 71 fF), and the Metal4 spines stood 0.8 um apart in
+  name order (xp beside the bank nodes xbnp_xb0/1_m, 42 fF each; yp beside yn). A second cut
+  that only strapped the array in columns made it worse (Q = 6.2: yp-yn 94 fF, spines side by
+  side). On the schematic, 120 fF on each Y alone takes Q from 33 to 11.6, while 230 fF on each X
+  alone raises it to 37: Y is the node that the drawing must keep small. Fixes: unit MIMs in
+  columns with abutted bottom plates and strapped top plates (no wire inside the array); the C_p
+  bank MIMs and R_p in the array's row, the n side's left of it and the p side's right, so each Y
+  is one Metal3 track with no spine; spines and tracks of X, Y, V_o, the tap and the OTA's stage-1
+  nodes 4 um and 2 um from their neighbours; multi-finger MOS strapped inside the device (one
+  Metal2 line a terminal instead of one a finger: X to the C_n MSB's inner node fell from 70 to
+  ~29 fF); the sensitive nets' tracks nearest their rows (short stubs); 1.5 um more between
+  columns of opposite sides. After these: X 202-247 fF, Y 77-90 fF, V_o 380-396 fF; Q = 21.4 and
+  f0 = 14.88 MHz at tt. Then the OTA's nets were shortened (next note), which took X down to
+  158-188 fF and V_o to 295-314 fF, and with X Q too: 14.35 at tt (ss_hot 10.85, ss_cold
+  12.80, ff_cold 18.26), f0 14.93 MHz. Y is still 3 times its estimate: the capacitor ratio has to be
+  re-centred on the drawn parasitics, or Y drawn shorter (signoff/pending).
+- **The OTA in the drawn resonator latched in a supply ramp** (ota_startup on the extracted
+  netlist, tt: V_o CM 0.03 V at 5 us; the schematic starts). Cause, bisected on tt by keeping
+  only some of the extracted capacitors: those on the CMFB nodes cmc (202 fF) and cms (156 fF)
+  alone make it latch; su, sb, pb, pf, o1, tail and the signal nets alone do not. The OTA's
+  devices sat at the left of 170 um rows, and every track ran to spines ~300 um away. Fix (part):
+  rows flush right against the spines, the OTA's devices at the right ends and its inner nets'
+  spines next to the signal spines: cmc 75 fF, cms 68 fF, su 83 fF (from 267), pb 107 fF (from
+  249). ss_hot and ss_cold then started, tt and ff_cold still latched (V_o CM 0.079, 0.023 V),
+  and with only the cmc/cms/ct capacitors of that layout tt still latched. Fix: cmc, cms and ct
+  counted as sensitive nets, their spines first beside the rows and 4 um apart: cmc 19 fF,
+  cms 26 fF; ota_startup on the extracted netlist now starts at all four corners. The CM loop's
+  margin against wiring stays small (signoff/pending).
+- **The operating point on the extracted netlist took the latched root at ss_cold** (V_o CM
+  0.02-0.03 V, the R5 case): Newton from the nodesets failed, gmin and source stepping failed, and
+  the transient operating point ended latched, although the schematic converged from the same
+  nodesets. Fix: resonator_drawn also sets the start-up nodes (cms 0.6 V, su 0 V, sb 1.0 V) and
+  carries `.option itl1=500 rshunt=1e12` (as the trim bench's fixture); a row on op_vo_cm
+  (0.45 to 0.75 V) fails such a run instead of judging its Q. Whether the start-up circuit lifts
+  the drawn OTA in a supply ramp at ss_cold is not checked here (ota_startup runs the schematic).
