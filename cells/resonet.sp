@@ -94,11 +94,4 @@ xmsp  xp   sd   ssp vdda sg13_lv_pmos w=2u l=2u ng=1            ; 12 uA into xp
 xrsp  vdda ssp  vss rppd w=1u l=19.2u b=0
 xmsm  xn   sd   ssn vdda sg13_lv_pmos w=2u l=2u ng=1            ; 12 uA into xn
 xrsm  vdda ssn  vss rppd w=1u l=19.2u b=0
-* --- wire-load estimates until drawn
-xcwxp xp vss cparasitic c=25f
-xcwxn xn vss cparasitic c=25f
-xcwyp yp vss cparasitic c=25f
-xcwyn yn vss cparasitic c=25f
-xcwqp qp vss cparasitic c=25f
-xcwqn qn vss cparasitic c=25f
 .ends resonet

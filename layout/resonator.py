@@ -63,7 +63,7 @@ def value(s, env):
     if s.startswith("{"):
         expr = s[1:-1]
         expr = re.sub(r"(\d+(?:\.\d+)?)(u|n|f|p)\b", lambda m: repr(num(m.group(0))), expr)
-        return float(eval(expr, {"max": max, "min": min, "floor": math.floor}, dict(env)))
+        return float(eval(expr, {"max": max, "min": min, "floor": math.floor, "sqrt": math.sqrt}, dict(env)))
     return num(s)
 
 
@@ -113,7 +113,7 @@ def flatten(subs, name, prefix, netmap, env, out):
     return out
 
 
-SUBS = read_subckts(["cells/resonator.sp", "cells/ota.sp", "cells/capbank.sp", "cells/capbank_bit.sp"])
+SUBS = read_subckts(["cells/resonator.sp", "cells/resonet.sp", "cells/ota.sp", "cells/capbank.sp", "cells/capbank_bit.sp"])
 PORTS = SUBS[TOP]["ports"]
 DEVS = [d for d in flatten(SUBS, TOP, "", {p: p for p in PORTS}, {}, []) if d["model"] != "cparasitic"]
 
@@ -168,6 +168,10 @@ class Fp:
 
 def mos_fp(name, model, d, g, s, b, w, l, ng):
     kind = "nmos" if "nmos" in model else "pmos"
+    if w / ng < 0.3e-6:
+        # the kit's PCell draws no contacts on a finger under 0.3 um that is no multiple of 10 nm:
+        # such a width goes to the 10 nm grid (0.282 -> 0.28 um, within LVS's 1 %)
+        w = round(w / ng / 10e-9) * 10e-9 * ng
     c = pcell(kind, {"model": model, "w": um(w), "l": um(l), "ng": str(int(ng))})
     wf = w / ng
     lu = l * 1e6
@@ -281,13 +285,15 @@ def mos(dv, suffix="", w=None, ng=None, nets=None):
 
 byname = {d["name"]: d for d in DEVS}
 nrow, brow_n, prow_a, prow_d, rrow, mrow = [], [], [], [], [], []
+prow_x = {}          # bank switches: PMOS in wells tied to their own X (one row, one well a net)
 pair = [byname.pop("xota.xmn_1p"), byname.pop("xota.xmn_1n")]
 units = {}
 for dv in byname.values():
     if dv["model"] == "sg13_lv_nmos":
         (brow_n if ".xb" in dv["name"] else nrow).append(mos(dv))
     elif dv["model"] == "sg13_lv_pmos":
-        (prow_d if dv["nets"][3] == "vddd" else prow_a).append(mos(dv))
+        b_ = dv["nets"][3]
+        (prow_d if b_ == "vddd" else prow_a if b_ == "vdda" else prow_x.setdefault(b_, [])).append(mos(dv))
     elif dv["model"] == "rppd":
         rrow.append(rppd_fp(dv["name"], dv["nets"][0], dv["nets"][1], dv["p"]["w"], dv["p"]["l"]))
     elif dv["model"] == "cap_cmim":
@@ -298,8 +304,9 @@ for dv in byname.values():
             mrow.append(place_mim(mim_fp(dv["name"], dv["nets"][0], dv["nets"][1], a, a)))
         elif m > 1:                           # C_n, C_p, C_q: unit array
             units[dv["name"]] = dv
-        else:
-            mrow.append(place_mim(mim_fp(dv["name"], dv["nets"][0], dv["nets"][1], dv["p"]["w"], dv["p"]["l"])))
+        else:                                 # a bank bit or the fine term: one MIM, sides on the 5 nm grid
+            w_, l_ = (round(dv["p"][k] / 5e-9) * 5e-9 for k in ("w", "l"))
+            mrow.append(place_mim(mim_fp(dv["name"], dv["nets"][0], dv["nets"][1], w_, l_)))
 
 # input pair: dummy A B B A dummy, each half ng/2 fingers
 p1, p2 = pair
@@ -336,7 +343,8 @@ def dummy_stack(x, y, n, pins):
 
 
 def unit_array():
-    side = {sd: sorted([u for u in units.values() if u["nets"][1] == "out" + sd], key=lambda u: u["name"])
+    # a capacitor's side is its name's last letter (xcnp/xcnn, xcpp/xcpn, xcqp/xcqn)
+    side = {sd: sorted([u for u in units.values() if u["name"].endswith(sd)], key=lambda u: u["name"])
             for sd in "pn"}
     # columns per capacitor (even), units per column (as even as possible, at most HMAX)
     kinds = []
@@ -465,6 +473,9 @@ brow_n.sort(key=near_spines)
 ROWS = []
 ROWS += [("pmos", r) for r in with_tap(wrap(prow_d), "ntap", "vddd")]
 ROWS += [("nmos", r) for r in with_tap(wrap(brow_n), "ptap", "vss")]
+for wnet in sorted(prow_x):                # the bank switches, a row (and its well) for each X
+    prow_x[wnet].sort(key=near_spines)
+    ROWS += [("pmos", r) for r in with_tap(wrap(prow_x[wnet]), "ntap", wnet)]
 # Y's neighbours join the array's row, at its right end (beside the spines): the C_p bank MIMs
 # (top plates on Y) and R_p, so Y is one track in the array's channel and needs no spine
 on_y = lambda f: any(p[0] in ("yp", "yn") for p in f.pins)
@@ -546,6 +557,8 @@ for kind, row in ROWS:
         stub(n, px, base + py, lv, base + htop + yst[n])
     for fp, x0 in placed:
         fp.draw(x0, base)
+        if os.environ.get("PLACES"):
+            print("place %s at %.2f %.2f %s" % (fp.name, x0, base, [p[0] for p in fp.pins]))
     if kind == "pmos":
         box("NWell", x_start - 0.5, base - 0.45, x + 0.2, base + htop + 0.35)
     y = base + htop + ht
@@ -584,10 +597,11 @@ if missing:
     raise SystemExit("ports with no pin in the layout: %s" % missing)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
-# the schematic that LVS compares: cells/resonator.sp without its wire-load estimates (cparasitic),
-# which the drawing replaces (the extracted netlist carries the real wiring)
-with open(os.path.join(os.path.dirname(OUT), "resonator.sp"), "w") as f:
-    for ln in open(os.path.join(ROOT, "cells/resonator.sp")):
+# the schematic that LVS compares: cells/capbank_bit.sp without its n-well estimate (cparasitic),
+# which the drawing replaces (the extracted netlist carries the real wells and wiring); the other
+# files are compared as they are (resonet.sp has no estimates since it is drawn)
+with open(os.path.join(os.path.dirname(OUT), "capbank_bit.sp"), "w") as f:
+    for ln in open(os.path.join(ROOT, "cells/capbank_bit.sp")):
         if not re.match(r"\s*x\S+\s.*\bcparasitic\b", ln):
             f.write(ln)
 top.flatten(True) if os.environ.get("FLAT") else None
