@@ -29,7 +29,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dsm import runner, trimsearch  # noqa: E402
 
-CELLS = ["capbank", "resonet", "resonator"]
+CELLS = ["capbank_bit", "capbank", "resonet", "resonator"]   # the bit for the ideal-amplifier copy
 F1, F2 = 16.0e6, 16.5e6
 SIDE = 0.125           # V a side at V_o for each tone
 RING_LARGE = 0.25      # V a side at V_o when the ring-down starts

@@ -1,5 +1,6 @@
 bank_ron -- R_on of the bank MSBs at the virtual ground, and the off-state load on Y
-* levels above the leaf cells (the harness supplies the leaves)
+* the bank and its bit (the drawn resonator is the listed leaf; its bit is not)
+.include cells/capbank_bit.sp
 .include cells/capbank.sp
 * Both banks are switched at X (a = X, CM ~0.72 V, a few mV of signal); sizes as in the resonator:
 *   C_p bank: bit = 1.98 x its C_n bit, PMOS 0.06 um/fF + always-off dummy 0.03 um/fF; b = Y (DC = V_o, 0.6 V)

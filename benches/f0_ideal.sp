@@ -1,5 +1,7 @@
 f0_ideal -- f0 of the resonator against the same network around an ideal amplifier (design review V2)
-* levels above the leaf cells (the harness supplies the leaves: ota, capbank_bit, bias)
+* the harness supplies the leaves (the drawn resonator, extracted, and bias); the network around
+* the ideal amplifier is the schematic's, with its bank bit
+.include cells/capbank_bit.sp
 .include cells/capbank.sp
 .include cells/resonet.sp
 .include cells/resonator.sp

@@ -1,4 +1,6 @@
 ota_ac -- open-loop AC of the OTA with a resonator-like load per side, on the bias cell
+* the OTA alone: the modulator's configuration lists the drawn resonator as one leaf, not its OTA
+.include cells/ota.sp
 * The OTA runs from the bias cell as in the circuit: ibias is the constant-gm current iota (printed,
 * ibias_ua), vocm and the X level (vcm, through a buffer: the 10 k loads must not load the
 * reference) come from the same cell. idac and ilad sink into dummy NMOS diodes.

@@ -1,4 +1,6 @@
 ota_swing -- output swing per side of the OTA, on the bias cell
+* the OTA alone: the modulator's configuration lists the drawn resonator as one leaf, not its OTA
+.include cells/ota.sp
 * The OTA as an inverting amplifier, R_i = R_f = 10 k per side (the resonator's R_n), its X CM
 * held by 1.2 x ibias into each input (as the resonator's PMOS sources do); ibias is the bias
 * cell's iota (printed), vocm and the input CM (vcm, buffered) come from the same cell.

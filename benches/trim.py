@@ -8,12 +8,14 @@
    q (signed, from the phase slope through f0: design review R2), f0_untrimmed_pct (signed, middle
    code 128), and the signed Q at codes 0, 128 and 255 (R1, R3).
 
-Rule for the drawn resonator (a reviewer's case, not built yet: the resonator has no layout): once
-it is drawn, the figures of this bench are signed off only on the LVS-clean extracted resonator
-netlist with the DAC and quantizer attached, and the bench must fail when that netlist is missing or
-older than the layout. Until then it runs on the schematic with wire-load estimates, and the rows
-f0_trimmed and q_loaded stay on the pending list for that reason.
+Rule for the drawn resonator (a reviewer's case): the figures of this bench are signed off only on
+the LVS-clean extracted resonator netlist with the DAC and quantizer attached. The modulator's
+configuration lists the resonator with its layout, so the harness's netlist holds the extracted
+resonator first (ngspice keeps a subcircuit's first definition; cells/resonator.sp, included after
+it, is not used). The bench fails when that netlist holds no extracted resonator, or is older than
+the layout (build/layout/resonator.gds).
 """
+import re
 import sys
 from pathlib import Path
 
@@ -24,7 +26,22 @@ from dsm import runner, trimsearch  # noqa: E402
 FS4 = trimsearch.FS4
 
 
+def drawn_check():
+    """Exit non-zero unless the harness's netlist starts the resonator with its extracted netlist."""
+    netlist = Path(runner.env("SIGNOFF_NETLIST"))
+    gds = runner.ROOT / "build" / "layout" / "resonator.gds"
+    text = netlist.read_text() if netlist.exists() else ""
+    m = re.search(r"^\* resonator, extracted.*\n\.subckt resonator\b", text, re.M | re.I)
+    first = re.search(r"^\.subckt\s+resonator\b", text, re.M | re.I)
+    if not m or not first or first.start() < m.start():
+        sys.exit("trim: the netlist holds no extracted resonator (list it with its layout, make layout)")
+    if not gds.exists() or gds.stat().st_mtime > netlist.stat().st_mtime:
+        sys.exit("trim: the extracted resonator is missing or older than its layout")
+    print("note: resonator simulated from its extracted netlist", flush=True)
+
+
 def main():
+    drawn_check()
     c = runner.corner()
     table = trimsearch.table("table", temp=27, vdd=1.2)
     f0 = [r[1] for r in table]
