@@ -247,7 +247,9 @@ def mim_fp(name, top_net, bot_net, w, l):
     tx = g(max(wu / 2, 0.82))
     tm = c.dbbox_per_layer(L["TM1"])           # the PCell's own top plate
     iy = -0.6 - 0.21 - 0.31
-    pins = [(bot_net, -0.3, lu + 0.3, "up", 5), (top_net, tx, iy, "down", 5)]
+    # both plates leave downwards (toward the switches and the array's channel): a bottom plate
+    # on X brought up over the array's height was a 340 um track (design failures)
+    pins = [(bot_net, -0.3, -0.3, "down", 5), (top_net, tx, iy, "down", 5)]
 
     def draw(x, y):
         top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
@@ -295,7 +297,10 @@ for dv in byname.values():
         b_ = dv["nets"][3]
         (prow_d if b_ == "vddd" else prow_a if b_ == "vdda" else prow_x.setdefault(b_, [])).append(mos(dv))
     elif dv["model"] == "rppd":
-        rrow.append(rppd_fp(dv["name"], dv["nets"][0], dv["nets"][1], dv["p"]["w"], dv["p"]["l"]))
+        a_, b_ = dv["nets"][0], dv["nets"][1]
+        if b_ in ("yp", "yn"):            # R_p: its Y end down, into the array's channel (one track)
+            a_, b_ = b_, a_
+        rrow.append(rppd_fp(dv["name"], a_, b_, dv["p"]["w"], dv["p"]["l"]))
     elif dv["model"] == "cap_cmim":
         m = int(dv["p"].get("m", 1))
         if ".xcu" in dv["name"]:              # a bank bit: one MIM of the summed area
@@ -326,7 +331,7 @@ pairrow = [dummy(0), mos(p1, "#a", half_w, half_ng), mos(p2, "#a", half_w, half_
 # with both plates on vss.
 UP = 5.8                 # unit pitch in a column (Metal5 abutted: 4.6 + 2 x 0.6)
 CP = 6.1                 # column pitch (TopMetal1 plates 2.32 apart, Metal5 0.3)
-HMAX = 11                # units in the tallest column
+HMAX = 20                # units in the tallest column (tall columns: a narrow array, short tracks)
 XGAP = 1.5               # more between columns of opposite sides (outp and outn plates side by side)
 
 
@@ -342,7 +347,7 @@ def dummy_stack(x, y, n, pins):
     pins.append(("vss", x + 4.9, y + 0.3, "down", 5))
 
 
-def unit_array():
+def unit_array(which):
     # a capacitor's side is its name's last letter (xcnp/xcnn, xcpp/xcpn, xcqp/xcqn)
     side = {sd: sorted([u for u in units.values() if u["name"].endswith(sd)], key=lambda u: u["name"])
             for sd in "pn"}
@@ -355,22 +360,16 @@ def unit_array():
             ncol += 2
         counts = [m // ncol + (1 if i < m % ncol else 0) for i in range(ncol)]
         kinds.append((up, un, counts))
-    # pairs of left-half positions, handed out round-robin so the capacitors interleave
-    pairs = []
-    left = {id(k): list(k[2]) for k in kinds}
-    while any(left.values()):
-        for k in kinds:
-            if left[id(k)]:
-                a, b = left[id(k)][0], left[id(k)][1]
-                del left[id(k)][:2]
-                pairs.append((k[0], k[1], a, b))
-    half = 2 * len(pairs)
-    ncols = 2 * half
-    cols = [None] * ncols
-    for j, (up, un, a, b) in enumerate(pairs):
-        i = 2 * j
-        cols[i], cols[ncols - 1 - i] = (up, a), (up, b)
-        cols[i + 1], cols[ncols - 2 - i] = (un, a), (un, b)
+    # each capacitor is its own common-centroid group of columns, p n n p (both sides' centroids
+    # at the group's centre), the groups side by side in the order asked: a net spans its own
+    # capacitor's group, not the array (Y: the C_p group and its bank only)
+    kinds = sorted([k for k in kinds if any("." + q in k[0]["name"] for q in which)],
+                   key=lambda k: ["." + q in k[0]["name"] for q in which].index(True))
+    cols = []
+    for up, un, counts in kinds:
+        for a, b in zip(counts[0::2], counts[1::2]):
+            cols += [(up, a), (un, a), (un, b), (up, b)]
+    ncols = len(cols)
     H = max(k for _, k in cols)
     pins = []
     ybot = 9.4                                   # a dummy row below the columns
@@ -457,7 +456,8 @@ def with_tap(rows, kind, net, every=14.0):
 def near_spines(f):
     # the OTA's devices, then those on X, Y and the tap, go to the rows' right ends, beside the
     # spines: short tracks (the OTA's CM loop fails with ~200 fF on cmc and cms, design failures)
-    return (f.name.startswith("xota."),
+    # devices on X rightmost of all (X has a track in six rows; the OTA's next)
+    return (any(p[0] in ("xp", "xn") for p in f.pins), f.name.startswith("xota."),
             sum(1 for p in f.pins if p[0] in SENSITIVE and not p[0].startswith("out")), f.name)
 
 
@@ -484,9 +484,12 @@ mrow = [f for f in mrow if not on_y(f)]
 rrow = [f for f in rrow if not on_y(f)]
 ROWS += [("mim", r) for r in wrap(mrow)]
 # (the n side's to the left of the array, the p side's to the right: each Y track spans half)
-yleft = [f for f in yrow if any(p[0] == "yn" for p in f.pins)][::-1]
-yright = [f for f in yrow if any(p[0] == "yp" for p in f.pins)]
-ROWS += [("mim", yleft + unit_array() + yright)]
+# each side: R_p outermost, the bank MSB to LSB, cpf (on X) innermost, next to the C_p group
+yorder = lambda f: (f.kind == "mim", ".xcf" in f.name, -len(f.name), f.name)
+yleft = sorted([f for f in yrow if any(p[0] == "yn" for p in f.pins)], key=yorder)
+yright = sorted([f for f in yrow if any(p[0] == "yp" for p in f.pins)], key=yorder)[::-1]
+# the n side's Y (R_p, bank, cpf), C_p, the p side's Y, then C_n and C_q (the tap) beside the spines
+ROWS += [("mim", yleft + unit_array(["xcp"]) + yright + unit_array(["xcn", "xcq"]))]
 ROWS += [("res", r) for r in with_tap(wrap(rrow), "ptap", "vss", every=1e9)]
 ROWS += [("nmos", r) for r in with_tap([pairrow], "ptap", "vss")]
 ROWS += [("pmos", r) for r in with_tap(wrap(prow_a), "ntap", "vdda")]
@@ -566,7 +569,9 @@ H = y
 
 # ---------------------------------------------------------------- spines and labels
 # sensitive spines nearest the rows (short tracks), each with wide spaces; the rest after them
-nets = sorted(tracks, key=lambda n: (n not in CMLOOP, n not in SENSITIVE, not n.startswith("xota."), n))
+# X first (it has a track in six rows, the most of any sensitive net), then the OTA's CM loop
+nets = sorted(tracks, key=lambda n: (n not in ("xp", "xn"), n not in CMLOOP, n not in SENSITIVE,
+                                     not n.startswith("xota."), n))
 xs0 = xmax_all + 3.0
 spine_x = {}
 k = 0
