@@ -26,6 +26,8 @@
 *   only moves f0 at omega R_p C_p = 1, and its gate overlap is what an off bit hangs on Y) plus an
 *   always-off dummy wsd = 0.03 um/fF that gives its off bits the C_n bank's junction share.
 * Bottom plates (MINUS) of the fixed C_n on V_o, of the fixed C_p and cpf on X: never on Y.
+* No wire-load estimates here: the resonator is drawn (layout/resonator.py), and the modulator's
+*   benches simulate its extracted netlist, wiring included.
 .subckt resonet inp inn xp xn outp outn yp yn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss
 + cpf=24.2 wsn=0.1u wsp=0.06u wsd=0.03u rb=1.98
 * --- R_in: 7 units each side (35 k)

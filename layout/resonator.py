@@ -218,8 +218,71 @@ def mos_fp(name, model, d, g, s, b, w, l, ng):
             box("GatPoly", x + fl, y - 0.2, x + fr, y + fb + 0.01)
         sq("Cont", x + cx, y - 0.36, 0.16)
         box("M1", x + cx - 0.165, y - 0.505, x + cx + 0.165, y - 0.215)   # 0.33 x 0.29: M1 area >= 0.09
-    return Fp(name, kind, width, max(wfu, 0.29) + (0.65 if strap else 0.0), 0.6, draw, pins,
-              well=b if kind == "pmos" else None)
+    fp = Fp(name, kind, width, max(wfu, 0.29) + (0.65 if strap else 0.0), 0.6, draw, pins,
+            well=b if kind == "pmos" else None)
+    fp.strips, fp.wfu, fp.strap, fp.src = strips, wfu, strap, s
+    return fp
+
+
+def bankbit_fp(name, sw, dm, cap):
+    """One bank bit as one footprint: a tie of its well (on X), the switch, the dummy and the MIM
+    side by side, the floating node m (both sources and the MIM's bottom plate) joined inside on
+    Metal1 and a via stack: m carries no track. (Drawn apart, each m had a track in two rows and a
+    spine: 80-110 fF, 45 fF of it to the next bit's m, which broke the binary weights.)"""
+    a = sw["nets"][0]                                   # X: the switch's drain and the well
+    s_fp = mos(sw)
+    d_fp = mos(dm)
+    t_fp = tap_fp("tap", "ntap", a)
+    w_, l_ = (round(cap["p"][k] / 5e-9) * 5e-9 for k in ("w", "l"))
+    c_fp, off = mim_fp(cap["name"], cap["nets"][0], cap["nets"][1], w_, l_)
+    m = sw["nets"][2]
+    xs = g(t_fp.w + GAP)                               # switch origin (a row's tie spacing: NBL.a)
+    xd = g(xs + s_fp.w + 0.8)                          # dummy origin
+    xc = g(xd + d_fp.w + 1.0)                          # MIM footprint origin (its plate ring at +0.0)
+    wm = max(s_fp.wfu, d_fp.wfu)
+    yb = wm + (0.95 if (s_fp.strap or d_fp.strap) else 0.3)   # the m bar, above the devices' straps
+    xstack = xc + 0.3                                  # on the bottom plate's ring (0.6 around the MIM)
+    pins = [pp for pp in t_fp.pins]
+    for fp_, x0 in ((s_fp, xs), (d_fp, xd)):
+        pins += [(n, x0 + px, py, dr, lv) for n, px, py, dr, lv in fp_.pins if n != m]
+    pins += [(n, xc + px, py, dr, lv) for n, px, py, dr, lv in c_fp.pins if n != m]
+    # X's upward pins (tie, drains) end on a Metal2 bar above the m bar, which leaves downward at
+    # the footprint's left edge: X keeps one channel (below the row), not two
+    xup = [pp for pp in pins if pp[0] == a and pp[3] == "up"]
+    pins = [pp for pp in pins if not (pp[0] == a and pp[3] == "up")]
+    yx = yb + 0.75
+    pins.append((a, -0.2, yx, "down", 2))
+
+    def draw(x, y):
+        t_fp.draw(x, y)
+        s_fp.draw(x + xs, y)
+        d_fp.draw(x + xd, y)
+        c_fp.draw(x + xc + off, y)
+        for fp_, x0 in ((s_fp, xs), (d_fp, xd)):
+            if fp_.strap:                              # its source strap (M1) up to the bar, at its left end
+                sx = x + x0 + fp_.strips[0] - 0.35
+                box("M1", sx, y + fp_.wfu + 0.3, sx + 0.3, y + yb + 0.3)
+                xl = sx
+            else:                                      # the source strip (left) up to the bar
+                sx = x + x0 + fp_.strips[0]
+                box("M1", sx, y + fp_.wfu - 0.1, sx + 0.16, y + yb + 0.3)
+                xl = sx
+            if fp_ is s_fp:
+                xbar = xl
+        box("M1", xbar, y + yb, x + xstack + 0.2, y + yb + 0.3)
+        for _, px, py, _, lv in xup:
+            if lv == 1:
+                sq("V1", x + px, y + py, 0.19)
+            box("M2", x + px - 0.1, y + py - 0.145, x + px + 0.1, y + yx + 0.15)
+        box("M2", x - 0.3, y + yx - 0.15, x + max(pp[1] for pp in xup) + 0.1, y + yx + 0.15)
+        for lay, a_ in (("V1", 0.19), ("M2", 0.42), ("V2", 0.19), ("M3", 0.42), ("V3", 0.19),
+                        ("M4", 0.42), ("V4", 0.19)):
+            sq(lay, x + xstack, y + yb + 0.15, a_)
+        # one well over the tie and both devices (on X)
+        box("NWell", x - 0.5, y - 0.45, x + xd + d_fp.w + 0.2, y + max(s_fp.h, d_fp.h, 1.0) + 0.35)
+    w = xc + c_fp.w
+    h = max(c_fp.h, yx + 0.15, s_fp.h, d_fp.h)
+    return Fp(name, "mim", w, h, max(c_fp.y0, s_fp.y0, t_fp.y0), draw, pins)
 
 
 def rppd_fp(name, a, b, w, l):
@@ -290,6 +353,14 @@ nrow, brow_n, prow_a, prow_d, rrow, mrow = [], [], [], [], [], []
 prow_x = {}          # bank switches: PMOS in wells tied to their own X (one row, one well a net)
 pair = [byname.pop("xota.xmn_1p"), byname.pop("xota.xmn_1n")]
 units = {}
+# bank bits: switch, dummy and MIM of each bit drawn together (bankbit_fp)
+bits = {}
+for nm in list(byname):
+    mm = re.match(r"(.*\.xb\d)\.(xmps|xmpd|xcb)$", nm)
+    if mm:
+        bits.setdefault(mm.group(1), {})[mm.group(2)] = byname.pop(nm)
+for nm, bd in sorted(bits.items()):
+    mrow.append(bankbit_fp(nm, bd["xmps"], bd["xmpd"], bd["xcb"]))
 for dv in byname.values():
     if dv["model"] == "sg13_lv_nmos":
         (brow_n if ".xb" in dv["name"] else nrow).append(mos(dv))

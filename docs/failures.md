@@ -258,3 +258,23 @@ where it is listed). Figures come from the block benches named, at the corner na
   carries `.option itl1=500 rshunt=1e12` (as the trim bench's fixture); a row on op_vo_cm
   (0.45 to 0.75 V) fails such a run instead of judging its Q. Whether the start-up circuit lifts
   the drawn OTA in a supply ramp at ss_cold is not checked here (ota_startup runs the schematic).
+- **Redraw on the new network (round 2): LVS found the bank bits' dummies open and C_p missing.**
+  Causes: a C_p-bank dummy of 0.282 um (0.03 um/fF of a 9.3 fF bit) is a finger under 0.3 um
+  off the 10 nm grid, which the kit's PCell draws without contacts (its source and drain
+  floated); and the unit array took a capacitor's side from its bottom plate on V_o, which C_p's
+  bottom plate (now on X) is not, so C_p's 40 units were never drawn. Fixes: fingers under 0.3 um
+  drawn on the 10 nm grid (0.28 um, within LVS's 1 %); the side from the capacitor's name. The
+  bank switches now sit in wells on their own X: one row, and one well, for each X.
+- **The redraw's wiring was larger than the first cut's: X 241-263 fF, Y 111-127 fF a side.**
+  Causes: R_p's Y end and the fine term's bottom plate (X) left upward, over the 125 um of the
+  unit array, to a second track (Y got a spine; X a 340 um track); the capacitors interleaved
+  over the whole array, so each Y and X track spanned it; the CM current sources on X stood at
+  the far end of their row. Fixes: every MIM plate and R_p's Y end leave downward into the
+  array's channel; each capacitor is its own p n n p column group (common centroid kept for each
+  capacitor, the C_p to C_n ratio now rests on the MIM gradient over ~70 um), C_p between its
+  two Y banks, C_n and C_q beside the spines; devices on X nearest the spines in every row; X's
+  spines first. After: X 198-230 fF, Y 60-80 fF (20 fF of it Y to the opposite X, in parallel
+  with C_p, not a load), tap 51-60 fF, V_o 213-220 fF, cmc 24 fF, cms 33 fF (extraction of
+  signoff/resonator.toml). Still against the aim (X <= 80, Y <= 30, tap <= 30 fF): X has a track
+  in six rows (both switch rows and their wells, the array, the resistors, the input pair, the
+  CM sources) and a 460 um spine; the row-and-spine floor plan cannot shorten it further.
