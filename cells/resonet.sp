@@ -5,11 +5,11 @@
 * OTA wiring (in resonator): xp -> ota inn, xn -> ota inp, so outp is inverting from xp.
 * Units: resistors from one rppd segment Ru = 1 x 19.2 um (~5.0 k at tt):
 *   R_p = 1 Ru, R_n = 2 Ru, R_in = 7 Ru (35 k), R_q = 2 Ru (10 k).
-* Capacitors: matched parts from one MIM unit U = 4.6 x 4.6 um (~32.5 fF): C_n = 20 U, C_p = 40 U,
+* Capacitors: matched parts from one MIM unit U = 4.6 x 4.6 um (~32.5 fF): C_n = 20 U, C_p = 39 U (drawn, V3),
 *   C_q = 27 U (R_q(C_q + C_in) = 9.8 ns with C_in = 0.10 pF).
 * Ratio (design review R1, V3): C_p/C_n = 2(1 - delta) with delta = +1 %, the same in the matched
 *   parts and in every bank bit (rb = 1.98: each C_p bit is one MIM of 1.98 x its C_n bit), so
-*   delta does not move with the code. The matched parts are 40 U : 20 U and the -1 % of C_p
+*   delta does not move with the code. The matched parts were 40 U : 20 U and the -1 % of C_p
 *   (-13 fF) goes into cpf with the compensation of the fixed load on Y (wire, off-bit overlaps):
 *   that load takes a share of C_p that shrinks as the bank grows, so it is returned by a fixed
 *   C_p term, not by the ratio. cpf = 24.2 fF (one MIM, yp -> xn), the fine term; its final value
@@ -26,10 +26,15 @@
 *   only moves f0 at omega R_p C_p = 1, and its gate overlap is what an off bit hangs on Y) plus an
 *   always-off dummy wsd = 0.03 um/fF that gives its off bits the C_n bank's junction share.
 * Bottom plates (MINUS) of the fixed C_n on V_o, of the fixed C_p and cpf on X: never on Y.
+* Drawn (V3, on the extracted netlist): the drawing adds ~24 fF from each Y to the opposite X (in
+*   parallel with C_p) and ~0.25 pF on X (C_x/C_n > R_n/R_in: the GBW term turns negative), and
+*   with 40 U, cpf 24.2 fF, rb 1.98 the trimmed Q was -217 at ss_hot (codes 0/128/255: -244, 132,
+*   128; trim bench). So delta goes to ~3.5 %: C_p = 39 U, rb = 1.93 (-2.5 % in every bank bit),
+*   cpf = 16 fF (returns the code-independent part); 1 % of C_p ~ 0.009 in 1/Q.
 * No wire-load estimates here: the resonator is drawn (layout/resonator.py), and the modulator's
 *   benches simulate its extracted netlist, wiring included.
 .subckt resonet inp inn xp xn outp outn yp yn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss
-+ cpf=24.2 wsn=0.1u wsp=0.06u wsd=0.03u rb=1.98
++ cpf=16 wsn=0.1u wsp=0.06u wsd=0.03u rb=1.93
 * --- R_in: 7 units each side (35 k)
 xrinp1 inp  ip1 vss rppd w=1u l=19.2u b=0
 xrinp2 ip1  ip2 vss rppd w=1u l=19.2u b=0
@@ -72,11 +77,11 @@ xcnp xp outp cap_cmim w=4.6u l=4.6u m=20
 xcnn xn outn cap_cmim w=4.6u l=4.6u m=20
 xbnp xp outp t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu=2.35 wpu={wsn} wdu=0
 xbnn xn outn t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu=2.35 wpu={wsn} wdu=0
-* --- R_p = 1 unit at V_o, then C_p = 40 U fixed + bank (LSB 2.35 x rb fF) + fine term cpf, Y -> opposite X
+* --- R_p = 1 unit at V_o, then C_p = 39 U fixed + bank (LSB 2.35 x rb fF) + fine term cpf, Y -> opposite X
 xrpp outp yp vss rppd w=1u l=19.2u b=0
 xrpn outn yn vss rppd w=1u l=19.2u b=0
-xcpp yp xn cap_cmim w=4.6u l=4.6u m=40
-xcpn yn xp cap_cmim w=4.6u l=4.6u m=40
+xcpp yp xn cap_cmim w=4.6u l=4.6u m=39
+xcpn yn xp cap_cmim w=4.6u l=4.6u m=39
 xbpp xn yp t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu={2.35*rb} wpu={wsp} wdu={wsd}
 xbpn xp yn t7 t6 t5 t4 t3 t2 t1 t0 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vddd vss capbank cu={2.35*rb} wpu={wsp} wdu={wsd}
 xcfp yp xn cap_cmim w={max(1.2,sqrt(cpf/1.5))*1u} l={(cpf-0.08*max(1.2,sqrt(cpf/1.5)))/(1.5*max(1.2,sqrt(cpf/1.5))+0.08)*1u}

@@ -278,3 +278,14 @@ where it is listed). Figures come from the block benches named, at the corner na
   signoff/resonator.toml). Still against the aim (X <= 80, Y <= 30, tap <= 30 fF): X has a track
   in six rows (both switch rows and their wells, the array, the resistors, the input pair, the
   CM sources) and a 460 um spine; the row-and-spine floor plan cannot shorten it further.
+- **The drawn banks lost their binary weights: trim step 2.87 % (tt) and 2.35 % (ss_hot), Q
+  negative at code 255** (trim bench on the extracted resonator, switches drawn in rows of their
+  own: tt Q 22.0 / 45.6 / -109.8 at codes 0 / 128 / 255, ss_hot 21.5 / 38.7 / -169.4; f0 fell
+  0.37 MHz from code 63 to 64 against 0.026 MHz a code around it). Cause: each bit's floating node
+  m (switch and dummy sources, the MIM's bottom plate) ran from the switch row to the MIM row on
+  two tracks and a spine: 80-110 fF, 35-60 fF of it to the next bit's m. An off bit was then its
+  MIM in series with tens of fF (a 2.35 fF bit stays ~90 % in) and a load from Y or V_o to the
+  neighbours; the large bits outweighed the small ones by 14 codes at 63/64. Fix: each bit one
+  footprint (a tie of its well on X, the switch, the dummy, the MIM), m joined inside on Metal1
+  and one via stack, X's pins on one Metal2 bar leaving downward: m 1.7 fF (LSB) to 17 fF (MSB,
+  most of it the switch's own X side), X 216-257 fF.
