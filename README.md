@@ -38,6 +38,10 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 
 ## Results
 
+The table below predates the drawn resonator: the modulator's benches now simulate its extracted
+netlist (`make layout` builds its GDS first; `signoff run signoff/resonator.toml` checks its DRC and
+LVS), and its trim figures are in signoff/pending until the next full run.
+
 Figures from ngspice on the schematic (with wire-load estimates; nothing is drawn yet). Run
 "ci-89fc5c4" is `bash .ci/run` (`make test`: `signoff run signoff/achbpdsm.toml`) on a clean clone
 of commit 89fc5c4, 2026-12-19/20; the figures are the benches' own prints in its

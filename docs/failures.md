@@ -289,3 +289,10 @@ where it is listed). Figures come from the block benches named, at the corner na
   footprint (a tie of its well on X, the switch, the dummy, the MIM), m joined inside on Metal1
   and one via stack, X's pins on one Metal2 bar leaving downward: m 1.7 fF (LSB) to 17 fF (MSB,
   most of it the switch's own X side), X 216-257 fF.
+- **With the banks fixed, the drawn resonator nearly oscillated: trimmed Q -217 at ss_hot**
+  (codes 0 / 128 / 255: -244 / 132 / 128; trim bench, C_p 40 U, cpf 24.2 fF, rb 1.98; tt's run
+  failed in its transient operating point). Cause: the drawing adds ~24 fF from each Y to the
+  opposite X, in parallel with C_p (+1.7 % of C_p at code 0), and ~0.25 pF on X, which makes the
+  term (R_n/R_in - C_x/C_n) f0/GBW negative; the 1 % delta of the schematic was gone. Fix (V3 on
+  the extracted netlist): delta ~3.5 %: C_p 39 U, rb 1.93, cpf 16 fF (1 % of C_p ~ 0.009 in 1/Q):
+  ss_hot then Q 36.1 trimmed, 39.5 / 30.6 / 31.8 at codes 0 / 128 / 255.
