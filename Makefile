@@ -9,14 +9,17 @@ SIM     := signoff sim $(CONFIG)
 setup:
 	@command -v signoff >/dev/null || { echo "signoff (the project's sign-off command) is not installed" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed" >&2; exit 1; }
+	@command -v klayout >/dev/null || { echo "klayout is not installed (make layout)" >&2; exit 1; }
 	$(PY) -m pip install -q -r requirements.txt
 
-# The tests of the measurement code, then the whole sign-off: the locked corners (signoff/achbpdsm.toml,
-# all cores) and, beside it on one core each, the rows kept from the crossed corners
-# (signoff/crossed.toml) and the drawn resonator alone (signoff/resonator.toml, when it exists); then the
-# open items. Each run's last line is its verdict; make test fails when any run fails.
+# The tests of the measurement code, the drawn resonator's GDS (make layout: built here, never
+# committed), then the whole sign-off: the locked corners (signoff/achbpdsm.toml, all cores) and,
+# beside it on one core each, the rows kept from the crossed corners (signoff/crossed.toml) and the
+# drawn resonator alone (signoff/resonator.toml: DRC, LVS, extraction and its row); every bench of the
+# first two simulates the extracted resonator. Then the open items. Each run's last line is its
+# verdict; make test fails when any run fails.
 SIDE := signoff/crossed.toml $(wildcard signoff/resonator.toml)
-test: setup
+test: setup layout
 	$(PY) -m pytest -q tests
 	signoff lock
 	@mkdir -p build; rc=0; pids=""; \
@@ -29,7 +32,7 @@ test: setup
 	exit $$rc
 
 # The whole modulator on transistors at the typical corner: spectrum and bitstream.
-typical: setup
+typical: setup layout
 	$(SIM) typical --corner tt
 	mkdir -p build/typical
 	cp build/signoff/achbpdsm.sim.typical/spec/typical/tt/spectrum.png \
@@ -38,13 +41,22 @@ typical: setup
 
 # The whole modulator at the four corners with the long record (2048 periods, one core each, ~2.5 h;
 # outside CI), then the fixed-seed mismatch runs of the DAC cells and the comparators (8 samples).
-corners: setup
+corners: setup layout
 	$(SIM) typical_long
 	$(SIM) dac_mm --samples 8
 	$(SIM) comparator --samples 8
 	@echo "results: build/signoff/achbpdsm.sim.*/spec/table.md (record them by run name in the README)"
 
-layout spectrum datasheet:
+# The drawn resonator core: GDS and the bank bit's schematic that LVS compares (build/layout/), and
+# the PNG in docs/. Its DRC, LVS, extraction and row: signoff run signoff/resonator.toml. The
+# modulator's configuration lists this GDS, so every target that simulates needs it first.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/resonator.py
+	$(KLAYOUT) -r layout/render.py
+
+spectrum datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

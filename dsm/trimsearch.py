@@ -39,9 +39,11 @@ Xdut inp inn clk {t} {q} vcm vdda vddd 0 bpdsm
 Ecm vcmb 0 vcm 0 1
 Vinp inp vcmb dc 0 ac 0.5
 Vinn inn vcmb dc 0 ac 0.5 180
-* simulator aid for the latches' operating point at the cold corners: 1 Tohm from every node to
-* ground (pA at 1 V, far below any node's own conductance) and more DC iterations
-.option rshunt=1e12 itl1=500
+* simulator aids for the latches' operating point at the cold corners: 1 Tohm from every node to
+* ground (pA at 1 V, far below any node's own conductance) and more DC iterations; gear for the
+* transient operating point that ngspice falls back to (with the drawn resonator at tt, the default
+* trapezoidal one stopped with "timestep too small" at the bias block's idac; gear finishes)
+.option rshunt=1e12 itl1=500 method=gear
 """ + "\n".join(f"Vt{k} t{k} 0 dc 0" for k in range(7, -1, -1))
 
 
