@@ -19,10 +19,10 @@ listed as "not built yet" has a row in signoff/pending.
 | R9 | the whole-modulator transient and CI time | `typical` states its run time; record 1024 periods with the reason in the bench | transient 81 min, bench 86 min for 1152 periods (run ci-89fc5c4): 2048 recorded periods do not fit in 60 minutes, so the record is 1024, with the reason in the bench. `make corners`: not built yet. |
 | issue 4, case 1 | the OTA can latch at power-up with outputs at 0 V | held: the ss_cold operating point fell into it. Fixed: start-up path in the OTA; row `ota_startup` (project's own) at all four corners: supply ramp from 0 V, no initial conditions | met at all four corners: V_o CM error +11.8 (tt), +63.7 (ss_hot), +66.8 (ss_cold), -45.2 mV (ff_cold) against +-100 mV (run ci-89fc5c4) |
 | issue 4, case 2 | the loop-delay bench can leave out the decision time | held: the first bench held the input past a threshold. Fixed: each measured sample follows one at the opposite full scale; a fresh 2 mV decision at the middle threshold (rising and falling) and an all-seven-cell step past the outermost one (rising and falling); the band is 2 % of the full-scale step; the worst of the four is delay_ns | loop_delay 1.432 (tt), 2.323 (ss_hot), 1.936 (ss_cold), 0.938 ns (ff_cold), all seven cells reversing (46.3 uA at tt) (run ci-89fc5c4) |
-| issue 4, case 3 | trim not tied to the extracted layout | not built yet: the resonator is not drawn. The rule is in the trim bench's description and in signoff/pending (resonator-layout): once drawn, trim's figures are signed off only on the LVS-clean extracted resonator with DAC and quantizer, and the bench fails when that netlist is missing or older than the layout | open until the layout exists |
+| issue 4, case 3 | trim not tied to the extracted layout | the resonator is drawn (layout/resonator.py); signoff/benches.toml lists it with its layout (extracted, capacitance) in place of its children, so trim, typical and every bench that holds the resonator simulate the extracted netlist; trim checks that the harness's netlist starts the resonator with its extracted netlist and that it is newer than the GDS, and exits non-zero otherwise (benches/trim.py, drawn_check) | in place; signoff/resonator.toml (DRC, LVS, extraction, its row) passes on the drawn resonator (layout helper's runs, 2026-12-20); figures of trim on the extracted resonator: the README (clean-clone CI run) |
 | V1 | OTA gain short of budget | `ota_ac` on the bias cell at every locked and crossed corner (OTA helper's runs, and `signoff sim ... --out build/short4` on 2026-12-20); row ota_gain (>= 60 dB) | folded-cascode first stage (docs/ota.md): A0 65.4 (tt), 60.2 (ss_hot), 66.0 (ss_cold), 68.5 dB (ff_cold), met; GBW 0.785 / 0.559 / 0.649 / 1.078 GHz (the 0.7-1.2 window missed at ss_hot and ss_cold: pending); C_in 76 fF a side; 1.86 mW at tt. Crossed hot corners 52.1-56.4 dB (pending). With this OTA the amplifier's damping term turned negative (C_x/C_n > R_n/R_in: f0_ideal, Q of the real resonator above the ideal-amplifier Q at tt, ss_cold, ff_cold), so the ratio must give more damping (V3). |
-| V2 | f0 moves after the 27 C trim (GBW pull) | `f0_ideal`: f0 of the resonator against the same network (resonet) around an ideal amplifier, codes 0/128/255, every corner; `trim` at every corner (helper branch h-res) | pull at code 128: -5.01 % (tt), -4.48 % (ss_cold), -5.88 % (ss_hot), -4.47 % (ff_cold); at code 255 on the ff process -5.27 % at 27 C, 1.2 V against -3.58 % at -40 C, 1.32 V: +1.7 % of drift, with the Q of the same runs (14 against 52) showing that the OTA's A0 moves most of it. f0 error after trim 0.01 (tt), 2.92 (ss_hot), 1.33 (ss_cold), 3.64 % (ff_cold). A lead resistor in series with C_n did not help (design failures). Open: signoff/pending (f0_trimmed). |
-| V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta), delta = +1 %, in the matched units and in every bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM, any value) for the Y load and the fine tuning; `f0_ideal` (ideal amplifier) and `trim` (today's OTA) at codes 0/128/255, every corner | ideal amplifier: Q 94/86/96 (tt), 89/68/73 (ss_cold), 98/80/87 (ss_hot), 92/91/104 (ff_cold); after trim with today's OTA: 30.0/27.4/27.4 (tt), 42.0/34.0/32.9 (ss_cold), 19.3/18.2/18.4 (ss_hot), 42.1/36.6/36.2 (ff_cold), all positive. Damping terms: section below. |
+| V2 | f0 moves after the 27 C trim (GBW pull) | `f0_ideal`: f0 of the resonator against the same network around an ideal amplifier, codes 0/128/255, every corner; `trim` at every corner | with the first OTA (A0 42.5-50 dB) the pull at code 128 was -5.01 % (tt) to -5.88 % (ss_hot) and moved with temperature and supply (ff process, code 255: -5.27 % at 27 C, 1.2 V against -3.58 % at -40 C, 1.32 V), so f0 after trim was 3.64 % off at ff_cold. A lead resistor in series with C_n made it worse (design failures). With the folded-cascode OTA (V1) the pull is -5.6 (tt), -6.3 (ss_hot), -5.6 (ss_cold), -5.2 % (ff_cold) at code 128 (`signoff sim ... f0_ideal`, build/short4, 2026-12-20) and f0 after trim on the schematic fell to 0.10 (tt), 2.38 (ss_hot), 1.59 % (ff_cold); on the drawn resonator 2.46 (ss_hot) and 1.51 % (ff_cold) (layout helper's trim runs); all four corners: README (CI run). The pull's cause, the pair in weak inversion whose gm does not follow 1/R, stays (review-ota-gbw in pending); the stretch (1.5 %) is not reached at ss_hot. |
+| V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta) in the matched units and in every bank bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM) for the Y load and the fine tuning, chosen on the extracted netlist: C_p 39 U, rb = 1.93, cpf = 16 fF (delta ~3.5 %); `trim` on the drawn resonator | the ratio holds over the codes (same delta in every bit); on the drawn resonator Q after trim 36.1 at ss_hot (codes 0/128/255: 39.5/30.6/31.8) and 41.3 at ff_cold (56.5/40.2/43.1: code 0 above the 25-50 window) (layout helper's trim runs, 2026-12-20); tt and ss_cold: README (CI run). The amplifier's term changed sign with the folded-cascode OTA (C_x/C_n > R_n/R_in, and the drawn X carries 216-257 fF of wiring), which is why delta went from 1 % to 3.5 %. Open: resonator-V3-drawn in pending (cpf to ~12 fF, and the floor plan for C_x). |
 | V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold, its table code 214 (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | switches moved to the virtual grounds (R3). Ring-down Q 31.08 at 0.196 V and 31.18 at 0.021 V a side (0.3 %, met); IM3 of Y' -43.98 dBc with 0.243 V a side at V_o (bound -50 dBc, missed) against -69.96 dBc for the same network and switches around an ideal amplifier: the products are the OTA's (pending bank_im3). Plot: docs/bank_large_sf_cold.png (written by benches/bank_large.py). |
 | V5 | CM loop marginal; benches on an ideal bias | `ota_ac`, `ota_loop`, `ota_startup` now on the bias cell (ibias = iota, vocm and the input CM from it) at every corner (OTA helper's runs and `signoff sim ... --out build/short4`, 2026-12-20); CMFB rebuilt (docs/ota.md) | OTA bias current 10.0 (tt), 10.45 (ss_hot), 7.05 (ss_cold), 9.78 uA (ff_cold); swing per side 570 / 410 / 446 / 589 mV; V_o CM error -10.6 / +23.3 / +4.2 / -34.0 mV; CM step overshoot 2.7 / 5.0 / 1.0 / 10.0 % (row ota_cm_step, <= 13 %: met). Crossed sf_hot: 14.3 % and +50.7 mV (pending). Open and not understood: the output CM moves ~1.65x a vocm step (docs/ota.md). |
 | V6 | stability and start-up not all shown | rows at every corner: `ota_dm_step` and `ota_cm_step` (ota_loop), `bandgap_loop` and `constant_gm_loop` (bias_loop: a 50 nA step pulled out of the loop's output node by its hierarchical name), `joint_startup` (top cell from one supply ramp, clock held low), `ota_startup` kept; `signoff sim ... --out build/short4` on 2026-12-20 | DM step overshoot -0 / -0 / 1.0 / 3.8 % (tt, ss_hot, ss_cold, ff_cold; <= 23 %); bandgap and constant-gm loops: no overshoot at any locked or crossed corner (settling 134-333 ns and 40-52 ns); ota_startup -10.6 / +23.3 / +4.2 / -34.0 mV. joint_startup met at tt, ss_hot, ss_cold; missed at ff_cold: the OTA and X start right (V_o CM -31 mV from vocm, X -38 mV from vcm) but vcmq and vcm sit 52 and 54 mV above nominal, past the bench's 50 mV window: the ladder's top source and bottom sink differ by ~1 uA at 1.32 V and the difference flows into vcmq, a ~50 k node of the reference string (pending, joint_startup). |
