@@ -14,7 +14,7 @@ setup:
 
 # The tests of the measurement code, the drawn resonator's GDS (make layout: built here, never
 # committed), then the whole sign-off: the locked corners (signoff/achbpdsm.toml, all cores) and,
-# beside it on one core each, the rows kept from the crossed corners (signoff/crossed.toml) and the
+# beside it on two cores each, the rows kept from the crossed corners (signoff/crossed.toml) and the
 # drawn resonator alone (signoff/resonator.toml: DRC, LVS, extraction and its row); every bench of the
 # first two simulates the extracted resonator. Then the open items. Each run's last line is its
 # verdict; make test fails when any run fails.
@@ -24,7 +24,7 @@ test: setup layout
 	signoff lock
 	@mkdir -p build; rc=0; pids=""; \
 	for c in $(SIDE); do n=$$(basename $$c .toml); \
-	  signoff run $$c -j 1 --out build/signoff/$$n > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	  signoff run $$c -j 2 --out build/signoff/$$n > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
 	signoff run $(CONFIG) || rc=1; \
 	for p in $$pids; do wait $$p || rc=1; done; \
 	for c in $(SIDE); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/$$n.signoff.log; done; \

@@ -39,44 +39,35 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 
 ## Results
 
-The table below predates the drawn resonator: the modulator's benches now simulate its extracted
-netlist (`make layout` builds its GDS first; `signoff run signoff/resonator.toml` checks its DRC and
-LVS), and its trim figures are in signoff/pending until the next full run.
-
-Figures from ngspice on the schematic (with wire-load estimates; nothing is drawn yet). Run
-"ci-89fc5c4" is `bash .ci/run` (`make test`: `signoff run signoff/achbpdsm.toml`) on a clean clone
-of commit 89fc5c4, 2026-12-19/20; the figures are the benches' own prints in its
-build/signoff/achbpdsm/spec folders; it ended SIGNOFF OPEN. The commits after 89fc5c4 change only
-documents, the reasons in signoff/pending and the typical bench's time-out (90 to 110 min).
+Figures from ngspice on the extracted resonator (drawn, capacitance extracted) with the other blocks'
+schematics. Run "ci-ba33f7e" is `bash .ci/run` (`make test`) with an empty HOME on a clean clone of
+commit ba33f7e, 2026-12-20 (started 07:49 UTC); the figures are the benches' own prints in its
+build/signoff/{achbpdsm,crossed,resonator}/spec folders (values.csv). @@VERDICTS@@ The commits after
+ba33f7e change documents and signoff/pending only, and the Makefile's side runs from one core to two.
 "pending" means listed in `signoff/pending` with its reason.
 
-| row (limit) | tt | ss_hot | ss_cold | ff_cold | run | state |
-|---|---|---|---|---|---|---|
-| loop_delay (<= 2.5 ns) | 1.432 | 2.323 | 1.936 | 0.938 | ci-89fc5c4 | met |
-| f0_trimmed (<= 3 %) | 0.057 | 2.649 | 1.046 | 3.632 | ci-89fc5c4 | pending (ff_cold) |
-| f0_trimmed_stretch (<= 1.5 %) | 0.057 | 2.649 | 1.046 | 3.632 | ci-89fc5c4 | stretch |
-| f0_untrimmed (printed, %) | -3.00 | -21.29 | -18.80 | +20.73 | ci-89fc5c4 | printed |
-| q_loaded (20 to 60) | 22.40 | 15.07 | 20.34 | 34.72 | ci-89fc5c4 | pending (ss_hot) |
-| trim_step (<= 1 %) | 0.451 | 0.388 | 0.388 | 0.528 | ci-89fc5c4 | met |
-| trim_range (>= 0 %) | 24.78 | 14.67 | 14.67 | 9.52 | ci-89fc5c4 | met |
-| trim code | 115 | 44 | 44 | 200 | ci-89fc5c4 | |
-| Q at codes 0 / 128 / 255 | 20.5 / 21.8 / 25.7 | 14.9 / 15.4 / 17.2 | 26.3 / 17.5 / 18.3 | 24.4 / 30.1 / 39.6 | ci-89fc5c4 | |
-| power (<= 6 mW, tt) | 2.25 mW | | | | ci-89fc5c4 | met |
-| sndr_transistor (printed, tt, -6 dBFS) | 38.5 dB | | | | ci-89fc5c4 | printed |
-| ota_startup (+-100 mV, own row) | +11.8 | +63.7 | +66.8 | -45.2 | ci-89fc5c4 | met |
-| bias_startup (own row) | 1 | 1 | 1 | 1 | ci-89fc5c4 | met |
-| sndr_peak, sndr_peak_mismatch, model_agreement | | | | | | not built yet (the model) |
-| ddc_bench, flow_setup, flow_hold, flow_drc | | | | | | not built yet (the logic) |
+@@TABLE@@
 
-The transistor run (`typical`): code 115 from its own AC search; tone 16.31250 MHz at -6.58 dBFS in the output; SNDR 38.54 dB in 15-17 MHz over 1024 recorded periods after 128 settling periods; supply power 2.249 mW averaged over the record; q[6:0] stable 1.5 ns either side of every sampling edge in 1024 of 1024 samples; transient 81 min, whole bench 86 min on one thread (run ci-89fc5c4). The record is 1024 periods, not 2048: 2176 periods would take about two hours (design review R9; the reason is in benches/typical.py). Spectrum: docs/spectrum_tt.png (written by benches/typical.py in that run).
+The transistor runs (`typical`, 64 settling + 512 recorded periods, -6 dBFS tone at 16.375 MHz, the
+product's code from the 27 C, 1.2 V table; run ci-ba33f7e): @@TYPICAL@@ The record is 512 periods,
+not 2048 (the long records are `make corners`, not run yet): docs, "Cost of the whole-modulator
+transient". Spectrum at tt: docs/spectrum_tt.png (written by benches/typical.py in that run).
 
-Block figures at tt, from the block benches (no row) run while designing with
-`signoff sim signoff/achbpdsm.toml BENCH --corner tt` on 2026-12-19, not part of the CI run: OTA A0 47.5 dB, GBW 810 MHz, 1.6 mA (ota_ac; superseded by the folded-cascode OTA of 2026-12-20: docs/ota.md);
-comparator offset sigma 6.5 mV, decision 0.34 ns at 2 mV (0.63 ns at ss_cold) (comparator);
-quantizer 0.10 mW; DAC I_u 6.61 uA, sigma(I_u)/I_u 0.23 % over 16 seeds (dac_cell); bias 0.106 mW,
-idac*R_rppd 262.6-266.0 mV over the four corners (bias_startup).
+Block figures from the block benches (no row of the specification), run while designing with
+`signoff sim signoff/achbpdsm.toml BENCH --corner C` on 2026-12-20 (not part of the CI run): the OTA
+(docs/ota.md: A0 60.2-68.5 dB, GBW 0.56-1.08 GHz, 1.86 mW at tt); comparator decision 0.33 ns at
+2 mV (tt), 0.63 ns (ss_cold); DAC I_u 6.58-6.69 uA over the crossed corners (dac_cell); bias
+idac*R_rppd 258.5-268.0 mV over the crossed corners (bias_startup). The review table
+(docs/review.md) gives each finding of the design reviews with its run.
+
+### CI time
+
+@@CITIME@@
 
 ## Loop: DAC sign and gain
+
+(Figures of the first cut, run ci-89fc5c4, with its Miller OTA and its network; not measured again for
+the current blocks.)
 
 The DAC's outputs cross to the opposite virtual ground (cells/bpdsm.sp: DAC outp to xn, outn to xp).
 With that sign the sampled RZ pulse response closes a negative loop: the transistor run shows the
