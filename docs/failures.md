@@ -314,3 +314,15 @@ where it is listed). Figures come from the block benches named, at the corner na
   term (R_n/R_in - C_x/C_n) f0/GBW negative; the 1 % delta of the schematic was gone. Fix (V3 on
   the extracted netlist): delta ~3.5 %: C_p 39 U, rb 1.93, cpf 16 fF (1 % of C_p ~ 0.009 in 1/Q):
   ss_hot then Q 36.1 trimmed, 39.5 / 30.6 / 31.8 at codes 0 / 128 / 255.
+- **The planted fault's patch stopped applying** after V3 changed the C_p line it had as context
+  (40 U to 39 U), and the row q_ratio's window (40-250, set for delta = 1 %) no longer held the
+  design once V3 moved delta to 3.5 % on the extracted netlist (ideal-amplifier Q 30.8-44.4; run
+  ci-ba33f7e). Fix: the patch made again against the current network (caught: Q 5.2 at code 128,
+  tt), and the window taken from the design's delta (25-100, 1/Q 0.01-0.04), stated in the row.
+- **bank_large did not run at sf_cold on the drawn resonator** (run ci-ba33f7e): its 27 C table
+  fixture's operating point failed in the bandgap (gmin and source stepping, then the transient
+  operating point, at xdut.xbias.nb), at slow transistors with fast passives. Gear for the
+  transient operating point (which mended the same failure at tt) was not enough there. Open:
+  signoff/pending (crossed:spec:bank_im3, bank_ring_q); a seed from a supply ramp is the next try.
+- **typical ran ~65-70 minutes a corner on the drawn resonator** beside the other benches (about 45
+  on the schematic): its 75-minute time-out was too close; raised to 110 (CI allows 120).
