@@ -16,7 +16,7 @@ listed as "not built yet" has a row in signoff/pending.
 | R6 | the logic sampling the quantizer while it changes | top cell: q[6:0] are the DAC's retimed flip-flop outputs qr; `typical` samples them at each falling clk edge and counts samples where they were not stable 1.5 ns either side; the bitstream is written from them | qr_unstable = 0 over 1024 samples of run ci-89fc5c4. The logic itself is not built yet. |
 | R7 | trim centring against rppd's temperature coefficient | `trim` aims the table at fs/4 + 0.1 % and prints f0_error_pct at all four corners (run ci-89fc5c4) | f0 error after trim 0.06 (tt), 2.65 (ss_hot), 1.05 (ss_cold), 3.63 % (ff_cold: pending, f0_trimmed); largest step 0.45 (tt), 0.39 (ss_hot, ss_cold), 0.53 % (ff_cold) (the 0.4 % target at the low-code end is not met at every corner where it exceeds 0.4). |
 | R8 | the quantizer tap is not unit gain | `comparator` bench: input capacitance 8.4 fF (reset) / 23.9 fF (deciding) at tt, ~0.11 pF for seven on average; the resonator's tap counts C_in = 0.10 pF; `resonator_ac` measures g_q and the tap phase | g_q 0.88 at code 128 (tt), 0.76-1.05 over codes, tap phase -10 to +8 degrees: R_q C_q is fixed while R_p C_p moves with the code. The model bench that takes g_q: not built yet. |
-| R9 | the whole-modulator transient and CI time | `typical` states its run time; record 1024 periods with the reason in the bench | transient 81 min, bench 86 min for 1152 periods (run ci-89fc5c4): 2048 recorded periods do not fit in 60 minutes, so the record is 1024, with the reason in the bench. `make corners`: not built yet. |
+| R9 | the whole-modulator transient and CI time | `typical` states its run time; the cost measured and the simulator settings tried (docs, "Cost of the whole-modulator transient"); record 64 + 512 periods at four corners in CI, 2048 in `make corners` | on the schematic ~4 s a period (34-38 min for the transient beside three other runs, 2026-12-20); on the drawn resonator 6.1 s a period measured alone, and in run ci-ba33f7e the bench ran past its 75-minute time-out at all four corners (now 110). CI took 80 minutes and ~590 core-minutes against 60 and 400: not met (pending, ci-time). `make corners` is built, not run (pending). |
 | issue 4, case 1 | the OTA can latch at power-up with outputs at 0 V | held: the ss_cold operating point fell into it. Fixed: start-up path in the OTA; row `ota_startup` (project's own) at all four corners: supply ramp from 0 V, no initial conditions | met at all four corners: V_o CM error +11.8 (tt), +63.7 (ss_hot), +66.8 (ss_cold), -45.2 mV (ff_cold) against +-100 mV (run ci-89fc5c4) |
 | issue 4, case 2 | the loop-delay bench can leave out the decision time | held: the first bench held the input past a threshold. Fixed: each measured sample follows one at the opposite full scale; a fresh 2 mV decision at the middle threshold (rising and falling) and an all-seven-cell step past the outermost one (rising and falling); the band is 2 % of the full-scale step; the worst of the four is delay_ns | loop_delay 1.432 (tt), 2.323 (ss_hot), 1.936 (ss_cold), 0.938 ns (ff_cold), all seven cells reversing (46.3 uA at tt) (run ci-89fc5c4) |
 | issue 4, case 3 | trim not tied to the extracted layout | the resonator is drawn (layout/resonator.py); signoff/benches.toml lists it with its layout (extracted, capacitance) in place of its children, so trim, typical and every bench that holds the resonator simulate the extracted netlist; trim checks that the harness's netlist starts the resonator with its extracted netlist and that it is newer than the GDS, and exits non-zero otherwise (benches/trim.py, drawn_check) | in place; signoff/resonator.toml (DRC, LVS, extraction, its row) passes on the drawn resonator (layout helper's runs, 2026-12-20); figures of trim on the extracted resonator: the README (clean-clone CI run) |
@@ -51,7 +51,7 @@ With today's OTA the resonator's Q after trim is set mostly by the amplifier lin
 own lines hold 1/Q within 0.0096-0.0146 over the four corners and three codes. With today's OTA
 Q after trim is 27.4 (tt), 37.8 (ss_cold), 36.1 (ff_cold) and 18.8 (ss_hot: amplifier line 0.045,
 the q_loaded row, pending on the OTA's gain). A one-pole amplifier of A0 = 60 dB and GBW 810 MHz
-put in the OTA's place in the f0_ideal deck (a run by hand, not a bench) adds 0.0066 to 1/Q at tt:
+put in the OTA's place in the f0_ideal deck (an edited copy of the deck, run once; not a bench) adds 0.0066 to 1/Q at tt:
 Q 54.7 / 54.9 / 60.6 (tt) and 56.0 / 48.7 / 51.8 (ss_cold) at codes 0 / 128 / 255, above the
 25-50 target. So once the OTA has its gain, delta goes from +1 % to about +1.5 % (rb = 1.97,
 cpf = 17.7 fF: two parameters of resonet), measured again with f0_ideal and trim; the fine term
