@@ -26,6 +26,7 @@ listed as "not built yet" has a row in signoff/pending.
 | V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold, its table code 214 (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | switches moved to the virtual grounds (R3). Ring-down Q 31.08 at 0.196 V and 31.18 at 0.021 V a side (0.3 %, met); IM3 of Y' -43.98 dBc with 0.243 V a side at V_o (bound -50 dBc, missed) against -69.96 dBc for the same network and switches around an ideal amplifier: the products are the OTA's (pending bank_im3). Plot: docs/bank_large_sf_cold.png (written by benches/bank_large.py). |
 | V5 | CM loop marginal; benches on an ideal bias | `ota_ac`, `ota_loop`, `ota_startup` now on the bias cell (ibias = iota, vocm and the input CM from it) at every corner (OTA helper's runs and `signoff sim ... --out build/short4`, 2026-12-20); CMFB rebuilt (docs/ota.md) | OTA bias current 10.0 (tt), 10.45 (ss_hot), 7.05 (ss_cold), 9.78 uA (ff_cold); swing per side 570 / 410 / 446 / 589 mV; V_o CM error -10.6 / +23.3 / +4.2 / -34.0 mV; CM step overshoot 2.7 / 5.0 / 1.0 / 10.0 % (row ota_cm_step, <= 13 %: met). Crossed sf_hot: 14.3 % and +50.7 mV (pending). Open and not understood: the output CM moves ~1.65x a vocm step (docs/ota.md). |
 | V6 | stability and start-up not all shown | rows at every corner: `ota_dm_step` and `ota_cm_step` (ota_loop), `bandgap_loop` and `constant_gm_loop` (bias_loop: a 50 nA step pulled out of the loop's output node by its hierarchical name), `joint_startup` (top cell from one supply ramp, clock held low), `ota_startup` kept; `signoff sim ... --out build/short4` on 2026-12-20 | DM step overshoot -0 / -0 / 1.0 / 3.8 % (tt, ss_hot, ss_cold, ff_cold; <= 23 %); bandgap and constant-gm loops: no overshoot at any locked or crossed corner (settling 134-333 ns and 40-52 ns); ota_startup -10.6 / +23.3 / +4.2 / -34.0 mV. joint_startup met at tt, ss_hot, ss_cold; missed at ff_cold: the OTA and X start right (V_o CM -31 mV from vocm, X -38 mV from vcm) but vcmq and vcm sit 52 and 54 mV above nominal, past the bench's 50 mV window: the ladder's top source and bottom sink differ by ~1 uA at 1.32 V and the difference flows into vcmq, a ~50 k node of the reference string (pending, joint_startup). |
+| V7 | the running loop has less Q and gain than its AC figures | not investigated in this session: the blocks it reads changed under it (folded-cascode OTA, banks at the virtual grounds, the drawn resonator), and the transistor record on the drawn resonator was not made (run ci-ba33f7e: time-out) | open: signoff/pending (review-V7), to be taken with the model (V11) on the same record as the transistor run |
 | V8 | the whole-circuit run used a code the product never gets | `typical` takes the product's code: the table's entry at 27 C and 1.2 V on the corner's process (dsm/trimsearch.product_code: the trim table's coarse step, then its fine step at the 25 codes around the coarse pick, same windows), then runs at the corner; it prints the code and its 27 C f0 | in place; figures at every corner in the README (run of the clean-clone CI) |
 | V9 | loop delay at slow transistors with fast passives, hot | `loopdelay` at the crossed corner sf_hot (`signoff sim signoff/crossed.toml loopdelay --corner sf_hot --samples 0`), kept as the row loop_delay_sf_hot with 8 mismatch samples in signoff/crossed.toml | held: 2.525 ns there (row 2.5 ns). Cause: the weak cascode-bias diode left the cascodes 0.15 V of Vds (design failures). Fix: cascode bias = cascode replica on an rppd R_x, sinks' drains at ~0.25 V at every corner: sf_hot 2.115, ss_hot 2.165 (was 2.332), ss_cold 2.028 (was 1.938), ff_cold 0.941, tt 1.414 ns |
 | V10 | the logic's load on q[6:0] in no deck | the logic's copy of each retimed bit has its own inverter from the flip-flop's qb (cells/dac.sp); 50 fF cparasitic on q6..q0 in the top cell and in `loopdelay`; `loopdelay` prints clke_qd_skew_ns (gating clock after the bit the cell takes, smallest of four edges) | clke after qd by 0.096 (tt), 0.154 (ss_hot), 0.147 (ss_cold), 0.063 ns (ff_cold), 0.148 ns (sf_hot); all positive |
