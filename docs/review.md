@@ -1,10 +1,12 @@
 # Review table
 
-The findings of the design review of the plan (R1-R9) and the cases of the second review (issue 4,
-cases 1-3), each with the test or run that shows it handled and its result. Run ci-89fc5c4 is
-`bash .ci/run` (make test, `signoff run`) on a clean clone of commit 89fc5c4; block benches name
-their own bench; a run
-listed as "not built yet" has a row in signoff/pending.
+The findings of the design review of the plan (R1-R9), the cases of the second review (issue 4,
+cases 1-3) and of the review of the whole-circuit first cut (V1-V10, with the crossed corners), each
+with the test or run that shows it handled and its result. Run ci-89fc5c4 is `bash .ci/run` on a
+clean clone of commit 89fc5c4 (the first cut); run ci-ba33f7e is the same on commit ba33f7e
+(2026-12-20, the drawn resonator; README, "Results"); other figures name the `signoff sim` runs
+(bench, corner, date) that printed them. A run listed as "not built yet" or "open" has a row in
+signoff/pending.
 
 | id | finding | test or run | result |
 |---|---|---|---|
