@@ -98,8 +98,9 @@ idac*R_rppd 258.5-268.0 mV over the crossed corners (bias_startup). The review t
 
 ### CI time
 
-Run ci-ba33f7e took 80 minutes of wall time on 8 cores and about 590 core-minutes, against the
-issue's 60 minutes and 400 core-minutes: not met. Where they went (minutes of each bench run, from its
+Run ci-ba33f7e took 80 minutes of wall time on 8 cores and about 550 core-minutes (with `typical` stopped
+at 75 minutes a corner; about 590 had it finished), against the issue's 60 minutes and 400 core-minutes:
+not met. Where they went (minutes of each bench run, from its
 run folder's files; `typical` was stopped by its time-out at 75 minutes a corner):
 
 | configuration | bench | runs | minutes a run | core-minutes |

@@ -326,3 +326,8 @@ where it is listed). Figures come from the block benches named, at the corner na
   signoff/pending (crossed:spec:bank_im3, bank_ring_q); a seed from a supply ramp is the next try.
 - **typical ran ~65-70 minutes a corner on the drawn resonator** beside the other benches (about 45
   on the schematic): its 75-minute time-out was too close; raised to 110 (CI allows 120).
+- **The OTA's CM loop overshoots 27-36 % on the drawn resonator** (ota_cm_step at tt and ff_cold, run
+  ci-ba33f7e; 2.7-10.0 % on the schematic). Cause, as read from the extraction: the drawn CM nets (cmc
+  24 fF, cms 33 fF) and V_o's wiring (224-234 fF a side) add to the CM loop's second pole; the first
+  drawing latched for the same reason with longer CM nets. Fix: open (signoff/pending, ota_cm_step):
+  the CM loop's compensation against the drawn loads, and a floor plan with short CM nets.
