@@ -48,13 +48,18 @@ corners: setup layout
 	@echo "results: build/signoff/achbpdsm.sim.*/spec/table.md (record them by run name in the README)"
 
 # The drawn resonator core: GDS and the bank bit's schematic that LVS compares (build/layout/), and
-# the PNG in docs/. Its DRC, LVS, extraction and row: signoff run signoff/resonator.toml. The
-# modulator's configuration lists this GDS, so every target that simulates needs it first.
+# the PNG in docs/. Its DRC, LVS, extraction and row: signoff run signoff/resonator.toml. Then
+# Magic's extraction of it (signoff extract) with its parallel fingers merged (dsm/reduce.py):
+# build/layout/resonator.reduced.spice, the netlist that the modulator's benches simulate (the
+# sign-off matches it against the schematic and against Magic's capacitance). Every target that
+# simulates needs it first.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/resonator.py
 	$(KLAYOUT) -r layout/render.py
+	signoff extract signoff/resonator.toml resonator
+	$(PY) -m dsm.reduce build/extracted/resonator.spice build/layout/resonator.reduced.spice
 
 spectrum datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

@@ -31,12 +31,18 @@ def drawn_check():
     netlist = Path(runner.env("SIGNOFF_NETLIST"))
     gds = runner.ROOT / "build" / "layout" / "resonator.gds"
     text = netlist.read_text() if netlist.exists() else ""
-    m = re.search(r"^\* resonator, extracted.*\n\.subckt resonator\b", text, re.M | re.I)
+    # the harness heads it "* resonator, extracted by Magic" (or "by the project" for the merged
+    # netlist of make layout, dsm/reduce.py), then comment lines, then the subcircuit
+    m = re.search(r"^\* resonator, extracted.*\n(?:\*.*\n)*\.subckt resonator\b", text, re.M | re.I)
     first = re.search(r"^\.subckt\s+resonator\b", text, re.M | re.I)
     if not m or not first or first.start() < m.start():
         sys.exit("trim: the netlist holds no extracted resonator (list it with its layout, make layout)")
     if not gds.exists() or gds.stat().st_mtime > netlist.stat().st_mtime:
         sys.exit("trim: the extracted resonator is missing or older than its layout")
+    merged = runner.ROOT / "build" / "layout" / "resonator.reduced.spice"
+    if "extracted by the project" in m.group(0) and (
+            not merged.exists() or gds.stat().st_mtime > merged.stat().st_mtime):
+        sys.exit("trim: the merged extraction (make layout) is missing or older than the layout")
     print("note: resonator simulated from its extracted netlist", flush=True)
 
 

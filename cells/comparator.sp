@@ -23,23 +23,27 @@ Xm0  tail clk  vss  vss  sg13_lv_nmos w=8u l=0.13u ng=4
 * input pairs. Left node dl carries I(inp) + I(refn), right node dr
 * carries I(inn) + I(refp): the halves balance when inp - inn = refp - refn,
 * exactly, since signal and ladder are centred on the same vcmq.
-* W*L = 2.0 um2 each: sigma(Vt) = 3.9 mV*um / sqrt(2.0) = 2.8 mV per device,
-* four devices -> ~5.5 mV input-referred (measured 5.2-6.6 mV in all).
+* W*L = 2.5 um2 each: sigma(Vt) = 3.9 mV*um / sqrt(2.5) = 2.5 mV per device,
+* four devices -> ~5 mV input-referred. (8/0.25, 2.0 um2, with the latch
+* below at 6/0.2 gave a mean sigma of 8.11 mV over 8 mismatch samples of 12
+* comparators, over the 8 mV budget; 10/0.3 alone gave 7.1 mV but C_in on
+* the tap 11-36 fF a comparator: design failures.)
 * W/L = 32 for a low Vov (high gm/I, more gain before the latch fires);
-* L = 0.25 um keeps the dL mismatch (2 nm abs.) at 0.8 % of current.
-Xm1a dl  inp  tail vss  sg13_lv_nmos w=8u l=0.25u ng=4
-Xm2a dl  refn tail vss  sg13_lv_nmos w=8u l=0.25u ng=4
-Xm1b dr  inn  tail vss  sg13_lv_nmos w=8u l=0.25u ng=4
-Xm2b dr  refp tail vss  sg13_lv_nmos w=8u l=0.25u ng=4
+* L = 0.28 um keeps the dL mismatch (2 nm abs.) at 0.7 % of current.
+Xm1a dl  inp  tail vss  sg13_lv_nmos w=9u l=0.28u ng=4
+Xm2a dl  refn tail vss  sg13_lv_nmos w=9u l=0.28u ng=4
+Xm1b dr  inn  tail vss  sg13_lv_nmos w=9u l=0.28u ng=4
+Xm2b dr  refp tail vss  sg13_lv_nmos w=9u l=0.28u ng=4
 
 * cross-coupled latch: NMOS on the inner nodes, PMOS to vddd.
-* NMOS: W*L = 1.2 um2 (sigma(Vt) 3.6 mV) and L = 0.2 um (dL 1 %): their
+* NMOS: W*L = 1.92 um2 (sigma(Vt) 2.8 mV) and L = 0.24 um (dL 0.8 %): their
 * offset is divided only by the small gain of the integration phase
-* (2/0.13 gave 8 mV from these two alone; 4/0.13 and 10/0.2 were slower).
+* (2/0.13 gave 8 mV from these two alone; 4/0.13 and 10/0.2 were slower;
+* 6/0.2, 1.2 um2, left the total at 8.11 mV).
 * PMOS: short L for regeneration speed (tau = C/gm) at ss -40 C, 1.08 V,
 * where they only turn on once ol / or have fallen to ~vddd/2
-Xm3a ol  or   dl   vss  sg13_lv_nmos w=6u l=0.2u ng=2
-Xm3b or  ol   dr   vss  sg13_lv_nmos w=6u l=0.2u ng=2
+Xm3a ol  or   dl   vss  sg13_lv_nmos w=8u l=0.24u ng=2
+Xm3b or  ol   dr   vss  sg13_lv_nmos w=8u l=0.24u ng=2
 Xm4a ol  or   vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
 Xm4b or  ol   vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
 

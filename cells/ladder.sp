@@ -12,12 +12,16 @@
 .subckt ladder r6 r5 r4 r3 r2 r1 r0 vcmq iref vdda vss
 
 * iref input: diode-connected NMOS, 10 uA sourced by the bias block.
-* L = 2 um for output resistance of the mirrors; W = 4 um puts Vgs ~0.55-0.7 V
-Xmd   iref iref vss  vss  sg13_lv_nmos w=4u l=2u ng=2
+* L = 4 um for output resistance of the mirrors: the leg (Vds = vdda - Vsg,
+* 0.75 V at 1.32 V) and the sink (Vds 0.5 V) differ in Vds, and with L = 2 um
+* their currents differed by ~1 uA at 1.32 V, which flows into vcmq and lifted
+* the reference string by ~50 mV at ff -40 C (design failures).
+* W = 8 um keeps W/L = 2: Vgs ~0.55-0.7 V as before
+Xmd   iref iref vss  vss  sg13_lv_nmos w=8u l=4u ng=2
 * bottom sink: r0 sits at vcmq - 0.15 V = 0.5 V, close to the diode's Vgs
-Xmsk  r0   iref vss  vss  sg13_lv_nmos w=4u l=2u ng=2
+Xmsk  r0   iref vss  vss  sg13_lv_nmos w=8u l=4u ng=2
 * leg to the PMOS mirror
-Xmlg  pd   iref vss  vss  sg13_lv_nmos w=4u l=2u ng=2
+Xmlg  pd   iref vss  vss  sg13_lv_nmos w=8u l=4u ng=2
 * PMOS diode and top source. r6 = vcmq + 0.15 V = 0.8 V leaves 0.28 V of
 * Vsd at 1.08 V: W/L = 8/1 keeps Vov near 0.1 V at ss -40 C
 Xmpd  pd   pd   vdda vdda sg13_lv_pmos w=8u l=1u ng=2

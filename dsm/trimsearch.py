@@ -19,6 +19,7 @@ from dsm import resonance, runner
 FS4 = 16e6
 CELLS = ["capbank", "resonet", "resonator", "quantizer", "dac", "bpdsm"]   # levels above the leaves
 AIM = 1.001                                   # the table aims f0 at fs/4 + 0.1 % (R7)
+_LAST = {}                                    # (temp, vdd) -> the last operating point found there
 
 
 def bits(code):
@@ -70,8 +71,12 @@ def nodesets(name, temp=None, vdd=None, code=128, seed=""):
     The latches make the first operating point slow (gmin stepping fails, source stepping takes
     thousands of iterations); seeded with this solution each later one takes a few. seed:
     .nodeset lines of a nearby solution (the 27 C table's for the corner's own temperature,
-    where the operating point from scratch failed at ss_cold)."""
+    where the operating point from scratch failed at ss_cold). With no seed, the last operating
+    point found at the same temperature and supply in this run seeds it (another code moves only
+    the bank switches' gates): from scratch, each one fell through gmin and source stepping to a
+    transient operating point, ~1.5-2 minutes with the drawn resonator."""
     vbit = vdd if vdd is not None else runner.corner()["vddd"]
+    seed = seed or _LAST.get((temp, vdd), "")
     body = fixture() + "\n" + seed
     sets = "\n".join(f"alter vt{k} dc = {b * vbit:.4f}"
                      for k, b in zip(range(7, -1, -1), bits(code)))
@@ -94,7 +99,8 @@ quit
             lines.append(f".nodeset v({m.group(1)})={float(m.group(2)):.6g}")
     if len(lines) < 20:
         raise runner.RunError(f"{name}: the operating point gave only {len(lines)} node voltages")
-    return "\n".join(lines)
+    _LAST[(temp, vdd)] = "\n".join(lines)
+    return _LAST[(temp, vdd)]
 
 
 def sweep(codes, f_lo, f_hi, points, name, temp=None, vdd=None, seed=""):

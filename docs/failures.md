@@ -138,6 +138,19 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **Thresholds compressed to 0.78 x nominal with 0.15 pF on the ladder taps.** Cause: every
   comparator's tail kicks its reference gates at the sampling edge; r6 and r0 see 15 k, so the
   reference CM sat ~100 mV low and the reference pairs counted less. Fix: 1 pF MIM on each tap.
+- **Offset sigma 8.11 mV over 8 mismatch samples** (mean over the samples of the spread of 12
+  comparators; budget 8 mV; run ci-ba33f7e). The first cut's 6.5 mV was one seed's figure. Cause:
+  input pairs (2.0 um2) and latch NMOS (1.2 um2) both near their share. Fix: pairs 9/0.28 um
+  (2.5 um2), latch NMOS 8/0.24 um (1.9 um2): 7.38 mV over the same 8 samples, decision 0.35 ns at tt
+  and 0.635 ns at ss_cold (0.63 before), C_in 9.7 fF reset / 30 fF resolved (8 / 23 before; the
+  sim runs build/cmp8 and build/cmpss of 2026-12-20). Pairs of 10/0.3 alone gave 7.10 mV with
+  C_in 11 / 36 fF, too much on the tap.
+- **Reference string ~50 mV high at ff_cold** (joint_startup: vcmq +52 mV, vocm +48, vcm +54 against
+  the bench's 50 mV window; run ci-ba33f7e). Part of it (~6 mV): the ladder's NMOS leg and sink
+  (L = 2 um) run at Vds 0.75 and 0.5 V, so their currents differ and the difference flows into vcmq.
+  Fix: NMOS mirror L 4 um (W/L kept): vcmq +46 mV, vocm +42 mV at ff_cold (sim run build/js_ff),
+  startup_ok = 1 with 4 mV to spare. The rest is the string's own current times R_rppd at -40 C
+  and 1.32 V (~7 % high); not mended.
 - **Offset bench far too slow** (> 14 min for a 200-cycle ramp). Cause: `tran 20p` caps the step
   at 20 ps. Fix: bisection over short single-edge transients, ~1 min a corner.
 
