@@ -4,7 +4,7 @@ PY      ?= python3
 CONFIG  := signoff/achbpdsm.toml
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: setup test typical corners layout spectrum datasheet clean
+.PHONY: setup test typical corners gds layout spectrum datasheet clean
 
 setup:
 	@command -v signoff >/dev/null || { echo "signoff (the project's sign-off command) is not installed" >&2; exit 1; }
@@ -53,11 +53,14 @@ corners: setup layout
 # build/layout/resonator.reduced.spice, the netlist that the modulator's benches simulate (the
 # sign-off matches it against the schematic and against Magic's capacitance). Every target that
 # simulates needs it first.
+# (make gds draws alone: the planted layout fault builds with it, so that LVS, not the build, meets it.)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-layout:
+gds:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/resonator.py
 	$(KLAYOUT) -r layout/render.py
+
+layout: gds
 	signoff extract signoff/resonator.toml resonator
 	$(PY) -m dsm.reduce build/extracted/resonator.spice build/layout/resonator.reduced.spice
 

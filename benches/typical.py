@@ -24,7 +24,8 @@ Operating point: from scratch it fails at ss_cold (and falls back to a transient
 tt), so the transient starts from the open-loop core's operating point at this code, given as
 .nodeset (found at 27 C, 1.2 V and carried to the corner, as the trim bench does).
 Integration: gear. A trapezoidal run stopped at 9.6 us with "timestep too small" in the bias
-block's PNP (design failures); gear ran through.
+block's PNP (design failures); gear ran through. Linear solver: KLU, 10 % faster than Sparse 1.3
+with the same time points (docs, "Cost of the whole-modulator transient").
 """
 import sys
 import time
@@ -63,7 +64,7 @@ Ecm vcmb 0 vcm 0 1
 Vinp inp vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 0)
 Vinn inn vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 180)
 {tv}
-.option method=gear rshunt=1e12 itl1=500
+.option klu method=gear rshunt=1e12 itl1=500
 .save {' '.join(f'v(q{i})' for i in range(6, -1, -1))} i(vdda) i(vddd)
 .tran {T / 20:.6e} {t_stop:.6e} {t_start:.6e}
 .control

@@ -68,11 +68,20 @@ xmn_2n  outn nb vss vss sg13_lv_nmos w=120u l=1.5u ng=24
 * --- Miller compensation: Cc 0.25 pF (GBW = gm1/2pi Cc ~0.76 GHz at tt), Rz puts the zero in the LHP
 xcc1  o1n zp cap_cmim w=13u l=13u                             ; 0.25 pF (0.22 pF: DM step overshoot 35 %)
 xcc2  o1p zn cap_cmim w=13u l=13u
-xrz1  zp outp vss rppd w=0.5u l=1.6u b=0                      ; ~870 ohm > 1/gm2 (~200 ohm): LHP zero near p2 (650 ohm: 49 deg, 870: 56 deg at tt)
-xrz2  zn outn vss rppd w=0.5u l=1.6u b=0
+xrz1  zp outp vss rppd w=0.5u l=2.0u b=0                      ; ~1.1 k > 1/gm2 (~200 ohm): LHP zero near p2 (650 ohm: 49 deg, 870: 56 deg at tt; 1.1 k with C_f below: DM step 13-20 %)
+xrz2  zn outn vss rppd w=0.5u l=2.0u b=0
 * --- CM sense: 2 x 40 k rppd between the outputs
 xrs1  outp cms vss rppd w=0.5u l=75u b=0                      ; ~40 k: light load beside R_n = 10 k
 xrs2  outn cms vss rppd w=0.5u l=75u b=0
+* --- a MIM across each sense resistor: with ~45 fF on cms (its wiring and the CMFB gate, drawn) the
+*     sense had a pole at 1/(2 pi 20 k 45 fF) ~ 180 MHz inside the CM loop (CM step overshoot 27-36 %
+*     on the drawn resonator, design failures); C_f = 150 fF a side puts a zero at 1/(2 pi 40 k C_f)
+*     next to that pole (HF gain of the sense 2 C_f/(2 C_f + 45 fF) = 0.87). Top plate on cms, the
+*     bottom plate's own parasitic on the driven output. For the DM signal cms is a virtual ground:
+*     each V_o sees C_f more, which R_z (1.1 k, above) answers. 90 fF left 20 % at ff_cold; 150 fF
+*     (10 x 10 um): CM step 0.4-9.2 %, DM step 13.4-19.7 % over the locked corners (drawn, ota_loop).
+xcf1  cms outp cap_cmim w=10u l=10u
+xcf2  cms outn cap_cmim w=10u l=10u
 * --- CMFB amplifier: cms vs vocm; cms up -> more current in mp_c -> cmc down -> loads up -> o1 up
 *     -> stage 2 less current -> out down
 xmn_ct  ct  ibias vss vss sg13_lv_nmos w=12u l=1u ng=6         ; 60 uA tail (6x mn_b, same fingers)

@@ -91,7 +91,21 @@ quit
 """
     text = runner.deck(body, f"{name}: operating point of the open-loop core", cells=CELLS,
                        temp=temp, vdd=vdd, vddd=vdd)
-    runner.run(text, f"{name}_op", outputs=[f"{name}_op.txt"])
+    try:
+        runner.run(text, f"{name}_op", outputs=[f"{name}_op.txt"])
+    except runner.RunError as first:
+        if seed:
+            raise
+        # from scratch the latches and the bandgap can defeat gmin and source stepping and the
+        # transient operating point (slow transistors with fast passives, 27 C: design failures);
+        # then the chip's own start seeds it: the state after a supply ramp (ramp_seed)
+        try:
+            body = fixture() + "\n" + ramp_seed(name, temp, vdd) + body[len(fixture()):]
+            text = runner.deck(body, f"{name}: operating point of the open-loop core, seeded by a "
+                                     f"supply ramp", cells=CELLS, temp=temp, vdd=vdd, vddd=vdd)
+            runner.run(text, f"{name}_op", outputs=[f"{name}_op.txt"])
+        except runner.RunError as second:
+            raise runner.RunError(f"{first}; then, seeded by a supply ramp: {second}") from second
     lines = []
     for ln in (runner.workdir() / f"{name}_op.txt").read_text().splitlines():
         m = re.match(r"^(\S+) = (\S+)$", ln.strip())
@@ -101,6 +115,52 @@ quit
         raise runner.RunError(f"{name}: the operating point gave only {len(lines)} node voltages")
     _LAST[(temp, vdd)] = "\n".join(lines)
     return _LAST[(temp, vdd)]
+
+
+def ramp_seed(name, temp=None, vdd=None):
+    """The open-loop core's state 6 us after its supplies ramp from 0 V in 1 us (bank bits low,
+    clock low: the chip's own start, which joint_startup shows ending in the right operating
+    point), as .nodeset lines. The t = 0 point is all zero at zero supplies, so it needs no
+    operating point of its own."""
+    body = fixture().replace("Vdda vdda 0 {vdd}", "Vdda vdda 0 pwl(0 0 1u {vdd})") \
+                    .replace("Vddd vddd 0 {vddd}", "Vddd vddd 0 pwl(0 0 1u {vddd})")
+    if "pwl(0 0 1u {vdd})" not in body or "pwl(0 0 1u {vddd})" not in body:
+        raise runner.RunError(f"{name}: ramp_seed could not find the supply sources in the fixture")
+    body += f"""
+.control
+set filetype=ascii
+tran 5n 6u 5.9u
+write {name}_ramp.raw all
+quit
+.endc
+"""
+    text = runner.deck(body, f"{name}: supply ramp of the open-loop core", cells=CELLS,
+                       temp=temp, vdd=vdd, vddd=vdd)
+    runner.run(text, f"{name}_ramp", outputs=[f"{name}_ramp.raw"])
+    names, last = read_last_point(runner.workdir() / f"{name}_ramp.raw")
+    lines = [f".nodeset v({n[2:-1]})={v:.6g}" for n, v in zip(names, last)
+             if n.startswith("v(") and n.endswith(")") and "#" not in n]
+    if len(lines) < 20:
+        raise runner.RunError(f"{name}: the supply ramp gave only {len(lines)} node voltages")
+    return "\n".join(lines)
+
+
+def read_last_point(path):
+    """(vector names, values at the last time point) of an ascii ngspice raw file."""
+    text = path.read_text().splitlines()
+    try:
+        nv = int(next(l for l in text if l.startswith("No. Variables:")).split(":")[1])
+        iv = text.index("Variables:")
+        ival = text.index("Values:")
+    except (StopIteration, ValueError) as e:
+        raise runner.RunError(f"{path.name}: not an ascii raw file") from e
+    names = [text[iv + 1 + k].split()[1] for k in range(nv)]
+    vals = [t.strip() for t in text[ival + 1:] if t.strip()]
+    if len(vals) < nv or len(vals) % nv:
+        raise runner.RunError(f"{path.name}: {len(vals)} values for {nv} vectors")
+    last = vals[-nv:]
+    last[0] = last[0].split()[-1]            # the first value of a point follows its index
+    return names, [float(v) for v in last]
 
 
 def sweep(codes, f_lo, f_hi, points, name, temp=None, vdd=None, seed=""):

@@ -38,3 +38,49 @@ minutes at each corner, in parallel with the other benches (README, "CI time"). 
 periods (1 us) are ample: the loop's NTF poles sit at |p| ~ 0.4 (a transient falls by 1e-3 in 8
 samples), the bias starts from its DC operating point, and the quantizer tap's R_q C_q is 10 ns.
 The long records (2048 periods) are `make corners`.
+
+## The drawn resonator, merged; the linear solver; trapezoidal integration (2026-12-20, later)
+
+Magic writes every finger of a drawn transistor and every unit MIM as its own device: the drawn
+resonator came as 436 transistor instances (122 of them shorted dummies) and 328 MIM units, where
+the schematic has ~100 transistors, and each PSP instance is one model evaluation per Newton
+iteration. `make layout` now merges the extraction (dsm/reduce.py; the modulator's configuration
+lists the result as the resonator's `extracted` netlist, which the sign-off matches against the
+schematic and against Magic's capacitance): equal fingers on the same nets become one instance
+with `m` (exact), shorted dummies are dropped, unit MIMs between the same nets become one with `m`.
+173 transistor instances and 44 MIMs remain; every wiring capacitance is kept.
+
+A first version summed the fingers into one instance with `ng` = fingers and the junctions summed.
+It was not exact: the kit's PSP gives a multi-finger instance less drain capacitance than its
+fingers apart (5.6 against 6.8 fF for four 2/1 um fingers, a one-device AC run), which moved the
+drawn resonator's f0 by +0.24 % and its Q by -3 % (resonator_drawn at tt and ss_hot). With `m` the
+same bench gives Magic's netlist's figures to the fourth digit (Q 35.812 against 35.8117, f0
+15.330 against 15.3296 MHz at tt; 31.122 / 12.433 MHz at ss_hot, both netlists).
+
+Runs (scratch folders, not kept; the `typical` transient deck at tt, code 110, 32 settling and 32
+recorded periods, one thread each, 3-6 other runs on the machine):
+
+| run | netlist, setting | seconds | time points | rejected |
+|---|---|---|---|---|
+| fullx | Magic's extraction, gear, Sparse 1.3 | 509 | 8568 | 1857 |
+| ex_base | merged with m, gear, Sparse 1.3 | 303 | 8604 | 1874 |
+| ex_klu | merged with m, gear, KLU | 274 | 8617 | 1883 |
+| ex_klu_t8 | as ex_klu, largest step T/8 in place of T/20 | 284 | 8208 | 1886 |
+| trap | merged with ng, trapezoidal | 130 | 3001 | 507 |
+
+The merge cuts the transient by ~40 % with the same time points; KLU by another 10 % (it changes
+only the linear solver, so the integration and the time points stay); a longer largest step
+does not help (the clock and comparator edges set the steps). `typical` takes the merged netlist
+and KLU.
+
+Trapezoidal integration takes a third of gear's time points over the first 64 periods, but over
+a 64 + 256-period record at tt (same netlist, code and tone; runs m_gear, m_trap, m_trapklu) it was
+only 18 % faster (1516 against 1859 s; 1314 s with KLU), and it gave SNDR 39.99 / 39.86 dB
+(coherent) and 37.72 / 38.20 dB (Hann) against gear's 40.25 / 41.34 dB. On one chaotic record
+each, that is neither shown equal nor shown worse; with the trapezoidal rule the loop-delay bench's
+DAC current also rang past its 2 % band (2.55 against 2.165 ns at ss_hot, a one-run comparison),
+and a trapezoidal `typical` once stopped at 9.6 us (above). `typical` stays on gear.
+
+The loop-delay bench was tried the same way at ss_hot (its reference 2.165 ns, 246 s): reltol
+1e-3 gave 2.163 ns in 228 s, 3e-4 2.164 ns in 244 s (the 20 ps largest step sets its time), a 40 ps
+step 2.127 ns in 198 s (38 ps off): it keeps its settings.
