@@ -13,13 +13,15 @@
 
 Prints sndr_transistor_db, tone_dbfs, power_mw, code (and f0_table_27c_mhz), periods, run_time_s.
 
-Record: 64 settling + 512 recorded periods in sign-off (all four corners in CI, one core each),
+Record: 32 settling + 512 recorded periods in sign-off (all four corners in CI, one core each),
 2048 with `--periods 2048` (make corners, outside CI). Reason (design review R9; docs, "Cost of the
-whole-modulator transient"): the top cell is ~650 PSP devices through OSDI; each Newton iteration
-loads them in ~7-9 ms and a period takes ~100 accepted and ~27 rejected time points at ~4.2
-iterations, so ~4-5 s a period on one thread: 577 periods take ~45-50 minutes, 2112 periods about
-2.5 hours. No simulator setting tried cut that without changing the result (same note). 64 settling
-periods: the loop's NTF poles are at |p| ~ 0.4, and the circuit starts from its operating point.
+whole-modulator transient"): the top cell is ~650 PSP instances through OSDI (the drawn resonator's
+fingers merged, make layout); a period takes ~134 accepted and ~29 rejected time points at ~4
+iterations, ~4-5.5 s a period on one thread beside the other benches: 545 periods take ~40-50
+minutes, 2080 periods about 2.5-3 hours. 512 is the least record the issue allows. 32 settling
+periods (0.5 us): the loop's NTF poles are at |p| ~ 0.4 (a transient falls by 1e-3 in 8 samples),
+the circuit starts from its operating point (bias and references at DC), and the quantizer tap's
+R_q C_q is 10 ns; 64 (until 2026-12-20) bought nothing but time.
 Operating point: from scratch it fails at ss_cold (and falls back to a transient operating point at
 tt), so the transient starts from the open-loop core's operating point at this code, given as
 .nodeset (found at 27 C, 1.2 V and carried to the corner, as the trim bench does).
@@ -38,7 +40,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dsm import runner, spectrum, trimsearch  # noqa: E402
 
 T = 1 / 64e6
-SETTLE = 64
+SETTLE = 32
 PERIODS = 512             # sign-off's record (see the docstring); `--periods 2048` for make corners
 TONE_DBFS = -6.0
 FULL_SCALE_V = 0.8      # differential peak

@@ -344,3 +344,26 @@ where it is listed). Figures come from the block benches named, at the corner na
   24 fF, cms 33 fF) and V_o's wiring (224-234 fF a side) add to the CM loop's second pole; the first
   drawing latched for the same reason with longer CM nets. Fix: open (signoff/pending, ota_cm_step):
   the CM loop's compensation against the drawn loads, and a floor plan with short CM nets.
+- **The OTA's CM loop, mended** (second session of 2026-12-20): a MIM C_f across each CM sense
+  resistor (top plate on cms) cancels the sense pole (20 k with ~45 fF of drawn cms); it loads each
+  V_o with C_f for the DM signal, which R_z answers. C_f 90 fF: CM step 4.5 % (tt) but 20.2 %
+  (ff_cold); 150 fF: ff_cold 10.5 %, but the DM step rose to 23.1 % at ss_cold (bound 23 %); 150 fF
+  with R_z 870 -> 1.1 k: CM 2.4 / 6.5 / 0.4 / 9.2 %, DM 15.0 / 13.4 / 19.7 / 18.4 % at tt / ss_hot /
+  ss_cold / ff_cold (ota_loop on the extracted resonator; sim runs build/ol_* of the worktree
+  h_cm). At the crossed sf_hot the CM step still overshoots 22.9 % (pending, review-ota-cm-crossed).
+
+## Simulation and flow (second session of 2026-12-20)
+- **The merged extraction first moved f0 and Q.** Fingers summed into one instance with ng =
+  fingers: the kit's PSP gives such an instance less gate-edge and junction capacitance than its
+  fingers apart (5.6 against 6.8 fF of drain capacitance for four 2/1 um fingers), so the drawn
+  resonator's f0 rose 0.24 % and its Q fell 3 % (resonator_drawn at tt and ss_hot). Fix: equal
+  fingers (same nets, w, l and junctions) become one instance with m, which is exact (Q 35.812
+  against 35.8117 on Magic's netlist).
+- **The trim bench refused the merged netlist**: its drawn-resonator check wanted the harness's
+  "* resonator, extracted" line directly above the subcircuit, and a netlist given as `extracted`
+  has one more comment line there. Fix: comment lines allowed between them, and the merged file
+  must be newer than the GDS.
+- **The planted layout fault's build failed** once `make layout` also ran the extraction (whose LVS
+  match refuses the swapped labels), which the sign-off counts as no catch. Fix: the fault builds
+  with `make gds` (the drawing alone), so LVS meets it.
+
