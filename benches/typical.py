@@ -13,15 +13,16 @@
 
 Prints sndr_transistor_db, tone_dbfs, power_mw, code (and f0_table_27c_mhz), periods, run_time_s.
 
-Record: 32 settling + 512 recorded periods in sign-off (all four corners in CI, one core each),
+Record: 64 settling + 512 recorded periods in sign-off (all four corners in CI, one core each),
 2048 with `--periods 2048` (make corners, outside CI). Reason (design review R9; docs, "Cost of the
 whole-modulator transient"): the top cell is ~650 PSP instances through OSDI (the drawn resonator's
 fingers merged, make layout); a period takes ~134 accepted and ~29 rejected time points at ~4
-iterations, ~4-5.5 s a period on one thread beside the other benches: 545 periods take ~40-50
-minutes, 2080 periods about 2.5-3 hours. 512 is the least record the issue allows. 32 settling
-periods (0.5 us): the loop's NTF poles are at |p| ~ 0.4 (a transient falls by 1e-3 in 8 samples),
-the circuit starts from its operating point (bias and references at DC), and the quantizer tap's
-R_q C_q is 10 ns; 64 (until 2026-12-20) bought nothing but time.
+iterations, ~5 s a period on one thread beside the other benches: 577 periods take ~50 minutes
+(run ci-1930261), 2112 periods about 3 hours. 512 is the least record the issue allows. 64 settling
+periods (1 us) are ample: the loop's NTF poles are at |p| ~ 0.4 (a transient falls by 1e-3 in 8
+samples), the circuit starts from its operating point (bias and references at DC), and the
+quantizer tap's R_q C_q is 10 ns. (32 would do and save ~5 %; it was not taken, because the loop is
+chaotic and a changed start gives another record, whose SNDR is not the one signed off.)
 Operating point: from scratch it fails at ss_cold (and falls back to a transient operating point at
 tt), so the transient starts from the open-loop core's operating point at this code, given as
 .nodeset (found at 27 C, 1.2 V and carried to the corner, as the trim bench does).
@@ -40,7 +41,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dsm import runner, spectrum, trimsearch  # noqa: E402
 
 T = 1 / 64e6
-SETTLE = 32
+SETTLE = 64
 PERIODS = 512             # sign-off's record (see the docstring); `--periods 2048` for make corners
 TONE_DBFS = -6.0
 FULL_SCALE_V = 0.8      # differential peak

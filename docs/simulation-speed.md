@@ -32,8 +32,7 @@ Reading:
   the transient operating point (~34 s). At ss_cold it fails altogether from scratch, so the bench
   now seeds it with the open-loop core's operating point (.nodeset, as the trim bench does).
 
-The record chosen for sign-off (`typical` at four corners in CI): 64 settling (32 since the later
-section below) and 512 recorded
+The record chosen for sign-off (`typical` at four corners in CI): 64 settling and 512 recorded
 periods. 512 is the least the issue allows, and 577 periods at ~4-5 s fit the bench in about 45-50
 minutes at each corner, in parallel with the other benches (README, "CI time"). 64 settling
 periods (1 us) are ample: the loop's NTF poles sit at |p| ~ 0.4 (a transient falls by 1e-3 in 8
