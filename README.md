@@ -39,86 +39,88 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 
 ## Results
 
-Figures from ngspice on the extracted resonator (drawn, capacitance extracted) with the other blocks'
-schematics. Run "ci-ba33f7e" is `bash .ci/run` (`make test`) with an empty HOME on a clean clone of
-commit ba33f7e, 2026-12-20 (started 07:49 UTC); the figures are the benches' own prints in its
-build/signoff/{achbpdsm,crossed,resonator}/spec folders (values.csv). It ended SIGNOFF FAIL in 80 minutes (07:49-09:09 UTC on 8 cores): achbpdsm FAIL, crossed FAIL,
-resonator PASS. What failed there, and what the commits after it changed (they change no circuit): the
-`typical` bench ran past its 75-minute time-out at all four corners on the drawn resonator (time-out
-now 110 minutes; its rows whole_circuit, power and sndr_transistor have no figure from that run); the
-row q_ratio kept a window set for the earlier ratio (now taken from the design's delta, design
-failures); the planted fault's patch no longer applied (made again; caught in a `signoff sim` run of a patched copy at tt); and
-the rows newly missed (ota_cm_step, bank_ring_q, whole_circuit) went into signoff/pending. No clean-clone
-run of the final commit was made in this session. The Makefile now gives the two side runs two cores each (one in that run).
-"pending" means listed in `signoff/pending` with its reason.
+Figures from ngspice on the extracted resonator (drawn, capacitance extracted, its parallel fingers
+merged: docs, "Cost of the whole-modulator transient") with the other blocks' schematics. Run
+"ci-1930261" is `bash .ci/run` (`make test`) with an empty HOME on a clean clone of commit 1930261,
+2026-12-20 (16:36-17:39 UTC, 8 cores); the figures are the benches' own prints in its
+build/signoff/{achbpdsm,crossed,resonator}/spec folders (values.csv). It ended with achbpdsm FAIL,
+crossed FAIL, resonator PASS. What failed there, and what the commits after it changed (no circuit
+changed; `typical`'s record is the same): the planted circuit fault was refused by the sign-off, not
+caught (the merged extraction of the unpatched layout did not match the patched schematic; the
+fault now redraws its copy, `build = "make layout"`, and q_ratio falls to 5.1 there: `signoff run
+... --only faults` of 2026-12-20), and the pending row bank_ring_q had nothing failing under it
+(removed). The run of the final commit is named in the closing note of the issue on corners and
+mismatch. "pending" means listed in `signoff/pending` with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|
-| f0_trimmed (<= 3 %) | 0.161 | 2.463 | 1.087 | 1.508 | met |
-| f0_trimmed_stretch (<= 1.5 %) | 0.161 | 2.463 | 1.087 | 1.508 | stretch, missed at ss_hot and ff_cold |
-| f0_untrimmed (printed, %) | -4.24 | -22.24 | -19.66 | +19.10 | printed |
-| q_loaded (20 to 60) | 40.63 | 36.15 | 42.96 | 41.27 | met |
-| Q at codes 0 / 128 / 255 (trim) | 49.8 / 36.4 / 38.3 | 39.5 / 30.6 / 31.8 | 51.2 / 32.6 / 32.7 | 56.5 / 40.2 / 43.1 | printed |
-| trim code (27 C, 1.2 V table) | 108 | 32 | 32 | 211 | |
-| trim_step (<= 1 %) | 0.547 | 0.446 | 0.446 | 0.649 | met |
-| trim_range (>= 0 %) | 24.31 | 9.51 | 9.51 | 7.12 | met |
-| loop_delay (<= 2.5 ns) | 1.414 | 2.165 | 2.028 | 0.941 | met |
-| loop_delay_mismatch (8 samples, tt) | 1.403-1.424 | | | | met |
-| power (<= 6 mW, tt), whole_circuit (>= 38 dB), sndr_transistor | no figure (time-out) | no figure | no figure | no figure | pending (whole_circuit) |
+| whole_circuit: SNDR of the transistor modulator (>= 38 dB) | 39.48 | 38.88 | 38.16 | 38.24 | met |
+| power (<= 6 mW, tt) | 2.228 mW | (1.936) | (1.373) | (2.618) | met |
+| f0_trimmed (<= 3 %) | 0.019 | 2.635 | 0.909 | 1.561 | met |
+| f0_trimmed_stretch (<= 1.5 %) | 0.019 | 2.635 | 0.909 | 1.561 | stretch, missed at ss_hot and ff_cold |
+| f0_untrimmed (printed, %) | -4.18 | -22.20 | -19.61 | +19.19 | printed |
+| q_loaded (20 to 60) | 45.14 | 40.46 | 49.04 | 44.36 | met |
+| Q at codes 0 / 128 / 255 (trim) | 59.5 / 39.4 / 40.4 | 44.9 / 32.5 / 33.0 | 60.4 / 34.9 / 34.1 | 71.1 / 44.4 / 46.0 | printed; code 0 above 50 (pending, resonator-V3-drawn) |
+| trim code (27 C, 1.2 V table) | 109 | 33 | 33 | 211 | |
+| trim_step (<= 1 %) | 0.543 | 0.442 | 0.442 | 0.642 | met |
+| trim_range (>= 0 %) | 24.28 | 9.59 | 9.59 | 7.07 | met |
+| loop_delay (<= 2.5 ns) | 1.413 | 2.165 | 2.029 | 0.941 | met |
+| loop_delay_mismatch (8 samples, tt) | 1.404-1.424 | | | | met |
 | ota_gain (>= 60 dB) | 65.44 | 60.18 | 66.04 | 68.48 | met |
-| ota_dm_step (<= 23 %) | 13.57 | 9.14 | 15.75 | 17.71 | met |
-| ota_cm_step (<= 13 %) | 27.07 | 7.36 | 12.90 | 35.99 | pending |
+| ota_dm_step (<= 23 %) | 14.99 | 13.36 | 19.72 | 18.39 | met |
+| ota_cm_step (<= 13 %) | 2.36 | 6.49 | 0.42 | 9.24 | met |
 | ota_startup (+-100 mV) | -10.6 | +23.2 | +4.2 | -34.0 | met |
-| bias_startup, joint_startup (1) | 1, 1 | 1, 1 | 1, 1 | 1, 0 | joint_startup pending |
+| bias_startup, joint_startup (1) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | bandgap_loop, constant_gm_loop (<= 10 % overshoot) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| q_ratio (ideal amplifier, codes 0/128/255) | 34.5-43.7 | 33.2-44.4 | 30.8-42.7 | 35.4-43.3 | met with the window 25-100 (the run judged it against 40-250) |
-| comparator_offset_mismatch (<= 8 mV, 8 samples) | 8.11 | | | | pending |
+| q_ratio (25 to 100, ideal amplifier, codes 0/128/255) | 43.7 / 35.6 / 34.5 | 44.4 / 34.6 / 33.2 | 42.7 / 32.1 / 30.8 | 43.3 / 36.4 / 35.4 | met |
+| comparator_offset_mismatch (<= 8 mV, 8 samples) | 7.376 | | | | met |
 | dac_cell_mismatch (<= 0.3 %, 8 samples) | 0.281 | | | | met |
 | crossed: loop_delay_sf_hot (<= 2.5 ns, 8 samples) | sf_hot 2.095-2.127 | | | | met |
-| crossed: bank_im3, bank_ring_q (sf_cold) | no figure (the bench's operating point failed) | | | | pending |
-| resonator: resonator_q (5 to 60), resonator_vo_cm | 35.81, 0.589 V | 31.12, 0.620 V | 30.28, 0.616 V | 37.79, 0.566 V | met; DRC, LVS, extraction, planted fault: pass |
+| crossed: bank_ring_q (<= 10 % spread), bank_im3 (<= -50 dBc) | sf_cold 0.028 %, -49.40 dBc | | | | bank_ring_q met; bank_im3 pending |
+| resonator: resonator_q (5 to 60), resonator_vo_cm | 38.85, 0.589 V | 33.18, 0.620 V | 32.13, 0.616 V | 41.56, 0.566 V | met; DRC, LVS, extraction, planted layout fault: pass |
 | sndr_peak, sndr_peak_mismatch, model_agreement | | | | | not built yet (the model) |
 | ddc_bench, flow_setup, flow_hold, flow_drc | | | | | not built yet (the logic) |
 
-The transistor runs (`typical`, 64 settling + 512 recorded periods, -6 dBFS tone at 16.375 MHz, the
-product's code from the 27 C, 1.2 V table; run ci-ba33f7e): no record was made in run ci-ba33f7e (time-out, above). The same bench on the schematic just before
-the drawing (64 + 512 periods, `signoff sim ... typical`, 2026-12-20; a run whose blocks were the
-folded-cascode OTA and the banks at the virtual grounds with the earlier ratio, Q after trim 70-130):
-SNDR 40.23 (tt), 39.16 (ss_hot), 43.42 (ss_cold), 37.27 dB (ff_cold); power 2.216 mW at tt; q[6:0]
-stable at every sampling edge; transient 34-38 minutes on one thread beside three other runs. The record is 512 periods,
-not 2048 (the long records are `make corners`, not run yet): docs, "Cost of the whole-modulator
-transient". docs/spectrum_tt.png is still the first cut's (run ci-89fc5c4).
+The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS tone at 16.25 MHz
+(coherent bin), the product's code from the 27 C, 1.2 V table on the corner's process; q[6:0]
+stable at every sampling edge (qr_unstable 0); transient 49-52 minutes a corner on one thread.
+SNDR is over 512 samples of a chaotic loop: a changed setting or start gives another record, and
+records of the same circuit have differed by 1-2 dB (docs, "Cost of the whole-modulator
+transient"), so the 0.16 dB left at ss_cold is no margin. The record is 512 periods, not 2048 (the
+long records are `make corners`, not run yet). docs/spectrum_tt.png is still the first cut's (run
+ci-89fc5c4).
 
 Block figures from the block benches (no row of the specification), run while designing with
 `signoff sim signoff/achbpdsm.toml BENCH --corner C` on 2026-12-20 (not part of the CI run): the OTA
-(docs/ota.md: A0 60.2-68.5 dB, GBW 0.56-1.08 GHz, 1.86 mW at tt); comparator decision 0.33 ns at
-2 mV (tt), 0.63 ns (ss_cold); DAC I_u 6.58-6.69 uA over the crossed corners (dac_cell); bias
-idac*R_rppd 258.5-268.0 mV over the crossed corners (bias_startup). The review table
-(docs/review.md) gives each finding of the design reviews with its run.
+(docs/ota.md, before the CM sense's C_f: A0 60.2-68.5 dB, GBW 0.56-1.08 GHz, 1.86 mW at tt; ota_ac
+in run ci-1930261, with it: GBW 0.846 GHz at tt); comparator decision 0.35 ns at 2 mV (tt), 0.635 ns
+(ss_cold); DAC I_u 6.58-6.69 uA over the crossed corners (dac_cell); bias idac*R_rppd 258.5-268.0 mV
+over the crossed corners (bias_startup). The review table (docs/review.md) gives each finding of the
+design reviews with its run.
 
 ### CI time
 
-Run ci-ba33f7e took 80 minutes of wall time on 8 cores and about 550 core-minutes (with `typical` stopped
-at 75 minutes a corner; about 590 had it finished), against the issue's 60 minutes and 400 core-minutes:
-not met. Where they went (minutes of each bench run, from its
-run folder's files; `typical` was stopped by its time-out at 75 minutes a corner):
+Run ci-1930261 took 63 minutes of wall time on 8 cores, and its bench runs add up to ~460
+core-minutes (the minutes of each run folder, with the machine oversubscribed: eight jobs of the
+main sign-off beside the side runs' two each), against the issue's 60 minutes and 400 core-minutes:
+not met (pending, ci-time). Where they went:
 
 | configuration | bench | runs | minutes a run | core-minutes |
 |---|---|---|---|---|
-| achbpdsm | typical | 4 | 75 (time-out; ~85 to finish: 6.1 s a period on the drawn resonator, measured alone) | 300 (~340) |
-| achbpdsm | trim | 4 | 17-22 | 82 |
-| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | 3.6-4.6 | 50 |
-| achbpdsm | ota_loop, joint_startup, comparator (8), dac_mm (8), f0_ideal, ota_startup, ota_ac, bias | 40 | 0.1-3.3 | 48 |
-| crossed | loopdelay (8 samples at sf_hot) | 8 | 3.7-8.1 | 57 |
-| crossed | bank_large | 1 | 9 | 9 |
+| achbpdsm | typical | 4 | 54-57 (code search ~5, transient 49-52) | 223 |
+| achbpdsm | trim | 4 | 14.4-15.5 | 60 |
+| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | 3.8-6.3 | 57 |
+| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0.1-2.2 | ~46 (single-deck runs read as 0-0.1 min: their files are written at the end) |
+| achbpdsm | planted fault (q_ratio at four corners in a redrawn copy) | 4 | not measured in that run (refused there, above) | |
+| crossed | loopdelay (8 samples at sf_hot) | 8 | 5.1-6.6 | 49 |
+| crossed | bank_large | 1 | 18 | 18 |
 | resonator | DRC, LVS, extraction, resonator_drawn (4), fault | | 0.5-2 | ~6 |
 
-The drawn resonator makes every Newton iteration of the whole modulator ~1.5x dearer (11 ms against
-7.5 ms: docs, "Cost of the whole-modulator transient"), so `typical` at four corners alone is ~340
-core-minutes. To bring CI back to 60 minutes and 400 core-minutes: a leaner extraction of the
-resonator (its coupling capacitances into fewer nodes), a faster trim table (its AC sweeps on the
-drawn resonator take 17-22 minutes a corner), and the model (issue 8) in place of transistor
-records where the specification allows. Listed in signoff/pending (ci-time).
+Before that run (run ci-ba33f7e: 80 minutes, ~590 core-minutes), `typical` cost ~85 minutes a corner
+on Magic's extraction. The merged extraction (-40 % a period, exact), KLU (-10 %) and seeded
+operating points in the code search brought it to 54-57. What is left is `typical`'s transient on one
+thread: ~5 s a period over 577 periods; no integration setting tried kept the record (docs, "Cost of
+the whole-modulator transient").
 
 ## Loop: DAC sign and gain
 
@@ -141,8 +143,10 @@ angle +-127 degrees, with a largest out-of-band gain of 9.2-9.5 dB. Full scale i
 ## Commands
 
     make typical    # the whole modulator on transistors at tt: build/typical/spectrum.png, bitstream.txt
-    make layout     # draws the resonator core (build/layout/resonator.gds, never committed) and docs/layout_resonator.png
-    make corners    # typical at the four corners with 2048 recorded periods (~2.5 h a corner, outside CI),
+    make gds        # draws the resonator core (build/layout/resonator.gds, never committed) and docs/layout_resonator.png
+    make layout     # make gds, then Magic's extraction (signoff extract) with its fingers merged (dsm/reduce.py):
+                    # build/layout/resonator.reduced.spice, the resonator that the modulator's benches simulate
+    make corners    # typical at the four corners with 2048 recorded periods (~3 h a corner, outside CI),
                     # then the 8-sample mismatch runs of the DAC cells and the comparators
     make test       # the measurement tests, then the sign-off runs, then signoff/pending
 

@@ -366,4 +366,21 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **The planted layout fault's build failed** once `make layout` also ran the extraction (whose LVS
   match refuses the swapped labels), which the sign-off counts as no catch. Fix: the fault builds
   with `make gds` (the drawing alone), so LVS meets it.
+- **The planted circuit fault was refused, not caught** (run ci-1930261): the sign-off applied the
+  patch to the schematic of a copy, but the copy's merged extraction was the unpatched layout's, and
+  a given `extracted` netlist must match its schematic, so every q_ratio run stopped with "not an
+  extraction of this cell". Fix: the fault builds its copy with `make layout`, which redraws the
+  resonator from the patched schematic (the drawing reads it) and extracts it again; q_ratio then
+  falls to 5.1 at ss_cold (`signoff run ... --only faults`, 2026-12-20).
+- **Q at code 0 above 50 after the CM sense's C_f** (trim, run ci-1930261: 59.5 / 44.9 / 60.4 / 71.1
+  at tt / ss_hot / ss_cold / ff_cold; the locked q_loaded row met at the trim codes). cpf 16 -> 7 fF
+  (more delta where the bank is smallest) gave 50.4 at ff_cold and 28.5 at ss_hot's code 128
+  (trim in the worktree h_cpf); cpf 5 would centre it, with q_ratio 27.0-32.4 (f0_ideal). Not taken
+  in this session: whole_circuit was met with 0.16 dB to spare at ss_cold, and any change of the loop
+  gives another chaotic record. Open (pending, resonator-V3-drawn).
+- **The ramp seed** for a first operating point that fails (dsm/trimsearch.py, ramp_seed): written
+  for bank_large at sf_cold, whose table fixture's operating point had failed in run ci-ba33f7e. In
+  the later runs that operating point converged by source stepping, so the fallback was not needed
+  there; it was run on its own on that fixture (a 6 us supply ramp gave 492 node voltages in 80 s,
+  and the operating point seeded by them converged in 44 s; scratch run, 2026-12-20).
 

@@ -4,7 +4,8 @@ The findings of the design review of the plan (R1-R9), the cases of the second r
 cases 1-3) and of the review of the whole-circuit first cut (V1-V10, with the crossed corners), each
 with the test or run that shows it handled and its result. Run ci-89fc5c4 is `bash .ci/run` on a
 clean clone of commit 89fc5c4 (the first cut); run ci-ba33f7e is the same on commit ba33f7e
-(2026-12-20, the drawn resonator; README, "Results"); other figures name the `signoff sim` runs
+(2026-12-20, the drawn resonator), and run ci-1930261 on commit 1930261 (2026-12-20, later: the
+merged extraction, the compensated CM sense; README, "Results"); other figures name the `signoff sim` runs
 (bench, corner, date) that printed them. A run listed as "not built yet" or "open" has a row in
 signoff/pending.
 
@@ -18,21 +19,21 @@ signoff/pending.
 | R6 | the logic sampling the quantizer while it changes | top cell: q[6:0] are the DAC's retimed flip-flop outputs qr; `typical` samples them at each falling clk edge and counts samples where they were not stable 1.5 ns either side; the bitstream is written from them | qr_unstable = 0 over 1024 samples of run ci-89fc5c4. The logic itself is not built yet. |
 | R7 | trim centring against rppd's temperature coefficient | `trim` aims the table at fs/4 + 0.1 % and prints f0_error_pct at all four corners (run ci-89fc5c4) | f0 error after trim 0.06 (tt), 2.65 (ss_hot), 1.05 (ss_cold), 3.63 % (ff_cold: pending, f0_trimmed); largest step 0.45 (tt), 0.39 (ss_hot, ss_cold), 0.53 % (ff_cold) (the 0.4 % target at the low-code end is not met at every corner where it exceeds 0.4). |
 | R8 | the quantizer tap is not unit gain | `comparator` bench: input capacitance 8.4 fF (reset) / 23.9 fF (deciding) at tt, ~0.11 pF for seven on average; the resonator's tap counts C_in = 0.10 pF; `resonator_ac` measures g_q and the tap phase | g_q 0.88 at code 128 (tt), 0.76-1.05 over codes, tap phase -10 to +8 degrees: R_q C_q is fixed while R_p C_p moves with the code. The model bench that takes g_q: not built yet. |
-| R9 | the whole-modulator transient and CI time | `typical` states its run time; the cost measured and the simulator settings tried (docs, "Cost of the whole-modulator transient"); record 64 + 512 periods at four corners in CI, 2048 in `make corners` | on the schematic ~4 s a period (34-38 min for the transient beside three other runs, 2026-12-20); on the drawn resonator 6.1 s a period measured alone, and in run ci-ba33f7e the bench ran past its 75-minute time-out at all four corners (now 110). CI took 80 minutes and ~590 core-minutes against 60 and 400: not met (pending, ci-time). `make corners` is built, not run (pending). |
+| R9 | the whole-modulator transient and CI time | `typical` states its run time; the cost measured and the simulator settings tried (docs, "Cost of the whole-modulator transient"); record 64 + 512 periods at four corners in CI, 2048 in `make corners` | on the schematic ~4 s a period; on Magic's extraction of the drawn resonator 6.1 s a period, and in run ci-ba33f7e the bench ran past its 75-minute time-out (CI 80 minutes, ~590 core-minutes). The extraction merged (equal fingers as one instance with m, exact: docs, "Cost of the whole-modulator transient"), KLU and seeded operating points: in run ci-1930261 the transient took 49-52 minutes a corner and the bench 54-57; CI 63 minutes and ~460 core-minutes against 60 and 400: not met (pending, ci-time). `make corners` is built, not run (pending). |
 | issue 4, case 1 | the OTA can latch at power-up with outputs at 0 V | held: the ss_cold operating point fell into it. Fixed: start-up path in the OTA; row `ota_startup` (project's own) at all four corners: supply ramp from 0 V, no initial conditions | met at all four corners: V_o CM error +11.8 (tt), +63.7 (ss_hot), +66.8 (ss_cold), -45.2 mV (ff_cold) against +-100 mV (run ci-89fc5c4) |
 | issue 4, case 2 | the loop-delay bench can leave out the decision time | held: the first bench held the input past a threshold. Fixed: each measured sample follows one at the opposite full scale; a fresh 2 mV decision at the middle threshold (rising and falling) and an all-seven-cell step past the outermost one (rising and falling); the band is 2 % of the full-scale step; the worst of the four is delay_ns | loop_delay 1.432 (tt), 2.323 (ss_hot), 1.936 (ss_cold), 0.938 ns (ff_cold), all seven cells reversing (46.3 uA at tt) (run ci-89fc5c4) |
-| issue 4, case 3 | trim not tied to the extracted layout | the resonator is drawn (layout/resonator.py); signoff/benches.toml lists it with its layout (extracted, capacitance) in place of its children, so trim, typical and every bench that holds the resonator simulate the extracted netlist; trim checks that the harness's netlist starts the resonator with its extracted netlist and that it is newer than the GDS, and exits non-zero otherwise (benches/trim.py, drawn_check) | in place; signoff/resonator.toml (DRC, LVS, extraction, its row) passes on the drawn resonator (layout helper's runs, 2026-12-20); figures of trim on the extracted resonator: the README (clean-clone CI run) |
+| issue 4, case 3 | trim not tied to the extracted layout | the resonator is drawn (layout/resonator.py); signoff/benches.toml lists it with its layout (extracted, capacitance) in place of its children, so trim, typical and every bench that holds the resonator simulate the extracted netlist; trim checks that the harness's netlist starts the resonator with its extracted netlist and that it is newer than the GDS, and exits non-zero otherwise (benches/trim.py, drawn_check) | in place; signoff/resonator.toml (DRC, LVS, extraction, its row, the planted layout fault) passes (run ci-1930261). Since then the modulator's benches take Magic's extraction with its equal fingers merged into one instance with m (make layout, dsm/reduce.py), given as the resonator's `extracted` netlist, which the sign-off matches against the schematic and Magic's capacitance; the drawn check accepts it only when newer than the GDS. Same figures as Magic's netlist (resonator_drawn Q 35.812 against 35.8117 at tt). Figures of trim on it: the README |
 | V1 | OTA gain short of budget | `ota_ac` on the bias cell at every locked and crossed corner (OTA helper's runs, and `signoff sim ... --out build/short4` on 2026-12-20); row ota_gain (>= 60 dB) | folded-cascode first stage (docs/ota.md): A0 65.4 (tt), 60.2 (ss_hot), 66.0 (ss_cold), 68.5 dB (ff_cold), met; GBW 0.785 / 0.559 / 0.649 / 1.078 GHz (the 0.7-1.2 window missed at ss_hot and ss_cold: pending); C_in 76 fF a side; 1.86 mW at tt. Crossed hot corners 52.1-56.4 dB (pending). With this OTA the amplifier's damping term turned negative (C_x/C_n > R_n/R_in: f0_ideal, Q of the real resonator above the ideal-amplifier Q at tt, ss_cold, ff_cold), so the ratio must give more damping (V3). |
 | V2 | f0 moves after the 27 C trim (GBW pull) | `f0_ideal`: f0 of the resonator against the same network around an ideal amplifier, codes 0/128/255, every corner; `trim` at every corner | with the first OTA (A0 42.5-50 dB) the pull at code 128 was -5.01 % (tt) to -5.88 % (ss_hot) and moved with temperature and supply (ff process, code 255: -5.27 % at 27 C, 1.2 V against -3.58 % at -40 C, 1.32 V), so f0 after trim was 3.64 % off at ff_cold. A lead resistor in series with C_n made it worse (design failures). With the folded-cascode OTA (V1) the pull is -5.6 (tt), -6.3 (ss_hot), -5.6 (ss_cold), -5.2 % (ff_cold) at code 128 (`signoff sim ... f0_ideal`, build/short4, 2026-12-20) and f0 after trim on the schematic fell to 0.10 (tt), 2.38 (ss_hot), 1.59 % (ff_cold); on the drawn resonator 2.46 (ss_hot) and 1.51 % (ff_cold) (layout helper's trim runs); all four corners: README (CI run). The pull's cause, the pair in weak inversion whose gm does not follow 1/R, stays (review-ota-gbw in pending); the stretch (1.5 %) is not reached at ss_hot. |
-| V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta) in the matched units and in every bank bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM) for the Y load and the fine tuning, chosen on the extracted netlist: C_p 39 U, rb = 1.93, cpf = 16 fF (delta ~3.5 %); `trim` on the drawn resonator | the ratio holds over the codes (same delta in every bit); on the drawn resonator Q after trim 36.1 at ss_hot (codes 0/128/255: 39.5/30.6/31.8) and 41.3 at ff_cold (56.5/40.2/43.1: code 0 above the 25-50 window) (layout helper's trim runs, 2026-12-20); tt and ss_cold: README (CI run). The amplifier's term changed sign with the folded-cascode OTA (C_x/C_n > R_n/R_in, and the drawn X carries 216-257 fF of wiring), which is why delta went from 1 % to 3.5 %. Open: resonator-V3-drawn in pending (cpf to ~12 fF, and the floor plan for C_x). |
-| V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold, its table code 214 (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | switches moved to the virtual grounds (R3). Ring-down Q 31.08 at 0.196 V and 31.18 at 0.021 V a side (0.3 %, met); IM3 of Y' -43.98 dBc with 0.243 V a side at V_o (bound -50 dBc, missed) against -69.96 dBc for the same network and switches around an ideal amplifier: the products are the OTA's (pending bank_im3). Plot: docs/bank_large_sf_cold.png (written by benches/bank_large.py). |
-| V5 | CM loop marginal; benches on an ideal bias | `ota_ac`, `ota_loop`, `ota_startup` now on the bias cell (ibias = iota, vocm and the input CM from it) at every corner (OTA helper's runs and `signoff sim ... --out build/short4`, 2026-12-20); CMFB rebuilt (docs/ota.md) | OTA bias current 10.0 (tt), 10.45 (ss_hot), 7.05 (ss_cold), 9.78 uA (ff_cold); swing per side 570 / 410 / 446 / 589 mV; V_o CM error -10.6 / +23.3 / +4.2 / -34.0 mV; CM step overshoot 2.7 / 5.0 / 1.0 / 10.0 % (row ota_cm_step, <= 13 %: met). Crossed sf_hot: 14.3 % and +50.7 mV (pending). Open and not understood: the output CM moves ~1.65x a vocm step (docs/ota.md). |
-| V6 | stability and start-up not all shown | rows at every corner: `ota_dm_step` and `ota_cm_step` (ota_loop), `bandgap_loop` and `constant_gm_loop` (bias_loop: a 50 nA step pulled out of the loop's output node by its hierarchical name), `joint_startup` (top cell from one supply ramp, clock held low), `ota_startup` kept; `signoff sim ... --out build/short4` on 2026-12-20 | DM step overshoot -0 / -0 / 1.0 / 3.8 % (tt, ss_hot, ss_cold, ff_cold; <= 23 %); bandgap and constant-gm loops: no overshoot at any locked or crossed corner (settling 134-333 ns and 40-52 ns); ota_startup -10.6 / +23.3 / +4.2 / -34.0 mV. joint_startup met at tt, ss_hot, ss_cold; missed at ff_cold: the OTA and X start right (V_o CM -31 mV from vocm, X -38 mV from vcm) but vcmq and vcm sit 52 and 54 mV above nominal, past the bench's 50 mV window: the ladder's top source and bottom sink differ by ~1 uA at 1.32 V and the difference flows into vcmq, a ~50 k node of the reference string (pending, joint_startup). |
-| V7 | the running loop has less Q and gain than its AC figures | not investigated in this session: the blocks it reads changed under it (folded-cascode OTA, banks at the virtual grounds, the drawn resonator), and the transistor record on the drawn resonator was not made (run ci-ba33f7e: time-out) | open: signoff/pending (review-V7), to be taken with the model (V11) on the same record as the transistor run |
-| V8 | the whole-circuit run used a code the product never gets | `typical` takes the product's code: the table's entry at 27 C and 1.2 V on the corner's process (dsm/trimsearch.product_code: the trim table's coarse step, then its fine step at the 25 codes around the coarse pick, same windows), then runs at the corner; it prints the code and its 27 C f0 | in place; figures at every corner in the README (run of the clean-clone CI) |
+| V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta) in the matched units and in every bank bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM) for the Y load and the fine tuning, chosen on the extracted netlist: C_p 39 U, rb = 1.93, cpf = 16 fF (delta ~3.5 %); `trim` on the drawn resonator | the ratio holds over the codes (same delta in every bit). In run ci-1930261 (with the CM sense's C_f, which raised Q ~8 %) Q after trim 45.1 / 40.5 / 49.0 / 44.4 (tt / ss_hot / ss_cold / ff_cold), codes 0/128/255: 59.5/39.4/40.4, 44.9/32.5/33.0, 60.4/34.9/34.1, 71.1/44.4/46.0: code 0 above 50 at three corners. cpf 16 -> 7 fF was tried at ff_cold and ss_hot (50.4/37.4/39.9 and 35.6/28.5/29.9) and not taken (it moves the chaotic whole-circuit record, met by 0.16 dB at ss_cold). Open: resonator-V3-drawn in pending (cpf 5 fF, and the floor plan for C_x). |
+| V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold, its table code 214 (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | switches moved to the virtual grounds (R3). On the drawn resonator with the compensated CM sense (signoff sim signoff/crossed.toml bank_large --corner sf_cold, 2026-12-20, and run ci-1930261): ring-down Q 35.97 at 0.21 V and 35.96 at 0.02 V a side (0.03 %, met); IM3 of Y' -49.40 dBc with 0.248 V a side at V_o (bound -50 dBc, missed) against -90.4 dBc for the same network and switches around an ideal amplifier: the products are the OTA's (pending bank_im3). Earlier: -43.98 dBc (switches at X, first OTA), -48.66 dBc (folded cascode, schematic). Plot: docs/bank_large_sf_cold.png (written by benches/bank_large.py). |
+| V5 | CM loop marginal; benches on an ideal bias | `ota_ac`, `ota_loop`, `ota_startup` now on the bias cell (ibias = iota, vocm and the input CM from it) at every corner (OTA helper's runs and `signoff sim ... --out build/short4`, 2026-12-20); CMFB rebuilt (docs/ota.md) | OTA bias current 10.0 (tt), 10.45 (ss_hot), 7.05 (ss_cold), 9.78 uA (ff_cold); swing per side 570 / 410 / 446 / 589 mV; V_o CM error -10.6 / +23.3 / +4.2 / -34.0 mV. On the drawn resonator the CM step overshot 27.1 % (tt) and 36.0 % (ff_cold) (run ci-ba33f7e): the drawn cms net put a pole at ~180 MHz in the CM loop. Fix: C_f = 150 fF across each sense resistor and R_z 870 -> 1.1 k for the DM loop that C_f loads: CM step 2.4 / 6.5 / 0.4 / 9.2 %, DM step 15.0 / 13.4 / 19.7 / 18.4 % (run ci-1930261; met). Crossed sf_hot: CM step 22.9 % (pending, review-ota-cm-crossed). Open and not understood: the output CM moves ~1.65x a vocm step (docs/ota.md). |
+| V6 | stability and start-up not all shown | rows at every corner: `ota_dm_step` and `ota_cm_step` (ota_loop), `bandgap_loop` and `constant_gm_loop` (bias_loop: a 50 nA step pulled out of the loop's output node by its hierarchical name), `joint_startup` (top cell from one supply ramp, clock held low), `ota_startup` kept; `signoff sim ... --out build/short4` on 2026-12-20 | DM step overshoot 15.0 / 13.4 / 19.7 / 18.4 % and CM step 2.4 / 6.5 / 0.4 / 9.2 % (tt, ss_hot, ss_cold, ff_cold; <= 23 % and <= 13 %); bandgap and constant-gm loops: no overshoot at any locked or crossed corner; ota_startup -10.6 / +23.2 / +4.2 / -34.0 mV; joint_startup met at all four (run ci-1930261). joint_startup at ff_cold was missed in run ci-ba33f7e (vcmq +52 mV against the bench's 50 mV window): part of it (~6 mV) the ladder's NMOS mirror (L 2 -> 4 um); vcmq now +46 mV (4 mV to spare): the rest is the string's current times R_rppd at -40 C and 1.32 V, not mended (design failures). |
+| V7 | the running loop has less Q and gain than its AC figures | not investigated in this session: the blocks it reads changed under it (folded-cascode OTA, banks at the virtual grounds, the drawn resonator), and the transistor records on the drawn resonator (run ci-1930261, 38.2-39.5 dB) came at the end of the session | open: signoff/pending (review-V7), to be taken with the model (V11) on the same record as the transistor run |
+| V8 | the whole-circuit run used a code the product never gets | `typical` takes the product's code: the table's entry at 27 C and 1.2 V on the corner's process (dsm/trimsearch.product_code: the trim table's coarse step, then its fine step at the 25 codes around the coarse pick, same windows), then runs at the corner; it prints the code and its 27 C f0 | in place; in run ci-1930261 the codes 109 / 33 / 33 / 211 (27 C f0 16.00-16.02 MHz) and SNDR 39.48 / 38.88 / 38.16 / 38.24 dB (README, "Results") |
 | V9 | loop delay at slow transistors with fast passives, hot | `loopdelay` at the crossed corner sf_hot (`signoff sim signoff/crossed.toml loopdelay --corner sf_hot --samples 0`), kept as the row loop_delay_sf_hot with 8 mismatch samples in signoff/crossed.toml | held: 2.525 ns there (row 2.5 ns). Cause: the weak cascode-bias diode left the cascodes 0.15 V of Vds (design failures). Fix: cascode bias = cascode replica on an rppd R_x, sinks' drains at ~0.25 V at every corner: sf_hot 2.115, ss_hot 2.165 (was 2.332), ss_cold 2.028 (was 1.938), ff_cold 0.941, tt 1.414 ns |
 | V10 | the logic's load on q[6:0] in no deck | the logic's copy of each retimed bit has its own inverter from the flip-flop's qb (cells/dac.sp); 50 fF cparasitic on q6..q0 in the top cell and in `loopdelay`; `loopdelay` prints clke_qd_skew_ns (gating clock after the bit the cell takes, smallest of four edges) | clke after qd by 0.096 (tt), 0.154 (ss_hot), 0.147 (ss_cold), 0.063 ns (ff_cold), 0.148 ns (sf_hot); all positive |
-| crossed corners | each block's shortest bench at the crossings the ranges allow (issue "Crossed corners"): signoff/crossed.toml, corners sf_cold, sf_hot (ss MOS, bcs passives, 1.08 V, -40 / 105 C), fs_cold, fs_hot (ff MOS, wcs passives, 1.32 V), ff_hot_lv (ff, bcs, 1.08 V, 105 C), ss_cold_hv (ss, wcs, 1.32 V, -40 C); `signoff sim signoff/crossed.toml BENCH --corner ... --samples 0` on 2026-12-20 | comparator: decision at 2 mV 0.22-0.63 ns (worst sf_cold 0.633), all deciding. DAC cell: I_u 6.58-6.69 uA, settling 0.18-0.42 ns, sink headroom >= 0.443 V (sf_cold). Bias: idac*R_rppd 258.5-268.0 mV; bias_startup's own window (each current 10 uA +-30 %) missed at sf_hot and ff_hot_lv, where the constant-gm current is 13.6 uA (its 1/(mu R^2) law at 105 C with fast passives; the core has started): listed. bias_loop: no overshoot. Quantizer: LSB 95.1-105.4 mV. Loop delay: the sf_hot case above (V9, kept as a row). OTA (helper's runs): A0 56.4 (sf_hot), 54.0 (fs_hot), 52.1 dB (ff_hot_lv) against 60; ota_startup met at all six. Banks: bank_large at sf_cold kept as rows bank_im3 and bank_ring_q (V4). |
+| crossed corners | each block's shortest bench at the crossings the ranges allow (issue "Crossed corners"): signoff/crossed.toml, corners sf_cold, sf_hot (ss MOS, bcs passives, 1.08 V, -40 / 105 C), fs_cold, fs_hot (ff MOS, wcs passives, 1.32 V), ff_hot_lv (ff, bcs, 1.08 V, 105 C), ss_cold_hv (ss, wcs, 1.32 V, -40 C); `signoff sim signoff/crossed.toml BENCH --corner ... --samples 0` on 2026-12-20 | comparator: decision at 2 mV 0.22-0.63 ns (worst sf_cold 0.633), all deciding. DAC cell: I_u 6.58-6.69 uA, settling 0.18-0.42 ns, sink headroom >= 0.443 V (sf_cold). Bias: idac*R_rppd 258.5-268.0 mV; bias_startup's own window (each current 10 uA +-30 %) missed at sf_hot and ff_hot_lv, where the constant-gm current is 13.6 uA (its 1/(mu R^2) law at 105 C with fast passives; the core has started): listed. bias_loop: no overshoot. Quantizer: LSB 95.1-105.4 mV. Loop delay: the sf_hot case above (V9, kept as a row). OTA (helper's runs): A0 56.4 (sf_hot), 54.0 (fs_hot), 52.1 dB (ff_hot_lv) against 60; ota_startup met at all six. Banks: bank_large at sf_cold kept as rows bank_im3 and bank_ring_q (V4): on the drawn resonator it did not run at first (its table fixture's operating point failed, run ci-ba33f7e); it ran in run ci-1930261 (ring-down met, IM3 -49.40 dBc pending). The OTA's CM step at sf_hot with the compensated sense: 22.9 % (pending). joint_startup at fs_cold and fs_hot: vcmq +50.3 and +53.9 mV against the bench's 50 mV window (the reference string sits high at 1.32 V; signoff sim, 2026-12-20; pending crossed-joint-startup). Of the crossings, what failed: the OTA's gain at the hot crossings (52-56 dB), its CM step at sf_hot, the constant-gm current's window at sf_hot and ff_hot_lv, joint_startup's window at fs_cold and fs_hot, IM3 at sf_cold, and loop delay at sf_hot before V9 (mended). |
 
 ## Damping terms of the resonator
 
