@@ -149,8 +149,12 @@ where it is listed). Figures come from the block benches named, at the corner na
   the bench's 50 mV window; run ci-ba33f7e). Part of it (~6 mV): the ladder's NMOS leg and sink
   (L = 2 um) run at Vds 0.75 and 0.5 V, so their currents differ and the difference flows into vcmq.
   Fix: NMOS mirror L 4 um (W/L kept): vcmq +46 mV, vocm +42 mV at ff_cold (sim run build/js_ff),
-  startup_ok = 1 with 4 mV to spare. The rest is the string's own current times R_rppd at -40 C
-  and 1.32 V (~7 % high); not mended.
+  startup_ok = 1 with 4 mV to spare. Later found (scratch operating points at ff, -40 C, fast
+  passives): the bias cell alone holds vocm at 0.604-0.609 V from 1.08 to 1.32 V; the ladder alone
+  pushes +0.81 uA into vcmq at 1.32 V (+0.40 at 1.2 V, -0.08 at 1.08 V), because its NMOS leg runs
+  at Vds = vdda - Vsg (0.83 V at 1.32 V) and its sink at 0.52 V; L = 4 um did not remove that. So
+  the whole error is still the ladder's; mending it (leg and sink at one Vds) is open (pending,
+  crossed-joint-startup).
 - **Offset bench far too slow** (> 14 min for a 200-cycle ramp). Cause: `tran 20p` caps the step
   at 20 ps. Fix: bisection over short single-edge transients, ~1 min a corner.
 

@@ -28,12 +28,12 @@ signoff/pending.
 | V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta) in the matched units and in every bank bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM) for the Y load and the fine tuning, chosen on the extracted netlist: C_p 39 U, rb = 1.93, cpf = 16 fF (delta ~3.5 %); `trim` on the drawn resonator | the ratio holds over the codes (same delta in every bit). In run ci-1930261 (with the CM sense's C_f, which raised Q ~8 %) Q after trim 45.1 / 40.5 / 49.0 / 44.4 (tt / ss_hot / ss_cold / ff_cold), codes 0/128/255: 59.5/39.4/40.4, 44.9/32.5/33.0, 60.4/34.9/34.1, 71.1/44.4/46.0: code 0 above 50 at three corners. cpf 16 -> 7 fF was tried at ff_cold and ss_hot (50.4/37.4/39.9 and 35.6/28.5/29.9) and not taken (it moves the chaotic whole-circuit record, met by 0.16 dB at ss_cold). Open: resonator-V3-drawn in pending (cpf 5 fF, and the floor plan for C_x). |
 | V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold, its table code 214 (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | switches moved to the virtual grounds (R3). On the drawn resonator with the compensated CM sense (signoff sim signoff/crossed.toml bank_large --corner sf_cold, 2026-12-20, and run ci-1930261): ring-down Q 35.97 at 0.21 V and 35.96 at 0.02 V a side (0.03 %, met); IM3 of Y' -49.40 dBc with 0.248 V a side at V_o (bound -50 dBc, missed) against -90.4 dBc for the same network and switches around an ideal amplifier: the products are the OTA's (pending bank_im3). Earlier: -43.98 dBc (switches at X, first OTA), -48.66 dBc (folded cascode, schematic). Plot: docs/bank_large_sf_cold.png (written by benches/bank_large.py). |
 | V5 | CM loop marginal; benches on an ideal bias | `ota_ac`, `ota_loop`, `ota_startup` now on the bias cell (ibias = iota, vocm and the input CM from it) at every corner (OTA helper's runs and `signoff sim ... --out build/short4`, 2026-12-20); CMFB rebuilt (docs/ota.md) | OTA bias current 10.0 (tt), 10.45 (ss_hot), 7.05 (ss_cold), 9.78 uA (ff_cold); swing per side 570 / 410 / 446 / 589 mV; V_o CM error -10.6 / +23.3 / +4.2 / -34.0 mV. On the drawn resonator the CM step overshot 27.1 % (tt) and 36.0 % (ff_cold) (run ci-ba33f7e): the drawn cms net put a pole at ~180 MHz in the CM loop. Fix: C_f = 150 fF across each sense resistor and R_z 870 -> 1.1 k for the DM loop that C_f loads: CM step 2.4 / 6.5 / 0.4 / 9.2 %, DM step 15.0 / 13.4 / 19.7 / 18.4 % (run ci-1930261; met). Crossed sf_hot: CM step 22.9 % (pending, review-ota-cm-crossed). Open and not understood: the output CM moves ~1.65x a vocm step (docs/ota.md). |
-| V6 | stability and start-up not all shown | rows at every corner: `ota_dm_step` and `ota_cm_step` (ota_loop), `bandgap_loop` and `constant_gm_loop` (bias_loop: a 50 nA step pulled out of the loop's output node by its hierarchical name), `joint_startup` (top cell from one supply ramp, clock held low), `ota_startup` kept; `signoff sim ... --out build/short4` on 2026-12-20 | DM step overshoot 15.0 / 13.4 / 19.7 / 18.4 % and CM step 2.4 / 6.5 / 0.4 / 9.2 % (tt, ss_hot, ss_cold, ff_cold; <= 23 % and <= 13 %); bandgap and constant-gm loops: no overshoot at any locked or crossed corner; ota_startup -10.6 / +23.2 / +4.2 / -34.0 mV; joint_startup met at all four (run ci-1930261). joint_startup at ff_cold was missed in run ci-ba33f7e (vcmq +52 mV against the bench's 50 mV window): part of it (~6 mV) the ladder's NMOS mirror (L 2 -> 4 um); vcmq now +46 mV (4 mV to spare): the rest is the string's current times R_rppd at -40 C and 1.32 V, not mended (design failures). |
+| V6 | stability and start-up not all shown | rows at every corner: `ota_dm_step` and `ota_cm_step` (ota_loop), `bandgap_loop` and `constant_gm_loop` (bias_loop: a 50 nA step pulled out of the loop's output node by its hierarchical name), `joint_startup` (top cell from one supply ramp, clock held low), `ota_startup` kept; `signoff sim ... --out build/short4` on 2026-12-20 | DM step overshoot 15.0 / 13.4 / 19.7 / 18.4 % and CM step 2.4 / 6.5 / 0.4 / 9.2 % (tt, ss_hot, ss_cold, ff_cold; <= 23 % and <= 13 %); bandgap and constant-gm loops: no overshoot at any locked or crossed corner; ota_startup -10.6 / +23.2 / +4.2 / -34.0 mV; joint_startup met at all four (run ci-1930261). joint_startup at ff_cold was missed in run ci-ba33f7e (vcmq +52 mV against the bench's 50 mV window): part of it (~6 mV) the ladder's NMOS mirror (L 2 -> 4 um); vcmq now +46 mV (4 mV to spare). The rest is the ladder too (scratch operating points: the bias cell alone holds vocm within 1.3 % from 1.08 to 1.32 V, the ladder alone pushes 0.81 uA into vcmq at 1.32 V: its NMOS leg and sink run at different Vds); not mended (pending, crossed-joint-startup). |
 | V7 | the running loop has less Q and gain than its AC figures | not investigated in this session: the blocks it reads changed under it (folded-cascode OTA, banks at the virtual grounds, the drawn resonator), and the transistor records on the drawn resonator (run ci-1930261, 38.2-39.5 dB) came at the end of the session | open: signoff/pending (review-V7), to be taken with the model (V11) on the same record as the transistor run |
 | V8 | the whole-circuit run used a code the product never gets | `typical` takes the product's code: the table's entry at 27 C and 1.2 V on the corner's process (dsm/trimsearch.product_code: the trim table's coarse step, then its fine step at the 25 codes around the coarse pick, same windows), then runs at the corner; it prints the code and its 27 C f0 | in place; in run ci-1930261 the codes 109 / 33 / 33 / 211 (27 C f0 16.00-16.02 MHz) and SNDR 39.48 / 38.88 / 38.16 / 38.24 dB (README, "Results") |
 | V9 | loop delay at slow transistors with fast passives, hot | `loopdelay` at the crossed corner sf_hot (`signoff sim signoff/crossed.toml loopdelay --corner sf_hot --samples 0`), kept as the row loop_delay_sf_hot with 8 mismatch samples in signoff/crossed.toml | held: 2.525 ns there (row 2.5 ns). Cause: the weak cascode-bias diode left the cascodes 0.15 V of Vds (design failures). Fix: cascode bias = cascode replica on an rppd R_x, sinks' drains at ~0.25 V at every corner: sf_hot 2.115, ss_hot 2.165 (was 2.332), ss_cold 2.028 (was 1.938), ff_cold 0.941, tt 1.414 ns |
 | V10 | the logic's load on q[6:0] in no deck | the logic's copy of each retimed bit has its own inverter from the flip-flop's qb (cells/dac.sp); 50 fF cparasitic on q6..q0 in the top cell and in `loopdelay`; `loopdelay` prints clke_qd_skew_ns (gating clock after the bit the cell takes, smallest of four edges) | clke after qd by 0.096 (tt), 0.154 (ss_hot), 0.147 (ss_cold), 0.063 ns (ff_cold), 0.148 ns (sf_hot); all positive |
-| crossed corners | each block's shortest bench at the crossings the ranges allow (issue "Crossed corners"): signoff/crossed.toml, corners sf_cold, sf_hot (ss MOS, bcs passives, 1.08 V, -40 / 105 C), fs_cold, fs_hot (ff MOS, wcs passives, 1.32 V), ff_hot_lv (ff, bcs, 1.08 V, 105 C), ss_cold_hv (ss, wcs, 1.32 V, -40 C); `signoff sim signoff/crossed.toml BENCH --corner ... --samples 0` on 2026-12-20 | comparator: decision at 2 mV 0.22-0.63 ns (worst sf_cold 0.633), all deciding. DAC cell: I_u 6.58-6.69 uA, settling 0.18-0.42 ns, sink headroom >= 0.443 V (sf_cold). Bias: idac*R_rppd 258.5-268.0 mV; bias_startup's own window (each current 10 uA +-30 %) missed at sf_hot and ff_hot_lv, where the constant-gm current is 13.6 uA (its 1/(mu R^2) law at 105 C with fast passives; the core has started): listed. bias_loop: no overshoot. Quantizer: LSB 95.1-105.4 mV. Loop delay: the sf_hot case above (V9, kept as a row). OTA (helper's runs): A0 56.4 (sf_hot), 54.0 (fs_hot), 52.1 dB (ff_hot_lv) against 60; ota_startup met at all six. Banks: bank_large at sf_cold kept as rows bank_im3 and bank_ring_q (V4): on the drawn resonator it did not run at first (its table fixture's operating point failed, run ci-ba33f7e); it ran in run ci-1930261 (ring-down met, IM3 -49.40 dBc pending). The OTA's CM step at sf_hot with the compensated sense: 22.9 % (pending). joint_startup at fs_cold and fs_hot: vcmq +50.3 and +53.9 mV against the bench's 50 mV window (the reference string sits high at 1.32 V; signoff sim, 2026-12-20; pending crossed-joint-startup). Of the crossings, what failed: the OTA's gain at the hot crossings (52-56 dB), its CM step at sf_hot, the constant-gm current's window at sf_hot and ff_hot_lv, joint_startup's window at fs_cold and fs_hot, IM3 at sf_cold, and loop delay at sf_hot before V9 (mended). |
+| crossed corners | each block's shortest bench at the crossings the ranges allow (issue "Crossed corners"): signoff/crossed.toml, corners sf_cold, sf_hot (ss MOS, bcs passives, 1.08 V, -40 / 105 C), fs_cold, fs_hot (ff MOS, wcs passives, 1.32 V), ff_hot_lv (ff, bcs, 1.08 V, 105 C), ss_cold_hv (ss, wcs, 1.32 V, -40 C); `signoff sim signoff/crossed.toml BENCH --corner ... --samples 0` on 2026-12-20 | comparator: decision at 2 mV 0.22-0.63 ns (worst sf_cold 0.633), all deciding. DAC cell: I_u 6.58-6.69 uA, settling 0.18-0.42 ns, sink headroom >= 0.443 V (sf_cold). Bias: idac*R_rppd 258.5-268.0 mV; bias_startup's own window (each current 10 uA +-30 %) missed at sf_hot and ff_hot_lv, where the constant-gm current is 13.6 uA (its 1/(mu R^2) law at 105 C with fast passives; the core has started): listed. bias_loop: no overshoot. Quantizer: LSB 95.1-105.4 mV. Loop delay: the sf_hot case above (V9, kept as a row). OTA (helper's runs): A0 56.4 (sf_hot), 54.0 (fs_hot), 52.1 dB (ff_hot_lv) against 60; ota_startup met at all six. Banks: bank_large at sf_cold kept as rows bank_im3 and bank_ring_q (V4): on the drawn resonator it did not run at first (its table fixture's operating point failed, run ci-ba33f7e); it ran in run ci-1930261 (ring-down met, IM3 -49.40 dBc pending). The OTA's CM step at sf_hot with the compensated sense: 22.9 % (pending). joint_startup at fs_cold and fs_hot: vcmq +50.3 and +53.9 mV against the bench's 50 mV window (the ladder pushes ~0.8 uA into vcmq at 1.32 V; signoff sim, 2026-12-20; pending crossed-joint-startup). Of the crossings, what failed: the OTA's gain at the hot crossings (52-56 dB), its CM step at sf_hot, the constant-gm current's window at sf_hot and ff_hot_lv, joint_startup's window at fs_cold and fs_hot, IM3 at sf_cold, and loop delay at sf_hot before V9 (mended). |
 
 ## Damping terms of the resonator
 
