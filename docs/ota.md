@@ -11,6 +11,13 @@ this datasheet, with ibias (the constant-gm current iota), vocm and the X level 
 bias cell. Locked corners from signoff/achbpdsm.toml (tt, ss_hot, ss_cold, ff_cold), crossed corners
 from signoff/crossed.toml. Bold: short of the target (signoff/pending).
 
+Since then (later on 2026-12-20) the cell has a MIM C_f = 150 fF across each CM sense resistor and
+R_z 1.1 k in place of 870 ohm (the CM loop on the drawn resonator: design failures); 47 devices. The
+figures below are of the cell before that change and were not run again, except what run
+ci-1930261 printed with it: A0 65.44 / 60.18 / 66.04 / 68.48 dB, GBW 0.846 GHz at tt, DM step
+15.0 / 13.4 / 19.7 / 18.4 %, CM step 2.4 / 6.5 / 0.4 / 9.2 % (tt / ss_hot / ss_cold / ff_cold;
+README, "Results"). The plots are of the cell before the change.
+
 ## Open loop, load 10 k to X and 0.4 pF per side (bench ota_ac)
 
 ![open-loop gain and phase at the locked corners](ota_bode.png)
