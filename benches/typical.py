@@ -17,8 +17,8 @@ Record: 64 settling + 512 recorded periods in sign-off (all four corners in CI, 
 2048 with `--periods 2048` (make corners, outside CI). Reason (design review R9; docs, "Cost of the
 whole-modulator transient"): the top cell is ~650 PSP instances through OSDI (the drawn resonator's
 fingers merged, make layout); a period takes ~134 accepted and ~29 rejected time points at ~4
-iterations, ~5 s a period on one thread beside the other benches: 577 periods take ~50 minutes
-(run ci-1930261), 2112 periods about 3 hours. 512 is the least record the issue allows. 64 settling
+iterations, ~5 s a period on one thread beside the other benches: 577 periods take ~46-52 minutes
+(runs ci-1930261, ci-b070e64), 2112 periods about 3 hours. 512 is the least record the issue allows. 64 settling
 periods (1 us) are ample: the loop's NTF poles are at |p| ~ 0.4 (a transient falls by 1e-3 in 8
 samples), the circuit starts from its operating point (bias and references at DC), and the
 quantizer tap's R_q C_q is 10 ns. (32 would do and save ~5 %; it was not taken, because the loop is

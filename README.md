@@ -41,16 +41,16 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 
 Figures from ngspice on the extracted resonator (drawn, capacitance extracted, its parallel fingers
 merged: docs, "Cost of the whole-modulator transient") with the other blocks' schematics. Run
-"ci-1930261" is `bash .ci/run` (`make test`) with an empty HOME on a clean clone of commit 1930261,
-2026-12-20 (16:36-17:39 UTC, 8 cores); the figures are the benches' own prints in its
-build/signoff/{achbpdsm,crossed,resonator}/spec folders (values.csv). It ended with achbpdsm FAIL,
-crossed FAIL, resonator PASS. What failed there, and what the commits after it changed (no circuit
-changed; `typical`'s record is the same): the planted circuit fault was refused by the sign-off, not
-caught (the merged extraction of the unpatched layout did not match the patched schematic; the
-fault now redraws its copy, `build = "make layout"`, and q_ratio falls to 5.1 there: `signoff run
-... --only faults` of 2026-12-20), and the pending row bank_ring_q had nothing failing under it
-(removed). The run of the final commit is named in the closing note of the issue on corners and
-mismatch. "pending" means listed in `signoff/pending` with its reason.
+"ci-b070e64" is `bash .ci/run` (`make test`) with an empty HOME on a clean clone of commit b070e64,
+2026-12-20 (17:55-18:54 UTC, 8 cores): exit 0, **achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN,
+resonator SIGNOFF PASS**, both planted faults caught. The figures are the benches' own prints in its
+build/signoff/{achbpdsm,crossed,resonator}/spec folders (values.csv); the run before it, ci-1930261
+(commit 1930261, 16:36-17:39 UTC), printed the same figures to the last digit (the simulations are
+deterministic; the commits between changed no circuit) and ended FAIL on two counts that
+b070e64 mends: the planted circuit fault was refused, not caught (the merged extraction of the
+unpatched layout did not match the patched schematic; the fault now redraws its copy, `build =
+"make layout"`, and q_ratio falls to 5.1 there), and the pending row bank_ring_q had nothing failing
+under it (removed). "pending" means listed in `signoff/pending` with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ mismatch. "pending" means listed in `signoff/pending` with its reason.
 
 The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS tone at 16.25 MHz
 (coherent bin), the product's code from the 27 C, 1.2 V table on the corner's process; q[6:0]
-stable at every sampling edge (qr_unstable 0); transient 49-52 minutes a corner on one thread.
+stable at every sampling edge (qr_unstable 0); transient 46-50 minutes a corner on one thread (49-52 in run ci-1930261).
 SNDR is over 512 samples of a chaotic loop: a changed setting or start gives another record, and
 records of the same circuit have differed by 1-2 dB (docs, "Cost of the whole-modulator
 transient"), so the 0.16 dB left at ss_cold is no margin. The record is 512 periods, not 2048 (the
@@ -100,27 +100,31 @@ design reviews with its run.
 
 ### CI time
 
-Run ci-1930261 took 63 minutes of wall time on 8 cores, and its bench runs add up to ~460
-core-minutes (the minutes of each run folder, with the machine oversubscribed: eight jobs of the
-main sign-off beside the side runs' two each), against the issue's 60 minutes and 400 core-minutes:
-not met (pending, ci-time). Where they went:
+Run ci-b070e64 took 58 minutes of wall time on 8 cores (issue: at most 60). Its bench runs add up to
+398 core-minutes counted from the run folders (the minutes from the first to the last file of each;
+the machine oversubscribed, eight jobs of the main sign-off beside the side runs' two each), plus a
+few that this count misses: the planted fault's copy (a redraw and q_ratio at four corners, under 1
+minute of wall time) and the single-deck runs whose files are all written at their end (read as 0-0.1
+minutes). About 400 core-minutes against the issue's 400: at the limit, not clearly under it
+(pending, ci-time).
 
 | configuration | bench | runs | minutes a run | core-minutes |
 |---|---|---|---|---|
-| achbpdsm | typical | 4 | 54-57 (code search ~5, transient 49-52) | 223 |
-| achbpdsm | trim | 4 | 14.4-15.5 | 60 |
-| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | 3.8-6.3 | 57 |
-| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0.1-2.2 | ~46 (single-deck runs read as 0-0.1 min: their files are written at the end) |
-| achbpdsm | planted fault (q_ratio at four corners in a redrawn copy) | 4 | not measured in that run (refused there, above) | |
-| crossed | loopdelay (8 samples at sf_hot) | 8 | 5.1-6.6 | 49 |
-| crossed | bank_large | 1 | 18 | 18 |
-| resonator | DRC, LVS, extraction, resonator_drawn (4), fault | | 0.5-2 | ~6 |
+| achbpdsm | typical | 4 | 49.5-52.5 (code search ~3, transient 46-50) | 206 |
+| achbpdsm | trim | 4 | 10.1-11.3 | 43 |
+| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | 4.1-5.5 | 54 |
+| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0-1.7 | 39 (single-deck runs undercounted) |
+| achbpdsm | planted fault (a redraw, then q_ratio at four corners) | 4 | under 1 (wall, all four) | not counted |
+| crossed | loopdelay (8 samples at sf_hot) | 8 | 3.8-4.8 | 36 |
+| crossed | bank_large | 1 | 17.6 | 18 |
+| resonator | DRC, LVS, extraction, resonator_drawn (4), fault | | 0.5-1 | ~3 |
 
-Before that run (run ci-ba33f7e: 80 minutes, ~590 core-minutes), `typical` cost ~85 minutes a corner
-on Magic's extraction. The merged extraction (-40 % a period, exact), KLU (-10 %) and seeded
-operating points in the code search brought it to 54-57. What is left is `typical`'s transient on one
-thread: ~5 s a period over 577 periods; no integration setting tried kept the record (docs, "Cost of
-the whole-modulator transient").
+Run ci-1930261 (the same benches and figures, with more jobs beside it on the machine) took 63
+minutes and ~460 core-minutes; run ci-ba33f7e (Magic's extraction unmerged) 80 minutes and ~590,
+`typical` ~85 minutes a corner. The merged extraction (-40 % a period, exact), KLU (-10 %) and seeded
+operating points in the code search brought `typical` to ~50. What is left is its transient on one
+thread: ~5 s a period over 577 periods with the machine full, ~4.1 s with fewer jobs beside it; no
+integration setting tried kept the record (docs, "Cost of the whole-modulator transient").
 
 ## Loop: DAC sign and gain
 
