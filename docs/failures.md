@@ -143,12 +143,12 @@ where it is listed). Figures come from the block benches named, at the corner na
   input pairs (2.0 um2) and latch NMOS (1.2 um2) both near their share. Fix: pairs 9/0.28 um
   (2.5 um2), latch NMOS 8/0.24 um (1.9 um2): 7.38 mV over the same 8 samples, decision 0.35 ns at tt
   and 0.635 ns at ss_cold (0.63 before), C_in 9.7 fF reset / 30 fF resolved (8 / 23 before; the
-  sim runs build/cmp8 and build/cmpss of 2026-12-20). Pairs of 10/0.3 alone gave 7.10 mV with
+  signoff sim runs of 2026-12-20 in build/, not kept). Pairs of 10/0.3 alone gave 7.10 mV with
   C_in 11 / 36 fF, too much on the tap.
 - **Reference string ~50 mV high at ff_cold** (joint_startup: vcmq +52 mV, vocm +48, vcm +54 against
   the bench's 50 mV window; run ci-ba33f7e). Part of it (~6 mV): the ladder's NMOS leg and sink
   (L = 2 um) run at Vds 0.75 and 0.5 V, so their currents differ and the difference flows into vcmq.
-  Fix: NMOS mirror L 4 um (W/L kept): vcmq +46 mV, vocm +42 mV at ff_cold (sim run build/js_ff),
+  Fix: NMOS mirror L 4 um (W/L kept): vcmq +46 mV, vocm +42 mV at ff_cold (signoff sim, 2026-12-20, not kept),
   startup_ok = 1 with 4 mV to spare. Later found (scratch operating points at ff, -40 C, fast
   passives): the bias cell alone holds vocm at 0.604-0.609 V from 1.08 to 1.32 V; the ladder alone
   pushes +0.81 uA into vcmq at 1.32 V (+0.40 at 1.2 V, -0.08 at 1.08 V), because its NMOS leg runs
@@ -354,7 +354,7 @@ where it is listed). Figures come from the block benches named, at the corner na
   (ff_cold); 150 fF: ff_cold 10.5 %, but the DM step rose to 23.1 % at ss_cold (bound 23 %); 150 fF
   with R_z 870 -> 1.1 k: CM 2.4 / 6.5 / 0.4 / 9.2 %, DM 15.0 / 13.4 / 19.7 / 18.4 % at tt / ss_hot /
   ss_cold / ff_cold (ota_loop on the extracted resonator; sim runs build/ol_* of the worktree
-  h_cm). At the crossed sf_hot the CM step still overshoots 22.9 % (pending, review-ota-cm-crossed).
+  h_cm, not kept). At the crossed sf_hot the CM step still overshoots 22.9 % (pending, review-ota-cm-crossed).
 
 ## Simulation and flow (second session of 2026-12-20)
 - **The merged extraction first moved f0 and Q.** Fingers summed into one instance with ng =
@@ -379,7 +379,7 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **Q at code 0 above 50 after the CM sense's C_f** (trim, run ci-1930261: 59.5 / 44.9 / 60.4 / 71.1
   at tt / ss_hot / ss_cold / ff_cold; the locked q_loaded row met at the trim codes). cpf 16 -> 7 fF
   (more delta where the bank is smallest) gave 50.4 at ff_cold and 28.5 at ss_hot's code 128
-  (trim in the worktree h_cpf); cpf 5 would centre it, with q_ratio 27.0-32.4 (f0_ideal). Not taken
+  (trim in the worktree h_cpf, not kept); cpf 5 would centre it, with q_ratio 27.0-32.4 (f0_ideal). Not taken
   in this session: whole_circuit was met with 0.16 dB to spare at ss_cold, and any change of the loop
   gives another chaotic record. Open (pending, resonator-V3-drawn).
 - **The ramp seed** for a first operating point that fails (dsm/trimsearch.py, ramp_seed): written
