@@ -12,13 +12,15 @@
 .subckt ladder r6 r5 r4 r3 r2 r1 r0 vcmq iref vdda vss
 
 * iref input: diode-connected NMOS, 10 uA sourced by the bias block.
-* L = 4 um for output resistance of the mirrors: the leg (Vds = vdda - Vsg,
-* 0.75 V at 1.32 V) and the sink (Vds 0.5 V) differ in Vds, and with L = 2 um
-* their currents differed by ~1 uA at 1.32 V, which flows into vcmq and lifted
-* the reference string by ~50 mV at ff -40 C (design failures).
-* W = 8 um keeps W/L = 2: Vgs ~0.55-0.7 V as before
+* L = 4 um for output resistance of the mirrors. The leg (Vds = vdda - Vsg,
+* 0.59-0.83 V from 1.08 to 1.32 V at ff -40 C) and the sink (Vds ~0.5 V) run at different
+* Vds, and their difference flows into vcmq. L 2 -> 4 um took only ~6 mV off
+* the string at ff -40 C: this ladder alone still pushes +0.54 to +0.81 uA into
+* vcmq at 1.32 V and -0.08 to -0.38 uA at 1.08 V (scratch operating points at
+* tt, ss -40 C, ff -40 C; design failures, pending crossed-joint-startup).
+* W = 8 um keeps W/L = 2: Vgs 0.35-0.42 V (same runs), moderate inversion
 Xmd   iref iref vss  vss  sg13_lv_nmos w=8u l=4u ng=2
-* bottom sink: r0 sits at vcmq - 0.15 V = 0.5 V, close to the diode's Vgs
+* bottom sink: r0 sits at vcmq - 0.15 V = 0.5 V, above the diode's Vgs
 Xmsk  r0   iref vss  vss  sg13_lv_nmos w=8u l=4u ng=2
 * leg to the PMOS mirror
 Xmlg  pd   iref vss  vss  sg13_lv_nmos w=8u l=4u ng=2

@@ -75,8 +75,9 @@ xrs1  outp cms vss rppd w=0.5u l=75u b=0                      ; ~40 k: light loa
 xrs2  outn cms vss rppd w=0.5u l=75u b=0
 * --- a MIM across each sense resistor: with ~45 fF on cms (its wiring and the CMFB gate, drawn) the
 *     sense had a pole at 1/(2 pi 20 k 45 fF) ~ 180 MHz inside the CM loop (CM step overshoot 27-36 %
-*     on the drawn resonator, design failures); C_f = 150 fF a side puts a zero at 1/(2 pi 40 k C_f)
-*     next to that pole (HF gain of the sense 2 C_f/(2 C_f + 45 fF) = 0.87). Top plate on cms, the
+*     on the drawn resonator, design failures); with C_f = 150 fF a side the sense is a capacitive
+*     divider above ~25 MHz: its pole 1/(2 pi 20 k (2 C_f + 45 fF)) ~ 23 MHz and zero
+*     1/(2 pi 40 k C_f) ~ 27 MHz form a close doublet (HF gain 2 C_f/(2 C_f + 45 fF) = 0.87). Top plate on cms, the
 *     bottom plate's own parasitic on the driven output. For the DM signal cms is a virtual ground:
 *     each V_o sees C_f more, which R_z (1.1 k, above) answers. 90 fF left 20 % at ff_cold; 150 fF
 *     (10 x 10 um): CM step 0.4-9.2 %, DM step 13.4-19.7 % over the locked corners (drawn, ota_loop).

@@ -85,8 +85,9 @@ The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS t
 (coherent bin), the product's code from the 27 C, 1.2 V table on the corner's process; q[6:0]
 stable at every sampling edge (qr_unstable 0); transient 46-50 minutes a corner on one thread (49-52 in run ci-1930261).
 SNDR is over 512 samples of a chaotic loop: a changed setting or start gives another record, and
-records of the same circuit have differed by 1-2 dB (docs, "Cost of the whole-modulator
-transient"), so the 0.16 dB left at ss_cold is no margin. The record is 512 periods, not 2048 (the
+the same records of run ci-b070e64 give 38.20 / 39.51 / 42.47 / 39.08 dB with a Hann window
+against the row's coherent 39.48 / 38.88 / 38.16 / 38.24 dB (a scratch script over their
+bitstream.txt; pending, review-V7), so the 0.16 dB left at ss_cold is no margin. The record is 512 periods, not 2048 (the
 long records are `make corners`, not run yet). docs/spectrum_tt.png is still the first cut's (run
 ci-89fc5c4).
 
@@ -123,7 +124,8 @@ Run ci-1930261 (the same benches and figures, with more jobs beside it on the ma
 minutes and ~460 core-minutes; run ci-ba33f7e (Magic's extraction unmerged) 80 minutes and ~590,
 `typical` ~85 minutes a corner. The merged extraction (-40 % a period, exact), KLU (-10 %) and seeded
 operating points in the code search brought `typical` to ~50. What is left is its transient on one
-thread: ~5 s a period over 577 periods with the machine full, ~4.1 s with fewer jobs beside it; no
+thread: ~5.2 s a period over 577 periods with the machine full (run ci-b070e64), ~4.3 s with
+four to six jobs beside it (run ex_klu of the simulation-speed note); no
 integration setting tried kept the record (docs, "Cost of the whole-modulator transient").
 
 ## Loop: DAC sign and gain

@@ -387,4 +387,9 @@ where it is listed). Figures come from the block benches named, at the corner na
   the later runs that operating point converged by source stepping, so the fallback was not needed
   there; it was run on its own on that fixture (a 6 us supply ramp gave 492 node voltages in 80 s,
   and the operating point seeded by them converged in 44 s; scratch run, 2026-12-20).
+- **An operating point from scratch in the code search ran over 4 minutes** (the fine table's, on the
+  merged netlist at tt; stopped by hand), where the same one on Magic's netlist had taken ~2: from
+  scratch the fixture falls through gmin and source stepping to a transient operating point, and how
+  long that takes is luck. Fix: every operating point after the first at the same temperature and
+  supply is seeded with the last one found (another code moves only the bank switches' gates): 3-7 s.
 

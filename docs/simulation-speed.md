@@ -68,7 +68,8 @@ recorded periods, one thread each, 3-6 other runs on the machine):
 | ex_klu_t8 | as ex_klu, largest step T/8 in place of T/20 | 284 | 8208 | 1886 |
 | trap | merged with ng, trapezoidal | 130 | 3001 | 507 |
 
-The merge cuts the transient by ~40 % with the same time points; KLU by another 10 % (it changes
+The merge cuts the transient by ~40 % with the same time points (fullx ran beside five other
+runs, the ex_ runs beside four to six: a loaded machine's seconds, as above); KLU by another 10 % (it changes
 only the linear solver, so the integration and the time points stay); a longer largest step
 does not help (the clock and comparator edges set the steps). `typical` takes the merged netlist
 and KLU.
