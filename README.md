@@ -101,7 +101,11 @@ design reviews with its run.
 
 ### CI time
 
-Run ci-b070e64 took 58 minutes of wall time on 8 cores (issue: at most 60). Its bench runs add up to
+The last clean-clone run, ci-c188ac1 (`bash .ci/run` with an empty HOME on a clean clone of commit
+c188ac1, 2026-12-20, 18:55:37-19:52:28 UTC), took **56 minutes 51 seconds** of wall time on 8 cores:
+exit 0, achbpdsm OPEN, crossed OPEN, resonator PASS, both faults caught, every figure equal to run
+ci-b070e64's, 398 core-minutes counted the same way. (The commits after c188ac1 change comments and
+docs only.) Run ci-b070e64 took 58 minutes of wall time on 8 cores (issue: at most 60). Its bench runs add up to
 398 core-minutes counted from the run folders (the minutes from the first to the last file of each;
 the machine oversubscribed, eight jobs of the main sign-off beside the side runs' two each), plus a
 few that this count misses: the planted fault's copy (a redraw and q_ratio at four corners, under 1
