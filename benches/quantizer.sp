@@ -3,8 +3,9 @@ quantizer bench: thresholds, bubbles and power on a slow ramp at 64 MHz
 .include cells/quantizer.sp
 * A differential ramp of -0.4 V to +0.4 V around vcmq over 160 clock cycles
 * (5 mV a cycle). iref is sourced as the bias block makes it, V_ref / R_rppd
-* (10 unit ladder segments), so the ladder's I*R holds over the rppd corner.
-* Comparator k must go 0 -> 1 once, at (k - 3) * 100 mV within +-0.5 LSB;
+* (0.2576 V over an rppd of w 1u, l 100u), so the ladder's I*R holds over the rppd corner
+* (lsb_mv 62.8 at tt here; 65.4 mV in the top cell's operating point, typical).
+* Comparator k must go 0 -> 1 once, at (k - 3) * LSB within +-0.5 LSB (LSB from the ladder's taps);
 * a trip point is the mid-point between the last cycle at 0 and the first
 * at 1. A code is thermometer while the trip cycles are in the order of k.
 * Prints thr_mv_k (k = 0..6), thr_err_max_mv, bubbles, lsb_mv (ladder, from its taps),
@@ -26,10 +27,10 @@ Vddd  vddd 0 {vddd}
 Vcmq  vcmq 0 {vcmq}
 Vclk  clk  0 PULSE(0 {vddd} {te0-25p} 50p 50p {tper/2-50p} {tper})
 
-* bias block stand-in: I = V_ref / (10 R_seg), rppd of the ladder's unit width
-Vref  vr 0 0.5
+* bias block stand-in: I = V_ref / R_rppd as the bias block makes it
+Vref  vr 0 0.2576
 Vrm   vr vrr 0
-Xrb   vrr 0 0 rppd w=1u l=194u
+Xrb   vrr 0 0 rppd w=1u l=100u
 Fref  vdda iref Vrm 1
 
 * slow differential ramp, centred on vcmq; each sample at te0 + n*tper
@@ -83,7 +84,9 @@ while k < 6
   end
   let k = k + 1
 end
-let ideal = 0.1*(vector(7) - 3)
+* against the ladder's own step (its taps; this stand-in's I_lad is ~4 % under the bias block's)
+let lsbv = 2*(v(xq.r6)[10] - v(xq.r0)[10])/6
+let ideal = lsbv*(vector(7) - 3)
 let err = thr - ideal
 let errmax = 1000*vecmax(abs(err))
 let thrmv = 1000*thr

@@ -5,13 +5,17 @@
    fs/4 + 0.1 %, as the trim bench builds it (its own search: benches share no results). The
    transient then runs at the corner's own supply and temperature with that code.
 2. A transient of the top cell: 64 MHz clock, a -6 dBFS coherent tone near 16.25 MHz,
-   SETTLE periods to settle and PERIODS recorded, saving only q[6:0] and the supply currents.
+   SETTLE periods to settle and PERIODS recorded, saving q[6:0], the supply currents, the tap and clkc.
 3. q[6:0] sampled at each falling clock edge (mid-window of qr, R6) -> bitstream.txt (q6..q0 per
    line) and levels 2*popcount - 7 -> in-band SNDR (15-17 MHz); supply power averaged over the
    record from the transient; spectrum.png. Also counts samples where q was not stable for
    1.5 ns either side of the sampling edge (qr_unstable).
 
-Prints sndr_transistor_db, tone_dbfs, power_mw, code (and f0_table_27c_mhz), periods, run_time_s.
+Prints sndr_transistor_db, tone_dbfs, power_mw, code (and f0_table_27c_mhz), periods, run_time_s,
+and the loop as it runs (design review V7, V11; dsm/loopfit.py): loop_a (the sampled pulse
+response's gain over the quantizer's step as the loop meets it), loop_phi_deg, loop_q, loop_f0_mhz,
+loop_step_mv, loop_thresholds_mv and the fit's residual, from the tap's voltage at each clkc edge
+(saved beside q[6:0]; .save chooses what is written, not what is solved).
 
 Record: 64 settling + 512 recorded periods in sign-off (all four corners in CI, one core each),
 2048 with `--periods 2048` (make corners, outside CI). Reason (design review R9; docs, "Cost of the
@@ -38,7 +42,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dsm import runner, spectrum, trimsearch  # noqa: E402
+from dsm import loopfit, runner, spectrum, trimsearch  # noqa: E402
 
 T = 1 / 64e6
 SETTLE = 64
@@ -68,7 +72,7 @@ Vinp inp vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 0)
 Vinn inn vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 180)
 {tv}
 .option klu method=gear rshunt=1e12 itl1=500
-.save {' '.join(f'v(q{i})' for i in range(6, -1, -1))} i(vdda) i(vddd)
+.save {' '.join(f'v(q{i})' for i in range(6, -1, -1))} i(vdda) i(vddd) v(xdut.qp) v(xdut.qn) v(xdut.clkc)
 .tran {T / 20:.6e} {t_stop:.6e} {t_start:.6e}
 .control
 set wr_singlescale
@@ -79,6 +83,7 @@ meas tran id avg i(vddd) from={t_start:.6e} to={t_stop - T:.6e}
 echo "ia_a = $&ia"
 echo "id_a = $&id"
 wrdata q.txt {' '.join(f'v(q{i})' for i in range(6, -1, -1))}
+wrdata tap.txt v(xdut.qp) v(xdut.qn) v(xdut.clkc)
 quit
 .endc
 """
@@ -93,6 +98,34 @@ def sample(a, t_start, n_rec, vth, offset):
     if idx.min() < 0:
         raise runner.RunError("record does not cover the sampling instants")
     return (a[idx, 1:] > vth).astype(int)
+
+
+def running_loop(q, tap, t_start, f_tone, vth):
+    """The loop as it runs (design review V7, V11): at each rising edge of clkc, the tap's
+    differential voltage v and the decision d (on q half a period later, where the bitstream reads
+    it); dsm.loopfit fits v against the past decisions (A, phi, Q, f0 of the sampled pulse
+    response) and reads the thresholds the loop meets (the comparators' kickback on the tap
+    included). loop_a = |c| * 2 / step: the loop gain with the quantizer as it runs."""
+    if tap.shape[1] != 4:
+        raise runner.RunError(f"tap.txt: expected 4 columns, found {tap.shape[1]}")
+    t, vd, ck = tap[:, 0], tap[:, 1] - tap[:, 2], tap[:, 3]
+    i = np.where((ck[:-1] < vth) & (ck[1:] >= vth))[0]
+    te = t[i] + (vth - ck[i]) / (ck[i + 1] - ck[i]) * (t[i + 1] - t[i])
+    te = te[(te >= t_start) & (te + T <= q[-1, 0])]
+    if len(te) < 64:
+        raise runner.RunError(f"tap.txt: only {len(te)} clkc edges in the record")
+    v = np.interp(te, t, vd)
+    idx = np.searchsorted(q[:, 0], te + T / 2, side="right") - 1
+    bits = q[idx, 1:] > vth                       # q6 .. q0
+    d = 2.0 * bits.sum(axis=1) - 7.0
+    f = loopfit.fit(v, d, te, f_tone, 1 / T, t_from=t_start + 16 * T)
+    thr, _ = loopfit.thresholds(v, bits[:, ::-1])
+    step = loopfit.step(thr)
+    if step is None or step <= 0:
+        raise runner.RunError(f"running loop: the inner comparators' thresholds are not all seen ({thr})")
+    return {"loop_a": f["a"] * 2 / step, "loop_phi_deg": f["phi_deg"], "loop_q": f["q"],
+            "loop_f0_mhz": f["f0_hz"] / 1e6, "loop_step_mv": 1e3 * step,
+            "loop_fit_resid_pct": 100 * f["resid"] / f["v_rms"], "thr": thr}
 
 
 def main():
@@ -111,7 +144,7 @@ def main():
     body, k, f_tone, t_start = tran_deck(code, n_rec)
     body = seed + "\n" + body
     text = runner.deck(body, "typical: whole modulator, transient", cells=trimsearch.CELLS)
-    log, dt_tran = runner.run(text, "tran", outputs=["q.txt"])
+    log, dt_tran = runner.run(text, "tran", outputs=["q.txt", "tap.txt"])
     ia, idd = runner.need(runner.figures(log), "ia_a", "id_a")
     a = np.loadtxt(runner.workdir() / "q.txt", ndmin=2)
     if a.shape[1] != 8:
@@ -147,6 +180,7 @@ def main():
     except ImportError as e:
         raise runner.RunError(f"matplotlib is needed for the spectrum plot: {e}") from e
     power = -(ia * c["vdd"] + idd * c["vddd"]) * 1e3
+    loop = running_loop(a, np.loadtxt(wd / "tap.txt", ndmin=2), t_start, f_tone, vth)
     print(f"code = {code}")
     print(f"f0_table_27c_mhz = {f0_table / 1e6:.5f}")
     print(f"tone_hz = {f_tone:.1f}")
@@ -154,6 +188,10 @@ def main():
     print(f"sndr_transistor_db = {r['sndr_db']:.2f}")
     print(f"power_mw = {power:.3f}")
     print(f"qr_unstable = {unstable}")
+    for key, fmt in (("loop_a", ".3f"), ("loop_phi_deg", ".1f"), ("loop_q", ".1f"), ("loop_f0_mhz", ".4f"),
+                     ("loop_step_mv", ".1f"), ("loop_fit_resid_pct", ".2f")):
+        print(f"{key} = {loop[key]:{fmt}}")
+    print("loop_thresholds_mv = " + " ".join("none" if x is None else f"{1e3 * x:.1f}" for x in loop["thr"]))
     print(f"periods = {n_rec}")
     print(f"settle_periods = {SETTLE}")
     print(f"tran_time_s = {dt_tran:.0f}")

@@ -10,7 +10,7 @@
 * 5.2-6.6 mV; 2 mV decision 0.34 ns tt, 0.63 ns ss -40 C; Cin 8 fF (reset)
 * to 23 fF (resolved) per side; 12 uW at 64 MHz, tt.
 * Input CM = vcmq (0.65 V): NMOS pairs keep Vgs - Vth >= 0.14 V at ss -40 C
-* and the ladder top tap (vcmq + 0.15 V) leaves 0.28 V to its PMOS source;
+* and the ladder top tap (vcmq + 0.098 V) leaves 0.33 V to its PMOS source;
 * 0.70 V bought no decision time at ss -40 C.
 *
 * Ports: inp inn refp refn clk q qb vddd vss

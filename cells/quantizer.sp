@@ -1,6 +1,9 @@
 * quantizer -- 7-level flash quantizer of achbpdsm: 7 comparators + ladder
 *
-* q_k = 1 when v(inp) - v(inn) > (k - 3) * 100 mV, k = 0..6 (thermometer).
+* q_k = 1 when v(inp) - v(inn) > (k - 3) * 65 mV, k = 0..6 (thermometer), from a
+* source of low impedance. On the resonator's tap (R_q, C_q: ~1 pF) each comparator
+* that resolves kicks the tap against its decision, so in the loop every step is
+* wider by twice one kick (the ladder's comment; design review V7).
 * Comparator k: refp = ladder tap k, refn = tap (6 - k). inp/inn sit at vcmq
 * (the resonator's quantizer tap ends on vcmq through R_q).
 * Seven separate instances (no m): each draws its own mismatch.

@@ -30,11 +30,14 @@
 *   parallel with C_p) and ~0.25 pF on X (C_x/C_n > R_n/R_in: the GBW term turns negative), and
 *   with 40 U, cpf 24.2 fF, rb 1.98 the trimmed Q was -217 at ss_hot (codes 0/128/255: -244, 132,
 *   128; trim bench). So delta goes to ~3.5 %: C_p = 39 U, rb = 1.93 (-2.5 % in every bank bit),
-*   cpf = 16 fF (returns the code-independent part); 1 % of C_p ~ 0.009 in 1/Q.
+*   cpf = 16 fF (returns the code-independent part); 1 % of C_p ~ 0.009 in 1/Q. With the OTA's CM
+*   sense compensated, Q at code 0 sat above 50 at tt, ss_cold and ff_cold (59.5-71.1, run
+*   ci-1930261; 7 fF gave 50.4 at ff_cold in a trial): cpf = 5 fF takes ~11 fF off C_p at every code,
+*   ~0.008 in 1/Q, for Q within 25-50 at codes 0/128/255 (design review V3).
 * No wire-load estimates here: the resonator is drawn (layout/resonator.py), and the modulator's
 *   benches simulate its extracted netlist, wiring included.
 .subckt resonet inp inn xp xn outp outn yp yn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss
-+ cpf=16 wsn=0.1u wsp=0.06u wsd=0.03u rb=1.93
++ cpf=5 wsn=0.1u wsp=0.06u wsd=0.03u rb=1.93
 * --- R_in: 7 units each side (35 k)
 xrinp1 inp  ip1 vss rppd w=1u l=19.2u b=0
 xrinp2 ip1  ip2 vss rppd w=1u l=19.2u b=0

@@ -393,3 +393,31 @@ where it is listed). Figures come from the block benches named, at the corner na
   long that takes is luck. Fix: every operating point after the first at the same temperature and
   supply is seeded with the last one found (another code moves only the bank switches' gates): 3-7 s.
 
+- **The running loop's gain was 0.59-0.71, not ~1** (design review V7). Found by fitting the loop's
+  sampled pulse response to the tap's voltage and the decisions of a transistor transient (now
+  dsm/loopfit.py, printed by typical; first in scratch runs of 384 periods at tt, ss_cold and ff_cold
+  on commit aeedb34, 2026-12-20, not kept): A of the resonator, tap and DAC 0.88 / 0.94 / 0.81 per
+  half ladder step, Q 47 / 57 / 41 (the AC's 45 / 49 / 44: no Q is lost while running), f0 within
+  0.2-1.4 % of the table's. But the thresholds that the loop meets stepped by 131 / 132 / 138 mV
+  where the ladder steps by 104 mV: each comparator that resolves kicks the tap (~1 pF behind R_q and
+  C_q) against its own decision, by ~14 mV, and when v sits at one comparator's threshold the others
+  have already resolved on both sides of it, so every step widens by about two kicks. The loop gain
+  with that quantizer was 0.67 / 0.71 / 0.59, under the 0.9-1.15 of architecture and budgets,
+  section 1; an ideal loop with those figures leaves -43.0 dBFS of in-band noise (64 starts), as the
+  tt record did (-42.5), against -44.7 at A = 0.97. Fix: the ladder's step to 65 mV (R_seg l 18.3 ->
+  12.2 um; 54 mV, l 10 um, overshot to A 1.14-1.32): the loop meets 82-85 mV, A 0.95-1.10 (typical's
+  loop_a, row loop_gain). Reducing the kick itself (a larger C_q with a smaller R_q,
+  or cascodes above the comparators' input pairs) was not tried: a larger tap capacitance loads V_o,
+  and the comparator's decision time at ss_cold is already over its budget.
+- **The ladder's mirrors pushed current into vcmq** (pending in the last sessions as
+  crossed-joint-startup: vcmq +50.3 / +53.9 mV at the crossed fs_cold / fs_hot; +19 mV at tt in the
+  top's operating point, run ci-c188ac1). The leg and the sink ran at different Vds. Fix: an NMOS
+  cascode (gate on vcmq) above each, and the PMOS pair at 16/2 um.
+- **whole_circuit missed at ff_cold with the 65 mV ladder: 36.94 dB** (typical, signoff sim of
+  2026-12-20, build/typ4, not kept; tt 42.39, ss_hot 41.55, ss_cold 43.43). With the 54 mV ladder the
+  same corners gave 45.68 / 38.38 / 44.08 / 44.87, with the 104 mV one 39.48 / 38.88 / 38.16 /
+  38.24. Cause, as far as it was followed: one 512-sample record of a second-order loop is erratic.
+  The ideal sampled loop with ff_cold's running figures (A 0.95, phi 28.1 deg, Q 35.6, f0 16.22 MHz)
+  puts 0-12 % of its records under 38 dB, and its mean moves by 2.6 dB between -6.29 and -6.1 dBFS of
+  input (scratch script, 64-160 starts, not kept). The 65 mV ladder was kept because it puts the
+  loop gain inside the architecture's budget at every corner. Not fixed; pending.

@@ -25,7 +25,7 @@ signoff/pending.
 | issue 4, case 3 | trim not tied to the extracted layout | the resonator is drawn (layout/resonator.py); signoff/benches.toml lists it with its layout (extracted, capacitance) in place of its children, so trim, typical and every bench that holds the resonator simulate the extracted netlist; trim checks that the harness's netlist starts the resonator with its extracted netlist and that it is newer than the GDS, and exits non-zero otherwise (benches/trim.py, drawn_check) | in place; signoff/resonator.toml (DRC, LVS, extraction, its row, the planted layout fault) passes (run ci-1930261). Since then the modulator's benches take Magic's extraction with its equal fingers merged into one instance with m (make layout, dsm/reduce.py), given as the resonator's `extracted` netlist, which the sign-off matches against the schematic and Magic's capacitance; the drawn check accepts it only when newer than the GDS. Same figures as Magic's netlist (resonator_drawn Q 35.812 against 35.8117 at tt). Figures of trim on it: the README |
 | V1 | OTA gain short of budget | `ota_ac` on the bias cell at every locked and crossed corner (OTA helper's runs, and `signoff sim ... --out build/short4` on 2026-12-20); row ota_gain (>= 60 dB) | folded-cascode first stage (docs/ota.md): A0 65.4 (tt), 60.2 (ss_hot), 66.0 (ss_cold), 68.5 dB (ff_cold), met; GBW 0.785 / 0.559 / 0.649 / 1.078 GHz (the 0.7-1.2 window missed at ss_hot and ss_cold: pending); C_in 76 fF a side; 1.86 mW at tt. Crossed hot corners 52.1-56.4 dB (pending). With this OTA the amplifier's damping term turned negative (C_x/C_n > R_n/R_in: f0_ideal, Q of the real resonator above the ideal-amplifier Q at tt, ss_cold, ff_cold), so the ratio must give more damping (V3). |
 | V2 | f0 moves after the 27 C trim (GBW pull) | `f0_ideal`: f0 of the resonator against the same network around an ideal amplifier, codes 0/128/255, every corner; `trim` at every corner | with the first OTA (A0 42.5-50 dB) the pull at code 128 was -5.01 % (tt) to -5.88 % (ss_hot) and moved with temperature and supply (ff process, code 255: -5.27 % at 27 C, 1.2 V against -3.58 % at -40 C, 1.32 V), so f0 after trim was 3.64 % off at ff_cold. A lead resistor in series with C_n made it worse (design failures). With the folded-cascode OTA (V1) the pull is -5.6 (tt), -6.3 (ss_hot), -5.6 (ss_cold), -5.2 % (ff_cold) at code 128 (`signoff sim ... f0_ideal`, build/short4, 2026-12-20) and f0 after trim on the schematic fell to 0.10 (tt), 2.38 (ss_hot), 1.59 % (ff_cold); on the drawn resonator 2.46 (ss_hot) and 1.51 % (ff_cold) (layout helper's trim runs); all four corners: README (CI run). The pull's cause, the pair in weak inversion whose gm does not follow 1/R, stays (review-ota-gbw in pending); the stretch (1.5 %) is not reached at ss_hot. |
-| V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta) in the matched units and in every bank bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM) for the Y load and the fine tuning, chosen on the extracted netlist: C_p 39 U, rb = 1.93, cpf = 16 fF (delta ~3.5 %); `trim` on the drawn resonator | the ratio holds over the codes (same delta in every bit). In run ci-1930261 (with the CM sense's C_f, which raised Q ~8 %) Q after trim 45.1 / 40.5 / 49.0 / 44.4 (tt / ss_hot / ss_cold / ff_cold), codes 0/128/255: 59.5/39.4/40.4, 44.9/32.5/33.0, 60.4/34.9/34.1, 71.1/44.4/46.0: code 0 above 50 at three corners. cpf 16 -> 7 fF was tried at ff_cold and ss_hot (50.4/37.4/39.9 and 35.6/28.5/29.9) and not taken (it moves the chaotic whole-circuit record, met by 0.16 dB at ss_cold). Open: resonator-V3-drawn in pending (cpf 5 fF, and the floor plan for C_x). |
+| V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta) in the matched units and in every bank bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM) for the Y load and the fine tuning, chosen on the extracted netlist: C_p 39 U, rb = 1.93, cpf = 5 fF (delta ~4.4 %); `trim` on the drawn resonator | the ratio holds over the codes (same delta in every bit). With cpf = 16 fF (run ci-1930261, after the CM sense's C_f raised Q ~8 %) Q at code 0 was 59.5 / 44.9 / 60.4 / 71.1 (tt / ss_hot / ss_cold / ff_cold), above 50 at three corners; cpf 7 fF was tried at ff_cold and ss_hot (50.4/37.4/39.9 and 35.6/28.5/29.9). With cpf = 5 fF (`signoff sim signoff/achbpdsm.toml trim --samples 0`, build/trim4, 2026-12-20) Q after trim 36.5 / 32.1 / 37.4 / 36.3, codes 0/128/255: 42.4/32.7/34.5, 34.0/27.8/29.2, 42.2/29.8/30.3, 48.3/35.9/38.2: within 25-50 everywhere; q_ratio (ideal amplifier) 26.97-32.41 (window 25-100, f0_ideal); the drawn resonator passes DRC and LVS with it (signoff run signoff/resonator.toml, SIGNOFF PASS). Met. |
 | V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold, its table code 214 (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | switches moved to the virtual grounds (R3). On the drawn resonator with the compensated CM sense (signoff sim signoff/crossed.toml bank_large --corner sf_cold, 2026-12-20, and run ci-1930261): ring-down Q 35.97 at 0.21 V and 35.96 at 0.02 V a side (0.03 %, met); IM3 of Y' -49.40 dBc with 0.248 V a side at V_o (bound -50 dBc, missed) against -90.4 dBc for the same network and switches around an ideal amplifier: the products are the OTA's (pending bank_im3). Earlier figures of this bench on the schematic: -43.98 dBc (this table's earlier entry) and -48.66 dBc (the pending list's earlier entry, folded-cascode OTA). Plot: docs/bank_large_sf_cold.png (written by benches/bank_large.py). |
 | V5 | CM loop marginal; benches on an ideal bias | `ota_ac`, `ota_loop`, `ota_startup` now on the bias cell (ibias = iota, vocm and the input CM from it) at every corner (OTA helper's runs and `signoff sim ... --out build/short4`, 2026-12-20); CMFB rebuilt (docs/ota.md) | OTA bias current 10.0 (tt), 10.45 (ss_hot), 7.05 (ss_cold), 9.78 uA (ff_cold); swing per side 570 / 410 / 446 / 589 mV; V_o CM error -10.6 / +23.3 / +4.2 / -34.0 mV. On the drawn resonator the CM step overshot 27.1 % (tt) and 36.0 % (ff_cold) (run ci-ba33f7e): the drawn cms net put a pole at ~180 MHz in the CM loop. Fix: C_f = 150 fF across each sense resistor and R_z 870 -> 1.1 k for the DM loop that C_f loads: CM step 2.4 / 6.5 / 0.4 / 9.2 %, DM step 15.0 / 13.4 / 19.7 / 18.4 % (run ci-1930261; met). Crossed sf_hot: CM step 22.9 % (pending, review-ota-cm-crossed). Open and not understood: the output CM moves ~1.65x a vocm step (docs/ota.md). |
 | V6 | stability and start-up not all shown | rows at every corner: `ota_dm_step` and `ota_cm_step` (ota_loop), `bandgap_loop` and `constant_gm_loop` (bias_loop: a 50 nA step pulled out of the loop's output node by its hierarchical name), `joint_startup` (top cell from one supply ramp, clock held low), `ota_startup` kept; `signoff sim ... --out build/short4` on 2026-12-20 | DM step overshoot 15.0 / 13.4 / 19.7 / 18.4 % and CM step 2.4 / 6.5 / 0.4 / 9.2 % (tt, ss_hot, ss_cold, ff_cold; <= 23 % and <= 13 %); bandgap and constant-gm loops: no overshoot at any locked or crossed corner; ota_startup -10.6 / +23.2 / +4.2 / -34.0 mV; joint_startup met at all four (run ci-1930261). joint_startup at ff_cold was missed in run ci-ba33f7e (vcmq +52 mV against the bench's 50 mV window): part of it (~6 mV) the ladder's NMOS mirror (L 2 -> 4 um); vcmq now +46 mV (4 mV to spare). The rest is the ladder too (scratch operating points: the bias cell alone holds vocm within 1.3 % from 1.08 to 1.32 V, the ladder alone pushes 0.81 uA into vcmq at 1.32 V: its NMOS leg and sink run at different Vds); not mended (pending, crossed-joint-startup). |

@@ -85,3 +85,10 @@ and a trapezoidal `typical` once stopped at 9.6 us (above). `typical` stays on g
 The loop-delay bench was tried the same way at ss_hot (its reference 2.165 ns, 246 s): reltol
 1e-3 gave 2.163 ns in 228 s, 3e-4 2.164 ns in 244 s (the 20 ps largest step sets its time), a 40 ps
 step 2.127 ns in 198 s (38 ps off): it keeps its settings.
+KLU on the loop-delay bench at tt (2026-12-20, a scratch copy, not kept) was slower than Sparse
+1.3: stopped after 7.7 CPU minutes, where the bench as it is took 3.8 (build/ld_base, tt, 1.413
+ns). A small circuit with many short steps gains nothing from it; the bench keeps Sparse.
+
+`typical` also saves the quantizer tap (qp, qn) and clkc for the running loop's fit (dsm/loopfit.py,
+a few seconds after the transient). `.save` chooses what ngspice writes, not what it solves; the
+cost of the larger output was not measured on its own.
