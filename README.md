@@ -41,55 +41,54 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 
 Figures from ngspice on the extracted resonator (drawn, capacitance extracted, its parallel fingers
 merged: docs, "Cost of the whole-modulator transient") with the other blocks' schematics. Run
-"ci-b070e64" is `bash .ci/run` (`make test`) with an empty HOME on a clean clone of commit b070e64,
-2026-12-20 (17:55-18:54 UTC, 8 cores): exit 0, **achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN,
+"ci-da1e661" is `bash .ci/run` (`make test`) with an empty HOME on a clean clone of commit da1e661,
+2026-12-20/21 (23:47-00:53 UTC, 8 cores): exit 0, **achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN,
 resonator SIGNOFF PASS**, both planted faults caught. The figures are the benches' own prints in its
-build/signoff/{achbpdsm,crossed,resonator}/spec folders (values.csv); the run before it, ci-1930261
-(commit 1930261, 16:36-17:39 UTC), printed the same figures to the last digit (the simulations are
-deterministic; the commits between changed no circuit) and ended FAIL on two counts that
-b070e64 mends: the planted circuit fault was refused, not caught (the merged extraction of the
-unpatched layout did not match the patched schematic; the fault now redraws its copy, `build =
-"make layout"`, and q_ratio falls to 5.1 there), and the pending row bank_ring_q had nothing failing
-under it (removed). "pending" means listed in `signoff/pending` with its reason.
+build/signoff/{achbpdsm,crossed,resonator}/spec folders (values.csv); they equal those of the
+`signoff sim` runs of the same circuit while it was designed (build/typ4, build/trim4; the
+simulations are deterministic). "pending" means listed in `signoff/pending` with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|
-| whole_circuit: SNDR of the transistor modulator (>= 38 dB) | 39.48 | 38.88 | 38.16 | 38.24 | met |
-| power (<= 6 mW, tt) | 2.228 mW | (1.936) | (1.373) | (2.618) | met |
-| f0_trimmed (<= 3 %) | 0.019 | 2.635 | 0.909 | 1.561 | met |
-| f0_trimmed_stretch (<= 1.5 %) | 0.019 | 2.635 | 0.909 | 1.561 | stretch, missed at ss_hot and ff_cold |
-| f0_untrimmed (printed, %) | -4.18 | -22.20 | -19.61 | +19.19 | printed |
-| q_loaded (20 to 60) | 45.14 | 40.46 | 49.04 | 44.36 | met |
-| Q at codes 0 / 128 / 255 (trim) | 59.5 / 39.4 / 40.4 | 44.9 / 32.5 / 33.0 | 60.4 / 34.9 / 34.1 | 71.1 / 44.4 / 46.0 | printed; code 0 above 50 (pending, resonator-V3-drawn) |
-| trim code (27 C, 1.2 V table) | 109 | 33 | 33 | 211 | |
-| trim_step (<= 1 %) | 0.543 | 0.442 | 0.442 | 0.642 | met |
-| trim_range (>= 0 %) | 24.28 | 9.59 | 9.59 | 7.07 | met |
-| loop_delay (<= 2.5 ns) | 1.413 | 2.165 | 2.029 | 0.941 | met |
-| loop_delay_mismatch (8 samples, tt) | 1.404-1.424 | | | | met |
+| whole_circuit: SNDR of the transistor modulator (>= 38 dB) | 42.39 | 41.55 | 43.43 | 36.94 | missed at ff_cold (pending) |
+| loop_gain: the running loop's A (0.9 to 1.15) | 1.050 | 1.077 | 1.104 | 0.951 | met |
+| power (<= 6 mW, tt) | 2.221 mW | (1.937) | (1.376) | (2.596) | met |
+| f0_trimmed (<= 3 %) | 0.096 | 2.541 | 1.014 | 1.586 | met |
+| f0_trimmed_stretch (<= 1.5 %) | 0.096 | 2.541 | 1.014 | 1.586 | stretch, missed at ss_hot and ff_cold |
+| f0_untrimmed (printed, %) | -3.91 | -21.98 | -19.38 | +19.49 | printed |
+| q_loaded (20 to 60) | 36.47 | 32.09 | 37.44 | 36.32 | met |
+| Q at codes 0 / 128 / 255 (trim; design review V3: 25 to 50) | 42.4 / 32.7 / 34.5 | 34.0 / 27.8 / 29.2 | 42.2 / 29.8 / 30.3 | 48.3 / 35.9 / 38.2 | within 25-50 |
+| trim code (27 C, 1.2 V table) | 110 | 34 | 34 | 212 | |
+| trim_step (<= 1 %) | 0.547 | 0.446 | 0.446 | 0.647 | met |
+| trim_range (>= 0 %) | 24.11 | 10.02 | 10.02 | 6.87 | met |
+| loop_delay (<= 2.5 ns) | 1.414 | 2.165 | 2.029 | 0.942 | met |
+| loop_delay_mismatch (8 samples, tt) | 1.409-1.436 | | | | met |
 | ota_gain (>= 60 dB) | 65.44 | 60.18 | 66.04 | 68.48 | met |
-| ota_dm_step (<= 23 %) | 14.99 | 13.36 | 19.72 | 18.39 | met |
-| ota_cm_step (<= 13 %) | 2.36 | 6.49 | 0.42 | 9.24 | met |
+| ota_dm_step (<= 23 %) | 14.98 | 13.36 | 19.71 | 18.38 | met |
+| ota_cm_step (<= 13 %) | 2.40 | 6.32 | 0.44 | 9.35 | met |
 | ota_startup (+-100 mV) | -10.6 | +23.2 | +4.2 | -34.0 | met |
 | bias_startup, joint_startup (1) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | bandgap_loop, constant_gm_loop (<= 10 % overshoot) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| q_ratio (25 to 100, ideal amplifier, codes 0/128/255) | 43.7 / 35.6 / 34.5 | 44.4 / 34.6 / 33.2 | 42.7 / 32.1 / 30.8 | 43.3 / 36.4 / 35.4 | met |
+| q_ratio (25 to 100, ideal amplifier, codes 0/128/255) | 32.0 / 29.5 / 29.8 | 32.4 / 28.7 / 28.9 | 31.5 / 27.0 / 27.1 | 31.8 / 30.0 / 30.5 | met |
 | comparator_offset_mismatch (<= 8 mV, 8 samples) | 7.376 | | | | met |
 | dac_cell_mismatch (<= 0.3 %, 8 samples) | 0.281 | | | | met |
-| crossed: loop_delay_sf_hot (<= 2.5 ns, 8 samples) | sf_hot 2.095-2.127 | | | | met |
-| crossed: bank_ring_q (<= 10 % spread), bank_im3 (<= -50 dBc) | sf_cold 0.028 %, -49.40 dBc | | | | bank_ring_q met; bank_im3 pending |
-| resonator: resonator_q (5 to 60), resonator_vo_cm | 38.85, 0.589 V | 33.18, 0.620 V | 32.13, 0.616 V | 41.56, 0.566 V | met; DRC, LVS, extraction, planted layout fault: pass |
+| crossed: loop_delay_sf_hot (<= 2.5 ns, 8 samples) | sf_hot 2.109-2.144 | | | | met |
+| crossed: bank_ring_q (<= 10 % spread), bank_im3 (<= -50 dBc) | sf_cold 0.03 %, -49.41 dBc | | | | bank_ring_q met; bank_im3 pending |
+| resonator: resonator_q (5 to 60), resonator_vo_cm | 32.25, 0.589 V | 28.27, 0.620 V | 27.40, 0.616 V | 34.10, 0.566 V | met; DRC, LVS, extraction, planted layout fault: pass |
 | sndr_peak, sndr_peak_mismatch, model_agreement | | | | | not built yet (the model) |
 | ddc_bench, flow_setup, flow_hold, flow_drc | | | | | not built yet (the logic) |
 
-The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS tone at 16.25 MHz
-(coherent bin), the product's code from the 27 C, 1.2 V table on the corner's process; q[6:0]
-stable at every sampling edge (qr_unstable 0); transient 46-50 minutes a corner on one thread (49-52 in run ci-1930261).
-SNDR is over 512 samples of a chaotic loop: a changed setting or start gives another record, and
-the same records of run ci-b070e64 give 38.20 / 39.51 / 42.47 / 39.08 dB with a Hann window
-against the row's coherent 39.48 / 38.88 / 38.16 / 38.24 dB (a scratch script over their
-bitstream.txt; pending, review-V7), so the 0.16 dB left at ss_cold is no margin. The record is 512 periods, not 2048 (the
-long records are `make corners`, not run yet). docs/spectrum_tt.png is still the first cut's (run
-ci-89fc5c4).
+The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS tone at 16.375 MHz
+(the coherent bin nearest 16.25 MHz), the product's code from the 27 C, 1.2 V table on the corner's
+process; q[6:0] stable at every sampling edge (qr_unstable 0); transient 50-53 minutes a corner on
+one thread in run ci-da1e661. The loop as it runs (loop_a and the rest) is in "Loop" below.
+SNDR is over 512 samples of a chaotic second-order loop, and one such record says little: the ideal
+sampled loop with each corner's running figures gives a mean of 40-43 dB with an sd of 1.7-4 dB
+from record to record (64-160 starts, a scratch script, not kept), and ff_cold's 36.94 dB lies in
+its lower tail (pending, whole_circuit, with the attempts). With a Hann window the same records
+give 43.31 / 43.81 / 44.55 / 36.73 dB. The long records are `make corners`, not run on this
+circuit yet. docs/spectrum_tt.png is the tt spectrum of run ci-da1e661 (written by
+benches/typical.py).
 
 Block figures from the block benches (no row of the specification), run while designing with
 `signoff sim signoff/achbpdsm.toml BENCH --corner C` on 2026-12-20 (not part of the CI run): the OTA
@@ -101,54 +100,67 @@ design reviews with its run.
 
 ### CI time
 
-The last clean-clone run, ci-c188ac1 (`bash .ci/run` with an empty HOME on a clean clone of commit
-c188ac1, 2026-12-20, 18:55:37-19:52:28 UTC), took **56 minutes 51 seconds** of wall time on 8 cores:
-exit 0, achbpdsm OPEN, crossed OPEN, resonator PASS, both faults caught, every figure equal to run
-ci-b070e64's, 398 core-minutes counted the same way. (The commits after c188ac1 change comments and
-docs only.) Run ci-b070e64 took 58 minutes of wall time on 8 cores (issue: at most 60). Its bench runs add up to
-398 core-minutes counted from the run folders (the minutes from the first to the last file of each;
-the machine oversubscribed, eight jobs of the main sign-off beside the side runs' two each), plus a
-few that this count misses: the planted fault's copy (a redraw and q_ratio at four corners, under 1
-minute of wall time) and the single-deck runs whose files are all written at their end (read as 0-0.1
-minutes). About 400 core-minutes against the issue's 400: at the limit, not clearly under it
-(pending, ci-time).
+The last clean-clone run, ci-da1e661 (`bash .ci/run` with an empty HOME on a clean clone of commit
+da1e661, 2026-12-20/21, 23:47:17-00:52:34 UTC, under `/usr/bin/time -v`), took **65 minutes 17
+seconds** of wall time on 8 cores: over the issue's 60 (pending, ci-time). Its processes used
+**375 CPU-minutes** (user 22430 s + system 78 s, all of `.ci/run`: installs, tests, layout,
+extraction and every simulation): under the issue's 400. The earlier count from the run folders'
+times (the minutes from the first to the last file of each run, below) gives 454 for this run,
+because the machine was oversubscribed (the main sign-off's eight jobs and the side runs' two each
+on eight cores) and a waiting run's minutes count there too; CPU time is the measure of what a
+machine with fewer cores must do. Run ci-b070e64 (the circuit before this one) took 58 minutes,
+398 minutes by the folder count; its CPU time was not measured.
 
-| configuration | bench | runs | minutes a run | core-minutes |
+| configuration | bench | runs | minutes a run (wall, run ci-da1e661) | minutes by the folder count |
 |---|---|---|---|---|
-| achbpdsm | typical | 4 | 49.5-52.5 (code search ~3, transient 46-50) | 206 |
-| achbpdsm | trim | 4 | 10.1-11.3 | 43 |
-| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | 4.1-5.5 | 54 |
-| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0-1.7 | 39 (single-deck runs undercounted) |
-| achbpdsm | planted fault (a redraw, then q_ratio at four corners) | 4 | under 1 (wall, all four) | not counted |
-| crossed | loopdelay (8 samples at sf_hot) | 8 | 3.8-4.8 | 36 |
-| crossed | bank_large | 1 | 17.6 | 18 |
-| resonator | DRC, LVS, extraction, resonator_drawn (4), fault | | 0.5-1 | ~3 |
+| achbpdsm | typical | 4 | 55-57 (code search ~4, transient 50-53) | 227 |
+| achbpdsm | trim | 4 | up to 15.7 | 57 |
+| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | up to 6.3 | 63 |
+| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0-1.9 | 40 (single-deck runs undercounted) |
+| achbpdsm | planted fault (a redraw, then q_ratio at four corners) | 4 | 64 s (wall, all four) | not counted |
+| crossed | loopdelay (8 samples at sf_hot) | 8 | up to 5.9 | 42 |
+| crossed | bank_large | 1 | 21.5 | 22 |
+| resonator | DRC, LVS, extraction, resonator_drawn (4), fault | | up to 1.6 | ~4 |
 
-Run ci-1930261 (the same benches and figures, with more jobs beside it on the machine) took 63
-minutes and ~460 core-minutes; run ci-ba33f7e (Magic's extraction unmerged) 80 minutes and ~590,
-`typical` ~85 minutes a corner. The merged extraction (-40 % a period, exact), KLU (-10 %) and seeded
-operating points in the code search brought `typical` to ~50. What is left is its transient on one
-thread: ~5.2 s a period over 577 periods with the machine full (run ci-b070e64), ~4.3 s with
-four to six jobs beside it (run ex_klu of the simulation-speed note); no
-integration setting tried kept the record (docs, "Cost of the whole-modulator transient").
+The wall time is typical's: it starts ~6 minutes into the run (installs, tests, layout and
+extraction first), searches its code for ~4 minutes and then runs 577 periods on one thread, at
+5.2-5.5 s a period with the machine full (4.6-4.9 s in the `signoff sim` runs with fewer jobs
+beside it, build/typ4). This circuit's transient is ~6 % slower than the last one's (46-50
+minutes in run ci-b070e64); the cause was not followed. What would bring the wall time
+under 60 without changing the record: fewer jobs beside typical (the side runs on one core each,
+the main run on six), so that its four transients do not share cores; not tried in this session.
+The merged extraction (-40 % a period, exact), KLU (-10 %) and seeded operating points in the code
+search are in (docs, "Cost of the whole-modulator transient").
 
-## Loop: DAC sign and gain
-
-(Figures of the first cut, run ci-89fc5c4, with its Miller OTA and its network; not measured again for
-the current blocks.)
+## Loop: DAC sign, gain, and the loop as it runs
 
 The DAC's outputs cross to the opposite virtual ground (cells/bpdsm.sp: DAC outp to xn, outn to xp).
-With that sign the sampled RZ pulse response closes a negative loop: the transistor run shows the
-band's noise notch at fs/4 (build/typical/spectrum.png); the other sign was not simulated. The unit current is chosen so that A = 2 k_p I_u T g_q / (C_n LSB_d) is about 1
-(architecture and budgets, section 1), with these tt figures: I_u = 6.61 uA (dac_cell bench),
-g_q = 0.89 (resonator_ac: 0.884 at code 128, rising towards lower codes), C_n = 0.920 pF at the trim
-code 115 (from the unit sizes: 20 x 32.5 fF + 115 x 2.35 fF), LSB_d = 100.3 mV (quantizer bench),
-k_p = 0.4873, T = 15.625 ns: A = 0.97. With the loop delay measured at tt
-(DAC pulse start t_r = 0.85 ns, settled 1.43 ns: loopdelay) the phase is
-phi = pi/8 + omega0 t_d + phi_q = 27.4-30.7 degrees, and the equivalent NTF
-(1 + z^-2) / (1 + A sin(phi) z^-1 + (1 - A cos(phi)) z^-2) has its poles at |p| = 0.37-0.41,
-angle +-127 degrees, with a largest out-of-band gain of 9.2-9.5 dB. Full scale is
-7 k_p I_u R_in = 0.789 V differential peak at tt.
+With that sign the sampled RZ pulse response closes a negative loop: every transistor run shows the
+band's noise notch at fs/4; the other sign was not simulated. The loop gain of architecture and
+budgets, section 1, A = 2 k_p I_u T g_q / (C_n LSB_d), aims at 1.0 (0.9-1.15 over corners).
+
+`typical` measures the loop as it runs (design review V7): at each rising edge of clkc it takes the
+tap's differential voltage and the decision, fits the sampled pulse response
+v[n] = -Re(c w[n]) + tone + free response, w[n] = p (w[n-1] + d[n-1]) (dsm/loopfit.py), and reads
+the thresholds that the loop meets from the same samples; loop_a is |c| over the quantizer's step as
+met. In run ci-da1e661 (the same figures as `signoff sim` of the same circuit, build/typ4):
+
+| corner | loop_a | phi (deg) | Q | f0 (MHz) | step met (mV) | ladder step (mV, operating point) |
+|---|---|---|---|---|---|---|
+| tt | 1.050 | 34.2 | 38.6 | 15.976 | 83.5 | 65.4 |
+| ss_hot | 1.077 | 41.9 | 33.9 | 15.554 | 81.8 | 64.5 |
+| ss_cold | 1.104 | 42.1 | 41.6 | 16.135 | 83.7 | 61.9 |
+| ff_cold | 0.951 | 28.1 | 35.6 | 16.220 | 85.2 | 66.5 |
+
+The steps that the loop meets are ~18 mV wider than the ladder's: each comparator that resolves
+kicks the tap (~1 pF behind C_q and R_q) against its own decision, and when v sits at one threshold
+the others have already resolved on both sides of it. With the first ladder (104 mV) the loop met
+131-138 mV and ran at A = 0.59-0.71, which cost ~1.5 dB of in-band noise (design failures; the
+review table, V7); the ladder's step is now 65 mV. Q and f0 as the loop runs agree with the AC
+(trim: Q 36.5 / 32.1 / 37.4 / 36.3 after trim), and f0 moves with temperature as the 27 C table
+leaves it (-2.8 % at ss_hot, +1.4 % at ff_cold). Full scale, 7 k_p I_u R_in, is set by the DAC and
+R_in, not by the ladder; it was computed as 0.789 V differential peak at tt for the first cut (run
+ci-89fc5c4) and not measured again.
 
 ## Commands
 

@@ -153,8 +153,8 @@ where it is listed). Figures come from the block benches named, at the corner na
   passives): the bias cell alone holds vocm at 0.604-0.609 V from 1.08 to 1.32 V; the ladder alone
   pushes +0.81 uA into vcmq at 1.32 V (+0.40 at 1.2 V, -0.08 at 1.08 V), because its NMOS leg runs
   at Vds = vdda - Vsg (0.83 V at 1.32 V) and its sink at 0.52 V; L = 4 um did not remove that. So
-  the whole error is still the ladder's; mending it (leg and sink at one Vds) is open (pending,
-  crossed-joint-startup).
+  the whole error was still the ladder's; mended later with a cascode above the leg and the sink
+  (the ladder's failure note further down).
 - **Offset bench far too slow** (> 14 min for a 200-cycle ramp). Cause: `tran 20p` caps the step
   at 20 ps. Fix: bisection over short single-edge transients, ~1 min a corner.
 
@@ -381,7 +381,8 @@ where it is listed). Figures come from the block benches named, at the corner na
   (more delta where the bank is smallest) gave 50.4 at ff_cold and 28.5 at ss_hot's code 128
   (trim in the worktree h_cpf, not kept); cpf 5 would centre it, with q_ratio 27.0-32.4 (f0_ideal). Not taken
   in this session: whole_circuit was met with 0.16 dB to spare at ss_cold, and any change of the loop
-  gives another chaotic record. Open (pending, resonator-V3-drawn).
+  gives another chaotic record. Taken later with the ladder's change: cpf 5 fF puts Q within 25-50 at
+  codes 0/128/255 at all four corners (run ci-da1e661; review table, V3).
 - **The ramp seed** for a first operating point that fails (dsm/trimsearch.py, ramp_seed): written
   for bank_large at sf_cold, whose table fixture's operating point had failed in run ci-ba33f7e. In
   the later runs that operating point converged by source stepping, so the fallback was not needed
