@@ -155,7 +155,7 @@ met. In run ci-da1e661 (the same figures as `signoff sim` of the same circuit, b
 The steps that the loop meets are ~18 mV wider than the ladder's: each comparator that resolves
 kicks the tap (~1 pF behind C_q and R_q) against its own decision, and when v sits at one threshold
 the others have already resolved on both sides of it. With the first ladder (104 mV) the loop met
-131-138 mV and ran at A = 0.59-0.71, which cost ~1.5 dB of in-band noise (design failures; the
+131-138 mV and ran at A = 0.59-0.71, which cost ~1.7 dB of in-band noise at tt (ideal loop, 64 starts) (design failures; the
 review table, V7); the ladder's step is now 65 mV. Q and f0 as the loop runs are close to the AC's
 (trim: Q 36.5 / 32.1 / 37.4 / 36.3 after trim), and f0 moves with temperature as the 27 C table
 leaves it (-2.8 % at ss_hot, +1.4 % at ff_cold). Full scale, 7 k_p I_u R_in, is set by the DAC and
