@@ -28,20 +28,26 @@
 Xmd   iref iref vss  vss  sg13_lv_nmos w=8u l=4u ng=2
 * The sink (under r0) and the leg (under the PMOS diode) each sit under an
 * NMOS cascode whose gate is vcmq, so both mirror outputs see the same Vds
-* (vcmq - Vgs,casc, ~0.25 V) whatever the supply: without them the leg ran at
+* (vcmq - Vgs,casc: 0.23-0.33 V, leg and sink within 10 mV of each other, in the
+* top cell's operating point at the four corners, run ci-da1e661) whatever the
+* supply: without them the leg ran at
 * vdda - Vsg (0.59-0.83 V) and the sink at ~0.5 V, and the difference
 * (-0.38 .. +0.81 uA over 1.08-1.32 V) flowed into vcmq and lifted the string
 * by up to +54 mV at the crossed fast corners (design failures). With them:
-* -0.22 .. +0.09 uA (scratch operating points of this ladder alone, tt, ss and
-* ff at -40 C and 105 C).
-* bottom sink: r0 = vcmq - 0.098 V leaves the cascode ~0.3 V of Vds
+* -0.22 .. +0.09 uA (scratch operating points of this ladder alone with the
+* 18.3 um segments, tt, ss and ff at -40 C and 105 C; not repeated with 12.2 um).
+* In the top cell with 12.2 um, vcmq sits at 0.642-0.664 V over the four corners
+* (0.669 V at tt before, run ci-c188ac1).
+* Cascodes 8/1 um: W/L 8 keeps their Vgs (0.33-0.41 V, same runs) low enough to leave the
+* mirrors the Vds above; L 1 um for gm*ro.
+* bottom sink: r0 = vcmq - 0.098 V leaves the cascode 0.25-0.32 V of Vds (same runs)
 Xmsk  skc  iref vss  vss  sg13_lv_nmos w=8u l=4u ng=2
 Xmskc r0   vcmq skc  vss  sg13_lv_nmos w=8u l=1u ng=2
 * leg to the PMOS mirror
 Xmlg  lgc  iref vss  vss  sg13_lv_nmos w=8u l=4u ng=2
 Xmlgc pd   vcmq lgc  vss  sg13_lv_nmos w=8u l=1u ng=2
-* PMOS diode and top source: r6 = vcmq + 0.098 V leaves 0.33 V of Vsd at
-* 1.08 V; 16/2 um (L 2 um for output resistance, W/L 8 for Vov near 0.1 V
+* PMOS diode and top source: r6 = vcmq + 0.098 V leaves 0.34 V of Vsd at
+* 1.08 V (ss_hot, ss_cold, same runs); 16/2 um (L 2 um for output resistance, W/L 8 for Vov near 0.1 V
 * at ss -40 C)
 Xmpd  pd   pd   vdda vdda sg13_lv_pmos w=16u l=2u ng=4
 Xmsr  r6   pd   vdda vdda sg13_lv_pmos w=16u l=2u ng=4

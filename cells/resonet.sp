@@ -33,7 +33,8 @@
 *   cpf = 16 fF (returns the code-independent part); 1 % of C_p ~ 0.009 in 1/Q. With the OTA's CM
 *   sense compensated, Q at code 0 sat above 50 at tt, ss_cold and ff_cold (59.5-71.1, run
 *   ci-1930261; 7 fF gave 50.4 at ff_cold in a trial): cpf = 5 fF takes ~11 fF off C_p at every code,
-*   ~0.008 in 1/Q, for Q within 25-50 at codes 0/128/255 (design review V3).
+*   ~0.008 in 1/Q, for Q within 25-50 at codes 0/128/255 (design review V3): 27.8-48.3 over
+*   the codes and the four corners (trim, run ci-da1e661).
 * No wire-load estimates here: the resonator is drawn (layout/resonator.py), and the modulator's
 *   benches simulate its extracted netlist, wiring included.
 .subckt resonet inp inn xp xn outp outn yp yn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss

@@ -86,7 +86,7 @@ SNDR is over 512 samples of a chaotic second-order loop, and one such record say
 sampled loop with each corner's running figures gives a mean of 40-43 dB with an sd of 1.7-4 dB
 from record to record (64-160 starts, a scratch script, not kept), and ff_cold's 36.94 dB lies in
 its lower tail (pending, whole_circuit, with the attempts). With a Hann window the same records
-give 43.31 / 43.81 / 44.55 / 36.73 dB. The long records are `make corners`, not run on this
+give 43.31 / 43.81 / 44.55 / 36.73 dB (a scratch script over their bitstream.txt, not kept). The long records are `make corners`, not run on this
 circuit yet. docs/spectrum_tt.png is the tt spectrum of run ci-da1e661 (written by
 benches/typical.py).
 
@@ -152,10 +152,10 @@ met. In run ci-da1e661 (the same figures as `signoff sim` of the same circuit, b
 | ss_cold | 1.104 | 42.1 | 41.6 | 16.135 | 83.7 | 61.9 |
 | ff_cold | 0.951 | 28.1 | 35.6 | 16.220 | 85.2 | 66.5 |
 
-The steps that the loop meets are ~18 mV wider than the ladder's: each comparator that resolves
+The steps that the loop meets are 17-22 mV wider than the ladder's: each comparator that resolves
 kicks the tap (~1 pF behind C_q and R_q) against its own decision, and when v sits at one threshold
 the others have already resolved on both sides of it. With the first ladder (104 mV) the loop met
-131-138 mV and ran at A = 0.59-0.71, which cost ~1.7 dB of in-band noise at tt (ideal loop, 64 starts) (design failures; the
+131-138 mV and ran at A = 0.59-0.71, which cost ~1.7 dB of in-band noise at tt (ideal loop, 64 starts; a scratch script, not kept) (design failures; the
 review table, V7); the ladder's step is now 65 mV. Q and f0 as the loop runs are close to the AC's
 (trim: Q 36.5 / 32.1 / 37.4 / 36.3 after trim), and f0 moves with temperature as the 27 C table
 leaves it (-2.8 % at ss_hot, +1.4 % at ff_cold). Full scale, 7 k_p I_u R_in, is set by the DAC and
