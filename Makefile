@@ -14,20 +14,26 @@ setup:
 
 # The tests of the measurement code, the drawn resonator's GDS (make layout: built here, never
 # committed), then the whole sign-off: the locked corners (signoff/achbpdsm.toml, all cores) and,
-# beside it on two cores each, the rows kept from the crossed corners (signoff/crossed.toml) and the
-# drawn resonator alone (signoff/resonator.toml: DRC, LVS, extraction and its row); every bench of the
-# first two simulates the extracted resonator. Then the open items. Each run's last line is its
-# verdict; make test fails when any run fails.
-SIDE := signoff/crossed.toml $(wildcard signoff/resonator.toml)
+# beside it, the rows kept from the crossed corners (signoff/crossed.toml) and the drawn resonator
+# alone (signoff/resonator.toml: DRC, LVS, extraction and its row); every bench of the first two
+# simulates the extracted resonator. Then the open items. Each run's last line is its verdict;
+# make test fails when any run fails.
+# The crossed corners' run goes at lower priority (nice 10) on three cores: the wall time is the main
+# run's four `typical` transients (one thread each, ~45 minutes), and at equal priority the side
+# runs' jobs took a share of their cores (12 jobs on 8 cores: 5.2-5.5 s a period in run
+# ci-da1e661, against 4.6-4.9 in a signoff sim of the same circuit with fewer jobs beside it). At
+# nice 10 it takes what the main run leaves, four cores once the main run's short benches are done
+# (its benches' time-outs allow for the wait: signoff/benches.toml). The drawn resonator's run is
+# short (DRC, LVS, extraction and one row: ~4 minutes) and runs at equal priority on two cores.
 test: setup layout
 	$(PY) -m pytest -q tests
 	signoff lock
-	@mkdir -p build; rc=0; pids=""; \
-	for c in $(SIDE); do n=$$(basename $$c .toml); \
-	  signoff run $$c -j 2 --out build/signoff/$$n > build/$$n.signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	@mkdir -p build; rc=0; \
+	nice -n 10 signoff run signoff/crossed.toml -j 3 --out build/signoff/crossed > build/crossed.signoff.log 2>&1 & p1=$$!; \
+	signoff run signoff/resonator.toml -j 2 --out build/signoff/resonator > build/resonator.signoff.log 2>&1 & p2=$$!; \
 	signoff run $(CONFIG) || rc=1; \
-	for p in $$pids; do wait $$p || rc=1; done; \
-	for c in $(SIDE); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/$$n.signoff.log; done; \
+	wait $$p1 || rc=1; wait $$p2 || rc=1; \
+	for n in crossed resonator; do echo "== signoff run signoff/$$n.toml"; cat build/$$n.signoff.log; done; \
 	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; \
 	exit $$rc
 
