@@ -17,18 +17,19 @@ response's gain over the quantizer's step as the loop meets it), loop_phi_deg, l
 loop_step_mv, loop_thresholds_mv and the fit's residual, from the tap's voltage at each clkc edge
 (saved beside q[6:0]; .save chooses what is written, not what is solved).
 
-Record: 32 settling + 512 recorded periods in sign-off (all four corners in CI, one core each),
+Record: 64 settling + 512 recorded periods in sign-off (all four corners in CI, one core each),
 2048 with `--periods 2048` (make corners, outside CI). Reason (design review R9; docs, "Cost of the
 whole-modulator transient"): the top cell is ~650 PSP instances through OSDI (the drawn resonator's
 fingers merged, make layout); a period takes ~134 accepted and ~29 rejected time points at ~4
-iterations, ~5 s a period on one thread beside the other benches: 577 periods took 50-53 minutes (run
-ci-da1e661), 2112 periods about 3 hours. 512 is the least record the issue allows. 32 settling
-periods (0.5 us) are ample: the loop's NTF poles are at |p| ~ 0.4 (a transient falls by 1e-3 in 8
-samples), the circuit starts from its operating point (bias and references at DC), and the
-quantizer tap's R_q C_q is 10 ns. Until commit 44da0a7 the bench settled for 64 periods; 32 saves
-~2.5 minutes of the CI's wall time, which is this transient's. The loop is chaotic, so the shorter
-start gives another record of the same loop, and its SNDR is another draw: one 512-sample record's
-SNDR has an sd of ~2 dB (docs, "Whole-circuit SNDR of one record").
+iterations, ~4.5-5.5 s a period on one thread beside the other benches: 577 periods took 50-53
+minutes in run ci-da1e661, 2112 periods about 3 hours. 512 is the least record the issue allows.
+64 settling periods (1 us) are ample: the loop's NTF poles are at |p| ~ 0.4 (a transient falls by
+1e-3 in 8 samples), the circuit starts from its operating point (bias and references at DC), and
+the quantizer tap's R_q C_q is 10 ns. Fewer would do and save ~2.5 minutes for 32, but the settling
+length chooses which 512-sample window of the transient is judged: the transient is the same
+whatever its length (the bitstreams agree sample for sample), and at ff_cold windows starting at
+periods 24, 32, 40, 48, 56 and 64 gave 38.69 / 38.43 / 36.16 / 38.17 / 38.17 / 36.94 dB (docs,
+"Whole-circuit SNDR of one record"). The window stays where it was before that was known.
 Operating point: from scratch it fails at ss_cold (and falls back to a transient operating point at
 tt), so the transient starts from the open-loop core's operating point at this code, given as
 .nodeset (found at 27 C, 1.2 V and carried to the corner, as the trim bench does).
@@ -47,7 +48,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dsm import loopfit, runner, spectrum, trimsearch  # noqa: E402
 
 T = 1 / 64e6
-SETTLE = 32              # settling periods before the record (see the docstring)
+SETTLE = 64              # settling periods before the record (see the docstring)
 PERIODS = 512             # sign-off's record (see the docstring); `--periods 2048` for make corners
 TONE_DBFS = -6.0
 FULL_SCALE_V = 0.8      # differential peak

@@ -50,8 +50,8 @@ simulations are deterministic). "pending" means listed in `signoff/pending` with
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|
-| whole_circuit: SNDR of the transistor modulator (>= 38 dB; build/typ32, see below) | 40.78 | 42.33 | 43.04 | 38.43 | met (one record: a draw, see below) |
-| loop_gain: the running loop's A (0.9 to 1.15; build/typ32) | 1.050 | 1.078 | 1.105 | 0.951 | met |
+| whole_circuit: SNDR of the transistor modulator (>= 38 dB) | 42.39 | 41.55 | 43.43 | 36.94 | missed at ff_cold (pending; see below) |
+| loop_gain: the running loop's A (0.9 to 1.15) | 1.050 | 1.077 | 1.104 | 0.951 | met |
 | power (<= 6 mW, tt) | 2.221 mW | (1.937) | (1.376) | (2.596) | met |
 | f0_trimmed (<= 3 %) | 0.096 | 2.541 | 1.014 | 1.586 | met |
 | f0_trimmed_stretch (<= 1.5 %) | 0.096 | 2.541 | 1.014 | 1.586 | stretch, missed at ss_hot and ff_cold |
@@ -78,23 +78,20 @@ simulations are deterministic). "pending" means listed in `signoff/pending` with
 | sndr_peak, sndr_peak_mismatch, model_agreement | | | | | not built yet (the model) |
 | ddc_bench, flow_setup, flow_hold, flow_drc | | | | | not built yet (the logic) |
 
-The transistor runs (`typical`): 32 settling + 512 recorded periods (64 + 512 until commit
-699c23b), a -6 dBFS tone at 16.375 MHz (the coherent bin nearest 16.25 MHz), the product's code from
-the 27 C, 1.2 V table on the corner's process; q[6:0] stable at every sampling edge (qr_unstable 0).
-Run build/typ32 is `signoff sim signoff/achbpdsm.toml typical -j 4` on a clean clone of commit
-699c23b, 2026-12-21 (not kept): transient 40-42 minutes, whole bench 43-45, a corner on one thread
-beside seven other simulations. The loop as it runs (loop_a and the rest) is in "Loop" below.
+The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS tone at 16.375 MHz
+(the coherent bin nearest 16.25 MHz), the product's code from the 27 C, 1.2 V table on the corner's
+process; q[6:0] stable at every sampling edge (qr_unstable 0); transient 50-53 minutes a corner on
+one thread in run ci-da1e661. The loop as it runs (loop_a and the rest) is in "Loop" below.
 
 SNDR is over 512 samples of a chaotic second-order loop, and one such record is a draw of the loop
 (docs, "Whole-circuit SNDR of one record"; dsm/idealloop.py): the ideal sampled loop with each
-corner's running figures gives a mean of 40.0-42.3 dB with an sd of 1.8-3.0 dB from record to
-record, and puts 4-20 % of its records under 38 dB. The same circuit with 64 settling periods (run
-ci-da1e661) gave 42.39 / 41.55 / 43.43 / 36.94 dB, missing at ff_cold with a record at its ideal
-loop's 5th percentile; with 32 (a change made for CI time) it gives the figures above, all met,
-each between the 19th and 81st percentile. The row is met by this draw; that it can miss on a
-circuit that runs as its ideal loop is listed in signoff/pending (whole-circuit-record). The long
-records (2048 samples) are `make corners`. docs/spectrum_tt.png is the tt spectrum of run
-ci-da1e661 (written by benches/typical.py).
+corner's running figures gives a mean of 40.1-42.0 dB with an sd of 1.8-3.0 dB from record to
+record, and puts 4-17 % of its records under 38 dB. tt, ss_hot and ss_cold lie at its 51st-66th
+percentile; ff_cold's 36.94 dB at its 5th. Other 512-sample windows of the same ff_cold transient
+(starting at periods 24-56 in place of 64, scratch runs of 2026-12-21) give 36.16-38.69 dB, three
+of six under 38: the miss stands (pending, whole_circuit), and the long records of `make corners`
+are what decide whether ff_cold is worse than its ideal loop. docs/spectrum_tt.png is the tt
+spectrum of run ci-da1e661 (written by benches/typical.py).
 
 Block figures from the block benches (no row of the specification), run while designing with
 `signoff sim signoff/achbpdsm.toml BENCH --corner C` on 2026-12-20 (not part of the CI run): the OTA
@@ -149,15 +146,14 @@ budgets, section 1, A = 2 k_p I_u T g_q / (C_n LSB_d), aims at 1.0 (0.9-1.15 ove
 tap's differential voltage and the decision, fits the sampled pulse response
 v[n] = -Re(c w[n]) + tone + free response, w[n] = p (w[n-1] + d[n-1]) (dsm/loopfit.py), and reads
 the thresholds that the loop meets from the same samples; loop_a is |c| over the quantizer's step as
-met. In build/typ32 (ladder step from run ci-da1e661's operating points; run ci-da1e661's record
-gave the same figures within 0.001 in loop_a, 0.2 deg, 0.6 in Q and 2 kHz):
+met. In run ci-da1e661 (the same figures as `signoff sim` of the same circuit, build/typ4):
 
 | corner | loop_a | phi (deg) | Q | f0 (MHz) | step met (mV) | ladder step (mV, operating point) |
 |---|---|---|---|---|---|---|
-| tt | 1.050 | 34.2 | 38.0 | 15.976 | 83.5 | 65.4 |
-| ss_hot | 1.078 | 41.9 | 33.6 | 15.553 | 81.8 | 64.5 |
-| ss_cold | 1.105 | 41.9 | 42.2 | 16.133 | 83.6 | 61.9 |
-| ff_cold | 0.951 | 28.1 | 35.6 | 16.222 | 85.2 | 66.5 |
+| tt | 1.050 | 34.2 | 38.6 | 15.976 | 83.5 | 65.4 |
+| ss_hot | 1.077 | 41.9 | 33.9 | 15.554 | 81.8 | 64.5 |
+| ss_cold | 1.104 | 42.1 | 41.6 | 16.135 | 83.7 | 61.9 |
+| ff_cold | 0.951 | 28.1 | 35.6 | 16.220 | 85.2 | 66.5 |
 
 The steps that the loop meets are 17-22 mV wider than the ladder's: each comparator that resolves
 kicks the tap (~1 pF behind C_q and R_q) against its own decision, and when v sits at one threshold

@@ -417,21 +417,23 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **whole_circuit missed at ff_cold with the 65 mV ladder: 36.94 dB** (typical, signoff sim of
   2026-12-20, build/typ4, not kept; tt 42.39, ss_hot 41.55, ss_cold 43.43). With the 54 mV ladder the
   same corners gave 45.68 / 38.38 / 44.08 / 44.87, with the 104 mV one 39.48 / 38.88 / 38.16 /
-  38.24. Cause: one 512-sample record of a second-order loop is a draw. The ideal sampled loop with
-  ff_cold's running figures (A 0.95, phi 28.1 deg, Q 35.6, f0 16.22 MHz) has a mean of 40.05 dB, an
-  sd of 1.79 dB, and 17 % of its records under 38 dB; the transistor record lay at its 5th
-  percentile, and the records of the other corners at the 51st to 66th (dsm/idealloop.py over run
-  ci-da1e661, 96 starts; docs, "Whole-circuit SNDR of one record"). The 65 mV ladder was kept
-  because it puts the loop gain inside the architecture's budget at every corner. Not fixed, since
-  nothing in the circuit was found at fault: with 32 settling periods (a change made for CI time,
-  commit 699c23b) the same circuit gives another record at each corner, 40.78 / 42.33 / 43.04 /
-  38.43 dB (build/typ32), all met. That the row can miss on a correct circuit is listed in
-  signoff/pending (whole-circuit-record).
+  38.24. Cause, as far as it was followed: one 512-sample record of a second-order loop is a draw.
+  The ideal sampled loop with ff_cold's running figures (A 0.95, phi 28.1 deg, Q 35.6, f0 16.22 MHz)
+  has a mean of 40.05 dB, an sd of 1.79 dB, and 17 % of its records under 38 dB; the transistor
+  record lay at its 5th percentile, and the records of the other corners at the 51st to 66th
+  (dsm/idealloop.py over run ci-da1e661, 96 starts; docs, "Whole-circuit SNDR of one record"). Other
+  windows of the same transient (settling 24-56 periods in place of 64: the bitstreams agree sample
+  for sample) give 36.16-38.69 dB at ff_cold, three of six under 38, all under the ideal loop's
+  26th percentile: a hint, not a proof, that ff_cold does worse than its ideal loop. The 65 mV
+  ladder was kept because it puts the loop gain inside the architecture's budget at every corner.
+  A first cut of the CI-time repair took 32 settling periods, whose window meets 38 dB at all four
+  corners (40.78 / 42.33 / 43.04 / 38.43, build/typ32); once the other windows showed that the
+  verdict turns on the window, the bench went back to 64. Not fixed; pending.
 - **CI took 65 minutes against 60** (run ci-da1e661; 63 and 58 in runs ci-1930261 and ci-b070e64).
   Cause: the wall time is typical's four transients, and they ran on shared cores. The locked rows
   come first in the sign-off's queue, so typical waits ~6 minutes for loopdelay's four corners to
   end; then the side runs' four jobs ran beside the main run's eight on eight cores, and a period
-  took 5.2-5.5 s against 4.6-4.9 with fewer jobs beside it. Fix (commit 699c23b): the crossed
-  corners' run at nice 10 on three cores, with bank_large (one ~20-minute job) first in its file so
-  that it does not end last, and their time-outs raised for the wait; and 32 settling periods
-  in place of 64 (~2.5 minutes). Result: the CI run of that commit, in the README's "CI time".
+  took 5.2-5.5 s against 4.6-4.9 with fewer jobs beside it. Fix: the crossed corners' run at nice
+  10 on three cores, with bank_large (one ~20-minute job) first in its file so that it does not end
+  last, and their time-outs raised for the wait (alone beside four other transients it took 15.7
+  minutes). Result: the README's "CI time".

@@ -29,7 +29,7 @@ signoff/pending.
 | V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold, its table code 214 (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | switches moved to the virtual grounds (R3). On the drawn resonator with the compensated CM sense (signoff sim signoff/crossed.toml bank_large --corner sf_cold, 2026-12-20, and run ci-1930261): ring-down Q 35.97 at 0.21 V and 35.96 at 0.02 V a side (0.03 %, met); IM3 of Y' -49.40 dBc with 0.248 V a side at V_o (bound -50 dBc, missed) against -90.4 dBc for the same network and switches around an ideal amplifier: the products are the OTA's (pending bank_im3). Earlier figures of this bench on the schematic: -43.98 dBc (this table's earlier entry) and -48.66 dBc (the pending list's earlier entry, folded-cascode OTA). Plot: docs/bank_large_sf_cold.png (written by benches/bank_large.py). |
 | V5 | CM loop marginal; benches on an ideal bias | `ota_ac`, `ota_loop`, `ota_startup` now on the bias cell (ibias = iota, vocm and the input CM from it) at every corner (OTA helper's runs and `signoff sim ... --out build/short4`, 2026-12-20); CMFB rebuilt (docs/ota.md) | OTA bias current 10.0 (tt), 10.45 (ss_hot), 7.05 (ss_cold), 9.78 uA (ff_cold); swing per side 570 / 410 / 446 / 589 mV; V_o CM error -10.6 / +23.3 / +4.2 / -34.0 mV. On the drawn resonator the CM step overshot 27.1 % (tt) and 36.0 % (ff_cold) (run ci-ba33f7e): the drawn cms net put a pole at ~180 MHz in the CM loop. Fix: C_f = 150 fF across each sense resistor and R_z 870 -> 1.1 k for the DM loop that C_f loads: CM step 2.4 / 6.5 / 0.4 / 9.2 %, DM step 15.0 / 13.4 / 19.7 / 18.4 % (run ci-1930261; met). Crossed sf_hot: CM step 22.9 % (pending, review-ota-cm-crossed). Open and not understood: the output CM moves ~1.65x a vocm step (docs/ota.md). |
 | V6 | stability and start-up not all shown | rows at every corner: `ota_dm_step` and `ota_cm_step` (ota_loop), `bandgap_loop` and `constant_gm_loop` (bias_loop: a 50 nA step pulled out of the loop's output node by its hierarchical name), `joint_startup` (top cell from one supply ramp, clock held low), `ota_startup` kept; `signoff sim ... --out build/short4` on 2026-12-20 | DM step overshoot 15.0 / 13.4 / 19.7 / 18.4 % and CM step 2.4 / 6.5 / 0.4 / 9.2 % (tt, ss_hot, ss_cold, ff_cold; <= 23 % and <= 13 %); bandgap and constant-gm loops: no overshoot at any locked or crossed corner; ota_startup -10.6 / +23.2 / +4.2 / -34.0 mV; joint_startup met at all four (run ci-1930261). joint_startup at ff_cold was missed in run ci-ba33f7e (vcmq +52 mV against the bench's 50 mV window): part of it (~6 mV) the ladder's NMOS mirror (L 2 -> 4 um); vcmq now +46 mV (4 mV to spare). The rest is the ladder too (scratch operating points: the bias cell alone holds vocm within 1.3 % from 1.08 to 1.32 V, the ladder alone pushes 0.81 uA into vcmq at 1.32 V: its NMOS leg and sink run at different Vds); not mended (pending, crossed-joint-startup). |
-| V7 | the running loop has less Q and gain than its AC figures | the loop fitted as it runs: at each clkc edge the tap's voltage against the past decisions, v[n] = -Re(c w[n]) + tone + free response, w[n] = p (w[n-1] + d[n-1]) (dsm/loopfit.py, its tests on the ideal sampled loop), and the thresholds the loop meets, read from the same samples; first on scratch transients of 384 periods (tt, ss_cold, ff_cold, commit aeedb34, not kept), now printed by `typical` at every corner (loop_a, loop_phi_deg, loop_q, loop_f0_mhz, loop_step_mv) with the row loop_gain; an ideal sampled loop (architecture section 1) with the fitted figures, 64-160 starts of the same 512-sample record, to compare (scratch script, not kept) | Q is not lost while running: 46.9 / 56.9 / 40.7 against the AC's 45.1 / 49.0 / 44.4 (tt / ss_cold / ff_cold), f0 within 0.2-1.4 % of the table's, fit residual 0.3-1.6 % of v. The gain was: the resonator, tap and DAC give 0.88 / 0.94 / 0.81 per half ladder step, but the comparators' kickback on the tap (each resolving comparator kicks it against its decision, ~14 mV; when v sits at one threshold the others have resolved on both sides) widened the quantizer's steps from the ladder's 104 mV to 131-138 mV, so the loop gain was 0.67 / 0.71 / 0.59. The ideal loop with those figures leaves -43.0 dBFS of in-band noise at tt (sd 2.2 dB), as the transistor record did (-42.5); at A = 0.97, -44.7. Fixed at the ladder: its step to 65 mV (54 mV overshot to 1.14-1.32). With it (`signoff sim ... typical --corner tt,ss_hot,ss_cold,ff_cold`, build/typ4, 2026-12-20; the CI run prints the same): loop_a 1.050 / 1.077 / 1.104 / 0.951 (tt / ss_hot / ss_cold / ff_cold), steps 83.5 / 81.8 / 83.7 / 85.2 mV, phi 34.2 / 41.9 / 42.1 / 28.1 deg, Q 38.6 / 33.9 / 41.6 / 35.6, f0 15.976 / 15.554 / 16.135 / 16.220 MHz; SNDR 42.39 / 41.55 / 43.43 / 36.94 dB; in-band noise -45.5 / -44.2 / -46.6 / -40.2 dBFS against the ideal loop's -44.4 / -43.0 / -43.7 / -42.9 (sd 1.7-2.5 dB). What is left, with its figure: the f0 of the running loop (-2.8 % at ss_hot, +1.4 % at ff_cold: the 27 C table against temperature and the OTA's GBW pull, stretch-f0-trimmed) and the spread of one 512-sample record: the ideal loop with each corner's running figures (dsm/idealloop.py, 96 starts; docs, "Whole-circuit SNDR of one record") has an SNDR sd of 1.8-3.0 dB and puts 4-20 % of its records under 38 dB; ff_cold's 36.94 lay at its 5th percentile. With 32 settling periods (commit 699c23b, for CI time) the same circuit gave 40.78 / 42.33 / 43.04 / 38.43 dB (build/typ32), all met, at the 19th-81st percentiles; that the row can miss on a circuit that runs as its ideal loop is pending (whole-circuit-record). The kick itself was not reduced (a larger C_q loads V_o; cascodes above the pairs slow the comparator, already over its decision budget at ss_cold). The model (V11) can take A, phi, Q and f0 from these prints. |
+| V7 | the running loop has less Q and gain than its AC figures | the loop fitted as it runs: at each clkc edge the tap's voltage against the past decisions, v[n] = -Re(c w[n]) + tone + free response, w[n] = p (w[n-1] + d[n-1]) (dsm/loopfit.py, its tests on the ideal sampled loop), and the thresholds the loop meets, read from the same samples; first on scratch transients of 384 periods (tt, ss_cold, ff_cold, commit aeedb34, not kept), now printed by `typical` at every corner (loop_a, loop_phi_deg, loop_q, loop_f0_mhz, loop_step_mv) with the row loop_gain; an ideal sampled loop (architecture section 1) with the fitted figures, 64-160 starts of the same 512-sample record, to compare (scratch script, not kept) | Q is not lost while running: 46.9 / 56.9 / 40.7 against the AC's 45.1 / 49.0 / 44.4 (tt / ss_cold / ff_cold), f0 within 0.2-1.4 % of the table's, fit residual 0.3-1.6 % of v. The gain was: the resonator, tap and DAC give 0.88 / 0.94 / 0.81 per half ladder step, but the comparators' kickback on the tap (each resolving comparator kicks it against its decision, ~14 mV; when v sits at one threshold the others have resolved on both sides) widened the quantizer's steps from the ladder's 104 mV to 131-138 mV, so the loop gain was 0.67 / 0.71 / 0.59. The ideal loop with those figures leaves -43.0 dBFS of in-band noise at tt (sd 2.2 dB), as the transistor record did (-42.5); at A = 0.97, -44.7. Fixed at the ladder: its step to 65 mV (54 mV overshot to 1.14-1.32). With it (`signoff sim ... typical --corner tt,ss_hot,ss_cold,ff_cold`, build/typ4, 2026-12-20; the CI run prints the same): loop_a 1.050 / 1.077 / 1.104 / 0.951 (tt / ss_hot / ss_cold / ff_cold), steps 83.5 / 81.8 / 83.7 / 85.2 mV, phi 34.2 / 41.9 / 42.1 / 28.1 deg, Q 38.6 / 33.9 / 41.6 / 35.6, f0 15.976 / 15.554 / 16.135 / 16.220 MHz; SNDR 42.39 / 41.55 / 43.43 / 36.94 dB; in-band noise -45.5 / -44.2 / -46.6 / -40.2 dBFS against the ideal loop's -44.4 / -43.0 / -43.7 / -42.9 (sd 1.7-2.5 dB). What is left, with its figure: the f0 of the running loop (-2.8 % at ss_hot, +1.4 % at ff_cold: the 27 C table against temperature and the OTA's GBW pull, stretch-f0-trimmed) and the spread of one 512-sample record: the ideal loop with each corner's running figures (dsm/idealloop.py, 96 starts; docs, "Whole-circuit SNDR of one record") has an SNDR sd of 1.8-3.0 dB and puts 4-17 % of its records under 38 dB; ff_cold's 36.94 lay at its 5th percentile, and other windows of the same transient (starting at periods 24-56) at 36.16-38.69 dB, all under its 26th (pending, whole_circuit; the long records of make corners decide). The kick itself was not reduced (a larger C_q loads V_o; cascodes above the pairs slow the comparator, already over its decision budget at ss_cold). The model (V11) can take A, phi, Q and f0 from these prints. |
 | V8 | the whole-circuit run used a code the product never gets | `typical` takes the product's code: the table's entry at 27 C and 1.2 V on the corner's process (dsm/trimsearch.product_code: the trim table's coarse step, then its fine step at the 25 codes around the coarse pick, same windows), then runs at the corner; it prints the code and its 27 C f0 | in place; in run ci-1930261 the codes 109 / 33 / 33 / 211 (27 C f0 16.00-16.02 MHz) and SNDR 39.48 / 38.88 / 38.16 / 38.24 dB (README, "Results") |
 | V9 | loop delay at slow transistors with fast passives, hot | `loopdelay` at the crossed corner sf_hot (`signoff sim signoff/crossed.toml loopdelay --corner sf_hot --samples 0`), kept as the row loop_delay_sf_hot with 8 mismatch samples in signoff/crossed.toml | held: 2.525 ns there (row 2.5 ns). Cause: the weak cascode-bias diode left the cascodes 0.15 V of Vds (design failures). Fix: cascode bias = cascode replica on an rppd R_x, sinks' drains at ~0.25 V at every corner: sf_hot 2.115, ss_hot 2.165 (was 2.332), ss_cold 2.028 (was 1.938), ff_cold 0.941, tt 1.414 ns |
 | V10 | the logic's load on q[6:0] in no deck | the logic's copy of each retimed bit has its own inverter from the flip-flop's qb (cells/dac.sp); 50 fF cparasitic on q6..q0 in the top cell and in `loopdelay`; `loopdelay` prints clke_qd_skew_ns (gating clock after the bit the cell takes, smallest of four edges) | clke after qd by 0.096 (tt), 0.154 (ss_hot), 0.147 (ss_cold), 0.063 ns (ff_cold), 0.148 ns (sf_hot); all positive |

@@ -2,7 +2,8 @@
 
 The `typical` bench judges the row whole_circuit (at least 38 dB at every corner) on one record of
 512 samples: 16 in-band bins of a chaotic second-order loop. How far one such record can fall from
-the loop's own mean is read here against the ideal loop with the same running figures.
+the loop's own mean is read here against the ideal loop with the same running figures, and against
+other windows of the same transient.
 
 ## Method
 
@@ -17,15 +18,9 @@ under the transistor record.
 The loop fit explains the tap's voltage to 0.3-1.6 % rms (loop_fit_resid_pct), so an ideal loop
 with these four figures is the transistor loop less what the fit leaves out.
 
-## Two draws of the same circuit
+## Run ci-da1e661 (commit da1e661; the circuit of commit 44da0a7 and later)
 
-The circuit of commits da1e661 to 699c23b, two records at each corner: run ci-da1e661 (64 settling
-periods, as the bench was then) and `signoff sim signoff/achbpdsm.toml typical -j 4 --out
-build/typ32` on a clean clone of commit 699c23b, 2026-12-21 (32 settling periods; not kept). The
-bench, circuit, code and tone are the same; only the start of the record differs. `python3 -m
-dsm.idealloop` over each run's `spec/typical` folders, 2026-12-21.
-
-Run ci-da1e661:
+`python3 -m dsm.idealloop` over that run's `spec/typical` folders, 2026-12-21:
 
 | corner | A | phi (deg) | Q | f0 (MHz) | tone (dBFS) | transistor (dB) | ideal mean (dB) | ideal sd (dB) | ideal under 38 dB | ideal under the transistor's |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -34,32 +29,41 @@ Run ci-da1e661:
 | ss_cold | 1.104 | 42.1 | 41.6 | 16.135 | -6.13 | 43.43 | 41.63 | 3.00 | 14 % | 66 % |
 | ff_cold | 0.951 | 28.1 | 35.6 | 16.220 | -6.29 | 36.94 | 40.05 | 1.79 | 17 % | 5 % |
 
-build/typ32:
+## Other windows of the same transient
 
-| corner | A | phi (deg) | Q | f0 (MHz) | tone (dBFS) | transistor (dB) | ideal mean (dB) | ideal sd (dB) | ideal under 38 dB | ideal under the transistor's |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.050 | 34.2 | 38.0 | 15.976 | -6.11 | 40.78 | 42.26 | 2.12 | 6 % | 19 % |
-| ss_hot | 1.078 | 41.9 | 33.6 | 15.553 | -5.64 | 42.33 | 40.51 | 1.87 | 11 % | 81 % |
-| ss_cold | 1.105 | 41.9 | 42.2 | 16.133 | -6.13 | 43.04 | 41.68 | 2.95 | 20 % | 54 % |
-| ff_cold | 0.951 | 28.1 | 35.6 | 16.222 | -6.28 | 38.43 | 39.99 | 1.83 | 15 % | 19 % |
+The settling length only chooses where the 512-sample window starts: the transient is the same
+whatever its length. Runs of `typical` with the settling length changed in a scratch copy of the
+bench (`signoff sim signoff/achbpdsm.toml typical`, clean clones of commit 699c23b with SETTLE
+edited, 2026-12-21: build/typ32 at four corners, build/draw at ff_cold for 24, 40, 48 and 56; not
+kept) give bitstreams that agree sample for sample with run ci-da1e661's over their overlap. At
+ff_cold:
 
-Reading:
-- The running figures are the same in both draws (A, phi within 0.2 deg, Q within 0.6, f0 within
-  2 kHz): the loop is the same; the records differ.
-- Each transistor record lies inside the ideal loop's spread, between its 5th and 81st
-  percentile. Nothing here points to a fault of the circuit beyond the four figures. ff_cold's
-  36.94 dB in run ci-da1e661 was a low draw of its loop (5th percentile); the next draw gave 38.43
-  (19th).
-- The ideal loop itself puts 4-20 % of its records under 38 dB at each corner. If the corners drew
-  independently, all four would meet 38 dB in 55-65 % of runs (0.96 x 0.94 x 0.86 x 0.83 with run
-  ci-da1e661's figures, 0.94 x 0.89 x 0.80 x 0.85 with build/typ32's). Every change to the circuit or the bench gives another draw, and
-  a run that misses 38 dB at one corner by a dB or two says little about the circuit on its own.
+| window starts at period | 24 | 32 | 40 | 48 | 56 | 64 (the bench) |
+|---|---|---|---|---|---|---|
+| SNDR (dB) | 38.69 | 38.43 | 36.16 | 38.17 | 38.17 | 36.94 |
+
+At 32, the other corners gave 40.78 (tt), 42.33 (ss_hot) and 43.04 dB (ss_cold), with the same
+running figures (A within 0.001, phi within 0.2 deg, Q within 0.6, f0 within 2 kHz).
+
+## Reading
+
+- Each transistor record of run ci-da1e661 lies inside its ideal loop's spread: at the 51st, 65th
+  and 66th percentile at tt, ss_hot and ss_cold, and at the 5th at ff_cold.
+- The ideal loop itself puts 4-17 % of its records under 38 dB at each corner; if the corners drew
+  independently, all four would meet 38 dB in about 64 % of runs (0.96 x 0.94 x 0.86 x 0.83). A
+  run that misses 38 dB at one corner by a dB or two says little about the circuit on its own.
+- At ff_cold the windows of this one transient all lie between 36.16 and 38.69 dB, three of six
+  under 38, against its ideal loop's mean of 40.05. The windows overlap (they share at least 472
+  samples), so together they are about one draw, between the ideal loop's 0th and 26th percentile
+  (36.16 dB lies under all 96 of its records): a hint that the circuit does worse than its ideal
+  loop at ff_cold, not yet a proof, and not a pass either. The
+  window that the bench judges stays where it was set before this was known (64 periods).
 - The mean, 40-42 dB at about -6 dBFS, is the loop's: a second-order bandpass loop with a 3-bit
   quantizer and OSR 16. Within the budgets (A 0.9-1.15, the phase and Q of the corners) it moves by
   about 1 dB (scratch runs of the same loop over A, phi, Q and f0, 2026-12-21, not kept). A
   random dither at the quantizer's input was tried in the same scratch loop: +-1/8 of a step
   lowered the mean by 0.7-1.9 dB and +-1/4 by 2.1-3.7 dB, with no narrower spread, so it was not
   built.
-- What would make the row decide on the circuit rather than on the draw: a longer record (the sd
-  falls about as the square root of its length: 2048 samples, `make corners`, ~1 dB), which CI's
-  time does not allow at four corners, or a lower bar, which would ease a gate and is not done.
+- What decides on the circuit rather than on the draw is a longer record (the sd falls about as
+  the square root of its length: 2048 samples, `make corners`, ~1 dB), which CI's time does not
+  allow at four corners. A lower bar would ease a gate and is not done.
