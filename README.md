@@ -89,9 +89,34 @@ corner's running figures gives a mean of 40.1-42.0 dB with an sd of 1.8-3.0 dB f
 record, and puts 4-17 % of its records under 38 dB. tt, ss_hot and ss_cold lie at its 51st-66th
 percentile; ff_cold's 36.94 dB at its 5th. Other 512-sample windows of the same ff_cold transient
 (starting at periods 24-56 in place of 64, scratch runs of 2026-12-21) give 36.16-38.69 dB, three
-of six under 38: the miss stands (pending, whole_circuit), and the long records of `make corners`
-are what decide whether ff_cold is worse than its ideal loop. docs/spectrum_tt.png is the tt
-spectrum of run ci-da1e661 (written by benches/typical.py).
+of six under 38: the miss stands (pending, whole_circuit). The long records of `make corners`
+(below) put ff_cold at 41.28 dB, in the middle of its ideal loop's spread. docs/spectrum_tt.png is
+the tt spectrum of run ci-da1e661 (written by benches/typical.py).
+
+### Long records and mismatch (`make corners`)
+
+Run "corners-44da0a7": `make corners SIM="signoff sim signoff/achbpdsm.toml -j 4"` with an empty HOME
+on a clean clone of commit 44da0a7 (this circuit; typical settled for 64 periods then, as now),
+2026-12-21, 02:54-05:52 UTC, four cores beside other simulations; exit 0. `typical_long`: 64
+settling + 2048 recorded periods, a -6 dBFS tone at 16.28125 MHz (the coherent bin nearest 16.25 MHz
+for 2048 samples), the same codes (110 / 34 / 34 / 212); transient 2.6-2.8 hours a corner on one
+thread. The ideal loop's figures are `python3 -m dsm.idealloop` over the run's folders (48 starts of
+2048 samples).
+
+| corner | SNDR, 2048 samples (dB) | tone (dBFS) | loop_a | phi (deg) | Q | f0 (MHz) | ideal loop: mean, sd (dB) | ideal under the transistor's |
+|---|---|---|---|---|---|---|---|---|
+| tt | 42.23 | -6.19 | 1.048 | 34.4 | 38.0 | 15.980 | 42.14, 0.93 | 50 % |
+| ss_hot | 41.50 | -5.73 | 1.077 | 41.8 | 35.0 | 15.558 | 41.66, 0.84 | 46 % |
+| ss_cold | 41.91 | -6.20 | 1.105 | 41.9 | 40.9 | 16.124 | 42.23, 1.11 | 31 % |
+| ff_cold | 41.28 | -6.36 | 0.951 | 28.0 | 35.6 | 16.220 | 41.16, 0.80 | 58 % |
+
+Over 2048 samples every corner meets 38 dB by more than 3 dB, and each record lies in the middle of
+its ideal loop's spread (31st-58th percentile), ff_cold too: the circuit runs as its ideal loop
+there, and the 512-sample record's 36.94 dB in CI is a low draw of that loop (pending, whole_circuit:
+the row judges the 512-sample record). q[6:0] stable at every sampling edge; power as in CI. The
+mismatch runs of the same target (8 fixed-seed samples at tt): DAC cells sigma(I_u)/I_u 0.281 %
+(limit 0.3 %), comparator offset sigma 7.376 mV (5.39-9.09 mV in the samples; limit 8 mV, on the
+mean), the same figures as CI's.
 
 Block figures from the block benches (no row of the specification), run while designing with
 `signoff sim signoff/achbpdsm.toml BENCH --corner C` on 2026-12-20 (not part of the CI run): the OTA

@@ -428,7 +428,10 @@ where it is listed). Figures come from the block benches named, at the corner na
   ladder was kept because it puts the loop gain inside the architecture's budget at every corner.
   A first cut of the CI-time repair took 32 settling periods, whose window meets 38 dB at all four
   corners (40.78 / 42.33 / 43.04 / 38.43, build/typ32); once the other windows showed that the
-  verdict turns on the window, the bench went back to 64. Not fixed; pending.
+  verdict turns on the window, the bench went back to 64. The long records settle the cause: over
+  2048 samples (make corners, run corners-44da0a7) ff_cold gives 41.28 dB, at its ideal loop's 58th
+  percentile, and the other corners 41.50-42.23 dB. Nothing in the circuit was found at fault; the
+  row, judged on one 512-sample record, stays missed at ff_cold (pending).
 - **CI took 65 minutes against 60** (run ci-da1e661; 63 and 58 in runs ci-1930261 and ci-b070e64).
   Cause: the wall time is typical's four transients, and they ran on shared cores. The locked rows
   come first in the sign-off's queue, so typical waits ~6 minutes for loopdelay's four corners to

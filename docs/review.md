@@ -19,7 +19,7 @@ signoff/pending.
 | R6 | the logic sampling the quantizer while it changes | top cell: q[6:0] are the DAC's retimed flip-flop outputs qr; `typical` samples them at each falling clk edge and counts samples where they were not stable 1.5 ns either side; the bitstream is written from them | qr_unstable = 0 over 1024 samples of run ci-89fc5c4. The logic itself is not built yet. |
 | R7 | trim centring against rppd's temperature coefficient | `trim` aims the table at fs/4 + 0.1 % and prints f0_error_pct at all four corners (run ci-89fc5c4) | f0 error after trim 0.06 (tt), 2.65 (ss_hot), 1.05 (ss_cold), 3.63 % (ff_cold: pending, f0_trimmed); largest step 0.45 (tt), 0.39 (ss_hot, ss_cold), 0.53 % (ff_cold) (the 0.4 % target at the low-code end is not met at every corner where it exceeds 0.4). |
 | R8 | the quantizer tap is not unit gain | `comparator` bench: input capacitance 8.4 fF (reset) / 23.9 fF (deciding) at tt, ~0.11 pF for seven on average; the resonator's tap counts C_in = 0.10 pF; `resonator_ac` measures g_q and the tap phase | g_q 0.88 at code 128 (tt), 0.76-1.05 over codes, tap phase -10 to +8 degrees: R_q C_q is fixed while R_p C_p moves with the code. The model bench that takes g_q: not built yet. |
-| R9 | the whole-modulator transient and CI time | `typical` states its run time; the cost measured and the simulator settings tried (docs, "Cost of the whole-modulator transient"); record 64 + 512 periods at four corners in CI, 2048 in `make corners` | on the schematic ~4 s a period; on Magic's extraction of the drawn resonator 6.1 s a period, and in run ci-ba33f7e the bench ran past its 75-minute time-out (CI 80 minutes, ~590 core-minutes). The extraction merged (equal fingers as one instance with m, exact: docs, "Cost of the whole-modulator transient"), KLU and seeded operating points: in run ci-1930261 the transient took 49-52 minutes a corner and the bench 54-57 (CI 63 minutes, ~460 core-minutes); in run ci-b070e64 46-50 and 50-53, CI 58 minutes and ~400 core-minutes against 60 and 400: the time met, the core-minutes at the limit (pending, ci-time). `make corners` is built, not run (pending). |
+| R9 | the whole-modulator transient and CI time | `typical` states its run time; the cost measured and the simulator settings tried (docs, "Cost of the whole-modulator transient"); record 64 + 512 periods at four corners in CI, 2048 in `make corners` | on the schematic ~4 s a period; on Magic's extraction of the drawn resonator 6.1 s a period, and in run ci-ba33f7e the bench ran past its 75-minute time-out (CI 80 minutes, ~590 core-minutes). The extraction merged (equal fingers as one instance with m, exact: docs, "Cost of the whole-modulator transient"), KLU and seeded operating points: in run ci-1930261 the transient took 49-52 minutes a corner and the bench 54-57 (CI 63 minutes, ~460 core-minutes); in run ci-b070e64 46-50 and 50-53, CI 58 minutes and ~400 core-minutes against 60 and 400: the time met, the core-minutes at the limit (pending, ci-time). `make corners` ran on commit 44da0a7 (run corners-44da0a7, README "Long records and mismatch"): 2048 samples, 41.28-42.23 dB at the four corners. Run ci-da1e661 took 65 minutes (pending, ci-time; the crossed corners' run now at nice 10). |
 | issue 4, case 1 | the OTA can latch at power-up with outputs at 0 V | held: the ss_cold operating point fell into it. Fixed: start-up path in the OTA; row `ota_startup` (project's own) at all four corners: supply ramp from 0 V, no initial conditions | met at all four corners: V_o CM error +11.8 (tt), +63.7 (ss_hot), +66.8 (ss_cold), -45.2 mV (ff_cold) against +-100 mV (run ci-89fc5c4) |
 | issue 4, case 2 | the loop-delay bench can leave out the decision time | held: the first bench held the input past a threshold. Fixed: each measured sample follows one at the opposite full scale; a fresh 2 mV decision at the middle threshold (rising and falling) and an all-seven-cell step past the outermost one (rising and falling); the band is 2 % of the full-scale step; the worst of the four is delay_ns | loop_delay 1.432 (tt), 2.323 (ss_hot), 1.936 (ss_cold), 0.938 ns (ff_cold), all seven cells reversing (46.3 uA at tt) (run ci-89fc5c4) |
 | issue 4, case 3 | trim not tied to the extracted layout | the resonator is drawn (layout/resonator.py); signoff/benches.toml lists it with its layout (extracted, capacitance) in place of its children, so trim, typical and every bench that holds the resonator simulate the extracted netlist; trim checks that the harness's netlist starts the resonator with its extracted netlist and that it is newer than the GDS, and exits non-zero otherwise (benches/trim.py, drawn_check) | in place; signoff/resonator.toml (DRC, LVS, extraction, its row, the planted layout fault) passes (run ci-1930261). Since then the modulator's benches take Magic's extraction with its equal fingers merged into one instance with m (make layout, dsm/reduce.py), given as the resonator's `extracted` netlist, which the sign-off matches against the schematic and Magic's capacitance; the drawn check accepts it only when newer than the GDS. Same figures as Magic's netlist (resonator_drawn Q 35.812 against 35.8117 at tt). Figures of trim on it: the README |
@@ -29,7 +29,7 @@ signoff/pending.
 | V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold, its table code 214 (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | switches moved to the virtual grounds (R3). On the drawn resonator with the compensated CM sense (signoff sim signoff/crossed.toml bank_large --corner sf_cold, 2026-12-20, and run ci-1930261): ring-down Q 35.97 at 0.21 V and 35.96 at 0.02 V a side (0.03 %, met); IM3 of Y' -49.40 dBc with 0.248 V a side at V_o (bound -50 dBc, missed) against -90.4 dBc for the same network and switches around an ideal amplifier: the products are the OTA's (pending bank_im3). Earlier figures of this bench on the schematic: -43.98 dBc (this table's earlier entry) and -48.66 dBc (the pending list's earlier entry, folded-cascode OTA). Plot: docs/bank_large_sf_cold.png (written by benches/bank_large.py). |
 | V5 | CM loop marginal; benches on an ideal bias | `ota_ac`, `ota_loop`, `ota_startup` now on the bias cell (ibias = iota, vocm and the input CM from it) at every corner (OTA helper's runs and `signoff sim ... --out build/short4`, 2026-12-20); CMFB rebuilt (docs/ota.md) | OTA bias current 10.0 (tt), 10.45 (ss_hot), 7.05 (ss_cold), 9.78 uA (ff_cold); swing per side 570 / 410 / 446 / 589 mV; V_o CM error -10.6 / +23.3 / +4.2 / -34.0 mV. On the drawn resonator the CM step overshot 27.1 % (tt) and 36.0 % (ff_cold) (run ci-ba33f7e): the drawn cms net put a pole at ~180 MHz in the CM loop. Fix: C_f = 150 fF across each sense resistor and R_z 870 -> 1.1 k for the DM loop that C_f loads: CM step 2.4 / 6.5 / 0.4 / 9.2 %, DM step 15.0 / 13.4 / 19.7 / 18.4 % (run ci-1930261; met). Crossed sf_hot: CM step 22.9 % (pending, review-ota-cm-crossed). Open and not understood: the output CM moves ~1.65x a vocm step (docs/ota.md). |
 | V6 | stability and start-up not all shown | rows at every corner: `ota_dm_step` and `ota_cm_step` (ota_loop), `bandgap_loop` and `constant_gm_loop` (bias_loop: a 50 nA step pulled out of the loop's output node by its hierarchical name), `joint_startup` (top cell from one supply ramp, clock held low), `ota_startup` kept; `signoff sim ... --out build/short4` on 2026-12-20 | DM step overshoot 15.0 / 13.4 / 19.7 / 18.4 % and CM step 2.4 / 6.5 / 0.4 / 9.2 % (tt, ss_hot, ss_cold, ff_cold; <= 23 % and <= 13 %); bandgap and constant-gm loops: no overshoot at any locked or crossed corner; ota_startup -10.6 / +23.2 / +4.2 / -34.0 mV; joint_startup met at all four (run ci-1930261). joint_startup at ff_cold was missed in run ci-ba33f7e (vcmq +52 mV against the bench's 50 mV window): part of it (~6 mV) the ladder's NMOS mirror (L 2 -> 4 um); vcmq now +46 mV (4 mV to spare). The rest is the ladder too (scratch operating points: the bias cell alone holds vocm within 1.3 % from 1.08 to 1.32 V, the ladder alone pushes 0.81 uA into vcmq at 1.32 V: its NMOS leg and sink run at different Vds); not mended (pending, crossed-joint-startup). |
-| V7 | the running loop has less Q and gain than its AC figures | the loop fitted as it runs: at each clkc edge the tap's voltage against the past decisions, v[n] = -Re(c w[n]) + tone + free response, w[n] = p (w[n-1] + d[n-1]) (dsm/loopfit.py, its tests on the ideal sampled loop), and the thresholds the loop meets, read from the same samples; first on scratch transients of 384 periods (tt, ss_cold, ff_cold, commit aeedb34, not kept), now printed by `typical` at every corner (loop_a, loop_phi_deg, loop_q, loop_f0_mhz, loop_step_mv) with the row loop_gain; an ideal sampled loop (architecture section 1) with the fitted figures, 64-160 starts of the same 512-sample record, to compare (scratch script, not kept) | Q is not lost while running: 46.9 / 56.9 / 40.7 against the AC's 45.1 / 49.0 / 44.4 (tt / ss_cold / ff_cold), f0 within 0.2-1.4 % of the table's, fit residual 0.3-1.6 % of v. The gain was: the resonator, tap and DAC give 0.88 / 0.94 / 0.81 per half ladder step, but the comparators' kickback on the tap (each resolving comparator kicks it against its decision, ~14 mV; when v sits at one threshold the others have resolved on both sides) widened the quantizer's steps from the ladder's 104 mV to 131-138 mV, so the loop gain was 0.67 / 0.71 / 0.59. The ideal loop with those figures leaves -43.0 dBFS of in-band noise at tt (sd 2.2 dB), as the transistor record did (-42.5); at A = 0.97, -44.7. Fixed at the ladder: its step to 65 mV (54 mV overshot to 1.14-1.32). With it (`signoff sim ... typical --corner tt,ss_hot,ss_cold,ff_cold`, build/typ4, 2026-12-20; the CI run prints the same): loop_a 1.050 / 1.077 / 1.104 / 0.951 (tt / ss_hot / ss_cold / ff_cold), steps 83.5 / 81.8 / 83.7 / 85.2 mV, phi 34.2 / 41.9 / 42.1 / 28.1 deg, Q 38.6 / 33.9 / 41.6 / 35.6, f0 15.976 / 15.554 / 16.135 / 16.220 MHz; SNDR 42.39 / 41.55 / 43.43 / 36.94 dB; in-band noise -45.5 / -44.2 / -46.6 / -40.2 dBFS against the ideal loop's -44.4 / -43.0 / -43.7 / -42.9 (sd 1.7-2.5 dB). What is left, with its figure: the f0 of the running loop (-2.8 % at ss_hot, +1.4 % at ff_cold: the 27 C table against temperature and the OTA's GBW pull, stretch-f0-trimmed) and the spread of one 512-sample record: the ideal loop with each corner's running figures (dsm/idealloop.py, 96 starts; docs, "Whole-circuit SNDR of one record") has an SNDR sd of 1.8-3.0 dB and puts 4-17 % of its records under 38 dB; ff_cold's 36.94 lay at its 5th percentile, and other windows of the same transient (starting at periods 24-56) at 36.16-38.69 dB, all under its 26th (pending, whole_circuit; the long records of make corners decide). The kick itself was not reduced (a larger C_q loads V_o; cascodes above the pairs slow the comparator, already over its decision budget at ss_cold). The model (V11) can take A, phi, Q and f0 from these prints. |
+| V7 | the running loop has less Q and gain than its AC figures | the loop fitted as it runs: at each clkc edge the tap's voltage against the past decisions, v[n] = -Re(c w[n]) + tone + free response, w[n] = p (w[n-1] + d[n-1]) (dsm/loopfit.py, its tests on the ideal sampled loop), and the thresholds the loop meets, read from the same samples; first on scratch transients of 384 periods (tt, ss_cold, ff_cold, commit aeedb34, not kept), now printed by `typical` at every corner (loop_a, loop_phi_deg, loop_q, loop_f0_mhz, loop_step_mv) with the row loop_gain; an ideal sampled loop (architecture section 1) with the fitted figures, 64-160 starts of the same 512-sample record, to compare (scratch script, not kept) | Q is not lost while running: 46.9 / 56.9 / 40.7 against the AC's 45.1 / 49.0 / 44.4 (tt / ss_cold / ff_cold), f0 within 0.2-1.4 % of the table's, fit residual 0.3-1.6 % of v. The gain was: the resonator, tap and DAC give 0.88 / 0.94 / 0.81 per half ladder step, but the comparators' kickback on the tap (each resolving comparator kicks it against its decision, ~14 mV; when v sits at one threshold the others have resolved on both sides) widened the quantizer's steps from the ladder's 104 mV to 131-138 mV, so the loop gain was 0.67 / 0.71 / 0.59. The ideal loop with those figures leaves -43.0 dBFS of in-band noise at tt (sd 2.2 dB), as the transistor record did (-42.5); at A = 0.97, -44.7. Fixed at the ladder: its step to 65 mV (54 mV overshot to 1.14-1.32). With it (`signoff sim ... typical --corner tt,ss_hot,ss_cold,ff_cold`, build/typ4, 2026-12-20; the CI run prints the same): loop_a 1.050 / 1.077 / 1.104 / 0.951 (tt / ss_hot / ss_cold / ff_cold), steps 83.5 / 81.8 / 83.7 / 85.2 mV, phi 34.2 / 41.9 / 42.1 / 28.1 deg, Q 38.6 / 33.9 / 41.6 / 35.6, f0 15.976 / 15.554 / 16.135 / 16.220 MHz; SNDR 42.39 / 41.55 / 43.43 / 36.94 dB; in-band noise -45.5 / -44.2 / -46.6 / -40.2 dBFS against the ideal loop's -44.4 / -43.0 / -43.7 / -42.9 (sd 1.7-2.5 dB). What is left, with its figure: the f0 of the running loop (-2.8 % at ss_hot, +1.4 % at ff_cold: the 27 C table against temperature and the OTA's GBW pull, stretch-f0-trimmed) and the spread of one 512-sample record: the ideal loop with each corner's running figures (dsm/idealloop.py, 96 starts; docs, "Whole-circuit SNDR of one record") has an SNDR sd of 1.8-3.0 dB and puts 4-17 % of its records under 38 dB; ff_cold's 36.94 lay at its 5th percentile, and other windows of the same transient (starting at periods 24-56) at 36.16-38.69 dB, all under its 26th; over 2048 samples (make corners, run corners-44da0a7) the corners give 42.23 / 41.50 / 41.91 / 41.28 dB, at the 31st-58th percentile of their ideal loops: the circuit runs as its ideal loop, and the 512-sample row stays missed at ff_cold (pending, whole_circuit). The kick itself was not reduced (a larger C_q loads V_o; cascodes above the pairs slow the comparator, already over its decision budget at ss_cold). The model (V11) can take A, phi, Q and f0 from these prints. |
 | V8 | the whole-circuit run used a code the product never gets | `typical` takes the product's code: the table's entry at 27 C and 1.2 V on the corner's process (dsm/trimsearch.product_code: the trim table's coarse step, then its fine step at the 25 codes around the coarse pick, same windows), then runs at the corner; it prints the code and its 27 C f0 | in place; in run ci-1930261 the codes 109 / 33 / 33 / 211 (27 C f0 16.00-16.02 MHz) and SNDR 39.48 / 38.88 / 38.16 / 38.24 dB (README, "Results") |
 | V9 | loop delay at slow transistors with fast passives, hot | `loopdelay` at the crossed corner sf_hot (`signoff sim signoff/crossed.toml loopdelay --corner sf_hot --samples 0`), kept as the row loop_delay_sf_hot with 8 mismatch samples in signoff/crossed.toml | held: 2.525 ns there (row 2.5 ns). Cause: the weak cascode-bias diode left the cascodes 0.15 V of Vds (design failures). Fix: cascode bias = cascode replica on an rppd R_x, sinks' drains at ~0.25 V at every corner: sf_hot 2.115, ss_hot 2.165 (was 2.332), ss_cold 2.028 (was 1.938), ff_cold 0.941, tt 1.414 ns |
 | V10 | the logic's load on q[6:0] in no deck | the logic's copy of each retimed bit has its own inverter from the flip-flop's qb (cells/dac.sp); 50 fF cparasitic on q6..q0 in the top cell and in `loopdelay`; `loopdelay` prints clke_qd_skew_ns (gating clock after the bit the cell takes, smallest of four edges) | clke after qd by 0.096 (tt), 0.154 (ss_hot), 0.147 (ss_cold), 0.063 ns (ff_cold), 0.148 ns (sf_hot); all positive |

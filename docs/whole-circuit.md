@@ -45,6 +45,18 @@ ff_cold:
 At 32, the other corners gave 40.78 (tt), 42.33 (ss_hot) and 43.04 dB (ss_cold), with the same
 running figures (A within 0.001, phi within 0.2 deg, Q within 0.6, f0 within 2 kHz).
 
+## The long records (`make corners`)
+
+Run corners-44da0a7 (README, "Long records and mismatch"): 2048 samples at each corner, a tone at
+16.28125 MHz, `python3 -m dsm.idealloop` over its folders with 48 starts:
+
+| corner | transistor (dB) | ideal mean (dB) | ideal sd (dB) | ideal under 38 dB | ideal under the transistor's |
+|---|---|---|---|---|---|
+| tt | 42.23 | 42.14 | 0.93 | 0 % | 50 % |
+| ss_hot | 41.50 | 41.66 | 0.84 | 0 % | 46 % |
+| ss_cold | 41.91 | 42.23 | 1.11 | 0 % | 31 % |
+| ff_cold | 41.28 | 41.16 | 0.80 | 0 % | 58 % |
+
 ## Reading
 
 - Each transistor record of run ci-da1e661 lies inside its ideal loop's spread: at the 51st, 65th
@@ -56,8 +68,11 @@ running figures (A within 0.001, phi within 0.2 deg, Q within 0.6, f0 within 2 k
   under 38, against its ideal loop's mean of 40.05. The windows overlap (they share at least 472
   samples), so together they are about one draw, between the ideal loop's 0th and 26th percentile
   (36.16 dB lies under all 96 of its records): a hint that the circuit does worse than its ideal
-  loop at ff_cold, not yet a proof, and not a pass either. The
-  window that the bench judges stays where it was set before this was known (64 periods).
+  loop at ff_cold, not a proof. The long record settles it: over 2048 samples ff_cold gives 41.28
+  dB, at its ideal loop's 58th percentile, and every corner lies at the 31st-58th. The circuit runs
+  as its ideal loop; the 512-sample windows of that one transient happen to sit low. The window that
+  the bench judges stays where it was set before this was known (64 periods), so the row still
+  misses at ff_cold.
 - The mean, 40-42 dB at about -6 dBFS, is the loop's: a second-order bandpass loop with a 3-bit
   quantizer and OSR 16. Within the budgets (A 0.9-1.15, the phase and Q of the corners) it moves by
   about 1 dB (scratch runs of the same loop over A, phi, Q and f0, 2026-12-21, not kept). A
