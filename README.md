@@ -46,7 +46,9 @@ merged: docs, "Cost of the whole-modulator transient") with the other blocks' sc
 resonator SIGNOFF PASS**, both planted faults caught. The figures are the benches' own prints in its
 build/signoff/{achbpdsm,crossed,resonator}/spec folders (values.csv); they equal those of the
 `signoff sim` runs of the same circuit while it was designed (build/typ4, build/trim4; the
-simulations are deterministic). "pending" means listed in `signoff/pending` with its reason.
+simulations are deterministic). Run "ci-ba1a7e7" (commit ba1a7e7, 2026-12-21, the same circuit;
+"CI time" below) printed every one of them unchanged. "pending" means listed in `signoff/pending`
+with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|
@@ -128,37 +130,42 @@ design reviews with its run.
 
 ### CI time
 
-The last clean-clone run, ci-da1e661 (`bash .ci/run` with an empty HOME on a clean clone of commit
-da1e661, 2026-12-20/21, 23:47:17-00:52:34 UTC, under `/usr/bin/time -v`), took **65 minutes 17
-seconds** of wall time on 8 cores: over the issue's 60 (pending, ci-time). Its processes used
-**375 CPU-minutes** (user 22430 s + system 78 s, all of `.ci/run`: installs, tests, layout,
-extraction and every simulation): under the issue's 400. The earlier count from the run folders'
-times (the minutes from the first to the last file of each run, below) gives 454 for this run,
-because the machine was oversubscribed (the main sign-off's eight jobs and the side runs' two each
-on eight cores) and a waiting run's minutes count there too; CPU time is the measure of what a
-machine with fewer cores must do. Run ci-b070e64 (the circuit before this one) took 58 minutes,
-398 minutes by the folder count; its CPU time was not measured.
+The last clean-clone run, **ci-ba1a7e7** (`bash .ci/run` with an empty HOME on a clean clone of
+commit ba1a7e7, 2026-12-21, 05:54:16-06:54:19 UTC, under `/usr/bin/time -v`, nothing else running
+on the machine), exited 0 after **60 minutes 2 seconds** of wall time on 8 cores: over the issue's
+60 by 2 seconds (pending, ci-time). Its processes used **359 CPU-minutes** (user 21465 s + system
+84 s, all of `.ci/run`): under the issue's 400. It printed every figure of run ci-da1e661 unchanged
+(values.csv of all three configurations equal), ending achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN,
+resonator SIGNOFF PASS, both planted faults caught. The run before, ci-da1e661 (commit da1e661,
+the same circuit, the crossed corners' run at equal priority on two cores), took 65 minutes 17
+seconds and 375 CPU-minutes.
 
-| configuration | bench | runs | minutes a run (wall, run ci-da1e661) | minutes by the folder count |
+| configuration | bench | runs | minutes a run (wall, run ci-ba1a7e7) | from - to (minutes after .ci/run started) |
 |---|---|---|---|---|
-| achbpdsm | typical | 4 | 55-57 (code search ~4, transient 50-53) | 227 |
-| achbpdsm | trim | 4 | up to 15.7 | 57 |
-| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | up to 6.3 | 63 |
-| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0-1.9 | 40 (single-deck runs undercounted) |
-| achbpdsm | planted fault (a redraw, then q_ratio at four corners) | 4 | 64 s (wall, all four) | not counted |
-| crossed | loopdelay (8 samples at sf_hot) | 8 | up to 5.9 | 42 |
-| crossed | bank_large | 1 | 21.5 | 22 |
-| resonator | DRC, LVS, extraction, resonator_drawn (4), fault | | up to 1.6 | ~4 |
+| achbpdsm | typical | 4 | 50-53 (code search and operating point 3.3-4.8, transient 45-49) | 5.6 - 59.2 |
+| achbpdsm | trim | 4 | up to 12.8 | 0.8 - 13.5 |
+| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | up to 5.8 | 0.7 - 26.2 |
+| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0-1.2 | 12.1 - 28.2 |
+| achbpdsm | planted fault (a redraw, then q_ratio at four corners) | 4 | 52 s (wall, all four) | after the rows |
+| crossed (nice 10) | bank_large | 1 | 45.5 (waiting for a core most of it) | 1.2 - 46.6 |
+| crossed (nice 10) | loopdelay (8 samples at sf_hot) | 8 | up to 27.9 (the same) | 0.7 - 42.6 |
+| resonator | DRC, LVS, extraction, resonator_drawn (4), fault | | up to 1.4 | 0.8 - 3.1 |
 
-The wall time is typical's: it starts ~6 minutes into the run (installs, tests, layout and
-extraction first), searches its code for ~4 minutes and then runs 577 periods on one thread, at
-5.2-5.5 s a period with the machine full (4.6-4.9 s in the `signoff sim` runs with fewer jobs
-beside it, build/typ4). This circuit's transient is ~6 % slower than the last one's (46-50
-minutes in run ci-b070e64); the cause was not followed. What would bring the wall time
-under 60 without changing the record: fewer jobs beside typical (the side runs on one core each,
-the main run on six), so that its four transients do not share cores; not tried in this session.
-The merged extraction (-40 % a period, exact), KLU (-10 %) and seeded operating points in the code
-search are in (docs, "Cost of the whole-modulator transient").
+The wall time is typical's. The locked rows are queued first, so typical waits for loopdelay's
+four corners (~5 minutes), searches its code and seeds its operating point (3.3-4.8 minutes), and
+then runs 577 periods on one thread: 45-49 minutes, 4.7-5.1 s a period, though from minute 28 on
+only typical's four transients and the three low-priority jobs ran. The same transient took 4.4-4.6
+s a period in the `signoff sim` runs of build/typ32 (eight transients on the machine, 2026-12-21),
+so the machine's speed moved by ~10 % between runs of the same work; a run this close to 60
+minutes can fall on either side of it. What the run shows: at nice 10 the crossed corners' run no
+longer slows typical while the main run's short benches run (they end by minute 28), and it still
+ends 12 minutes before typical. What is left to cut, not tried: typical's ~5-minute wait behind
+loopdelay (a cheaper loopdelay deck: its 20 ps largest step gives ~11,600 time points, though 50
+and 100 ps saved little in a scratch run), and the corner operating point of the code search (up
+to 1.5 minutes at the ss corners). The settling length is not a lever: it moves the window that the
+row judges (docs, "Whole-circuit SNDR of one record"). The merged extraction (-40 % a period,
+exact), KLU (-10 %) and seeded operating points in the code search are in (docs, "Cost of the
+whole-modulator transient").
 
 ## Loop: DAC sign, gain, and the loop as it runs
 
