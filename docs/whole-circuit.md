@@ -33,10 +33,11 @@ with these four figures is the transistor loop less what the fit leaves out.
 
 The settling length only chooses where the 512-sample window starts: the transient is the same
 whatever its length. Runs of `typical` with the settling length changed in a scratch copy of the
-bench (`signoff sim signoff/achbpdsm.toml typical`, clean clones of commit 699c23b with SETTLE
-edited, 2026-12-21: build/typ32 at four corners, build/draw at ff_cold for 24, 40, 48 and 56; not
-kept) give bitstreams that agree sample for sample with run ci-da1e661's over their overlap. At
-ff_cold:
+bench (`signoff sim signoff/achbpdsm.toml typical`, 2026-12-21, not kept: build/typ32 at four
+corners on a clean clone of commit 699c23b, where the bench settled for 32 periods; build/draw at
+ff_cold on clean clones of commit bbbd438 with SETTLE edited to 24, 40, 48 and 56; the circuit of
+both commits is run ci-da1e661's) give bitstreams that agree sample for sample with run
+ci-da1e661's over their overlap (compared with a scratch script, not kept). At ff_cold:
 
 | window starts at period | 24 | 32 | 40 | 48 | 56 | 64 (the bench) |
 |---|---|---|---|---|---|---|
