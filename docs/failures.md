@@ -438,7 +438,7 @@ where it is listed). Figures come from the block benches named, at the corner na
   end; then the side runs' four jobs ran beside the main run's eight on eight cores, and a period
   took 5.2-5.5 s against 4.6-4.9 with fewer jobs beside it. Fix: the crossed corners' run at nice
   10 on three cores, with bank_large (one ~20-minute job) first in its file so that it does not end
-  last, and their time-outs raised for the wait (alone beside four other transients it took 15.7
-  minutes). Result: run ci-ba1a7e7 took 60 minutes 2 seconds (359 CPU-minutes); typical's transient
+  last, and their time-outs raised for the wait (`nice -n 10 signoff run signoff/crossed.toml -j 3` on a clean clone of
+  commit bbbd438 beside make corners' four transients, 2026-12-21, not kept: 15.7 minutes, OPEN as before). Result: run ci-ba1a7e7 took 60 minutes 2 seconds (359 CPU-minutes); typical's transient
   ran at 4.7-5.1 s a period, against 4.4-4.6 in build/typ32 on the same machine. Still over by 2
   seconds; pending (ci-time), with what is left to cut.
