@@ -130,10 +130,21 @@ design reviews with its run.
 
 ### CI time
 
-The last clean-clone run, **ci-ba1a7e7** (`bash .ci/run` with an empty HOME on a clean clone of
+The last clean-clone run, **ci-0ef8838** (`bash .ci/run` with an empty HOME on a clean clone of
+commit 0ef8838, 2026-12-21, 06:56:07-07:48:03 UTC, under `/usr/bin/time -v`, nothing else running
+on the machine), exited 0 after **51 minutes 56 seconds** of wall time on 8 cores, using **326
+CPU-minutes** (user 19475 s + system 64 s): both within the issue's 60 minutes and 400
+core-minutes. It printed every figure of run ci-ba1a7e7 unchanged (values.csv of all three
+configurations equal): achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN, resonator SIGNOFF PASS, both
+planted faults caught. Its transients took 38-41 minutes (4.0-4.2 s a period), against 45-49 in
+run ci-ba1a7e7, with the same configuration and the same work: the machine's speed moves by 10-20 %
+from run to run, and the 60-minute limit was met here with 8 minutes to spare and missed by 2
+seconds the run before. The run before, described next with its table:
+
+Run **ci-ba1a7e7** (`bash .ci/run` with an empty HOME on a clean clone of
 commit ba1a7e7, 2026-12-21, 05:54:16-06:54:19 UTC, under `/usr/bin/time -v`, nothing else running
 on the machine), exited 0 after **60 minutes 2 seconds** of wall time on 8 cores: over the issue's
-60 by 2 seconds (pending, ci-time). Its processes used **359 CPU-minutes** (user 21465 s + system
+60 by 2 seconds. Its processes used **359 CPU-minutes** (user 21465 s + system
 84 s, all of `.ci/run`): under the issue's 400. It printed every figure of run ci-da1e661 unchanged
 (values.csv of all three configurations equal), ending achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN,
 resonator SIGNOFF PASS, both planted faults caught. The run before, ci-da1e661 (commit da1e661,

@@ -19,7 +19,7 @@ signoff/pending.
 | R6 | the logic sampling the quantizer while it changes | top cell: q[6:0] are the DAC's retimed flip-flop outputs qr; `typical` samples them at each falling clk edge and counts samples where they were not stable 1.5 ns either side; the bitstream is written from them | qr_unstable = 0 over 1024 samples of run ci-89fc5c4. The logic itself is not built yet. |
 | R7 | trim centring against rppd's temperature coefficient | `trim` aims the table at fs/4 + 0.1 % and prints f0_error_pct at all four corners (run ci-89fc5c4) | f0 error after trim 0.06 (tt), 2.65 (ss_hot), 1.05 (ss_cold), 3.63 % (ff_cold: pending, f0_trimmed); largest step 0.45 (tt), 0.39 (ss_hot, ss_cold), 0.53 % (ff_cold) (the 0.4 % target at the low-code end is not met at every corner where it exceeds 0.4). |
 | R8 | the quantizer tap is not unit gain | `comparator` bench: input capacitance 8.4 fF (reset) / 23.9 fF (deciding) at tt, ~0.11 pF for seven on average; the resonator's tap counts C_in = 0.10 pF; `resonator_ac` measures g_q and the tap phase | g_q 0.88 at code 128 (tt), 0.76-1.05 over codes, tap phase -10 to +8 degrees: R_q C_q is fixed while R_p C_p moves with the code. The model bench that takes g_q: not built yet. |
-| R9 | the whole-modulator transient and CI time | `typical` states its run time; the cost measured and the simulator settings tried (docs, "Cost of the whole-modulator transient"); record 64 + 512 periods at four corners in CI, 2048 in `make corners` | on the schematic ~4 s a period; on Magic's extraction of the drawn resonator 6.1 s a period, and in run ci-ba33f7e the bench ran past its 75-minute time-out (CI 80 minutes, ~590 core-minutes). The extraction merged (equal fingers as one instance with m, exact: docs, "Cost of the whole-modulator transient"), KLU and seeded operating points: in run ci-1930261 the transient took 49-52 minutes a corner and the bench 54-57 (CI 63 minutes, ~460 core-minutes); in run ci-b070e64 46-50 and 50-53, CI 58 minutes and ~400 core-minutes against 60 and 400: the time met, the core-minutes at the limit (pending, ci-time). `make corners` ran on commit 44da0a7 (run corners-44da0a7, README "Long records and mismatch"): 2048 samples, 41.28-42.23 dB at the four corners. Run ci-da1e661 took 65 minutes; with the crossed corners' run at nice 10, run ci-ba1a7e7 took 60 minutes 2 seconds and 359 CPU-minutes (pending, ci-time). |
+| R9 | the whole-modulator transient and CI time | `typical` states its run time; the cost measured and the simulator settings tried (docs, "Cost of the whole-modulator transient"); record 64 + 512 periods at four corners in CI, 2048 in `make corners` | on the schematic ~4 s a period; on Magic's extraction of the drawn resonator 6.1 s a period, and in run ci-ba33f7e the bench ran past its 75-minute time-out (CI 80 minutes, ~590 core-minutes). The extraction merged (equal fingers as one instance with m, exact: docs, "Cost of the whole-modulator transient"), KLU and seeded operating points: in run ci-1930261 the transient took 49-52 minutes a corner and the bench 54-57 (CI 63 minutes, ~460 core-minutes); in run ci-b070e64 46-50 and 50-53, CI 58 minutes and ~400 core-minutes against 60 and 400: the time met, the core-minutes at the limit (then pending, ci-time). `make corners` ran on commit 44da0a7 (run corners-44da0a7, README "Long records and mismatch"): 2048 samples, 41.28-42.23 dB at the four corners. Run ci-da1e661 took 65 minutes; with the crossed corners' run at nice 10, run ci-ba1a7e7 took 60 minutes 2 seconds and 359 CPU-minutes, and run ci-0ef8838 51 minutes 56 seconds and 326 CPU-minutes (met). |
 | issue 4, case 1 | the OTA can latch at power-up with outputs at 0 V | held: the ss_cold operating point fell into it. Fixed: start-up path in the OTA; row `ota_startup` (project's own) at all four corners: supply ramp from 0 V, no initial conditions | met at all four corners: V_o CM error +11.8 (tt), +63.7 (ss_hot), +66.8 (ss_cold), -45.2 mV (ff_cold) against +-100 mV (run ci-89fc5c4) |
 | issue 4, case 2 | the loop-delay bench can leave out the decision time | held: the first bench held the input past a threshold. Fixed: each measured sample follows one at the opposite full scale; a fresh 2 mV decision at the middle threshold (rising and falling) and an all-seven-cell step past the outermost one (rising and falling); the band is 2 % of the full-scale step; the worst of the four is delay_ns | loop_delay 1.432 (tt), 2.323 (ss_hot), 1.936 (ss_cold), 0.938 ns (ff_cold), all seven cells reversing (46.3 uA at tt) (run ci-89fc5c4) |
 | issue 4, case 3 | trim not tied to the extracted layout | the resonator is drawn (layout/resonator.py); signoff/benches.toml lists it with its layout (extracted, capacitance) in place of its children, so trim, typical and every bench that holds the resonator simulate the extracted netlist; trim checks that the harness's netlist starts the resonator with its extracted netlist and that it is newer than the GDS, and exits non-zero otherwise (benches/trim.py, drawn_check) | in place; signoff/resonator.toml (DRC, LVS, extraction, its row, the planted layout fault) passes (run ci-1930261). Since then the modulator's benches take Magic's extraction with its equal fingers merged into one instance with m (make layout, dsm/reduce.py), given as the resonator's `extracted` netlist, which the sign-off matches against the schematic and Magic's capacitance; the drawn check accepts it only when newer than the GDS. Same figures as Magic's netlist (resonator_drawn Q 35.812 against 35.8117 at tt). Figures of trim on it: the README |
