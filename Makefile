@@ -70,7 +70,13 @@ layout: gds
 	signoff extract signoff/resonator.toml resonator
 	$(PY) -m dsm.reduce build/extracted/resonator.spice build/layout/resonator.reduced.spice
 
-spectrum datasheet:
+# The datasheet (docs/datasheet.md, generated: never edit it) from the sign-off run in build/signoff,
+# named by RUN (for instance RUN=ci-0123abc, the run that `make test` made on that commit).
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet RUN=NAME: the sign-off run whose figures to take" >&2; exit 1; }
+	$(PY) -m dsm.datasheet --run $(RUN) --out docs/datasheet.md
+
+spectrum:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -54,6 +54,10 @@ def main():
     steps = [abs(f0[i + 1] - f0[i]) / FS4 * 100 for i in range(255)]
     margin = min(max(f0) - FS4, FS4 - min(f0)) / FS4 * 100
     code = trimsearch.pick(table)
+    with open(runner.workdir() / "table27.txt", "w") as fh:
+        fh.write(f"# code f0_hz: the tuning table at 27 C, 1.2 V, corner {c['name']}'s process; "
+                 f"written by benches/trim.py\n")
+        fh.writelines(f"{r[0]} {r[1]:.1f}\n" for r in table)
     probe = [code, 0, 128, 255]
     # the corner's operating point is taken at the probe list's middle code (trimsearch.sweep), so
     # its 27 C seed is taken at that same code (a seed at another code left ss_cold without one)

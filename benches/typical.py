@@ -39,19 +39,21 @@ with the same time points (docs, "Cost of the whole-modulator transient").
 """
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dsm import loopfit, runner, spectrum, trimsearch  # noqa: E402
+from dsm import loopfit, model, modelparams, runner, spectrum, trimsearch  # noqa: E402
 
 T = 1 / 64e6
 SETTLE = 64              # settling periods before the record (see the docstring)
 PERIODS = 512             # sign-off's record (see the docstring); `--periods 2048` for make corners
 TONE_DBFS = -6.0
 FULL_SCALE_V = 0.8      # differential peak
+MODEL_RECORDS = 16      # model records of the same length: one record's SNDR has an sd of 1-3 dB
 
 
 def tran_deck(code, n_rec):
@@ -120,15 +122,42 @@ def running_loop(q, tap, t_start, f_tone, vth):
     v = np.interp(te, t, vd)
     idx = np.searchsorted(q[:, 0], te + T / 2, side="right") - 1
     bits = q[idx, 1:] > vth                       # q6 .. q0
-    d = 2.0 * bits.sum(axis=1) - 7.0
-    f = loopfit.fit(v, d, te, f_tone, 1 / T, t_from=t_start + 16 * T)
-    thr, _ = loopfit.thresholds(v, bits[:, ::-1])
-    step = loopfit.step(thr)
-    if step is None or step <= 0:
-        raise runner.RunError(f"running loop: the inner comparators' thresholds are not all seen ({thr})")
-    return {"loop_a": f["a"] * 2 / step, "loop_phi_deg": f["phi_deg"], "loop_q": f["q"],
-            "loop_f0_mhz": f["f0_hz"] / 1e6, "loop_step_mv": 1e3 * step,
-            "loop_fit_resid_pct": 100 * f["resid"] / f["v_rms"], "thr": thr}
+    try:
+        r = loopfit.running(v, bits, te, f_tone, 1 / T, t_from=t_start + 16 * T)
+    except ValueError as e:
+        raise runner.RunError(f"running loop: {e}") from e
+    return {"loop_a": r["a"], "loop_phi_deg": r["phi_deg"], "loop_q": r["q"],
+            "loop_f0_mhz": r["f0_hz"] / 1e6, "loop_step_mv": 1e3 * r["step"],
+            "loop_fit_resid_pct": r["resid_pct"], "thr": r["thr"]}
+
+
+def model_records(params, k, f_tone, n_rec, sndr_transistor):
+    """The model on this corner's block figures, on the transistor run's input and record length:
+    MODEL_RECORDS records (seeds and start phases apart), their mean SNDR and its gap to the
+    transistor record, and the model's running loop fitted as the transistors' (design review V15)."""
+    wd = runner.workdir()
+    params_path = wd / "model_params.txt"
+    model.write_params(params_path, params)
+    binary = model.build(wd / "model")
+    amp = FULL_SCALE_V * 10 ** (TONE_DBFS / 20)
+    sndr, fits = [], []
+    for s in range(MODEL_RECORDS):
+        bits, tap = model.run(binary, params_path, amp, f_tone, n_rec, SETTLE, s + 1,
+                              2 * np.pi * s / MODEL_RECORDS, wd)
+        sndr.append(spectrum.sndr(spectrum.level(bits), tone_bin=k)["sndr_db"])
+        if s < 4:
+            try:
+                fits.append(loopfit.running(tap, bits, np.arange(n_rec) * T, f_tone, 1 / T,
+                                            t_from=16 * T))
+            except ValueError as e:
+                raise runner.RunError(f"model loop: {e}") from e
+    mean = float(np.mean(sndr))
+    return {"sndr_model_db": mean, "sndr_model_sd_db": float(np.std(sndr, ddof=1)),
+            "sndr_gap_db": abs(mean - sndr_transistor),
+            "model_loop_a": float(np.mean([f["a"] for f in fits])),
+            "model_loop_phi_deg": float(np.mean([f["phi_deg"] for f in fits])),
+            "model_loop_q": float(np.mean([f["q"] for f in fits])),
+            "model_loop_step_mv": 1e3 * float(np.mean([f["step"] for f in fits]))}
 
 
 def main():
@@ -147,7 +176,15 @@ def main():
     body, k, f_tone, t_start = tran_deck(code, n_rec)
     body = seed + "\n" + body
     text = runner.deck(body, "typical: whole modulator, transient", cells=trimsearch.CELLS)
-    log, dt_tran = runner.run(text, "tran", outputs=["q.txt", "tap.txt"])
+
+    # the transient on one core; the model's block simulations beside it on another
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        tran = pool.submit(runner.run, text, "tran", outputs=["q.txt", "tap.txt"])
+        try:
+            _, res, ota, dac, qz = modelparams.measure(code)
+        finally:
+            log, dt_tran = tran.result()
+    params = modelparams.parameters(res, ota, dac, qz)
     ia, idd = runner.need(runner.figures(log), "ia_a", "id_a")
     a = np.loadtxt(runner.workdir() / "q.txt", ndmin=2)
     if a.shape[1] != 8:
@@ -184,17 +221,25 @@ def main():
         raise runner.RunError(f"matplotlib is needed for the spectrum plot: {e}") from e
     power = -(ia * c["vdd"] + idd * c["vddd"]) * 1e3
     loop = running_loop(a, np.loadtxt(wd / "tap.txt", ndmin=2), t_start, f_tone, vth)
+    mod = model_records(params, k, f_tone, n_rec, r["sndr_db"])
     print(f"code = {code}")
     print(f"f0_table_27c_mhz = {f0_table / 1e6:.5f}")
     print(f"tone_hz = {f_tone:.1f}")
     print(f"tone_dbfs = {r['tone_dbfs']:.2f}")
     print(f"sndr_transistor_db = {r['sndr_db']:.2f}")
     print(f"power_mw = {power:.3f}")
+    print(f"power_vdda_mw = {-ia * c['vdd'] * 1e3:.3f}")
+    print(f"power_vddd_mw = {-idd * c['vddd'] * 1e3:.3f}")
     print(f"qr_unstable = {unstable}")
     for key, fmt in (("loop_a", ".3f"), ("loop_phi_deg", ".1f"), ("loop_q", ".1f"), ("loop_f0_mhz", ".4f"),
                      ("loop_step_mv", ".1f"), ("loop_fit_resid_pct", ".2f")):
         print(f"{key} = {loop[key]:{fmt}}")
     print("loop_thresholds_mv = " + " ".join("none" if x is None else f"{1e3 * x:.1f}" for x in loop["thr"]))
+    for key, fmt in (("sndr_model_db", ".2f"), ("sndr_model_sd_db", ".2f"), ("sndr_gap_db", ".2f"),
+                     ("model_loop_a", ".3f"), ("model_loop_phi_deg", ".1f"), ("model_loop_q", ".1f"),
+                     ("model_loop_step_mv", ".1f")):
+        print(f"{key} = {mod[key]:{fmt}}")
+    print(f"model_loop_gap_pct = {100 * (mod['model_loop_a'] / loop['loop_a'] - 1):.2f}")
     print(f"periods = {n_rec}")
     print(f"settle_periods = {SETTLE}")
     print(f"tran_time_s = {dt_tran:.0f}")

@@ -119,3 +119,17 @@ def step(thr):
     if any(x is None for x in inner):
         return None
     return (inner[-1] - inner[0]) / 4
+
+
+def running(v, bits, t, f_tone, fs, t_from):
+    """The loop as it runs, from the tap at each edge and the decisions (bits (n, 7), q6..q0):
+    gain A over the quantizer's step as met, phi, Q, f0, the step, the thresholds and the residual."""
+    bits = np.asarray(bits, bool)
+    d = 2.0 * bits.sum(axis=1) - 7.0
+    f = fit(v, d, t, f_tone, fs, t_from=t_from)
+    thr, _ = thresholds(v, bits[:, ::-1])
+    st = step(thr)
+    if st is None or st <= 0:
+        raise ValueError(f"loopfit: the inner comparators' thresholds are not all seen ({thr})")
+    return {"a": f["a"] * 2 / st, "phi_deg": f["phi_deg"], "q": f["q"], "f0_hz": f["f0_hz"],
+            "step": st, "thr": thr, "resid_pct": 100 * f["resid"] / f["v_rms"]}

@@ -222,17 +222,27 @@ def table(name, temp=None, vdd=None, codes=range(256)):
 
 def product_code(name):
     """The product's code at this corner's process (design review V8): the tuning table is built
-    at 27 C and 1.2 V, and its entry is the code nearest fs/4 + 0.1 %. f0 falls monotonically with
-    the code, so the fine step is taken only at the 25 codes around the coarse pick, with the same
-    windows as the whole table's: the same code as the table's entry (the trim bench builds all 256).
-    Returns (code, f0 at 27 C of that code)."""
-    rough = coarse(name, temp=27, vdd=1.2)
-    c0 = pick(rough)
-    near = fine(rough, name, temp=27, vdd=1.2, codes=range(max(0, c0 - 12), min(255, c0 + 12) + 1))
+    at 27 C and 1.2 V, and its entry is the code nearest fs/4 + 0.1 %. f0 falls smoothly and
+    monotonically with the code (1/f0 nearly linear), so a coarse AC at every 32nd code finds the
+    neighbourhood and the fine step is taken only at the 11 codes around the coarse pick, with the
+    same windows as the whole table's: the same code as the table's entry (the trim bench builds all
+    256). Returns (code, f0 at 27 C of that code)."""
+    codes = list(range(0, 256, 32)) + [255]
+    rough = measure(codes, 5e6, 36e6, 621, name + "_coarse", 27, 1.2)
+    c0 = pick_interpolated(rough)
+    near = fine(rough, name, temp=27, vdd=1.2, codes=range(max(0, c0 - 5), min(255, c0 + 5) + 1))
     code = pick(near)
     if code in (near[0][0], near[-1][0]) and code not in (0, 255):
         raise runner.RunError(f"{name}: the table's code {code} lies at the edge of the searched window")
     return code, dict((r[0], r[1]) for r in near)[code]
+
+
+def pick_interpolated(rough, aim=AIM * FS4):
+    """Code whose f0 is nearest the aim, interpolating 1/f0 between the codes of a coarse table."""
+    cc = np.array([r[0] for r in rough], dtype=float)
+    inv = np.array([1.0 / r[1] for r in rough])
+    every = np.arange(256, dtype=float)
+    return int(every[np.argmin(np.abs(1.0 / np.interp(every, cc, inv) - aim))])
 
 
 def pick(table, aim=AIM * FS4):
