@@ -76,8 +76,14 @@ datasheet:
 	@test -n "$(RUN)" || { echo "make datasheet RUN=NAME: the sign-off run whose figures to take" >&2; exit 1; }
 	$(PY) -m dsm.datasheet --run $(RUN) --out docs/datasheet.md
 
-spectrum:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# A long record (65 536 samples, -6 dBFS) on the model at each corner, on that corner's block
+# simulations: its SNDR (table.md) and spectrum, copied to docs/spectrum_model_CORNER.png.
+spectrum: setup layout
+	$(SIM) spectrum
+	@for c in tt ss_hot ss_cold ff_cold; do \
+	  cp build/signoff/achbpdsm.sim.spectrum/spec/spectrum/$$c/spectrum.png docs/spectrum_model_$$c.png || exit 1; \
+	  echo "wrote docs/spectrum_model_$$c.png"; done
+	@grep -H "sndr_spectrum_db" build/signoff/achbpdsm.sim.spectrum/spec/spectrum/*/command.log
 
 clean:
 	rm -rf build

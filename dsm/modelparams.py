@@ -282,7 +282,7 @@ def tap_subckt():
     return "\n".join([".subckt mtap outp outn qp qn vcmq vss", *lines, ".ends mtap"])
 
 
-def quantizer(ref, n_cal=40, per_comparator=6, window_v=0.02, seed=2026):
+def quantizer(ref, n_cal=40, per_comparator=7, window_v=0.03, seed=2026):
     """Thresholds, step and kick residue of the clocked quantizer on the tap's own source.
 
     An ideal V_o, one level a period and linear between, drives the tap C_q, R_q into the seven
@@ -290,7 +290,7 @@ def quantizer(ref, n_cal=40, per_comparator=6, window_v=0.02, seed=2026):
     generator. First, with the clock held low (no kicks), a pseudo-random V_o (fixed seed) gives
     the tap's sampled response to V_o as a short FIR. Then V_o is chosen through that FIR so that
     the tap lands, sample after sample in a shuffled order, within window_v of each threshold's
-    estimate (the ladder's, 10 % wider for the kicks), and the clocked run reads the tap at each
+    estimate (the ladder's, 15 % wider for the kicks), and the clocked run reads the tap at each
     clkc rising edge and the decisions half a period later. The thresholds are those that best
     separate each comparator's decisions (dsm/loopfit.py, as typical reads the running loop); the
     measured tap less the FIR's kick-free prediction, fitted on the previous level d[n-1], is the
@@ -355,7 +355,7 @@ quit
 
     # the clocked run: the tap aimed at each threshold's estimate in turn
     order = np.concatenate([rng.permutation(7) for _ in range(per_comparator)])
-    target = 1.1 * ladder[order] + rng.uniform(-window_v, window_v, len(order))
+    target = 1.15 * ladder[order] + rng.uniform(-window_v, window_v, len(order))
     target = np.concatenate([np.zeros(8), target])            # 8 settling samples at mid-scale
     lev = np.zeros(len(target) + 2)
     h = dict(zip(taps, fir[:-1]))

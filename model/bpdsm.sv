@@ -133,14 +133,17 @@ module bpdsm;
 
   // Check the values the loop cannot run with.
   function automatic void check_params();
-    string positive [$] = '{"fs_hz", "f0_hz", "zt_ohm", "r_in_ohm", "zo_ohm", "vo_swing_v", "pulse_s",
-                            "iu0_a", "iu1_a", "iu2_a", "iu3_a", "iu4_a", "iu5_a", "iu6_a"};
+    string positive [$] = '{"fs_hz", "f0_hz", "zt_ohm", "r_in_ohm", "zo_ohm", "vo_swing_v", "pulse_s"};
     real period;
     if (par["q"] <= 0.0)
       $fatal(1, "bpdsm: q = %g refused: Q <= 0 is a lossless or growing resonator", par["q"]);
     if (par["q"] <= 0.5)
       $fatal(1, "bpdsm: q = %g refused: Q <= 0.5 does not ring", par["q"]);
     foreach (positive[i]) require_positive(positive[i]);
+    // a dead cell (no current) is a circuit fault the model must show, not a parameter it refuses
+    for (int k = 0; k < 7; k++)
+      if (par[$sformatf("iu%0d_a", k)] < 0.0)
+        $fatal(1, "bpdsm: iu%0d_a = %g is negative", k, par[$sformatf("iu%0d_a", k)]);
     period = 1.0 / par["fs_hz"];
     if (par["f0_hz"] >= par["fs_hz"] / 2.0)
       $fatal(1, "bpdsm: f0_hz = %g must lie below fs_hz / 2", par["f0_hz"]);
