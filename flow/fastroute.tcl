@@ -1,0 +1,4 @@
+# DDC global routing layers
+# Hold back 30 % of each layer's tracks, which eases detailed routing.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
