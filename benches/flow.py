@@ -139,7 +139,10 @@ def run_drc(out, gds):
         if not DRC_END.search(text):
             raise BenchError(f"the DRC deck did not finish its {name} run, see {log}")
         root = ElementTree.parse(need(report)).getroot()
-        declared = {c.findtext("name") for c in root.iter("category")}
+        categories = root.find("categories")
+        if categories is None:
+            raise BenchError(f"the {name} run's report {report} has no categories")
+        declared = {c.findtext("name") for c in categories.iter("category")}
         if rules - declared:
             raise BenchError(f"the {name} run did not declare {', '.join(sorted(rules - declared))}")
         items = [i.findtext("category", "").strip("'") for i in root.iter("item")]

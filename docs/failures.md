@@ -442,3 +442,44 @@ where it is listed). Figures come from the block benches named, at the corner na
   commit bbbd438 beside make corners' four transients, 2026-12-21, not kept: 15.7 minutes, OPEN as before). Result: run ci-ba1a7e7 took 60 minutes 2 seconds (359 CPU-minutes); typical's transient
   ran at 4.7-5.1 s a period, against 4.4-4.6 in build/typ32 on the same machine. Still over by 2
   seconds. The next run, ci-0ef8838 (commit 0ef8838, the same circuit and configuration), took 51 minutes 56 seconds (326 CPU-minutes; transients 4.0-4.2 s a period): met, with the machine's speed moving 10-20 % between runs.
+
+## Model, logic and flow (session of 2026-12-21)
+
+- **The quantizer deck spent most of its time in the bias cell.** The first deck that gives the model
+  its thresholds ran the bias cell (bandgap, PNPs, long rppd strings) beside the comparators: 32
+  clocked periods took 86 s, against 27 s for 16 periods without it (`ngspice` on the scratch decks
+  of build/signoff/t2.sim.mq, 2026-12-21, not kept). Its outputs are DC (vcmq and vocm sit on MIMs).
+  Fix: one operating point of the bias cell (dsm/modelparams.py, bias_op), and the DAC and quantizer
+  decks take its idac, ilad, vcmq and vocm as ideal sources of those values.
+- **A pseudo-random V_o left the outer thresholds uncrossed.** 64 periods of a uniform V_o (+-0.5 V
+  differential) gave tap samples within +-0.19 V, so comparators 0 and 6 never changed (model bench
+  at tt, first run, 2026-12-21). Fix: the tap's response to V_o is read as a short FIR from a run
+  with the clock held low, and V_o is then chosen so that each sample lands near one threshold's
+  estimate in a shuffled order. The first estimate (1.1 x the ladder, +-20 mV) missed comparator 6
+  at ff_cold, where the kicks widen the steps more; 1.15 x, +-30 mV, 7 samples a comparator crossed
+  all seven at every corner.
+- **The model's quantizer met narrower steps than the loop does** (design review V15). On the tap
+  deck with an ideal V_o the steps were 73.6 mV (tt) and 76.3 mV (ss_cold) where the running loop
+  meets 83.5 and 83.7 mV, so the model ran at loop gain 1.175 and 1.222 against the transistors'
+  1.050 and 1.104 (model bench, 2026-12-21). Cause: a comparator's kick lands on C_q to a stiff node;
+  in the circuit V_o is the OTA's output and gives way. Fix tried: the ideal V_o behind a resistance
+  that gives the tap the impedance it has in the resonator at 2 GHz (the resonator's AC, with the
+  tap driven by a current); result in signoff/pending (model_loop_agreement).
+- **The DAC deck's staircase came one period late.** Each decision was set 3 ns before the clock
+  edge of the period after the one that needed it, so the first cell's step read zero. Fix: set
+  before the edge of its own period (the flip-flops take it at clkd, ~1 ns after that edge).
+- **The ddc bench's first record was too short to compare SNDRs** (logic helper, 2026-12-21).
+  With 4096 samples the decimated SNDR lay up to 1.5-1.7 dB above the droop-weighted prediction,
+  as the bitstream's rectangular window leaks shaped noise from outside the band into it. Fix:
+  16 384 samples; over 20 seeds the gap was -0.03 to +0.41 dB, inside the bench's +-0.75 dB.
+- **A third integrator of 14 bits was invisible** as a planted fault at -6 dBFS: the words reach
+  about +-7200, inside +-8192. The planted fault uses 13 bits.
+- **The flow's synthesis ran without a clock period.** The platform reads `set clk_period X` or a
+  literal `-period X` from the SDC; `-period $period` gave `abc -D 0`. Fix: the variable is named
+  clk_period (flow/constraint.sdc).
+- **Pin access was most of the routing time.** With three access points a pin it took 75 s on
+  one thread, twice (global and detailed route). Fix: one access point a pin before global routing
+  (flow/pin_access.tcl) and `-no_pin_access` in detailed routing: the flow went from 5.5 to ~3
+  minutes with zero violations.
+- **The kit's KLayout DRC deck took 134 s in deep mode.** Fix: the front-end rules in deep mode and
+  the rest in flat mode, side by side (all 590 rules; ~35-50 s wall).
