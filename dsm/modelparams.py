@@ -14,6 +14,8 @@ from dsm import resonance, runner, trimsearch
 FS = 64e6
 T = 1 / FS
 K_P = 0.5 * np.sin(np.pi / 8) / (np.pi / 8)
+F_KICK = 2e9             # a comparator's kick: edges of ~0.1 ns
+R_VO = 500               # the OTA's output above its unity-gain frequency, ~1/gm of its second stage
 BIAS_NODESET = (".nodeset v(xb.na)=0.8 v(xb.vg)=0.55 v(vcm)=0.72 v(vocm)=0.6 v(vcmq)=0.65")
 
 
@@ -95,6 +97,8 @@ def resonator(code):
     body = trimsearch.fixture() + "\n" + seed + f"""
 Iinp 0 xdut.xp dc 0 ac 0
 Iinn 0 xdut.xn dc 0 ac 0
+Iyp 0 xdut.qp dc 0 ac 0
+Iyn 0 xdut.qn dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames=false
@@ -116,6 +120,17 @@ let ht = v(xdut.qp) - v(xdut.qn)
 let ho = v(xdut.xres.outp) - v(xdut.xres.outn)
 wrdata mres_i.txt real(ht) imag(ht) real(ho) imag(ho)
 destroy all
+alter @iinp[acmag] = 0
+alter @iinn[acmag] = 0
+alter @iyp[acmag] = 0.5
+alter @iyn[acmag] = 0.5
+alter @iyn[acphase] = 180
+ac lin 1 {F_KICK:.6g} {F_KICK:.6g}
+let zy = v(xdut.qp) - v(xdut.qn)
+wrdata mres_y.txt real(zy) imag(zy)
+destroy all
+alter @iyp[acmag] = 0
+alter @iyn[acmag] = 0
 alter @vinp[acmag] = 0.5
 alter @vinn[acmag] = 0.5
 noise v(xdut.qp, xdut.qn) vinp lin 41 15e6 17e6
@@ -126,8 +141,9 @@ quit
 """
     text = runner.deck(body, "model: resonator AC and noise at the product's code",
                        cells=trimsearch.CELLS)
-    runner.run(text, "mres", outputs=["mres_v.txt", "mres_i.txt", "mres_n.txt"])
+    runner.run(text, "mres", outputs=["mres_v.txt", "mres_i.txt", "mres_y.txt", "mres_n.txt"])
     wd = runner.workdir()
+    zy = read_columns(wd / "mres_y.txt", 3)
     v, i, n = (read_columns(wd / f"mres_{x}.txt", c) for x, c in (("v", 7), ("i", 5), ("n", 2)))
     if len(v) != pts or len(i) != pts:
         raise runner.RunError(f"mres: expected {pts} AC points, found {len(v)} and {len(i)}")
@@ -156,6 +172,7 @@ quit
     return {"f0_hz": f0, "q": q, "q_bw": qbw, "zt_ohm": abs(zt), "tap_phase_deg": wrap(zt),
             "zo_ohm": abs(zo), "vo_phase_deg": wrap(zo), "r_in_ohm": r_in,
             "vn_in_vrthz": vn, "vn_rin_floor_vrthz": floor,
+            "zy_kick_ohm": float(abs(zy[0, 1] + 1j * zy[0, 2])),
             "g_q": abs(tv / ty), "tap_vs_y_deg": float(np.degrees(np.angle(tv / ty)))}
 
 
@@ -282,23 +299,73 @@ def tap_subckt():
     return "\n".join([".subckt mtap outp outn qp qn vcmq vss", *lines, ".ends mtap"])
 
 
-def quantizer(ref, n_cal=40, per_comparator=7, window_v=0.03, seed=2026):
+def quantizer(ref, zy_kick_ohm, n_cal=40, n_look=24, per_comparator=5, window_v=0.016, seed=2026):
     """Thresholds, step and kick residue of the clocked quantizer on the tap's own source.
 
     An ideal V_o, one level a period and linear between, drives the tap C_q, R_q into the seven
     comparators and the ladder (on the bias cell's ilad and vcmq: ref), clocked by the clock
-    generator. First, with the clock held low (no kicks), a pseudo-random V_o (fixed seed) gives
-    the tap's sampled response to V_o as a short FIR. Then V_o is chosen through that FIR so that
-    the tap lands, sample after sample in a shuffled order, within window_v of each threshold's
-    estimate (the ladder's, 15 % wider for the kicks), and the clocked run reads the tap at each
-    clkc rising edge and the decisions half a period later. The thresholds are those that best
-    separate each comparator's decisions (dsm/loopfit.py, as typical reads the running loop); the
-    measured tap less the FIR's kick-free prediction, fitted on the previous level d[n-1], is the
-    residue that a kick leaves at the next edge.
+    generator. The ideal V_o sits behind R_VO with a capacitance to ground that gives the tap the
+    impedance it has in the resonator at the kick's frequency (zy_kick_ohm, from resonator()):
+    there V_o is the OTA's output, and it gives way under a kick.
+
+    With the clock held low (no kicks), a pseudo-random V_o (fixed seed) gives the tap's sampled
+    response to V_o as a short FIR. V_o is then chosen through that FIR so that the tap visits each
+    threshold in a shuffled order: first coarsely around the ladder's thresholds, then within
+    window_v of the thresholds found there. The tap is read at each clkc rising edge, the decisions
+    half a period later, and the thresholds are those that best separate each comparator's
+    decisions (dsm/loopfit.py, as typical reads the running loop). The measured tap less the FIR's
+    kick-free prediction, fitted on the previous level d[n-1], is the residue that a kick leaves
+    at the next edge.
     """
     rng = np.random.default_rng(seed)
     t0 = 2e-9
     taps = range(-1, 7)                 # V_o levels that reach the tap at an edge: j = -1 .. 6
+
+    # V_o's give under a kick: in the resonator V_o is the OTA's output with the arrays on it, and the
+    # tap's impedance at the kick's frequency is higher than on an ideal V_o. The deck's V_o is the
+    # ideal source behind R_VO with a capacitance to ground, chosen so that the tap's impedance at
+    # F_KICK is the resonator's own (zy_kick_ohm, from resonator()).
+    c_try = [0.1e-12, 0.2e-12, 0.5e-12, 1e-12, 2e-12, 5e-12, 20e-12]
+    body = f"""
+{tap_subckt()}
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+iref vdda ilad dc {ref["ilad_a"]:.6e}
+vcq vcmq 0 {ref["vcmq_v"]:.5f}
+vom vocm 0 {ref["vocm_v"]:.5f}
+rsp vocm outp {R_VO}
+rsn vocm outn {R_VO}
+cvp outp 0 1p
+cvn outn 0 1p
+xt outp outn qp qn vcmq 0 mtap
+vck clk 0 0
+xck clk clkc clkd vddd 0 clockgen
+xq qp qn clkc q6 q5 q4 q3 q2 q1 q0 vcmq ilad vddd vdda 0 quantizer
+iyp 0 qp dc 0 ac 0.5
+iyn 0 qn dc 0 ac 0.5 180
+.option method=gear reltol=1e-4 rshunt=1e12 itl1=500
+.control
+set wr_singlescale
+set wr_vecnames=false
+set appendwrite
+op
+""" + "\n".join(f"alter cvp = {c:.3e}\nalter cvn = {c:.3e}\nac lin 1 {F_KICK:.6g} {F_KICK:.6g}\n"
+                f"let zy = v(qp) - v(qn)\nwrdata mq_z.txt real(zy) imag(zy)\ndestroy all" for c in c_try) + """
+quit
+.endc
+"""
+    runner.run(runner.deck(body, "model: the tap's impedance at the kick, against V_o's capacitance",
+                           cells=["quantizer"]), "mq_z", outputs=["mq_z.txt"])
+    z = read_columns(runner.workdir() / "mq_z.txt", 3)
+    if len(z) != len(c_try):
+        raise runner.RunError(f"mq_z: expected {len(c_try)} rows, found {len(z)}")
+    zmag = np.abs(z[:, 1] + 1j * z[:, 2])
+    if np.any(np.diff(zmag) >= 0):
+        raise runner.RunError(f"mq_z: the tap's impedance does not fall with V_o's capacitance ({zmag})")
+    if not zmag[-1] < zy_kick_ohm < zmag[0]:
+        raise runner.RunError(f"mq_z: the resonator's tap impedance {zy_kick_ohm:.0f} ohm lies outside "
+                              f"the deck's reach ({zmag[-1]:.0f}-{zmag[0]:.0f} ohm)")
+    c_vo = float(np.exp(np.interp(zy_kick_ohm, zmag[::-1], np.log(c_try)[::-1])))
 
     def deck(levels, clocked, name):
         pwl = " ".join(f"{t0 + (k - 0.5) * T:.5e} {v:.4f}" for k, v in enumerate(levels) if k > 0)
@@ -314,8 +381,12 @@ iref vdda ilad dc {ref["ilad_a"]:.6e}
 vcq vcmq 0 {ref["vcmq_v"]:.5f}
 vom vocm 0 {ref["vocm_v"]:.5f}
 vr r 0 pwl(0 {levels[0]:.4f} {pwl})
-eop outp vocm r 0 0.5
-eon outn vocm r 0 -0.5
+eop osp vocm r 0 0.5
+eon osn vocm r 0 -0.5
+rsp osp outp {R_VO}
+rsn osn outn {R_VO}
+cvp outp 0 {c_vo:.4e}
+cvn outn 0 {c_vo:.4e}
 xt outp outn qp qn vcmq 0 mtap
 {ck}
 xck clk clkc clkd vddd 0 clockgen
@@ -353,33 +424,44 @@ quit
     lad = a[-1, 10:17]                                        # r0 .. r6
     ladder = np.array([lad[k] - lad[6 - k] for k in range(7)])
 
-    # the clocked run: the tap aimed at each threshold's estimate in turn
-    order = np.concatenate([rng.permutation(7) for _ in range(per_comparator)])
-    target = 1.15 * ladder[order] + rng.uniform(-window_v, window_v, len(order))
-    target = np.concatenate([np.zeros(8), target])            # 8 settling samples at mid-scale
-    lev = np.zeros(len(target) + 2)
-    h = dict(zip(taps, fir[:-1]))
-    for k in range(len(target)):
-        rest = fir[-1] + sum(h[j] * lev[k - j] for j in taps if j >= 0 and k - j >= 0)
-        lev[k + 1] = np.clip((target[k] - rest) / h[-1], -1.0, 1.0)
-    b = deck(lev, True, "mq_run")
-    vddd = runner.corner()["vddd"]
-    edges = crossings(b[:, 0], b[:, 2], vddd / 2)
-    edges = edges[(edges > t0 - 1e-9) & (edges + T / 2 < b[-1, 0])]
-    if len(edges) < len(target) - 1:
-        raise runner.RunError(f"mq: only {len(edges)} clkc edges for {len(target)} samples")
-    edges = edges[:len(target)]
-    v = np.interp(edges, b[:, 0], b[:, 1])
-    idx = np.searchsorted(b[:, 0], edges + T / 2)
-    bits = b[idx, 3:10] > vddd / 2                            # q6 .. q0
-    d = 2.0 * bits.sum(axis=1) - 7.0
-    use = np.arange(8, len(edges))
     from dsm import loopfit
-    thr, bad = loopfit.thresholds(v[use], bits[use, ::-1])
+    vddd = runner.corner()["vddd"]
+    h = dict(zip(taps, fir[:-1]))
+
+    def aimed(aims, name, settle=4):
+        """A clocked run whose tap visits the aims in turn."""
+        target = np.concatenate([np.zeros(settle), aims])
+        lev = np.zeros(len(target) + 2)
+        for k in range(len(target)):
+            rest = fir[-1] + sum(h[j] * lev[k - j] for j in taps if j >= 0 and k - j >= 0)
+            lev[k + 1] = np.clip((target[k] - rest) / h[-1], -1.0, 1.0)
+        b = deck(lev, True, name)
+        edges = crossings(b[:, 0], b[:, 2], vddd / 2)
+        edges = edges[(edges > t0 - 1e-9) & (edges + T / 2 < b[-1, 0])]
+        if len(edges) < len(target) - 1:
+            raise runner.RunError(f"{name}: only {len(edges)} clkc edges for {len(target)} samples")
+        edges = edges[:len(target)]
+        v = np.interp(edges, b[:, 0], b[:, 1])
+        bits = b[np.searchsorted(b[:, 0], edges + T / 2), 3:10] > vddd / 2     # q6 .. q0
+        return lev, edges, v, bits, np.arange(settle, len(edges))
+
+    # first a coarse look over the whole range, evenly spaced in a shuffled order (the kicks widen
+    # the ladder's steps by 10-40 %), then each threshold found there in turn, closely
+    reach = 1.6 * ladder[6]
+    coarse = aimed(rng.permutation(np.linspace(-reach, reach, n_look)), "mq_look")
+    thr, _ = loopfit.thresholds(coarse[2][coarse[4]], coarse[3][coarse[4], ::-1])
+    if any(x is None for x in thr):
+        raise runner.RunError(f"mq_look: not every threshold was crossed ({thr})")
+    order = np.concatenate([rng.permutation(7) for _ in range(per_comparator)])
+    lev, edges, v, bits, use = aimed(np.array(thr)[order] + rng.uniform(-window_v, window_v, len(order)),
+                                     "mq_run")
+    thr, bad = loopfit.thresholds(np.concatenate([coarse[2][coarse[4]], v[use]]),
+                                  np.concatenate([coarse[3][coarse[4]], bits[use]])[:, ::-1])
     if any(x is None for x in thr):
         raise runner.RunError(f"mq: not every threshold was crossed ({thr})")
     if sorted(thr) != thr:
         raise runner.RunError(f"mq: thresholds do not ascend ({thr})")
+    d = 2.0 * bits.sum(axis=1) - 7.0
 
     # residue of the last kick at the next edge: measured less the kick-free prediction (the FIR
     # fitted again at the clkc edge's own delay after the clock)
@@ -392,7 +474,8 @@ quit
     pred = m @ fir
     r = np.column_stack([d[n - 1], np.ones(len(n))])
     coef, *_ = np.linalg.lstsq(r, v[n] - pred, rcond=None)
-    return {"thr_v": thr, "step_v": loopfit.step(thr), "kick_v": float(coef[0]),
+    return {"thr_v": thr, "step_v": loopfit.step(thr), "kick_v": float(coef[0]), "c_vo_f": c_vo,
+            "zy_deck_ohm": float(zmag[-1]),
             "ladder_step_v": float((ladder[5] - ladder[1]) / 4), "thr_disagree": int(sum(bad)),
             "fir_rms_v": fit_rms, "aim_rms_v": float(np.sqrt(np.mean((v[use] - target[use]) ** 2)))}
 
@@ -409,7 +492,7 @@ def measure(code):
     d = dac(ref)
     print(f"DAC done: I_u {np.mean(d['iu_a']) * 1e6:.3f} uA, t_d {d['t_d_s'] * 1e9:.3f} ns",
           flush=True)
-    qz = quantizer(ref)
+    qz = quantizer(ref, res["zy_kick_ohm"])
     print(f"quantizer done: step {qz['step_v'] * 1e3:.1f} mV", flush=True)
     return ref, res, o, d, qz
 
