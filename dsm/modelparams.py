@@ -299,7 +299,7 @@ def tap_subckt():
     return "\n".join([".subckt mtap outp outn qp qn vcmq vss", *lines, ".ends mtap"])
 
 
-def quantizer(ref, zy_kick_ohm, n_cal=40, n_look=24, per_comparator=5, window_v=0.016, seed=2026):
+def quantizer(ref, zy_kick_ohm, n_cal=40, n_look=28, per_comparator=5, window_v=0.02, seed=2026):
     """Thresholds, step and kick residue of the clocked quantizer on the tap's own source.
 
     An ideal V_o, one level a period and linear between, drives the tap C_q, R_q into the seven
@@ -443,17 +443,17 @@ quit
         edges = edges[:len(target)]
         v = np.interp(edges, b[:, 0], b[:, 1])
         bits = b[np.searchsorted(b[:, 0], edges + T / 2), 3:10] > vddd / 2     # q6 .. q0
-        return lev, edges, v, bits, np.arange(settle, len(edges))
+        return lev, edges, v, bits, np.arange(settle, len(edges)), target
 
     # first a coarse look over the whole range, evenly spaced in a shuffled order (the kicks widen
     # the ladder's steps by 10-40 %), then each threshold found there in turn, closely
-    reach = 1.6 * ladder[6]
+    reach = 1.8 * ladder[6]
     coarse = aimed(rng.permutation(np.linspace(-reach, reach, n_look)), "mq_look")
     thr, _ = loopfit.thresholds(coarse[2][coarse[4]], coarse[3][coarse[4], ::-1])
     if any(x is None for x in thr):
         raise runner.RunError(f"mq_look: not every threshold was crossed ({thr})")
     order = np.concatenate([rng.permutation(7) for _ in range(per_comparator)])
-    lev, edges, v, bits, use = aimed(np.array(thr)[order] + rng.uniform(-window_v, window_v, len(order)),
+    lev, edges, v, bits, use, target = aimed(np.array(thr)[order] + rng.uniform(-window_v, window_v, len(order)),
                                      "mq_run")
     thr, bad = loopfit.thresholds(np.concatenate([coarse[2][coarse[4]], v[use]]),
                                   np.concatenate([coarse[3][coarse[4]], bits[use]])[:, ::-1])
