@@ -10,6 +10,8 @@ setup:
 	@command -v signoff >/dev/null || { echo "signoff (the project's sign-off command) is not installed" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed" >&2; exit 1; }
 	@command -v klayout >/dev/null || { echo "klayout is not installed (make layout)" >&2; exit 1; }
+	@for t in verilator iverilog openroad yosys; do command -v $$t >/dev/null || { echo "$$t is not installed (the model, the logic and its flow)" >&2; exit 1; }; done
+	@test -d "$(FLOW_HOME)" || { echo "FLOW_HOME (the OpenROAD flow) is not set or missing" >&2; exit 1; }
 	$(PY) -m pip install -q -r requirements.txt
 
 # The tests of the measurement code, the drawn resonator's GDS (make layout: built here, never

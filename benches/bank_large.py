@@ -49,16 +49,18 @@ AMP = {
 
 
 def fixture(code, drive, amp="real"):
-    """The resonator at one code, fed by the bias cell; drive: the input sources' lines."""
+    """The resonator at one code, fed by the bias cell and the IF driver (benches/drivers.sp);
+    drive: the input sources' lines, from sp and sn to the driver's CM vcmb."""
     bits = trimsearch.bits(code)
     tl = "\n".join(f"vt{k} t{k} 0 {{{b}*vddd}}" for k, b in zip(range(7, -1, -1), bits))
     return f"""
+.include {runner.ROOT / 'benches' / 'drivers.sp'}
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 xbr idr ilr iota vcm vocm vcmq vdda 0 bias
 vidr idr 0 0
 vilr ilr 0 0
-ecm vcmb 0 vcm 0 1
+xin sp sn vcmb vcm inp inn 0 ifdriver
 {drive}
 {AMP[amp][0]}
 cinp qp 0 0.1p
@@ -70,7 +72,7 @@ cinn qn 0 0.1p
 
 
 def ac(code):
-    drive = "vip inp vcmb dc 0 ac 0.5\nvin inn vcmb dc 0 ac -0.5"
+    drive = "vip sp vcmb dc 0 ac 0.5\nvin sn vcmb dc 0 ac -0.5"
     body = fixture(code, drive) + """
 .control
 ac lin 3001 6meg 36meg
@@ -113,9 +115,9 @@ def two_tone(code, f, vo, amp="real", settle=5e-6):
     h1 = abs(np.interp(F1, f, vo.real) + 1j * np.interp(F1, f, vo.imag))
     h2 = abs(np.interp(F2, f, vo.real) + 1j * np.interp(F2, f, vo.imag))
     a1, a2 = SIDE / h1, SIDE / h2          # differential input amplitude for SIDE a side at V_o
-    drive = (f"vip1 inp ip1 dc 0 sin(0 {a1 / 2:.6g} {F1:.6g})\n"
+    drive = (f"vip1 sp ip1 dc 0 sin(0 {a1 / 2:.6g} {F1:.6g})\n"
              f"vip2 ip1 vcmb dc 0 sin(0 {a2 / 2:.6g} {F2:.6g})\n"
-             f"vin1 inn in1 dc 0 sin(0 {-a1 / 2:.6g} {F1:.6g})\n"
+             f"vin1 sn in1 dc 0 sin(0 {-a1 / 2:.6g} {F1:.6g})\n"
              f"vin2 in1 vcmb dc 0 sin(0 {-a2 / 2:.6g} {F2:.6g})")
     name = "bl_twotone" if amp == "real" else "bl_twotone_ideal"
     t, vod, yq = tran(code, drive, name, f"{(settle + 4e-6) * 1e6:g}u", amp)
@@ -141,8 +143,8 @@ def two_tone(code, f, vo, amp="real", settle=5e-6):
 def ring(code, f, vo, f0, side, name):
     h0 = abs(np.interp(f0, f, vo.real) + 1j * np.interp(f0, f, vo.imag))
     a = side / h0
-    drive = (f"bip inp vcmb v = {a / 2:.6g}*sin(2*pi*{f0:.6g}*time)*(time < {T_OFF:g} ? 1 : 0)\n"
-             f"bin inn vcmb v = {-a / 2:.6g}*sin(2*pi*{f0:.6g}*time)*(time < {T_OFF:g} ? 1 : 0)")
+    drive = (f"bip sp vcmb v = {a / 2:.6g}*sin(2*pi*{f0:.6g}*time)*(time < {T_OFF:g} ? 1 : 0)\n"
+             f"bin sn vcmb v = {-a / 2:.6g}*sin(2*pi*{f0:.6g}*time)*(time < {T_OFF:g} ? 1 : 0)")
     t, vod, _ = tran(code, drive, name, "6u")
     tg = np.arange(T_OFF + 0.1e-6, T_OFF + 1.6e-6, 0.25e-9)
     v = np.interp(tg, t, vod)

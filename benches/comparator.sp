@@ -8,11 +8,14 @@ comparator bench: offset, decision time at 2 mV, input capacitance
 *    in parallel from +-40 mV down to 0.08 mV.
 * 2) decision time: x1 gets its own offset +2 mV after a -50 mV cycle (q
 *    rises), then its offset -2 mV after a +50 mV cycle (qb rises); clk rise
-*    to q or qb crossing vddd/2, the slower of the two.
+*    (50 % at the comparators' clk pins) to q or qb crossing vddd/2, the
+*    slower of the two.
 * 3) input capacitance of x1 per side at the vcmq CM: AC current into inp
 *    at 16 MHz with clk low (reset) and clk high (resolved); cin_ff = larger.
 * Prints offset_mv, offset_sigma_mv (and offset_sigma_u_mv, unbiased), offset_mean_mv, tdec_ns, cin_ff,
 * cin_reset_ff, cin_eval_ff, power_uw (one comparator at 64 MHz).
+
+.include benches/drivers.sp
 
 .param vcmq  = 0.65
 .param tper  = 15.625n
@@ -23,10 +26,6 @@ comparator bench: offset, decision time at 2 mV, input capacitance
 .csparam vdc = {vddd}
 
 Vdd   vddd 0 {vddd}
-* clkc-like clock: 50 ps edges, 50 % duty; Vhi lifts it to vddd for the
-* resolved-state AC only
-Vclk  clk0 0 PULSE(0 {vddd} {te0-25p} 50p 50p {tper/2-50p} {tper})
-Vhi   clk clk0 0
 Vrp   refp 0 {vcmq}
 Vrn   refn 0 {vcmq}
 
@@ -69,19 +68,29 @@ x3   d3  vcm refp refn clk q3  qb3  vddd 0 dut
 x4   d4  vcm refp refn clk q4  qb4  vddd 0 dut
 x5   d5  vcm refp refn clk q5  qb5  vddd 0 dut
 x6   d6  vcm refp refn clk q6  qb6  vddd 0 dut
-x7   d7  vcm refp refn clk q7  qb7  vddd 0 dut
-x8   d8  vcm refp refn clk q8  qb8  vddd 0 dut
-x9   d9  vcm refp refn clk q9  qb9  vddd 0 dut
-x10  d10 vcm refp refn clk q10 qb10 vddd 0 dut
-x11  d11 vcm refp refn clk q11 qb11 vddd 0 dut
-x12  d12 vcm refp refn clk q12 qb12 vddd 0 dut
+x7   d7  vcm refp refn clkb q7  qb7  vddd 0 dut
+x8   d8  vcm refp refn clkb q8  qb8  vddd 0 dut
+x9   d9  vcm refp refn clkb q9  qb9  vddd 0 dut
+x10  d10 vcm refp refn clkb q10 qb10 vddd 0 dut
+x11  d11 vcm refp refn clkb q11 qb11 vddd 0 dut
+x12  d12 vcm refp refn clkb q12 qb12 vddd 0 dut
+
+* clkc-like clock through two clock drivers on their own supply (out of power_uw), six comparators
+* and 20 fF of wire each: rising edges within 3 % of the clockgen's clkc with its seven (tt, ss_cold).
+* Vhi lifts the drivers' input to vddd for the resolved-state AC only. The drivers come after the
+* comparators, so that each comparator keeps its mismatch draw of a given seed.
+Vclk  clk0 0 PULSE(0 {vddd} {te0-25p} 50p 50p {tper/2-50p} {tper})
+Vhi   clkh clk0 0
+Vddk  vddk 0 {vddd}
+Xdrv  clkh clk  vddk 0 clkdriver croute=20f
+Xdrvb clkh clkb vddk 0 clkdriver croute=20f
 
 .control
 set noaskquit
 let nin = 12
 let lo = 0*vector(12) - 40m
 let hi = 0*vector(12) + 40m
-save q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 qb1 vddd i(vdd) i(vsen)
+save q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 qb1 clk vddd i(vdd) i(vsen)
 * ---- 1) offset: bisection, all instances in parallel
 let tstop = te0 + 3n
 let it = 0
@@ -133,8 +142,9 @@ tran 20p $&tstop
 let vh = 0.5*v(vddd)[0]
 let dq = v(q1) - vh
 let dqb = v(qb1) - vh
-let e2 = te0 + 2*tper
-let e4 = te0 + 4*tper
+let dck = v(clk) - vh
+meas tran e2 when dck=0 rise=3
+meas tran e4 when dck=0 rise=5
 meas tran tq2 when dq=0 rise=1 td=$&e2
 meas tran tqb4 when dqb=0 rise=1 td=$&e4
 let tdr = tq2 - e2
@@ -150,7 +160,7 @@ echo "tdec_rise_ns = $&tdrns"
 echo "tdec_fall_ns = $&tdfns"
 echo "tdec_ns = $&tdecns"
 * power of one comparator over cycles 1..4 (all 12 decide every cycle)
-let e1 = te0 + tper
+meas tran e1 when dck=0 rise=2
 meas tran iavg avg i(vdd) from=$&e1 to=$&e4
 let pwuw = -1e6*iavg*v(vddd)[0]/nin
 echo "power_uw = $&pwuw"

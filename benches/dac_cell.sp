@@ -2,6 +2,7 @@ dac_cell -- one split RZ DAC cell: currents in both phases, settling after clkd 
 * Outputs held at the virtual-ground CM (0.72 V) by 0 V sources; i(vop) is the current the cell
 * draws from outp. Bias: the DAC's own bias branches, rebuilt here around one cell
 * (cascoded diode at 10 uA, 3 x 5.05u against 5u of cells/dac.sp; vbc branch at I_u/2).
+.include benches/drivers.sp
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vxp xp 0 0.72
@@ -17,12 +18,16 @@ xmdm nd vbn 0 0 sg13_lv_nmos w=5.05u l=21u m=3
 ivc vdda vbc 3.3u
 xmvc vbc vbc rx 0 sg13_lv_nmos w=2u l=0.5u
 xrvc rx 0 0 rppd w=1u l=292u
-* clkd: 64 MHz, 50 %; d changes 1 ns before each clkd rise (data 1,1,0,0,1,...)
-vck clkd 0 pulse(0 {vddd} 4n 50p 50p 7.7625n 15.625n)
+* clkd: 64 MHz, 50 %, through the clock driver on its own supply; 70 fF on it gives the rising edge
+* of the DAC's gating clock clke (0.125 ns at tt); d changes ~1 ns before each clkd rise
+* (data 1,1,0,0,1,...)
+vck clks 0 pulse(0 {vddd} 4n 50p 50p 7.7625n 15.625n)
+vddk vddk 0 {vddd}
+xdrv clks clkd vddk 0 clkdriver croute=70f
 vd  d 0 pulse(0 {vddd} 2.5n 50p 50p 31.2n 62.5n)
 xdut outp outn d clkd vbn vbc vddd vdda 0 dac_cell
 .option method=gear reltol=1e-4
-.save i(vop) i(von) v(clkd) v(d) v(xdut.sa) v(xdut.sb) v(xdut.ca) v(xdut.cb) v(vbn) v(vbc)
+.save i(vop) i(von) v(clkd) v(vddd) v(d) v(xdut.sa) v(xdut.sb) v(xdut.ca) v(xdut.cb) v(vbn) v(vbc)
 .control
 tran 5p 70n 0 20p
 let ip = i(vop)
@@ -59,13 +64,18 @@ echo "in_d0_ua = $&ind0"
 echo "ip_rz_ua = $&iprz"
 echo "in_rz_ua = $&inrz"
 * settling of the differential current to 2 % of the step (step = iu) after clkd rises
-* at 19.625 n (0 -> +iu) and falls at 27.3875 n (+iu -> 0)
+* (0 -> +iu) and falls (+iu -> 0) in its second period, from its 50 % crossings at the cell's pin
+let vcd = v(clkd)/v(vddd)
+meas tran tcr when vcd=0.5 rise=2
+meas tran tcf when vcd=0.5 fall=2
+let tcr_end = tcr + 7n
+let tcf_end = tcf + 6n
 let err1 = abs(idf - ip_d1 + in_d1)/iu
-meas tran tr1 when err1=0.02 fall=last from=19.6n to=27n
+meas tran tr1 when err1=0.02 fall=last from=$&tcr to=$&tcr_end
 let err2 = abs(idf - ip_rz + in_rz)/iu
-meas tran tf1 when err2=0.02 fall=last from=27.3n to=33.5n
-let settle_rise_ns = (tr1 - 19.625n)*1e9
-let settle_fall_ns = (tf1 - 27.3875n)*1e9
+meas tran tf1 when err2=0.02 fall=last from=$&tcf to=$&tcf_end
+let settle_rise_ns = (tr1 - tcr)*1e9
+let settle_fall_ns = (tf1 - tcf)*1e9
 echo "settle_rise_ns = $&settle_rise_ns"
 echo "settle_fall_ns = $&settle_fall_ns"
 * headroom: switch source node (whole cascoded sink) and the sink's own drain

@@ -1,13 +1,15 @@
 dac_mm -- the seven DAC cells' currents in one mismatch sample, against their mean
 * levels above the leaf cells (the harness supplies the leaves)
 .include cells/dac.sp
+.include benches/drivers.sp
 * The DAC of cells/dac.sp (retiming flip-flops, gating clock, its own bias and cancelling sources)
 * with its outputs held at the virtual-ground CM (0.72 V) by 0 V sources, iref an ideal 10 uA (the
 * bias block's common error is a gain error of all cells, not a cell error). The decisions step
 * through the thermometer codes n = 0..7, one a period (q_k = 1 for k < n), each set 3 ns before
 * the clkd edge that takes it. id = i(outp) - i(outn) with n cells on is (2n - 7) I_u plus the
 * offset of the cancelling sources, so cell k's current is I_u,k = (id(n = k+1) - id(n = k)) / 2,
-* the offset dropping out. id is read 6 ns after each clkd rise (settled: loop delay < 2.5 ns).
+* the offset dropping out. id is read 6 ns after each clkd rise at the DAC's pin (settled: loop
+* delay < 2.5 ns).
 * Prints iu0_ua .. iu6_ua, iu_mean_ua, iu_sigma_pct = sample standard deviation of the seven
 * over their mean (%) (and iu_sigma_u_pct, the same over c4(7), unbiased), iu_maxerr_pct = the largest |I_u,k - mean| / mean (%).
 * Budget (architecture and budgets, section 3): sigma(I_u)/I_u <= 0.3 %.
@@ -18,7 +20,6 @@ vxn xn 0 0.72
 vop xp outp 0
 von xn outn 0
 iref vdda iref 10u
-vck clkd 0 pulse(0 {vddd} 2n 50p 50p 7.7625n 15.625n)
 * q_k rises at (k+1) T - 3 ns: before edge k+1, while clkd is low
 vq0 q0 0 pwl(0 0 12.575n 0 12.625n {vddd})
 vq1 q1 0 pwl(0 0 28.200n 0 28.250n {vddd})
@@ -28,20 +29,24 @@ vq4 q4 0 pwl(0 0 75.075n 0 75.125n {vddd})
 vq5 q5 0 pwl(0 0 90.700n 0 90.750n {vddd})
 vq6 q6 0 pwl(0 0 106.325n 0 106.375n {vddd})
 xd outp outn q6 q5 q4 q3 q2 q1 q0 qr6 qr5 qr4 qr3 qr2 qr1 qr0 clkd iref vddd vdda 0 dac
+* clkd through the clock driver on its own supply, with the clockgen's wire on clkd; after the DAC,
+* so that its cells keep their mismatch draws of a given seed
+vck clks 0 pulse(0 {vddd} 2n 50p 50p 7.7625n 15.625n)
+vddk vddk 0 {vddd}
+xdrv clks clkd vddk 0 clkdriver croute=30f
 .option method=gear reltol=1e-4 rshunt=1e12
-.save i(vop) i(von)
+.save i(vop) i(von) v(clkd) v(vddd)
 .control
 tran 10p 128n 0 20p
 let id = i(vop) - i(von)
-* id with n cells on, at 2 ns + n T + 6 ns
-meas tran i0 find id at=8.000n
-meas tran i1 find id at=23.625n
-meas tran i2 find id at=39.250n
-meas tran i3 find id at=54.875n
-meas tran i4 find id at=70.500n
-meas tran i5 find id at=86.125n
-meas tran i6 find id at=101.750n
-meas tran i7 find id at=117.375n
+* id with n cells on, 6 ns after the clkd rise of period n
+let vcd = v(clkd)/v(vddd)
+foreach n 0 1 2 3 4 5 6 7
+  let k = $n + 1
+  meas tran tck$n when vcd=0.5 rise=$&k
+  let tr = tck$n + 6n
+  meas tran i$n find id at=$&tr
+end
 let iu = vector(7)
 let iu[0] = (i1 - i0)/2
 let iu[1] = (i2 - i1)/2

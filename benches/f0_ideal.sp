@@ -5,8 +5,10 @@ f0_ideal -- f0 of the resonator against the same network around an ideal amplifi
 .include cells/capbank.sp
 .include cells/resonet.sp
 .include cells/resonator.sp
+.include benches/drivers.sp
 * Two copies at the corner's supply and temperature, each fed by its own bias cell (the OTA's
-* constant-gm current, vcm (buffered, as the input's CM), vocm, vcmq as in the top cell), the tap loaded by C_in = 0.10 pF:
+* constant-gm current, vcm (the IF driver's CM), vocm, vcmq as in the top cell) and its own IF driver,
+* the tap loaded by C_in = 0.10 pF:
 *   real : resonator (ota + resonet)
 *   ideal: resonet around a VCVS pair of gain 1e5 per side (100 dB, no pole), output CM = vocm
 * AC of the tap Y' (qp - qn) at codes 0, 128 and 255: f0 = peak of |Y'|, Q = -(w0/2) dphi/dw at f0
@@ -18,9 +20,9 @@ vddd vddd 0 {vddd}
 xbr idr ilr iota vcm vocm vcmq vdda 0 bias
 vidr idr 0 0
 vilr ilr 0 0
-ecm  vcmb 0 vcm 0 1
-vip  inp vcmb dc 0 ac 0.5
-vin  inn vcmb dc 0 ac -0.5
+vip  sp cm dc 0 ac 0.5
+vin  sn cm dc 0 ac -0.5
+xin  sp sn cm vcm inp inn 0 ifdriver
 xres inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq iota vdda vddd 0 resonator
 cinp qp 0 0.1p
 cinn qn 0 0.1p
@@ -32,9 +34,9 @@ xdi iotai iotai 0 0 sg13_lv_nmos w=2u l=1u ng=1
 evo vob 0 vocmi 0 1
 eop outpi vob xni xpi 5e4
 eon outni vob xpi xni 5e4
-ecmi vcmbi 0 vcmi 0 1
-vipi inpi vcmbi dc 0 ac 0.5
-vini inni vcmbi dc 0 ac -0.5
+vipi spi cmi dc 0 ac 0.5
+vini sni cmi dc 0 ac -0.5
+xini spi sni cmi vcmi inpi inni 0 ifdriver
 xnet inpi inni xpi xni outpi outni ypi yni qpi qni t7 t6 t5 t4 t3 t2 t1 t0 vcmqi iotai vdda vddd 0 resonet
 cinpi qpi 0 0.1p
 cinni qni 0 0.1p

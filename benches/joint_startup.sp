@@ -6,10 +6,11 @@ joint_startup -- the whole analog core from one supply ramp: bias and resonator 
 .include cells/quantizer.sp
 .include cells/dac.sp
 .include cells/bpdsm.sp
+.include benches/drivers.sp
 * The top cell bpdsm with its own bias block (no ideal current or reference anywhere): vdda and
 * vddd ramp from 0 V in 1 us, no .ic, no uic (the t = 0 point is the all-zero state of zero
-* supplies). The input sits at the top's own vcm (an ideal driver buffers it, as the receiver's
-* driver does); the clock is held low (comparators in reset, DAC at its return-to-zero state), so
+* supplies). The input sits at the top's own vcm through the IF driver (benches/drivers.sp); the
+* clock driver's input is held low (comparators in reset, DAC at its return-to-zero state), so
 * this is the start of bias, references and resonator together (design review V6); the clocked
 * loop's start is the settling of the `typical` bench. Code 128 (the bank bits ramp with vddd).
 * Figures at 8 us (the bias settles in ~2-3 us: bias_startup): the references, the OTA output CM
@@ -18,11 +19,14 @@ joint_startup -- the whole analog core from one supply ramp: bias and resonator 
 * 100 mV of vocm (the ota_startup bound), X within 100 mV of vcm, and |V_o,dm| < 50 mV.
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
-vclk clk 0 0
+* drivers on their own supply, ramped with vddd (out of idle_supply_ua)
+vddk vddk 0 pwl(0 0 1u {vddd})
+vclk clks 0 0
+xck clks clk vddk 0 clkdriver
+vip sp cm 0
+vin sn cm 0
+xin sp sn cm vcm inp inn 0 ifdriver
 xdut inp inn clk t7 0 0 0 0 0 0 0 q6 q5 q4 q3 q2 q1 q0 vcm vdda vddd 0 bpdsm
-ecm vcmb 0 vcm 0 1
-rip vcmb inp 1m
-rin vcmb inn 1m
 vt7 t7 0 pwl(0 0 1u {vddd})
 .option method=gear reltol=1e-4
 .save v(vcm) v(xdut.vocm) v(xdut.vcmq) v(xdut.xp) v(xdut.xn) v(xdut.xres.outp) v(xdut.xres.outn) i(vdda) i(vddd)

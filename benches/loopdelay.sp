@@ -2,6 +2,7 @@ loopdelay -- clk rise to DAC differential current settled within 2 % of a full-s
 * levels above the leaf cells (the harness supplies the leaves)
 .include cells/quantizer.sp
 .include cells/dac.sp
+.include benches/drivers.sp
 * Quantizer (cells/quantizer.sp) + clockgen + DAC, each on its own supply source; virtual
 * grounds held at 0.72 V by 0 V sources (i(vop), i(von): currents the DAC draws from outp/outn).
 * Four measured samples, each after a sample at the opposite full scale (a reviewer's case: an
@@ -15,9 +16,10 @@ loopdelay -- clk rise to DAC differential current settled within 2 % of a full-s
 *   thr = v(r6) - v(r0) at that instant. The outermost comparators' thresholds sit 4-15 mV
 *   outside r6 - r0 in this bench (tap kickback; measured at tt with 4, 8, 15 and 30 mV), so
 *   2 mV past the tap voltage leaves them out; 20 mV past makes all seven reverse.
-* delay = clk rise (50 %) to the last time |i_d - i_final| > 2 % of the full-scale step, where
-* i_d = i(outp) - i(outn), i_final its value late in the same pulse (each pulse starts from the
-* RZ zero) and the full-scale step |i_final| of the all-cell samples. delay_ns is the worst of the four.
+* delay = clk rise (50 % at the clk pin, behind the clock driver) to the last time
+* |i_d - i_final| > 2 % of the full-scale step, where i_d = i(outp) - i(outn), i_final its value
+* late in the same pulse (each pulse starts from the RZ zero) and the full-scale step |i_final| of
+* the all-cell samples. delay_ns is the worst of the four.
 * Also printed: clke_qd_skew_ns, the gating clock's margin after the retimed bit (design review V10).
 vdda  vdda  0 {vdd}
 vddq  vddq  0 {vddd}
@@ -36,8 +38,6 @@ vmr rr rr2 0
 xrr rr2 0 0 rppd w=1u l=100u
 fla vdda iladn vmr 1
 fda vdda idacn vmr 1
-* clock 64 MHz, first rising edge at 2 ns (edge n at 2 ns + n T)
-vck clk 0 pulse(0 {vddd} 2n 50p 50p 7.7625n 15.625n)
 * input: the value of sample n moves 4 ns before edge n (clk low, comparators in reset)
 vfs sfs 0 pwl(0 -0.4 44.875n -0.4 45.375n 0 60.500n 0 61.000n 0.4 91.750n 0.4 92.250n 0 107.375n 0 107.875n -0.4 138.625n -0.4 139.125n 0 154.250n 0 154.750n 0.4 185.500n 0.4 186.000n 0 201.125n 0 201.625n -0.4)
 vsl ssl 0 pwl(0 0 138.625n 0 139.125n 1 154.250n 1 154.750n 0 185.500n 0 186.000n -1 201.125n -1 201.625n 0)
@@ -49,6 +49,11 @@ einn inn vcmq vd 0 -0.5
 xq inp inn clkc q6 q5 q4 q3 q2 q1 q0 vcmq iladn vddq vdda 0 quantizer
 xck clk clkc clkd vddc 0 clockgen
 xd outp outn q6 q5 q4 q3 q2 q1 q0 qr6 qr5 qr4 qr3 qr2 qr1 qr0 clkd idacn vddl vdda 0 dac
+* clock 64 MHz, first rising edge at 2 ns (edge n at 2 ns + n T) behind the clock driver, on its
+* own supply (out of clock_power_uw); after the blocks, so that they keep their mismatch draws
+vck clks 0 pulse(0 {vddd} 2n 50p 50p 7.7625n 15.625n)
+vddk vddk 0 {vddd}
+xdrv clks clk vddk 0 clkdriver
 * the logic's load on qr, as in the top cell (route and pins, 50 fF each: design review V10)
 xcq6 qr6 0 cparasitic c=50f
 xcq5 qr5 0 cparasitic c=50f

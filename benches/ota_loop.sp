@@ -3,8 +3,10 @@ ota_loop -- the OTA's differential and common-mode loops, closed in the resonato
 .include cells/capbank.sp
 .include cells/resonet.sp
 .include cells/resonator.sp
+.include benches/drivers.sp
 * The resonator (code 128) runs from the bias cell: its OTA takes iota (constant-gm), the network
-* takes vocm, vcmq and vcm (inputs inp/inn held at vcm). idac and ilad sink into dummy NMOS diodes.
+* takes vocm, vcmq and vcm (inputs inp/inn held at vcm by the IF driver). idac and ilad sink into
+* dummy NMOS diodes.
 * Neither loop can be opened without editing the resonator, so both are judged by closed-loop steps:
 *  DM: a 10 uA differential current step into X (the DAC's own disturbance) at 5 ns. X's voltage is
 *   v_X = I/(s C (1+T)) (C = C_x + C_n): a step of I/(C w_t) shaped by the loop. For a two-pole
@@ -32,9 +34,11 @@ vt3 t3 0 {vddd*(floor(code/8)-2*floor(code/16))}
 vt2 t2 0 {vddd*(floor(code/4)-2*floor(code/8))}
 vt1 t1 0 {vddd*(floor(code/2)-2*floor(code/4))}
 vt0 t0 0 {vddd*(floor(code/1)-2*floor(code/2))}
-xdut inp inp xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq ibias vdda vddd 0 resonator
-* the input driver holds inp/inn at vcm (a buffer: R_in's current must not load the reference)
-edrv inp 0 vcm 0 1
+xdut inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq ibias vdda vddd 0 resonator
+* the IF driver holds inp/inn at vcm (it buffers vcm: R_in's current must not load the reference)
+vip sp cm 0
+vin sn cm 0
+xin sp sn cm vcm inp inn 0 ifdriver
 cinp qp 0 0.1p
 cinn qn 0 0.1p
 ixp 0 xp pwl(0 0 5n 0 5.02n 10u)

@@ -3,8 +3,9 @@ ota_startup -- the OTA in its resonator network reaches its operating point from
 .include cells/capbank.sp
 .include cells/resonet.sp
 .include cells/resonator.sp
+.include benches/drivers.sp
 * Supplies ramp from 0 V in 1 us; the bias cell (its own start-up) brings iota (the OTA's ibias),
-* vocm, vcmq and vcm up with them, as in the circuit; the input driver holds inp/inn at vcm
+* vocm, vcmq and vcm up with them, as in the circuit; the IF driver holds inp/inn at vcm
 * (buffered). No .ic, no uic: the t = 0 point is the all-zero state of zero supplies. Code 128.
 * Figures at 5 us: V_o, X, Y common modes, the error of the V_o CM against vocm, and ibias.
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -13,9 +14,9 @@ xb idac ilad iota vcm vocm vcmq vdda 0 bias
 xdi idac idac 0 0 sg13_lv_nmos w=4u l=2u
 xdl ilad ilad 0 0 sg13_lv_nmos w=4u l=2u
 vmo iota ibias 0
-edrv cm 0 vcm 0 1
-rip  cm inp 1m
-rin  cm inn 1m
+vip  sp cm 0
+vin  sn cm 0
+xin  sp sn cm vcm inp inn 0 ifdriver
 vt7 t7 0 pwl(0 0 1u {vddd})
 xdut inp inn xp xn qp qn t7 0 0 0 0 0 0 0 vocm vcmq ibias vdda vddd 0 resonator
 cinp qp 0 0.1p

@@ -1,6 +1,7 @@
 quantizer bench: thresholds, bubbles and power on a slow ramp at 64 MHz
 * levels above the leaf cells (the harness supplies the leaves)
 .include cells/quantizer.sp
+.include benches/drivers.sp
 * A differential ramp of -0.4 V to +0.4 V around vcmq over 160 clock cycles
 * (5 mV a cycle). iref is sourced as the bias block makes it, V_ref / R_rppd
 * (0.2576 V over an rppd of w 1u, l 100u), so the ladder's I*R holds over the rppd corner
@@ -28,7 +29,11 @@ quantizer bench: thresholds, bubbles and power on a slow ramp at 64 MHz
 Vdd   vdda 0 {vdd}
 Vddd  vddd 0 {vddd}
 Vcmq  vcmq 0 {vcmq}
-Vclk  clk  0 PULSE(0 {vddd} {te0-25p} 50p 50p {tper/2-50p} {tper})
+* clkc-like clock through the clock driver on its own supply (out of power_uw): into the seven
+* comparators with no wire, its rising edge is within 5 % of the clockgen's clkc (tt, ss_cold)
+Vclk  clks 0 PULSE(0 {vddd} {te0-25p} 50p 50p {tper/2-50p} {tper})
+Vddk  vddk 0 {vddd}
+Xdrv  clks clk vddk 0 clkdriver croute=0
 
 * bias block stand-in: I = V_ref / R_rppd as the bias block makes it
 Vref  vr 0 0.2576

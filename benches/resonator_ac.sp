@@ -3,7 +3,8 @@ resonator_ac -- AC of the resonator: f0, signed Q, tap gain and phase, CM levels
 .include cells/capbank.sp
 .include cells/resonet.sp
 .include cells/resonator.sp
-* Voltage drive into X through R_in (inp/inn at vcm 0.72 V +- 0.5 AC); DAC and quantizer absent
+.include benches/drivers.sp
+* Voltage drive into X through the IF driver and R_in (0.72 V +- 0.5 AC); DAC and quantizer absent
 * (their loads: C_in of the comparators is in the tap design, 0.10 pF per side, added here).
 * code from .param (0..255); bit k = floor(code/2^k) mod 2.
 .param code = 128
@@ -12,9 +13,10 @@ vddd vddd 0 {vddd}
 vocm vocm 0 0.6
 vcmq vcmq 0 0.65
 ib   vdda ibias 10u
-vcm  cm 0 0.72
-vip  inp cm dc 0 ac 0.5
-vin  inn cm dc 0 ac -0.5
+vcm  vcm 0 0.72
+vip  sp cm dc 0 ac 0.5
+vin  sn cm dc 0 ac -0.5
+xin  sp sn cm vcm inp inn 0 ifdriver
 vt7 t7 0 {vddd*(floor(code/128)-2*floor(code/256))}
 vt6 t6 0 {vddd*(floor(code/64)-2*floor(code/128))}
 vt5 t5 0 {vddd*(floor(code/32)-2*floor(code/64))}

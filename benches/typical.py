@@ -68,13 +68,15 @@ def tran_deck(code, n_rec):
     q = " ".join(f"q{i}" for i in range(6, -1, -1))
     t = " ".join(f"t{i}" for i in range(7, -1, -1))
     body = f"""
+.include {runner.ROOT / 'benches' / 'drivers.sp'}
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
-Vclk clk 0 pulse(0 {{vddd}} 0 50p 50p {T / 2 - 50e-12:.6e} {T:.6e})
+Vclk clks 0 pulse(0 {{vddd}} 0 50p 50p {T / 2 - 50e-12:.6e} {T:.6e})
+Xck clks clk vddd 0 clkdriver
 Xdut inp inn clk {t} {q} vcm vdda vddd 0 bpdsm
-Ecm vcmb 0 vcm 0 1
-Vinp inp vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 0)
-Vinn inn vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 180)
+Xin sp sn vcmb vcm inp inn 0 ifdriver
+Vinp sp vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 0)
+Vinn sn vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 180)
 {tv}
 .option klu method=gear rshunt=1e12 itl1=500
 .save {' '.join(f'v(q{i})' for i in range(6, -1, -1))} i(vdda) i(vddd) v(xdut.qp) v(xdut.qn) v(xdut.clkc)

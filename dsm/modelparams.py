@@ -15,6 +15,7 @@ FS = 64e6
 T = 1 / FS
 K_P = 0.5 * np.sin(np.pi / 8) / (np.pi / 8)
 F_KICK = 2e9             # a comparator's kick: edges of ~0.1 ns
+DRIVERS = f".include {runner.ROOT / 'benches' / 'drivers.sp'}"   # the clock through its buffer
 R_VO = 500               # the OTA's output above its unity-gain frequency, ~1/gm of its second stage
 BIAS_NODESET = (".nodeset v(xb.na)=0.8 v(xb.vg)=0.55 v(vcm)=0.72 v(vocm)=0.6 v(vcmq)=0.65")
 
@@ -237,7 +238,9 @@ vxp xp 0 0.72
 vxn xn 0 0.72
 vop xp outp 0
 von xn outn 0
-vck clk 0 pulse(0 {{vddd}} {t0:.4e} 50p 50p {T / 2 - 50e-12:.6e} {T:.6e})
+{DRIVERS}
+vck clks 0 pulse(0 {{vddd}} {t0:.4e} 50p 50p {T / 2 - 50e-12:.6e} {T:.6e})
+xcd clks clk vddd 0 clkdriver
 xck clk clkc clkd vddd 0 clockgen
 {chr(10).join(src)}
 xd outp outn q6 q5 q4 q3 q2 q1 q0 qr6 qr5 qr4 qr3 qr2 qr1 qr0 clkd idac vddd vdda 0 dac
@@ -338,7 +341,9 @@ rsn vocm outn {R_VO}
 cvp outp 0 1p
 cvn outn 0 1p
 xt outp outn qp qn vcmq 0 mtap
-vck clk 0 0
+{DRIVERS}
+vck clks 0 0
+xcd clks clk vddd 0 clkdriver
 xck clk clkc clkd vddd 0 clockgen
 xq qp qn clkc q6 q5 q4 q3 q2 q1 q0 vcmq ilad vddd vdda 0 quantizer
 iyp 0 qp dc 0 ac 0.5
@@ -369,8 +374,8 @@ quit
 
     def deck(levels, clocked, name):
         pwl = " ".join(f"{t0 + (k - 0.5) * T:.5e} {v:.4f}" for k, v in enumerate(levels) if k > 0)
-        ck = (f"vck clk 0 pulse(0 {{vddd}} {t0:.4e} 50p 50p {T / 2 - 50e-12:.6e} {T:.6e})"
-              if clocked else "vck clk 0 0")
+        ck = (f"vck clks 0 pulse(0 {{vddd}} {t0:.4e} 50p 50p {T / 2 - 50e-12:.6e} {T:.6e})"
+              if clocked else "vck clks 0 0")
         stop = t0 + (len(levels) - 2) * T
         ladder = " ".join(f"v(xq.r{k})" for k in range(7))
         body = f"""
@@ -388,7 +393,9 @@ rsn osn outn {R_VO}
 cvp outp 0 {c_vo:.4e}
 cvn outn 0 {c_vo:.4e}
 xt outp outn qp qn vcmq 0 mtap
+{DRIVERS}
 {ck}
+xcd clks clk vddd 0 clkdriver
 xck clk clkc clkd vddd 0 clockgen
 xq qp qn clkc q6 q5 q4 q3 q2 q1 q0 vcmq ilad vddd vdda 0 quantizer
 .option method=gear reltol=1e-4 rshunt=1e12 itl1=500

@@ -29,17 +29,21 @@ def bits(code):
 def fixture():
     """The top cell with its clock held low: comparators in reset, SR latches and retiming
     flip-flops static, DAC in its return-to-zero state. No small signal passes the latches, so
-    this is the resonator loaded by the real DAC outputs and quantizer inputs, as in the loop."""
+    this is the resonator loaded by the real DAC outputs and quantizer inputs, as in the loop.
+    The input and the clock come through the drivers of benches/drivers.sp; the clock driver's
+    input is held low, and it runs from vddd (static, it draws only leakage)."""
     t = " ".join(f"t{k}" for k in range(7, -1, -1))
     q = " ".join(f"q{k}" for k in range(6, -1, -1))
     return f"""
+.include {runner.ROOT / 'benches' / 'drivers.sp'}
 Vdda vdda 0 {{vdd}}
 Vddd vddd 0 {{vddd}}
-Vclk clk 0 0
+Vclk clks 0 0
+Xck clks clk vddd 0 clkdriver
 Xdut inp inn clk {t} {q} vcm vdda vddd 0 bpdsm
-Ecm vcmb 0 vcm 0 1
-Vinp inp vcmb dc 0 ac 0.5
-Vinn inn vcmb dc 0 ac 0.5 180
+Xin sp sn vcmb vcm inp inn 0 ifdriver
+Vinp sp vcmb dc 0 ac 0.5
+Vinn sn vcmb dc 0 ac 0.5 180
 * simulator aids for the latches' operating point at the cold corners: 1 Tohm from every node to
 * ground (pA at 1 V, far below any node's own conductance) and more DC iterations; gear for the
 * transient operating point that ngspice falls back to (with the drawn resonator at tt, the default

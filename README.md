@@ -208,6 +208,55 @@ leaves it (-2.8 % at ss_hot, +1.4 % at ff_cold). Full scale, 7 k_p I_u R_in, is 
 R_in, not by the ladder; it was computed as 0.789 V differential peak at tt for the first cut (run
 ci-89fc5c4) and not measured again.
 
+## Model
+
+The model (model/bpdsm.sv) is real-number SystemVerilog, built with `verilator --binary` and driven
+by dsm/model.py. It integrates the resonator's state equations exactly (a matrix exponential, the
+input held over each of 64 steps a clock period, the DAC's pulse edges taken exactly), taps the
+resonator with the measured gain and phase, clips the OTA's output at its swing, adds the kick
+residue of the last decision and a seeded input noise, and quantizes with seven thresholds and seven
+DAC cells of their own. It refuses Q <= 0 and any missing, repeated, unknown or unparsable parameter.
+
+The `model` bench gives it its parameters from this corner's block simulations (dsm/modelparams.py):
+
+| parameter | block simulation |
+|---|---|
+| the bank's code | the tuning table's entry at 27 C, 1.2 V on the corner's process (coarse AC every 32nd code, fine AC at 11 codes) |
+| f0, signed Q, tap and V_o per current, R_in, tap phase | AC of the top cell with its clock held low (DAC and quantizer attached), from the input and from a current into the virtual grounds |
+| input-referred noise | `.noise` of the same fixture at the tap over 15-17 MHz, divided by the input's gain (it fails when the noise is under R_in's own thermal noise) |
+| OTA gain and swing | the `ota_ac` and `ota_swing` decks |
+| DAC cells' currents, pulse start and width | the DAC with its flip-flops and the clock generator, a staircase of codes; the pulse's area and centroid after the clkc edge |
+| thresholds, kick residue | the seven comparators clocked on the tap (C_q, R_q), V_o given the impedance the tap sees in the resonator at 2 GHz, aimed pseudo-random samples (design review V15, V24) |
+| full scale | 7 k_p I_u R_in from the two lines above |
+
+It then sweeps the input from -40 dBFS to overload (a coherent tone near 16.25 MHz, four records
+of 4096 samples a level) and prints `sndr_peak_db`; `sweep.txt` and `sndr_amplitude.png` stay in its
+run folder. `typical` runs the same block simulations beside its transient, runs the model on the
+transistor run's input and record length (16 records, seeds and start phases apart), and prints
+`sndr_model_db`, `sndr_gap_db`, and the model's running loop fitted as the transistors' are
+(`model_loop_a` beside `loop_a`).
+
+## Logic
+
+rtl/ddc.sv registers q[6:0] on its clock (the modulator's clock inverted: mid-window of the retimed
+bits), forms level = 2 popcount - 7, mixes by fs/4 (I: v, 0, -v, 0; Q: 0, -v, 0, v) and decimates each
+of I and Q by 16 in an order-3 CIC, giving 16-bit `i_out`, `q_out` and `out_valid` at 4 MS/s.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | the modulator's clock, inverted |
+| rst_n | in | 1 | asynchronous reset, active low |
+| therm | in | 7 | q[6:0] of the modulator |
+| i_out, q_out | out | 16 | signed baseband words, 4 MS/s |
+| out_valid | out | 1 | high for one clock with each word |
+
+The `ddc` bench runs the model's bitstream (design values, tests/cases/model_design.params) through
+the RTL in Verilator, compares every word with an independent numpy reference (dsm/ddc.py), checks
+the decimated SNDR against the bitstream's weighted by the CIC's droop, and runs a reset test in
+Icarus that fails on any unknown output. The `flow` bench takes the RTL through the kit's stock
+OpenROAD flow (flow/) and times the routed block at the slow and fast Liberty corners with a 5 %
+derate, then runs the kit's KLayout DRC.
+
 ## Commands
 
     make typical    # the whole modulator on transistors at tt: build/typical/spectrum.png, bitstream.txt
@@ -216,10 +265,11 @@ ci-89fc5c4) and not measured again.
                     # build/layout/resonator.reduced.spice, the resonator that the modulator's benches simulate
     make corners    # typical at the four corners with 2048 recorded periods (~3 h a corner, outside CI),
                     # then the 8-sample mismatch runs of the DAC cells and the comparators
+    make spectrum   # a 65 536-sample record on the model at each corner: docs/spectrum_model_CORNER.png
+    make datasheet RUN=NAME   # docs/datasheet.md from the sign-off run left in build/signoff (generated)
     make test       # the measurement tests, then the sign-off runs, then signoff/pending
 
-`make test` is what CI runs (`.ci/run`). Not built yet, and listed in `signoff/pending`:
-`make spectrum`, `make datasheet` (the model and the logic).
+`make test` is what CI runs (`.ci/run`).
 
 ## Sign-off
 
@@ -243,5 +293,5 @@ klayout.db script of the resonator core and its renderer; `tests/` the measureme
 project's own cases in `tests/cases/` and the planted faults in `tests/faults/`; `signoff/` the
 configurations, the locked limits copy and the pending list; `docs/` the review table, the design
 failures, the OTA's datasheet, the simulation-speed note, the note on one record's SNDR
-(docs/whole-circuit.md) and the plots. `model/`, `rtl/`, `tb/`,
-`flow/` are for the parts not built yet.
+(docs/whole-circuit.md), the datasheet and the plots; `model/` the real-number model; `rtl/` the
+logic; `tb/` its testbenches; `flow/` its OpenROAD flow.
