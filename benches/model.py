@@ -15,12 +15,16 @@ SEEDS = (1, 2, 3, 4)     # records a level, averaged (one record's SNDR has ~0.5
 
 
 def averaged_sweep(binary, params_path, full_scale_v, folder):
-    """SNDR against amplitude, the mean of SEEDS records a level (levels common to all)."""
-    runs = [model.sweep(binary, params_path, full_scale_v, n=RECORD, seed=s, folder=folder)
-            for s in SEEDS]
-    n = min(len(r) for r in runs)
-    return [(runs[0][i][0], float(np.mean([r[i][1] for r in runs])),
-             float(np.mean([r[i][2] for r in runs]))) for i in range(n)]
+    """SNDR against amplitude, the mean of SEEDS records a level, at the levels every record reached
+    (a level where a record had nothing in band, model.sweep, takes the mean of the others)."""
+    runs = [{r[0]: r[1:] for r in model.sweep(binary, params_path, full_scale_v, n=RECORD, seed=s,
+                                              folder=folder)} for s in SEEDS]
+    rows = []
+    for a in sorted(set.intersection(*(set(r) for r in runs))):
+        got = [r[a] for r in runs if np.isfinite(r[a][0])]
+        if got:
+            rows.append((a, float(np.mean([g[0] for g in got])), float(np.mean([g[1] for g in got]))))
+    return rows
 
 
 def model_loop(binary, params_path, full_scale_v, folder, n=512, seed=1):

@@ -166,7 +166,15 @@ def sweep(binary, params_path, full_scale_v, amps_dbfs=AMPS_DBFS, n=4096, seed=1
     for a in sorted(amps_dbfs):
         bits, tap = run(binary, params_path, full_scale_v * 10 ** (a / 20), k * fs / n, n, settle,
                         seed, 0.0, folder)
-        r = spectrum.sndr(levels(bits), fs=fs, tone_bin=k)
+        try:
+            r = spectrum.sndr(levels(bits), fs=fs, tone_bin=k)
+        except ValueError as e:
+            if "no noise in band" not in str(e):
+                raise
+            # Nothing in band: a small input left the loop in an idle cycle outside the band, where
+            # SNDR has no value. The level is kept as not a number and the sweep goes on.
+            out.append((float(a), math.nan, math.nan))
+            continue
         out.append((float(a), float(r["sndr_db"]), float(r["tone_dbfs"])))
         if report:
             report(*out[-1])
@@ -177,17 +185,18 @@ def sweep(binary, params_path, full_scale_v, amps_dbfs=AMPS_DBFS, n=4096, seed=1
 
 
 def peak(sweep_result):
-    """(peak SNDR dB, the amplitude in dBFS where it is)."""
-    if not sweep_result:
-        raise ModelError("empty sweep")
-    a, s, _ = max(sweep_result, key=lambda r: r[1])
+    """(peak SNDR dB, the amplitude in dBFS where it is), over the levels that have an SNDR."""
+    rows = [r for r in sweep_result if math.isfinite(r[1])]
+    if not rows:
+        raise ModelError("empty sweep: no level has an SNDR")
+    a, s, _ = max(rows, key=lambda r: r[1])
     return s, a
 
 
 def falls(sweep_result, drop_db=3.0):
     """Amplitude (dBFS) past the peak where SNDR has dropped drop_db, interpolated; None if never."""
     s_peak, a_peak = peak(sweep_result)
-    rows = [r for r in sweep_result if r[0] >= a_peak]
+    rows = [r for r in sweep_result if r[0] >= a_peak and math.isfinite(r[1])]
     for (a0, s0, _), (a1, s1, _) in zip(rows, rows[1:]):
         if s1 <= s_peak - drop_db:
             return a0 + (a1 - a0) * (s0 - (s_peak - drop_db)) / (s0 - s1)

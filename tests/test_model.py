@@ -288,6 +288,17 @@ def test_peak_and_fall_known_answers():
         model.peak([])
 
 
+def test_levels_without_sndr_are_passed_over():
+    nan = float("nan")
+    rows = [(-40.0, nan, nan), (-10.0, 40.0, -10.0), (0.0, 48.0, 0.0), (1.0, nan, nan),
+            (2.0, 44.0, 2.0)]
+    assert model.peak(rows) == (48.0, 0.0)
+    assert model.peak(rows[::-1]) == (48.0, 0.0)
+    assert model.falls(rows) == pytest.approx(1.5)
+    with pytest.raises(model.ModelError):
+        model.peak([(-40.0, nan, nan)])
+
+
 def test_sweep_design_values(binary, tmp_path):
     t0 = time.time()
     fs_v = model.full_scale(model.read_params(DESIGN))
