@@ -19,7 +19,7 @@ ivc vdda vbc 3.3u
 xmvc vbc vbc rx 0 sg13_lv_nmos w=2u l=0.5u
 xrvc rx 0 0 rppd w=1u l=292u
 * clkd: 64 MHz, 50 %, through the clock driver on its own supply; 70 fF on it gives the rising edge
-* of the DAC's gating clock clke (0.125 ns at tt); d changes ~1 ns before each clkd rise
+* of the DAC's gating clock clke (0.126 ns at tt); d changes ~1 ns before each clkd rise
 * (data 1,1,0,0,1,...)
 vck clks 0 pulse(0 {vddd} 4n 50p 50p 7.7625n 15.625n)
 vddk vddk 0 {vddd}

@@ -28,7 +28,9 @@ vin sn cm 0
 xin sp sn cm vcm inp inn 0 ifdriver
 xdut inp inn clk t7 0 0 0 0 0 0 0 q6 q5 q4 q3 q2 q1 q0 vcm vdda vddd 0 bpdsm
 vt7 t7 0 pwl(0 0 1u {vddd})
-.option method=gear reltol=1e-4
+* simulator aid: 1 Tohm from every node (without it the clock driver's inner node stopped the step at
+* ss_cold while its supply ramps)
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(vcm) v(xdut.vocm) v(xdut.vcmq) v(xdut.xp) v(xdut.xn) v(xdut.xres.outp) v(xdut.xres.outn) i(vdda) i(vddd)
 .control
 tran 5n 8u 0 10n

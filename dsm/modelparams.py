@@ -240,10 +240,11 @@ vop xp outp 0
 von xn outn 0
 {DRIVERS}
 vck clks 0 pulse(0 {{vddd}} {t0:.4e} 50p 50p {T / 2 - 50e-12:.6e} {T:.6e})
-xcd clks clk vddd 0 clkdriver
 xck clk clkc clkd vddd 0 clockgen
 {chr(10).join(src)}
 xd outp outn q6 q5 q4 q3 q2 q1 q0 qr6 qr5 qr4 qr3 qr2 qr1 qr0 clkd idac vddd vdda 0 dac
+* the clock's driver after the blocks: ngspice draws mismatch in deck order
+xcd clks clk vddd 0 clkdriver
 .option method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .save i(vop) i(von) v(clkc)
 .control
@@ -343,9 +344,9 @@ cvn outn 0 1p
 xt outp outn qp qn vcmq 0 mtap
 {DRIVERS}
 vck clks 0 0
-xcd clks clk vddd 0 clkdriver
 xck clk clkc clkd vddd 0 clockgen
 xq qp qn clkc q6 q5 q4 q3 q2 q1 q0 vcmq ilad vddd vdda 0 quantizer
+xcd clks clk vddd 0 clkdriver
 iyp 0 qp dc 0 ac 0.5
 iyn 0 qn dc 0 ac 0.5 180
 .option method=gear reltol=1e-4 rshunt=1e12 itl1=500
@@ -395,9 +396,10 @@ cvn outn 0 {c_vo:.4e}
 xt outp outn qp qn vcmq 0 mtap
 {DRIVERS}
 {ck}
-xcd clks clk vddd 0 clkdriver
 xck clk clkc clkd vddd 0 clockgen
 xq qp qn clkc q6 q5 q4 q3 q2 q1 q0 vcmq ilad vddd vdda 0 quantizer
+* the clock's driver after the blocks: ngspice draws mismatch in deck order
+xcd clks clk vddd 0 clkdriver
 .option method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .save v(qp) v(qn) v(clkc) {' '.join(f'v(q{k})' for k in range(6, -1, -1))} {ladder}
 .control

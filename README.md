@@ -128,6 +128,33 @@ in run ci-1930261, with it: GBW 0.846 GHz at tt); comparator decision 0.35 ns at
 over the crossed corners (bias_startup). The review table (docs/review.md) gives each finding of the
 design reviews with its run.
 
+### Real drivers (design review V16)
+
+Every bench feeds the IP's input and clock through benches/drivers.sp: the IF input through the
+receiver buffer's closed-loop output impedance (300 ohm a side, noiseless: its noise is the
+receiver's) and 200 fF of buffer and route a side, and the clock through a buffer of the kit's
+devices (sg13g2_buf_4's), whose edges at the clk pin are 0.06-0.19 ns over the corners. Benches that
+drive an internal clock (clkc, clkd) take the same driver, loaded to give the clock generator's
+edge there. The figures that moved, each bench run at tt before and after (`signoff sim`, the
+drivers helper's runs of 2026-12-21 on commits 69b328d and 5bf9823's tree, not kept):
+
+| figure | before | after |
+|---|---|---|
+| loop_delay tt / ss_hot (ns) | 1.414 / 2.165 | 1.443 / 2.226 |
+| loop_delay_mismatch, 8 samples (ns) | 1.409-1.436 | 1.438-1.467 |
+| comparator decision at 2 mV, tt samples / ss_cold (ns) | 0.342-0.358 / 0.635 | 0.387-0.401 / 0.722 |
+| comparator_offset_mismatch (mV) | 7.376 | 6.964 |
+| dac_cell_mismatch (%) | 0.2811 | 0.2811 |
+| trim tt: f0_error (%) / q | 0.096 / 36.47 | 0.100 / 36.59 |
+| resonator_drawn q (tt) | 32.25 | 32.34 |
+| bank_large at code 110 (tt): IM3 / ring-down Q | -49.50 dBc / 35.45 | -49.50 dBc / 35.56 |
+| model at tt, stiff V_o: step met (mV) / model_loop_a | 73.6 / 1.175 | 80.9 / 1.068 |
+| typical at tt: SNDR (dB) / loop_a / power (mW) | 42.39 / 1.050 / 2.221 | 38.45 / 1.044 / 2.221 |
+
+The loop's own figures barely move; the transistor SNDR of one 512-sample record is a draw of the
+loop (the ideal loop with that run's figures, 96 starts: mean 41.76 dB, sd 2.27, 10 % of its records
+under 38.45).
+
 ### CI time
 
 The last clean-clone run, **ci-0ef8838** (`bash .ci/run` with an empty HOME on a clean clone of

@@ -465,6 +465,30 @@ where it is listed). Figures come from the block benches named, at the corner na
   in the circuit V_o is the OTA's output and gives way. Fix tried: the ideal V_o behind a resistance
   that gives the tap the impedance it has in the resonator at 2 GHz (the resonator's AC, with the
   tap driven by a current); result in signoff/pending (model_loop_agreement).
+- **The real clock edges changed what the quantizer deck measured, and the V_o match overshot.**
+  The second attempt (V_o behind 500 ohm and a capacitance matched to the tap's impedance in the
+  resonator at 2 GHz) gave steps of 89.6 / 83.3 / 91.2 / 95.6 mV against the loop's 83.5 / 81.8 /
+  83.7 / 85.2 (model bench with ideal 50 ps clock edges, 2026-12-21), and with the clock through its
+  driver 92.0 mV at tt (clean-clone run of commit 5bf9823): model_loop_a -10 % at tt, -17 % at
+  ff_cold. With the driver, the stiff V_o of the first attempt gave 80.9 mV and +2.8 % at tt (drivers
+  helper, 2026-12-21): the 50 ps edge had made the comparators decide, and kick, earlier than in
+  the chip. Fix: the stiff V_o with the clock through its driver (third attempt; figures in
+  signoff/pending, model_loop_agreement).
+- **A driver placed ahead of a block moved that block's mismatch draws** (drivers helper,
+  2026-12-21): ngspice draws each device's mismatch in deck order, so the driver's transistors
+  ahead of the DAC and comparators gave them other draws (comparator offset 7.376 -> 5.863 mV, DAC
+  0.281 -> 0.254 % on different draws, not on physics). Fix: the drivers are placed after the
+  blocks in every deck; the draws were then the same (DAC 0.2811 % both ways).
+- **dac_cell's fixed settling references lay 25 ps (rise) and 75 ps (fall) before the ideal
+  edges' 50 % points**, which inflated the fall reading (0.335 ns). Fix: the driven clkd pin's own
+  crossings (0.273 / 0.288 ns).
+- **bank_large ran past its 60-minute time-out** in the clean-clone run of commit 5bf9823: at
+  nice 10 beside the model's twelve runs it reached its two-tone run at 60 minutes. Fix: the
+  time-out (a wait, not a limit) to 110 minutes.
+- **A level with nothing in band stopped the model's sweep.** At -40 dBFS the loop at ss_hot (and in
+  one tt mismatch sample) idled in a cycle of levels -1, +1, outside the band, so the SNDR code found
+  no noise in band and the bench exited (clean-clone run of commit 5bf9823). Fix: such a level is
+  kept as having no SNDR and the sweep goes on (dsm/model.py, with a test).
 - **The DAC deck's staircase came one period late.** Each decision was set 3 ns before the clock
   edge of the period after the one that needed it, so the first cell's step read zero. Fix: set
   before the edge of its own period (the flip-flops take it at clkd, ~1 ns after that edge).
