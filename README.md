@@ -40,60 +40,72 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 ## Results
 
 Figures from ngspice on the extracted resonator (drawn, capacitance extracted, its parallel fingers
-merged: docs, "Cost of the whole-modulator transient") with the other blocks' schematics. Run
-"ci-da1e661" is `bash .ci/run` (`make test`) with an empty HOME on a clean clone of commit da1e661,
-2026-12-20/21 (23:47-00:53 UTC, 8 cores): exit 0, **achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN,
-resonator SIGNOFF PASS**, both planted faults caught. The figures are the benches' own prints in its
-build/signoff/{achbpdsm,crossed,resonator}/spec folders (values.csv); they equal those of the
-`signoff sim` runs of the same circuit while it was designed (build/typ4, build/trim4; the
-simulations are deterministic). Run "ci-ba1a7e7" (commit ba1a7e7, 2026-12-21, the same circuit;
-"CI time" below) printed every one of them unchanged. "pending" means listed in `signoff/pending`
+merged: docs, "Cost of the whole-modulator transient") with the other blocks' schematics, every
+bench fed through the drivers of benches/drivers.sp, and from the model on each corner's block
+simulations. Run "ci-5bf9823" is `bash .ci/run` (`make test`) with an empty HOME on a clean clone of
+commit 5bf9823, 2026-12-21 (12:31-14:05 UTC, 8 cores, other simulations beside it): it ended
+**achbpdsm SIGNOFF FAIL, crossed SIGNOFF FAIL, resonator SIGNOFF PASS**, with all four planted faults
+caught. What failed there is mended in the commits after it and not yet run whole: the model's sweep
+stopped at a level with nothing in band (ss_hot and one tt sample; the sweep run again on that
+run's own parameter files and model builds gives the figures marked *), joint_startup stopped at
+ss_cold with "timestep too small" in the clock driver (mended by rshunt; `signoff sim ...
+joint_startup` at the four corners, 2026-12-21: met), and bank_large ran past its time-out at lower
+priority (its time-out is now 110 minutes). The figures are the benches' own prints in the run's
+build/signoff/{achbpdsm,crossed,resonator}/spec folders. "pending" means listed in `signoff/pending`
 with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|
-| whole_circuit: SNDR of the transistor modulator (>= 38 dB) | 42.39 | 41.55 | 43.43 | 36.94 | missed at ff_cold (pending; see below) |
-| loop_gain: the running loop's A (0.9 to 1.15) | 1.050 | 1.077 | 1.104 | 0.951 | met |
-| power (<= 6 mW, tt) | 2.221 mW | (1.937) | (1.376) | (2.596) | met |
-| f0_trimmed (<= 3 %) | 0.096 | 2.541 | 1.014 | 1.586 | met |
-| f0_trimmed_stretch (<= 1.5 %) | 0.096 | 2.541 | 1.014 | 1.586 | stretch, missed at ss_hot and ff_cold |
-| f0_untrimmed (printed, %) | -3.91 | -21.98 | -19.38 | +19.49 | printed |
-| q_loaded (20 to 60) | 36.47 | 32.09 | 37.44 | 36.32 | met |
-| Q at codes 0 / 128 / 255 (trim; design review V3: 25 to 50) | 42.4 / 32.7 / 34.5 | 34.0 / 27.8 / 29.2 | 42.2 / 29.8 / 30.3 | 48.3 / 35.9 / 38.2 | within 25-50 |
+| sndr_peak: peak SNDR of the model (>= 42 dB) | 48.52 at -0.5 dBFS | 47.07 at -1.0 dBFS * | 48.32 at -1.0 dBFS | 47.52 at -0.5 dBFS | met |
+| sndr_peak_stretch (>= 46 dB) | 48.52 | 47.07 * | 48.32 | 47.52 | stretch, met |
+| sndr_peak_mismatch (>= 42 dB, 8 samples at tt) | 45.35 * - 48.54 | | | | met |
+| model_agreement: \|model - transistors\| (<= 4 dB, tt) | 2.59 (model 41.04, sd 1.69 over 16 records) | | | | met |
+| model_loop_agreement: model_loop_a against loop_a (+-5 %) | -10.14 | -0.69 | +0.68 | -16.29 | missed at tt and ff_cold (pending) |
+| whole_circuit: SNDR of the transistor modulator (>= 38 dB) | 38.45 | 42.98 | 40.33 | 39.91 | met |
+| loop_gain: the running loop's A (0.9 to 1.15) | 1.044 | 1.070 | 1.085 | 0.949 | met |
+| power (<= 6 mW, tt) | 2.229 mW | (1.944) | (1.382) | (2.606) | met |
+| f0_trimmed (<= 3 %) | 0.100 | 2.537 | 1.018 | 1.589 | met |
+| f0_trimmed_stretch (<= 1.5 %) | 0.100 | 2.537 | 1.018 | 1.589 | stretch, missed at ss_hot and ff_cold |
+| f0_untrimmed (printed, %) | -3.91 | -21.98 | -19.37 | +19.50 | printed |
+| q_loaded (20 to 60) | 36.59 | 32.20 | 37.58 | 36.42 | met |
 | trim code (27 C, 1.2 V table) | 110 | 34 | 34 | 212 | |
 | trim_step (<= 1 %) | 0.547 | 0.446 | 0.446 | 0.647 | met |
 | trim_range (>= 0 %) | 24.11 | 10.02 | 10.02 | 6.87 | met |
-| loop_delay (<= 2.5 ns) | 1.414 | 2.165 | 2.029 | 0.942 | met |
-| loop_delay_mismatch (8 samples, tt) | 1.409-1.436 | | | | met |
+| loop_delay (<= 2.5 ns) | 1.443 | 2.226 | 2.095 | 0.954 | met |
+| loop_delay_mismatch (8 samples, tt) | 1.438-1.466 | | | | met |
 | ota_gain (>= 60 dB) | 65.44 | 60.18 | 66.04 | 68.48 | met |
 | ota_dm_step (<= 23 %) | 14.98 | 13.36 | 19.71 | 18.38 | met |
-| ota_cm_step (<= 13 %) | 2.40 | 6.32 | 0.44 | 9.35 | met |
-| ota_startup (+-100 mV) | -10.6 | +23.2 | +4.2 | -34.0 | met |
-| bias_startup, joint_startup (1) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| ota_cm_step (<= 13 %) | 2.40 | 6.32 | 0.44 | 9.34 | met |
+| ota_startup (+-100 mV) | -10.6 | +23.3 | +4.2 | -34.1 | met |
+| bias_startup (1) | 1 | 1 | 1 | 1 | met |
+| joint_startup (1) | 1 | 1 | 1 | 1 | met (signoff sim, after the run; ss_cold could not run in it) |
 | bandgap_loop, constant_gm_loop (<= 10 % overshoot) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| q_ratio (25 to 100, ideal amplifier, codes 0/128/255) | 32.0 / 29.5 / 29.8 | 32.4 / 28.7 / 28.9 | 31.5 / 27.0 / 27.1 | 31.8 / 30.0 / 30.5 | met |
-| comparator_offset_mismatch (<= 8 mV, 8 samples) | 7.376 | | | | met |
+| q_ratio (25 to 100, ideal amplifier, codes 0/128/255) | 29.5-32.0 | 28.7-32.4 | 27.0-31.5 | 30.0-31.8 | met |
+| comparator_offset_mismatch (<= 8 mV, 8 samples) | 6.964 | | | | met |
 | dac_cell_mismatch (<= 0.3 %, 8 samples) | 0.281 | | | | met |
-| crossed: loop_delay_sf_hot (<= 2.5 ns, 8 samples) | sf_hot 2.109-2.144 | | | | met |
-| crossed: bank_ring_q (<= 10 % spread), bank_im3 (<= -50 dBc) | sf_cold 0.03 %, -49.41 dBc | | | | bank_ring_q met; bank_im3 pending |
-| resonator: resonator_q (5 to 60), resonator_vo_cm | 32.25, 0.589 V | 28.27, 0.620 V | 27.40, 0.616 V | 34.10, 0.566 V | met; DRC, LVS, extraction, planted layout fault: pass |
-| sndr_peak, sndr_peak_mismatch, model_agreement | | | | | not built yet (the model) |
-| ddc_bench, flow_setup, flow_hold, flow_drc | | | | | not built yet (the logic) |
+| ddc_bench: failed checks (0) | 0 (1028 words, reset test) | | | | met |
+| flow_setup, flow_hold (>= 0 ns, slow and fast Liberty, 5 % derate) | 4.764, 0.126 | | | | met |
+| flow_drc, flow_router, flow_antenna (0) | 0, 0, 0 | | | | met |
+| crossed: loop_delay_sf_hot (<= 2.5 ns, 8 samples) | sf_hot 2.161-2.195 | | | | met |
+| crossed: bank_ring_q (<= 10 %), bank_im3 (<= -50 dBc) | sf_cold: could not run (time-out); -49.38 dBc at code 211 in its two-tone run | | | | bank_im3 pending |
+| resonator: resonator_q (5 to 60), resonator_vo_cm | 32.34, 0.589 V | 28.34, 0.620 V | 27.45, 0.616 V | 34.21, 0.566 V | met; DRC, LVS, extraction, planted layout fault: pass |
+| resonator: resonator_q_mismatch (20 to 60, 8 samples at tt, drawn extraction) | 28.11-37.99 | | | | met |
 
-The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS tone at 16.375 MHz
-(the coherent bin nearest 16.25 MHz), the product's code from the 27 C, 1.2 V table on the corner's
-process; q[6:0] stable at every sampling edge (qr_unstable 0); transient 50-53 minutes a corner on
-one thread in run ci-da1e661. The loop as it runs (loop_a and the rest) is in "Loop" below.
+The model's figures at each corner (model bench, run ci-5bf9823; design review V15, V19, V24):
 
-SNDR is over 512 samples of a chaotic second-order loop, and one such record is a draw of the loop
-(docs, "Whole-circuit SNDR of one record"; dsm/idealloop.py): the ideal sampled loop with each
-corner's running figures gives a mean of 40.1-42.0 dB with an sd of 1.8-3.0 dB from record to
-record, and puts 4-17 % of its records under 38 dB. tt, ss_hot and ss_cold lie at its 51st-66th
-percentile; ff_cold's 36.94 dB at its 5th. Other 512-sample windows of the same ff_cold transient
-(starting at periods 24-56 in place of 64, scratch runs of 2026-12-21) give 36.16-38.69 dB, three
-of six under 38: the miss stands (pending, whole_circuit). The long records of `make corners`
-(below) put ff_cold at 41.28 dB, in the middle of its ideal loop's spread. docs/spectrum_tt.png is
-the tt spectrum of run ci-da1e661 (written by benches/typical.py).
+| corner | full scale (V) | I_u (uA) | t_d (ns) | step met (mV) | ladder step (mV) | kick residue (mV a level) | input noise (nV/rtHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.831 | 6.892 | 1.292 | 92.0 | 65.4 | 1.84 | 198 |
+| ss_hot | 0.823 * | 6.130 | 1.906 | 84.1 | 64.5 | 1.55 * | 218 * |
+| ss_cold | 0.824 | 6.275 | 1.680 | 85.9 | 62.0 | 1.57 | 187 |
+| ff_cold | 0.833 | 7.726 | 0.941 | 100.1 | 66.4 | 2.17 | 165 |
+
+Full scale is 7 k_p I_u R_in, with R_in as the loop sees it from the driver's source (0.8 % above
+the pins'). The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS tone at
+16.375 MHz, the product's code; q[6:0] stable at every sampling edge but one at ss_cold
+(qr_unstable 1); transient 56-60 minutes a corner on one thread in run ci-5bf9823 (load 12-14).
+One 512-sample record is a draw of the loop (docs, "Whole-circuit SNDR of one record"): tt's 38.45 dB
+lies at about the 10th percentile of its ideal loop.
 
 ### Long records and mismatch (`make corners`)
 
@@ -157,53 +169,36 @@ under 38.45).
 
 ### CI time
 
-The last clean-clone run, **ci-0ef8838** (`bash .ci/run` with an empty HOME on a clean clone of
-commit 0ef8838, 2026-12-21, 06:56:07-07:48:03 UTC, under `/usr/bin/time -v`, nothing else running
-on the machine), exited 0 after **51 minutes 56 seconds** of wall time on 8 cores, using **326
-CPU-minutes** (user 19475 s + system 64 s): both within the issue's 60 minutes and 400
-core-minutes. It printed every figure of run ci-ba1a7e7 unchanged (values.csv of all three
-configurations equal): achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN, resonator SIGNOFF PASS, both
-planted faults caught. Its transients took 38-41 minutes (4.0-4.2 s a period), against 45-49 in
-run ci-ba1a7e7, with the same configuration and the same work: the machine's speed moves by 10-20 %
-from run to run, and the 60-minute limit was met here with 8 minutes to spare and missed by 2
-seconds the run before. The run before, described next with its table:
+Run **ci-5bf9823** (above) took **94 minutes** of wall time and **520 CPU-minutes** (user 31031 s +
+system 172 s, `/usr/bin/time -v` over `.ci/run`), against the issue's 60 minutes and 400
+core-minutes (CI refuses past 120): missed, and listed in `signoff/pending` (ci-time). Other
+simulations of this session ran beside it (load 12-14 for most of it), so a quiet machine would take
+less; the run before the model and the logic, ci-0ef8838, took 52 minutes and 326 CPU-minutes.
 
-Run **ci-ba1a7e7** (`bash .ci/run` with an empty HOME on a clean clone of
-commit ba1a7e7, 2026-12-21, 05:54:16-06:54:19 UTC, under `/usr/bin/time -v`, nothing else running
-on the machine), exited 0 after **60 minutes 2 seconds** of wall time on 8 cores: over the issue's
-60 by 2 seconds. Its processes used **359 CPU-minutes** (user 21465 s + system
-84 s, all of `.ci/run`): under the issue's 400. It printed every figure of run ci-da1e661 unchanged
-(values.csv of all three configurations equal), ending achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN,
-resonator SIGNOFF PASS, both planted faults caught. The run before, ci-da1e661 (commit da1e661,
-the same circuit, the crossed corners' run at equal priority on two cores), took 65 minutes 17
-seconds and 375 CPU-minutes.
+The benches of run ci-5bf9823, with the wall minutes of each run on the loaded machine (one thread
+a run; the core-minutes of a bench are at most its runs' sum):
 
-| configuration | bench | runs | minutes a run (wall, run ci-ba1a7e7) | from - to (minutes after .ci/run started) |
-|---|---|---|---|---|
-| achbpdsm | typical | 4 | 50-53 (code search and operating point 3.3-4.8, transient 45-49) | 5.6 - 59.2 |
-| achbpdsm | trim | 4 | up to 12.8 | 0.8 - 13.5 |
-| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | up to 5.8 | 0.7 - 26.2 |
-| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0-1.2 | 12.1 - 28.2 |
-| achbpdsm | planted fault (a redraw, then q_ratio at four corners) | 4 | 52 s (wall, all four) | after the rows |
-| crossed (nice 10) | bank_large | 1 | 45.5 (waiting for a core most of it) | 1.2 - 46.6 |
-| crossed (nice 10) | loopdelay (8 samples at sf_hot) | 8 | up to 27.9 (the same) | 0.7 - 42.6 |
-| resonator | DRC, LVS, extraction, resonator_drawn (4), fault | | up to 1.4 | 0.8 - 3.1 |
+| configuration | bench | runs | minutes a run (wall) | from - to (minutes after start) | sum of runs (minutes) |
+|---|---|---|---|---|---|
+| achbpdsm | model (4 corners + 8 samples) | 12 | 9.3-20.8 (~6 alone) | 1.3 - 32.7 | 139 |
+| achbpdsm | trim | 4 | 11.3-12.7 | 12.3 - 25.5 | 47 |
+| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | 4.8-7.5 | 20.9 - 51.2 | 65 |
+| achbpdsm | typical (transient, and the model's block simulations on a second core) | 4 | 61.5-63.1 | 25.0 - 90.1 | 249 |
+| achbpdsm | ddc | 1 | 1.2 | 25.1 - 26.2 | 1 |
+| achbpdsm | flow (ORFS on two threads, DRC two runs) | 1 | 7.2 | 25.5 - 32.7 | 7 |
+| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0-1.9 | 28.0 - 53.1 | 47 |
+| achbpdsm | planted faults: q_ratio after a redraw (4), dac_cell_mismatch (8), ddc (1) | 13 | | after the rows (90 - 94) | ~4 wall |
+| crossed (nice 10) | bank_large | 1 | 58.9 (time-out; ~18 alone) | 1.3 - 60.2 | 59 |
+| crossed (nice 10) | loopdelay (8 samples at sf_hot) | 8 | 3.5-40.7 (waiting for a core) | 1.2 - 63.6 | 125 |
+| resonator | DRC, LVS, extraction, resonator_drawn (4 + 8 samples), fault | 12 | 0.4-1.0 | 1.3 - 5.7 | 8 |
 
-The wall time is typical's. The locked rows are queued first, so typical waits for loopdelay's
-four corners (~5 minutes), searches its code and seeds its operating point (3.3-4.8 minutes), and
-then runs 577 periods on one thread: 45-49 minutes, 4.7-5.1 s a period, though from minute 28 on
-only typical's four transients and the three low-priority jobs ran. The same transient took 4.4-4.6
-s a period in the `signoff sim` runs of build/typ32 (eight transients on the machine, 2026-12-21),
-so the machine's speed moved by ~10 % between runs of the same work; a run this close to 60
-minutes can fall on either side of it. What the run shows: at nice 10 the crossed corners' run no
-longer slows typical while the main run's short benches run (they end by minute 28), and it still
-ends 12 minutes before typical. What is left to cut, not tried: typical's ~5-minute wait behind
-loopdelay (a cheaper loopdelay deck: its 20 ps largest step gives ~11,600 time points, though 50
-and 100 ps saved little in a scratch run), and the corner operating point of the code search (up
-to 1.5 minutes at the ss corners). The settling length is not a lever: it moves the window that the
-row judges (docs, "Whole-circuit SNDR of one record"). The merged extraction (-40 % a period,
-exact), KLU (-10 %) and seeded operating points in the code search are in (docs, "Cost of the
-whole-modulator transient").
+The wall time is typical's again, and it started late: the locked rows are queued first, and the
+model's twelve runs (sndr_peak at four corners and its eight mismatch samples) take the first eight
+cores for one or two waves, so typical's transients began at minute 25-28. The levers, none taken
+yet: a cheaper model bench (its quantizer deck runs ~60 clocked periods of the seven comparators,
+its DAC deck eight periods of the whole DAC, and its code search one operating point from scratch),
+a cheaper loop-delay deck (20 runs with the crossed samples), and the crossed corners' run held back
+until the main run's first wave has ended.
 
 ## Loop: DAC sign, gain, and the loop as it runs
 
