@@ -324,6 +324,13 @@ def quantizer(ref, zy_kick_ohm, n_cal=40, n_look=28, per_comparator=5, window_v=
     rng = np.random.default_rng(seed)
     t0 = 2e-9
     taps = range(-1, 7)                 # V_o levels that reach the tap at an edge: j = -1 .. 6
+    head = f"""{tap_subckt()}
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+iref vdda ilad dc {ref["ilad_a"]:.6e}
+vcq vcmq 0 {ref["vcmq_v"]:.5f}
+vom vocm 0 {ref["vocm_v"]:.5f}
+"""
 
     # V_o's give under a kick: in the resonator V_o is the OTA's output with the arrays on it, and the
     # tap's impedance at the kick's frequency is higher than on an ideal V_o. The deck's V_o is the
@@ -331,13 +338,7 @@ def quantizer(ref, zy_kick_ohm, n_cal=40, n_look=28, per_comparator=5, window_v=
     # F_KICK is the resonator's own (zy_kick_ohm, from resonator()).
     c_try = [0.1e-12, 0.2e-12, 0.5e-12, 1e-12, 2e-12, 5e-12, 20e-12]
     body = f"""
-{tap_subckt()}
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-iref vdda ilad dc {ref["ilad_a"]:.6e}
-vcq vcmq 0 {ref["vcmq_v"]:.5f}
-vom vocm 0 {ref["vocm_v"]:.5f}
-rsp vocm outp {R_VO}
+{head}rsp vocm outp {R_VO}
 rsn vocm outn {R_VO}
 cvp outp 0 1p
 cvn outn 0 1p
@@ -380,13 +381,7 @@ quit
         stop = t0 + (len(levels) - 2) * T
         ladder = " ".join(f"v(xq.r{k})" for k in range(7))
         body = f"""
-{tap_subckt()}
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-iref vdda ilad dc {ref["ilad_a"]:.6e}
-vcq vcmq 0 {ref["vcmq_v"]:.5f}
-vom vocm 0 {ref["vocm_v"]:.5f}
-vr r 0 pwl(0 {levels[0]:.4f} {pwl})
+{head}vr r 0 pwl(0 {levels[0]:.4f} {pwl})
 eop osp vocm r 0 0.5
 eon osn vocm r 0 -0.5
 rsp osp outp {R_VO}
