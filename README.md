@@ -315,5 +315,6 @@ klayout.db script of the resonator core and its renderer; `tests/` the measureme
 project's own cases in `tests/cases/` and the planted faults in `tests/faults/`; `signoff/` the
 configurations, the locked limits copy and the pending list; `docs/` the review table, the design
 failures, the OTA's datasheet, the simulation-speed note, the note on one record's SNDR
-(docs/whole-circuit.md), the datasheet and the plots; `model/` the real-number model; `rtl/` the
+(docs/whole-circuit.md) and the plots (docs/datasheet.md is written there by `make datasheet` from a
+sign-off run; none is committed yet, as the one whole run of this state ended FAIL); `model/` the real-number model; `rtl/` the
 logic; `tb/` its testbenches; `flow/` its OpenROAD flow.
