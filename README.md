@@ -258,6 +258,17 @@ transistor run's input and record length (16 records, seeds and start phases apa
 `sndr_model_db`, `sndr_gap_db`, and the model's running loop fitted as the transistors' are
 (`model_loop_a` beside `loop_a`).
 
+Long records on the model (`make spectrum`, run "spectrum-773f949": `make spectrum` on commit 773f949,
+2026-12-21, 14:20-14:29 UTC; 65 536 samples at -6 dBFS, each corner on its own block simulations):
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| SNDR in 15-17 MHz (dB) | 43.43 | 42.81 | 44.16 | 38.47 |
+| tone (dBFS) | -5.92 | -5.50 | -5.96 | -6.20 |
+
+The spectra are docs/spectrum_model_CORNER.png. ff_cold's model runs at a loop gain of 0.79, 16 % under
+the transistors' (pending, model_loop_agreement), which raises its in-band noise.
+
 ## Logic
 
 rtl/ddc.sv registers q[6:0] on its clock (the modulator's clock inverted: mid-window of the retimed
