@@ -101,7 +101,8 @@ The model's figures at each corner (model bench, run ci-5bf9823; design review V
 | ff_cold | 0.833 | 7.726 | 0.941 | 100.1 | 66.4 | 2.17 | 165 |
 
 Full scale is 7 k_p I_u R_in, with R_in as the loop sees it from the driver's source (0.8 % above
-the pins'). The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS tone at
+the pins'). typical's power_mw takes the clock driver's ~8 uW from vddd with the IP's (2.229 mW at
+tt, against 2.221 before the drivers). The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS tone at
 16.375 MHz, the product's code; q[6:0] stable at every sampling edge but one at ss_cold
 (qr_unstable 1); transient 56-60 minutes a corner on one thread in run ci-5bf9823 (load 12-14).
 One 512-sample record is a draw of the loop (docs, "Whole-circuit SNDR of one record"): tt's 38.45 dB
