@@ -37,7 +37,8 @@ xdrv clks clkd vddk 0 clkdriver croute=30f
 .option method=gear reltol=1e-4 rshunt=1e12
 .save i(vop) i(von) v(clkd) v(vddd)
 .control
-tran 10p 128n 0 20p
+* settled currents only: 100 ps steps read them as 20 ps steps do
+tran 50p 128n 0 100p
 let id = i(vop) - i(von)
 * id with n cells on, 6 ns after the clkd rise of period n
 let vcd = v(clkd)/v(vddd)

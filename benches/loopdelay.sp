@@ -7,12 +7,12 @@ loopdelay -- clk rise to DAC differential current settled within 2 % of a full-s
 * grounds held at 0.72 V by 0 V sources (i(vop), i(von): currents the DAC draws from outp/outn).
 * Four measured samples, each after a sample at the opposite full scale (a reviewer's case: an
 * input held past a threshold for many cycles leaves the decision time out, because the SR latch
-* keeps the old value, and a 2 % band of a one-cell step is loose):
-*   edge 3:  +2 mV, past the MIDDLE threshold (0 V): comparators 0-3 reverse, comparator 3 with a
+* keeps the old value, and a 2 % band of a one-cell step is loose). Edges 0-1 at -FS, then:
+*   edge 2:  +2 mV, past the MIDDLE threshold (0 V): comparators 0-3 reverse, comparator 3 with a
 *            fresh 2 mV decision (both its references are the middle tap, so the ladder adds no error);
-*   edge 6:  -2 mV, the same falling;
-*   edge 9:  +(thr + 20 mV), past the OUTERMOST threshold: all seven cells reverse (largest step);
-*   edge 12: -(thr + 20 mV), the same falling.
+*   edge 3:  +FS;  edge 4: -2 mV, the same falling;  edge 5: -FS;
+*   edge 6:  +(thr + 20 mV), past the OUTERMOST threshold: all seven cells reverse (largest step);
+*   edge 7:  -(thr + 20 mV), the same falling.
 *   thr = v(r6) - v(r0) at that instant. The outermost comparators' thresholds sit 4-15 mV
 *   outside r6 - r0 in this bench (tap kickback; measured at tt with 4, 8, 15 and 30 mV), so
 *   2 mV past the tap voltage leaves them out; 20 mV past makes all seven reverse.
@@ -39,9 +39,9 @@ xrr rr2 0 0 rppd w=1u l=100u
 fla vdda iladn vmr 1
 fda vdda idacn vmr 1
 * input: the value of sample n moves 4 ns before edge n (clk low, comparators in reset)
-vfs sfs 0 pwl(0 -0.4 44.875n -0.4 45.375n 0 60.500n 0 61.000n 0.4 91.750n 0.4 92.250n 0 107.375n 0 107.875n -0.4 138.625n -0.4 139.125n 0 154.250n 0 154.750n 0.4 185.500n 0.4 186.000n 0 201.125n 0 201.625n -0.4)
-vsl ssl 0 pwl(0 0 138.625n 0 139.125n 1 154.250n 1 154.750n 0 185.500n 0 186.000n -1 201.125n -1 201.625n 0)
-vsm smd 0 pwl(0 0 44.875n 0 45.375n 1 60.500n 1 61.000n 0 91.750n 0 92.250n -1 107.375n -1 107.875n 0)
+vfs sfs 0 pwl(0 -0.4 29.250n -0.4 29.750n 0 44.875n 0 45.375n 0.4 60.500n 0.4 61.000n 0 76.125n 0 76.625n -0.4 91.750n -0.4 92.250n 0)
+vsl ssl 0 pwl(0 0 91.750n 0 92.250n 1 107.375n 1 107.875n -1)
+vsm smd 0 pwl(0 0 29.250n 0 29.750n 1 44.875n 1 45.375n 0 60.500n 0 61.000n -1 76.125n -1 76.625n 0)
 ethr thr 0 xq.r6 xq.r0 1
 bvd vd 0 v = v(sfs) + v(ssl)*(v(thr) + 0.020) + v(smd)*0.002
 einp inp vcmq vd 0 0.5
@@ -65,19 +65,19 @@ xcq0 qr0 0 cparasitic c=50f
 .option method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .save v(xd.clke) v(xd.qd3) v(xd.qd6) v(xd.qd0) v(thr) i(vop) i(von) v(clk) v(clkc) v(clkd) v(q6) v(q3) v(q0) v(qr6) v(qr0) v(qr3) i(vddc) i(vddl) i(vdda) v(vddc)
 .control
-tran 5p 221.750n 0 20p
+tran 5p 128.000n 0 20p
 let vck = v(clk)/v(vddc)
 let vcd = v(clkd)/v(vddc)
 let vcc = v(clkc)/v(vddc)
 let vq3 = v(q3)/v(vddc)
 let id = i(vop) - i(von)
-* clock edges 3, 6, 9, 12 are rising crossings 4, 7, 10, 13
-meas tran ta when vck=0.5 rise=4
-meas tran tb when vck=0.5 rise=7
-meas tran tc when vck=0.5 rise=10
-meas tran td when vck=0.5 rise=13
-meas tran tda when vcd=0.5 rise=4
-meas tran tca when vcc=0.5 rise=4
+* clock edges 2, 4, 6, 7 are rising crossings 3, 5, 7, 8
+meas tran ta when vck=0.5 rise=3
+meas tran tb when vck=0.5 rise=5
+meas tran tc when vck=0.5 rise=7
+meas tran td when vck=0.5 rise=8
+meas tran tda when vcd=0.5 rise=3
+meas tran tca when vcc=0.5 rise=3
 meas tran tqa when vq3=0.5 rise=1 from=$&ta
 meas tran tqb when vq3=0.5 fall=1 from=$&tb
 let tae = ta + 7.5n
@@ -139,7 +139,7 @@ meas tran tkd when vd0=0.5 fall=1 from=$&td
 let clke_qd_skew_ns = min(min(tea - tka, teb - tkb), min(tec - tkc, ted - tkd))*1e9
 echo "clke_qd_skew_ns = $&clke_qd_skew_ns"
 * clkd pulse width (one chain for both edges) in the first measured period
-meas tran tdfa when vcd=0.5 fall=4
+meas tran tdfa when vcd=0.5 fall=3
 let clkd_pw_ns = (tdfa - tda)*1e9
 echo "clkd_pw_ns = $&clkd_pw_ns"
 * supply power over two whole periods (ta .. ta + 2T)

@@ -350,7 +350,7 @@ xq qp qn clkc q6 q5 q4 q3 q2 q1 q0 vcmq ilad vddd vdda 0 quantizer
 xcd clks clk vddd 0 clkdriver
 iyp 0 qp dc 0 ac 0.5
 iyn 0 qn dc 0 ac 0.5 180
-.option method=gear reltol=1e-4 rshunt=1e12 itl1=500
+.option method=gear rshunt=1e12 itl1=500
 .control
 set wr_singlescale
 set wr_vecnames=false
@@ -395,7 +395,7 @@ xck clk clkc clkd vddd 0 clockgen
 xq qp qn clkc q6 q5 q4 q3 q2 q1 q0 vcmq ilad vddd vdda 0 quantizer
 * the clock's driver after the blocks: ngspice draws mismatch in deck order
 xcd clks clk vddd 0 clkdriver
-.option method=gear reltol=1e-4 rshunt=1e12 itl1=500
+.option method=gear rshunt=1e12 itl1=500
 .save v(qp) v(qn) v(clkc) {' '.join(f'v(q{k})' for k in range(6, -1, -1))} {ladder}
 .control
 set wr_singlescale
