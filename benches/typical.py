@@ -179,11 +179,13 @@ def main():
     body = seed + "\n" + body
     text = runner.deck(body, "typical: whole modulator, transient", cells=trimsearch.CELLS)
 
-    # the transient on one core; the model's block simulations beside it on another
+    # the transient on one core; the model's block simulations beside it on another, at lower
+    # priority (CI's long pole is the transient: README, "CI time")
     with ThreadPoolExecutor(max_workers=1) as pool:
         tran = pool.submit(runner.run, text, "tran", outputs=["q.txt", "tap.txt"])
         try:
-            _, res, ota, dac, qz = modelparams.measure(code)
+            with runner.niced(10):
+                _, res, ota, dac, qz = modelparams.measure(code)
         finally:
             log, dt_tran = tran.result()
     params = modelparams.parameters(res, ota, dac, qz)

@@ -7,9 +7,11 @@ $SIGNOFF_NETLIST (the listed leaf cells) and works in $SIGNOFF_DIR. The levels a
 Every run is checked: a non-zero exit, an error line in the log, a missing output file or a
 missing figure raises RunError, so a bench never turns a failed simulation into a number.
 """
+import contextlib
 import os
 import re
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -28,6 +30,21 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 class RunError(RuntimeError):
     pass
+
+
+_LOCAL = threading.local()          # this thread's nice level for its ngspice runs
+
+
+@contextlib.contextmanager
+def niced(level):
+    """ngspice runs started from this thread within the block go at nice level (a side job beside
+    a long transient that runs from another thread at the bench's own priority)."""
+    old = getattr(_LOCAL, "nice", 0)
+    _LOCAL.nice = level
+    try:
+        yield
+    finally:
+        _LOCAL.nice = old
 
 
 def env(name):
@@ -95,8 +112,9 @@ def run(text, name, outputs=(), timeout_s=None, wd=None):
             p.unlink()
     t0 = time.time()
     try:
-        r = subprocess.run(["ngspice", "-b", sp.name], cwd=wd, capture_output=True, text=True,
-                           timeout=timeout_s)
+        level = getattr(_LOCAL, "nice", 0)
+        cmd = (["nice", "-n", str(level)] if level else []) + ["ngspice", "-b", sp.name]
+        r = subprocess.run(cmd, cwd=wd, capture_output=True, text=True, timeout=timeout_s)
     except FileNotFoundError as e:
         raise RunError("ngspice is not installed") from e
     except subprocess.TimeoutExpired as e:
