@@ -47,10 +47,8 @@ Vinn sn vcmb dc 0 ac 0.5 180
 * simulator aids for the latches' operating point at the cold corners: 1 Tohm from every node to
 * ground (pA at 1 V, far below any node's own conductance) and more DC iterations; gear for the
 * transient operating point that ngspice falls back to (with the drawn resonator at tt, the default
-* trapezoidal one stopped with "timestep too small" at the bias block's idac; gear finishes); no
-* gmin stepping (from scratch it failed after ~30 s every time, before source stepping or the
-* transient operating point found the same solution)
-.option rshunt=1e12 itl1=500 method=gear gminsteps=0
+* trapezoidal one stopped with "timestep too small" at the bias block's idac; gear finishes)
+.option rshunt=1e12 itl1=500 method=gear
 """ + "\n".join(f"Vt{k} t{k} 0 dc 0" for k in range(7, -1, -1))
 
 
@@ -206,21 +204,19 @@ def measure(codes, f_lo, f_hi, points, name, temp=None, vdd=None, seed=""):
 
 
 def coarse(name, temp=None, vdd=None):
-    """f0 at every 16th code (and 255) over a wide window (5-36 MHz, 100 kHz apart: it only places
-    the fine windows): the first step of a table."""
+    """f0 at every 16th code (and 255) over a wide window (5-36 MHz): the first step of a table."""
     codes = sorted(set(list(range(0, 256, 16)) + [255]))
-    return measure(codes, 5e6, 36e6, 311, name + "_coarse", temp, vdd)
+    return measure(codes, 5e6, 36e6, 1241, name + "_coarse", temp, vdd)
 
 
 def fine(rough, name, temp=None, vdd=None, codes=range(256)):
     """f0 at each of codes over a window of +-8 % around the f0 interpolated from the coarse
-    table rough (1/f0 is nearly linear in the code), 81 points (0.2 % apart: the peak's three-point
-    fit places f0 within ~1e-5 at Q ~ 35)."""
+    table rough (1/f0 is nearly linear in the code), 161 points."""
     cc = np.array([r[0] for r in rough], dtype=float)
     inv = np.array([1.0 / r[1] for r in rough])
     codes = list(codes)
     pred = 1.0 / np.interp(np.array(codes, dtype=float), cc, inv)
-    return measure(codes, list(pred * 0.92), list(pred * 1.08), 81, name, temp, vdd)
+    return measure(codes, list(pred * 0.92), list(pred * 1.08), 161, name, temp, vdd)
 
 
 def table(name, temp=None, vdd=None, codes=range(256)):
@@ -236,7 +232,7 @@ def product_code(name):
     same windows as the whole table's: the same code as the table's entry (the trim bench builds all
     256). Returns (code, f0 at 27 C of that code)."""
     codes = list(range(0, 256, 32)) + [255]
-    rough = measure(codes, 5e6, 36e6, 311, name + "_coarse", 27, 1.2)
+    rough = measure(codes, 5e6, 36e6, 621, name + "_coarse", 27, 1.2)
     c0 = pick_interpolated(rough)
     near = fine(rough, name, temp=27, vdd=1.2, codes=range(max(0, c0 - 5), min(255, c0 + 5) + 1))
     code = pick(near)
