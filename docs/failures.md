@@ -507,3 +507,16 @@ where it is listed). Figures come from the block benches named, at the corner na
   minutes with zero violations.
 - **The kit's KLayout DRC deck took 134 s in deep mode.** Fix: the front-end rules in deep mode and
   the rest in flat mode, side by side (all 590 rules; ~35-50 s wall).
+- **The running loop read Q 20.8 at ss_cold** (run ci-5bf9823; the AC gives 37.9). Cause: one late
+  retimed bit (q4 at sample 337 settled 6 ns after its edge, after a decision 1.6 mV from its
+  threshold at 1.08 V, -40 C): the DAC gave a charge other than the bitstream's level, and the fit
+  took the ring-down of that error for damping. Windows without it read Q 39-53. Open: the
+  flip-flop's resolution at ss_cold (signoff/pending, review-metastability-ss-cold).
+- **CI took 94 minutes** (run ci-5bf9823). Causes: the sign-off starts runs in the rows' order, the
+  specification's first, so the model's twelve runs, trim and loop delay went before typical's four
+  45-minute transients, which began at minute ~25; each of those benches was slower than it needed
+  to be. Fixes: the main run at -j 26 with the other command benches at nice 10, so the transients
+  start at once and keep a core each; the loop-delay deck on 8 periods, the model's quantizer decks
+  at the default reltol, dac_mm at 100 ps steps (docs, "Cost of the whole-modulator transient").
+  Tried and left out: trtol = 10 and a faster first operating point, which change the transient's
+  record (same document).

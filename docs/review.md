@@ -34,7 +34,7 @@ signoff/pending.
 | V9 | loop delay at slow transistors with fast passives, hot | `loopdelay` at the crossed corner sf_hot (`signoff sim signoff/crossed.toml loopdelay --corner sf_hot --samples 0`), kept as the row loop_delay_sf_hot with 8 mismatch samples in signoff/crossed.toml | held: 2.525 ns there (row 2.5 ns). Cause: the weak cascode-bias diode left the cascodes 0.15 V of Vds (design failures). Fix: cascode bias = cascode replica on an rppd R_x, sinks' drains at ~0.25 V at every corner: sf_hot 2.115, ss_hot 2.165 (was 2.332), ss_cold 2.028 (was 1.938), ff_cold 0.941, tt 1.414 ns |
 | V10 | the logic's load on q[6:0] in no deck | the logic's copy of each retimed bit has its own inverter from the flip-flop's qb (cells/dac.sp); 50 fF cparasitic on q6..q0 in the top cell and in `loopdelay`; `loopdelay` prints clke_qd_skew_ns (gating clock after the bit the cell takes, smallest of four edges) | clke after qd by 0.096 (tt), 0.154 (ss_hot), 0.147 (ss_cold), 0.063 ns (ff_cold), 0.148 ns (sf_hot); all positive |
 | crossed corners | each block's shortest bench at the crossings the ranges allow (issue "Crossed corners"): signoff/crossed.toml, corners sf_cold, sf_hot (ss MOS, bcs passives, 1.08 V, -40 / 105 C), fs_cold, fs_hot (ff MOS, wcs passives, 1.32 V), ff_hot_lv (ff, bcs, 1.08 V, 105 C), ss_cold_hv (ss, wcs, 1.32 V, -40 C); `signoff sim signoff/crossed.toml BENCH --corner ... --samples 0` on 2026-12-20 | comparator: decision at 2 mV 0.22-0.63 ns (worst sf_cold 0.633), all deciding. DAC cell: I_u 6.58-6.69 uA, settling 0.18-0.42 ns, sink headroom >= 0.443 V (sf_cold). Bias: idac*R_rppd 258.5-268.0 mV; bias_startup's own window (each current 10 uA +-30 %) missed at sf_hot and ff_hot_lv, where the constant-gm current is 13.6 uA (its 1/(mu R^2) law at 105 C with fast passives; the core has started): listed. bias_loop: no overshoot. Quantizer: LSB 95.1-105.4 mV (the first ladder; not run again at the crossings with the 65 mV one). Loop delay: the sf_hot case above (V9, kept as a row). OTA (helper's runs): A0 56.4 (sf_hot), 54.0 (fs_hot), 52.1 dB (ff_hot_lv) against 60; ota_startup met at all six. Banks: bank_large at sf_cold kept as rows bank_im3 and bank_ring_q (V4): on the drawn resonator it did not run at first (its table fixture's operating point failed, run ci-ba33f7e); it ran in run ci-1930261 (ring-down met, IM3 -49.40 dBc pending; -49.41 with cpf 5 fF). The OTA's CM step at sf_hot with the compensated sense: 22.9 % (pending). joint_startup at fs_cold and fs_hot: vcmq +50.3 and +53.9 mV against the bench's 50 mV window (the ladder pushed ~0.8 uA into vcmq at 1.32 V); mended with NMOS cascodes on the ladder's mirrors: vcmq +12.8 / +20.7 mV, vcm +14.6 / +23.1 mV (ff_cold +13.5 / +15.6; `signoff sim signoff/crossed.toml joint_startup --corner fs_cold,fs_hot`, 2026-12-20, with the 65 mV ladder). Of the crossings, what failed: the OTA's gain at the hot crossings (52-56 dB), its CM step at sf_hot, the constant-gm current's window at sf_hot and ff_hot_lv, IM3 at sf_cold (-49.41 dBc with cpf 5 fF), joint_startup's window at fs_cold and fs_hot (mended: the ladder's cascodes), and loop delay at sf_hot before V9 (mended). |
-| V11 | the model would take the idle resonator's Q | the model takes f0 and Q from the resonator's AC with the DAC and quantizer attached and the clock held low (dsm/modelparams.py, resonator), at the product's code; `typical` fits the running loop (loop_q) and the model's own running loop (model_loop_q) on the same record | run ci-5bf9823: AC Q 36.9 / 37.9 / 36.8 (model bench, tt / ss_cold / ff_cold) against the running loop's 38.0 / 20.8 / 35.6 (ss_hot: running loop 33.9); the model uses the AC's figures. They agree at tt and ff_cold; at ss_cold the running loop's fit reads Q 20.8 on one 512-sample record (41.6 in run ci-da1e661 on the same circuit with ideal clock edges), not yet explained: open, with the loop-gain gap of V15 |
+| V11 | the model would take the idle resonator's Q | the model takes f0 and Q from the resonator's AC with the DAC and quantizer attached and the clock held low (dsm/modelparams.py, resonator), at the product's code; `typical` fits the running loop (loop_q) and the model's own running loop (model_loop_q) on the same record; ss_cold's record read again in windows of 128 samples (dsm/loopfit.py on run ci-5bf9823's tap.txt and q.txt, 2026-12-21) | run ci-5bf9823: AC Q 36.9 / 37.9 / 36.8 (model bench, tt / ss_cold / ff_cold) against the running loop's 38.0 / 20.8 / 35.6 (ss_hot: running loop 33.9); the model uses the AC's figures. The 20.8 at ss_cold is one event, not the loop's Q: at sample 337 the retimed bit q4 fell 6 ns late, at the logic's sampling edge (the record's one qr_unstable sample; its comparator 1.6 mV from its threshold), so the DAC's charge in that period was not the level the bitstream reads, and the tap rang down from a 42 mV error with the resonator's own decay (1 us). Windows of 128 samples give Q 50.9 / 41.6 / 53.1 / 38.9 before it and 46.2 after it (fit residual 1.3-1.5 %), 11.8 and 27.9 across it (residual 6.6 and 4.9 %); the first 256 samples alone give Q 39.6. The running loop's Q agrees with the AC's at every corner; the late decision is open (pending, review-metastability-ss-cold) |
 | V12 | the model's integration step changes Q | model/bpdsm.sv steps the state equations exactly (matrix exponential, input held over the step, pulse edges taken exactly, 64 steps a period); tests/test_model.py rings the model's resonator down at Q = 40 and 20 and reads Q back with dsm/resonance.py, compares the step with scipy's expm, and shows forward Euler would fail | Q 40.00 and 20.01 read back, f0 16.0000 MHz; the step equals expm to 1e-9; forward Euler with the same step reads Q = 369 (test passes, `make test`) |
 | V13 | planted faults that can't move their figure; a check that fails correct RTL | logic: the CIC's third integrators cut to 13 bits (tests/faults/ddc_third_integrator_narrow.patch; 14 bits stay inside the words' +-7200 at -6 dBFS and are invisible); circuit: DAC cell 5 wired to bit 4's line (tests/faults/dac_cell5_on_bit4.patch), which moves the model's figure; the ddc bench compares the decimated SNDR with the bitstream's weighted by the CIC's droop | ddc fault: 960 of 1028 words wrong, decimated SNDR 44.72 -> -43.40 dB, failures 15995 (logic helper's run, 2026-12-21); DAC fault: the model's sndr_peak at tt 48.91 -> 19.09 dB (model bench on a patched copy, 2026-12-21, not kept), caught in CI by dac_cell_mismatch; droop-weighted check: decimated minus predicted -0.03 to +0.41 dB over 20 seeds, inside +-0.75 dB |
 | V14 | the model bench's cost | one run: the product's code (coarse AC at every 32nd code, fine AC at 11 codes), the resonator's AC and noise, the OTA decks, the bias operating point, the DAC's staircase, the quantizer on its tap; one Verilator build reused for the sweep; timed at ss_cold | 6.6 minutes at ss_cold (`signoff sim signoff/achbpdsm.toml model --corner ss_cold`, 2026-12-21, on a loaded machine, load 8-11); 9.3-20.8 minutes a run in run ci-5bf9823 (load 12-14), 139 wall-minutes for its twelve runs: over the ~3 minutes asked (pending, ci-time; README, "CI time") |
