@@ -20,20 +20,20 @@ setup:
 # alone (signoff/resonator.toml: DRC, LVS, extraction and its row); every bench of the first two
 # simulates the extracted resonator. Then the open items. Each run's last line is its verdict;
 # make test fails when any run fails.
-# The wall time is the main run's four `typical` transients (one thread each, ~45 minutes). The
-# sign-off starts runs in the rows' order, the specification's rows first, which puts them 21st
-# and 24th-26th, behind the model's twelve runs, trim and loop delay: -j 26 starts them at once,
-# and the command benches other than typical go at nice 10 (signoff/benches.toml), so the
-# transients keep a core each while the rest share the others (README, "CI time"). The crossed
-# corners' run goes at nice 10 on three cores, and the drawn resonator's run (DRC, LVS, extraction
-# and its rows: ~5 minutes) at equal priority on two.
+# The crossed corners' run goes at lower priority (nice 10) on three cores: the wall time is the main
+# run's four `typical` transients (one thread each, ~45 minutes), and at equal priority the side
+# runs' jobs took a share of their cores (12 jobs on 8 cores: 5.2-5.5 s a period in run
+# ci-da1e661, against 4.6-4.9 in a signoff sim of the same circuit with fewer jobs beside it). At
+# nice 10 it takes what the main run leaves, four cores once the main run's short benches are done
+# (its benches' time-outs allow for the wait: signoff/benches.toml). The drawn resonator's run is
+# short (DRC, LVS, extraction and one row: ~4 minutes) and runs at equal priority on two cores.
 test: setup layout
 	$(PY) -m pytest -q tests
 	signoff lock
 	@mkdir -p build; rc=0; \
 	nice -n 10 signoff run signoff/crossed.toml -j 3 --out build/signoff/crossed > build/crossed.signoff.log 2>&1 & p1=$$!; \
 	signoff run signoff/resonator.toml -j 2 --out build/signoff/resonator > build/resonator.signoff.log 2>&1 & p2=$$!; \
-	signoff run $(CONFIG) -j 26 || rc=1; \
+	signoff run $(CONFIG) || rc=1; \
 	wait $$p1 || rc=1; wait $$p2 || rc=1; \
 	for n in crossed resonator; do echo "== signoff run signoff/$$n.toml"; cat build/$$n.signoff.log; done; \
 	echo "== signoff/pending: what is not met or not built yet =="; cat signoff/pending; \

@@ -10,9 +10,11 @@ loopdelay -- clk rise to DAC differential current settled within 2 % of a full-s
 * keeps the old value, and a 2 % band of a one-cell step is loose). Edges 0-1 at -FS, then:
 *   edge 2:  +2 mV, past the MIDDLE threshold (0 V): comparators 0-3 reverse, comparator 3 with a
 *            fresh 2 mV decision (both its references are the middle tap, so the ladder adds no error);
-*   edge 3:  +FS;  edge 4: -2 mV, the same falling;  edge 5: -FS;
-*   edge 6:  +(thr + 20 mV), past the OUTERMOST threshold: all seven cells reverse (largest step);
-*   edge 7:  -(thr + 20 mV), the same falling.
+*   edge 3:  +FS;  edge 4: -2 mV, the same falling;  edges 5-6: -FS;
+*   edge 7:  +(thr + 20 mV), past the OUTERMOST threshold: all seven cells reverse (largest step);
+*   edges 8-9: +FS;  edge 10: -(thr + 20 mV), the same falling.
+*   Two full-scale samples before each outermost case (with one, the outermost comparator of a
+*   mismatch sample at tt and of one at sf_hot did not reverse).
 *   thr = v(r6) - v(r0) at that instant. The outermost comparators' thresholds sit 4-15 mV
 *   outside r6 - r0 in this bench (tap kickback; measured at tt with 4, 8, 15 and 30 mV), so
 *   2 mV past the tap voltage leaves them out; 20 mV past makes all seven reverse.
@@ -39,8 +41,8 @@ xrr rr2 0 0 rppd w=1u l=100u
 fla vdda iladn vmr 1
 fda vdda idacn vmr 1
 * input: the value of sample n moves 4 ns before edge n (clk low, comparators in reset)
-vfs sfs 0 pwl(0 -0.4 29.250n -0.4 29.750n 0 44.875n 0 45.375n 0.4 60.500n 0.4 61.000n 0 76.125n 0 76.625n -0.4 91.750n -0.4 92.250n 0)
-vsl ssl 0 pwl(0 0 91.750n 0 92.250n 1 107.375n 1 107.875n -1)
+vfs sfs 0 pwl(0 -0.4 29.250n -0.4 29.750n 0 44.875n 0 45.375n 0.4 60.500n 0.4 61.000n 0 76.125n 0 76.625n -0.4 107.375n -0.4 107.875n 0 123.000n 0 123.500n 0.4 154.250n 0.4 154.750n 0)
+vsl ssl 0 pwl(0 0 107.375n 0 107.875n 1 123.000n 1 123.500n 0 154.250n 0 154.750n -1)
 vsm smd 0 pwl(0 0 29.250n 0 29.750n 1 44.875n 1 45.375n 0 60.500n 0 61.000n -1 76.125n -1 76.625n 0)
 ethr thr 0 xq.r6 xq.r0 1
 bvd vd 0 v = v(sfs) + v(ssl)*(v(thr) + 0.020) + v(smd)*0.002
@@ -65,17 +67,17 @@ xcq0 qr0 0 cparasitic c=50f
 .option method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .save v(xd.clke) v(xd.qd3) v(xd.qd6) v(xd.qd0) v(thr) i(vop) i(von) v(clk) v(clkc) v(clkd) v(q6) v(q3) v(q0) v(qr6) v(qr0) v(qr3) i(vddc) i(vddl) i(vdda) v(vddc)
 .control
-tran 5p 128.000n 0 20p
+tran 5p 174.875n 0 20p
 let vck = v(clk)/v(vddc)
 let vcd = v(clkd)/v(vddc)
 let vcc = v(clkc)/v(vddc)
 let vq3 = v(q3)/v(vddc)
 let id = i(vop) - i(von)
-* clock edges 2, 4, 6, 7 are rising crossings 3, 5, 7, 8
+* clock edges 2, 4, 7, 10 are rising crossings 3, 5, 8, 11
 meas tran ta when vck=0.5 rise=3
 meas tran tb when vck=0.5 rise=5
-meas tran tc when vck=0.5 rise=7
-meas tran td when vck=0.5 rise=8
+meas tran tc when vck=0.5 rise=8
+meas tran td when vck=0.5 rise=11
 meas tran tda when vcd=0.5 rise=3
 meas tran tca when vcc=0.5 rise=3
 meas tran tqa when vq3=0.5 rise=1 from=$&ta
