@@ -512,11 +512,18 @@ where it is listed). Figures come from the block benches named, at the corner na
   threshold at 1.08 V, -40 C): the DAC gave a charge other than the bitstream's level, and the fit
   took the ring-down of that error for damping. Windows without it read Q 39-53. Open: the
   flip-flop's resolution at ss_cold (signoff/pending, review-metastability-ss-cold).
-- **CI took 94 minutes** (run ci-5bf9823). Causes: the sign-off starts runs in the rows' order, the
+- **CI took 94 minutes** (run ci-5bf9823). Cause: the sign-off starts runs in the rows' order, the
   specification's first, so the model's twelve runs, trim and loop delay went before typical's four
-  45-minute transients, which began at minute ~25; each of those benches was slower than it needed
-  to be. Fixes: the main run at -j 26 with the other command benches at nice 10, so the transients
-  start at once and keep a core each; the loop-delay deck on 8 periods, the model's quantizer decks
-  at the default reltol, dac_mm at 100 ps steps (docs, "Cost of the whole-modulator transient").
-  Tried and left out: trtol = 10 and a faster first operating point, which change the transient's
-  record (same document).
+  45-55-minute transients, which began at minute ~25. Tried: the main run at -j 26 with the other
+  command benches at nice 10, so that the transients start at once (run ci-6619453): they started
+  at minute 1.5, but shared the cores with the deck benches at equal priority and ran 63-67
+  minutes, while trim, one model sample and the flow, starved at nice 10, ran past their
+  time-outs (FAIL; 73 minutes, 501 CPU-minutes). Back to the rows' order. Kept: the loop-delay deck
+  on 11 periods, the model's quantizer decks at the default reltol, dac_mm at 100 ps steps, and
+  typical's model blocks at nice 10 beside its transient (docs, "Cost of the whole-modulator
+  transient"). Tried and left out: trtol = 10 and a faster first operating point, which change the
+  transient's record (same document). Open: signoff/pending (ci-time).
+- **The shortened loop-delay deck missed in one mismatch sample** (run ci-6619453, sample 4 at tt
+  and at sf_hot): with one full-scale sample before the outermost case in place of two, that
+  sample's outermost comparator did not reverse at 20 mV past the ladder's outer taps. Fix: two
+  full-scale samples before each outermost case again (11 periods); all 16 samples as before.

@@ -102,7 +102,7 @@ the machine, so the seconds are a loaded machine's):
 | bench, cut | time before -> after | figures before -> after |
 |---|---|---|
 | loopdelay on 8 clock periods in place of 14 (one full-scale sample before each case) | 229 -> 137 s (tt) | delay_ns 1.4433 -> 1.4445 (tt), 2.2260 -> 2.2262 (ss_hot), 2.0946 -> 2.0977 (ss_cold), 0.9542 -> 0.9541 (ff_cold); but in run ci-6619453 the outermost comparator of mismatch sample 4 (tt, and sf_hot) did not reverse at its 20 mV: not kept |
-| loopdelay on 11 clock periods (two full-scale samples before each outermost case, as before; one before each middle case) | ~270 -> ~200 s (8 samples at once) | the 8 samples at tt and at sf_hot the same as run ci-5bf9823's to 0.6 ps (1.4382-1.4665 and 2.1607-2.1954 ns) |
+| loopdelay on 11 clock periods (two full-scale samples before each outermost case, as before; one before each middle case) | 191-216 s a run, 8 samples at once (sf_hot) | the 8 samples at tt and at sf_hot the same as run ci-5bf9823's to 0.6 ps (1.4382-1.4665 and 2.1607-2.1954 ns) |
 | not kept: the open-loop core's first operating point (trim, model, typical) without gmin stepping, which failed every time | 43 -> 11-22 s (tt) | the same solution to 86 uV (a latch's inner node), but `typical` seeds its transient's operating point from this chain, and the chaotic loop turns any change of its start into another record (see below) |
 | not kept: coarse tables at 100 kHz and fine tables at 81 points (0.2 % apart) | table 5.2 min either way: each code's operating point, not its points, sets it | code 110, f0 at 27 C 16.01593 -> 16.01588 MHz, step 0.5465 -> 0.5461 %, f0 error 0.0998 % both (tt, trim); left out for the same reason |
 | model: the quantizer's decks at ngspice's default reltol (1e-3 in place of 1e-4); the DAC's deck stays at 1e-4 (at 1e-3 its pulse centroid moved by 44 ps) | 384 -> 248 s (tt, DAC deck at 1e-3 in that run; ~15 s more at 1e-4) | step met 92.02 -> 91.83 mV (tt), 100.06 -> 97.86 mV (ff_cold); single thresholds moved by up to 10 mV (the outermost), within the fit's own resolution: five aimed samples a comparator within +-20 mV; sndr_peak 48.52 -> 48.27 (tt), 47.52 -> 46.88 dB (ff_cold) |
@@ -116,4 +116,4 @@ digit, gives another 512-sample record, and one record's SNDR is a draw with an 
 taken on evidence of one record a corner, and the settings that seed or integrate the transient
 stay as they were in the runs that the README's results name. The cuts kept are in the model,
 loop-delay and DAC-mismatch benches, which feed no transient of `typical`. The CI time itself is
-won by the order of the runs (README, "CI time").
+set by the order of the runs (README, "CI time").
