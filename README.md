@@ -5,7 +5,7 @@ second-order continuous-time bandpass delta-sigma modulator clocked at 64 MHz (f
 a 2 MHz band (15-17 MHz, OSR 16), an 8-level (3-bit flash) quantizer and a full scale of 0.8 V
 differential peak. Its target is 42 dB SNDR in band. It is built in IHP SG13G2 on sg13_lv MOS, rppd
 resistors and MIM capacitors, from 1.08 to 1.32 V and -40 to 105 C. Circuits are hand-written
-SPICE; benches, measurements and (later) the layout script are Python with numpy and scipy.
+SPICE; benches, measurements and the layout script (klayout.db) are Python with numpy and scipy.
 
 ## Block diagram
 
@@ -42,25 +42,21 @@ SPICE; benches, measurements and (later) the layout script are Python with numpy
 Figures from ngspice on the extracted resonator (drawn, capacitance extracted, its parallel fingers
 merged: docs, "Cost of the whole-modulator transient") with the other blocks' schematics, every
 bench fed through the drivers of benches/drivers.sp, and from the model on each corner's block
-simulations. Run "ci-5bf9823" is `bash .ci/run` (`make test`) with an empty HOME on a clean clone of
-commit 5bf9823, 2026-12-21 (12:31-14:05 UTC, 8 cores, other simulations beside it): it ended
-**achbpdsm SIGNOFF FAIL, crossed SIGNOFF FAIL, resonator SIGNOFF PASS**, with all four planted faults
-caught. What failed there is mended in the commits after it and not yet run whole: the model's sweep
-stopped at a level with nothing in band (ss_hot and one tt sample; the sweep run again on that
-run's own parameter files and model builds gives the figures marked *), joint_startup stopped at
-ss_cold with "timestep too small" in the clock driver (mended by rshunt; `signoff sim ...
-joint_startup` at the four corners, 2026-12-21: met), and bank_large ran past its time-out at lower
-priority (its time-out is now 110 minutes). The figures are the benches' own prints in the run's
-build/signoff/{achbpdsm,crossed,resonator}/spec folders. "pending" means listed in `signoff/pending`
-with its reason.
+simulations. Run "ci-a1640f1" is `bash .ci/run` (`make test`) with an empty HOME on a clean clone of
+commit a1640f1, 2026-12-21 (18:34-19:56 UTC, 8 cores, nothing else beside it but one model bench at
+ss_cold in its last half hour): exit 0, **achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN, resonator
+SIGNOFF PASS**, all four planted faults caught. The figures are the benches' own prints in the run's
+build/signoff/{achbpdsm,crossed,resonator}/spec folders; the datasheet (docs/datasheet.md, made by
+`make datasheet RUN=ci-a1640f1` from that run) gives each row's min, typ and max. "pending" means
+listed in `signoff/pending` with its reason.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|
-| sndr_peak: peak SNDR of the model (>= 42 dB) | 48.52 at -0.5 dBFS | 47.07 at -1.0 dBFS * | 48.32 at -1.0 dBFS | 47.52 at -0.5 dBFS | met |
-| sndr_peak_stretch (>= 46 dB) | 48.52 | 47.07 * | 48.32 | 47.52 | stretch, met |
-| sndr_peak_mismatch (>= 42 dB, 8 samples at tt) | 45.35 * - 48.54 | | | | met |
-| model_agreement: \|model - transistors\| (<= 4 dB, tt) | 2.59 (model 41.04, sd 1.69 over 16 records) | | | | met |
-| model_loop_agreement: model_loop_a against loop_a (+-5 %) | -10.14 | -0.69 | +0.68 | -16.29 | missed at tt and ff_cold (pending) |
+| sndr_peak: peak SNDR of the model (>= 42 dB) | 47.48 at -1.0 dBFS | 46.66 at -1.5 dBFS | 46.88 at -1.0 dBFS | 46.88 at 0.0 dBFS | met |
+| sndr_peak_stretch (>= 46 dB) | 47.48 | 46.66 | 46.88 | 46.88 | stretch, met |
+| sndr_peak_mismatch (>= 42 dB, 8 samples at tt) | 43.47-48.11 | | | | met |
+| model_agreement: \|model - transistors\| (<= 4 dB, tt) | 2.50 (model 40.95, sd 1.78 over 16 records) | | | | met |
+| model_loop_agreement: model_loop_a against loop_a (+-5 %) | -10.16 | -4.70 | +0.27 | -14.62 | missed at tt and ff_cold (pending) |
 | whole_circuit: SNDR of the transistor modulator (>= 38 dB) | 38.45 | 42.98 | 40.33 | 39.91 | met |
 | loop_gain: the running loop's A (0.9 to 1.15) | 1.044 | 1.070 | 1.085 | 0.949 | met |
 | power (<= 6 mW, tt) | 2.229 mW | (1.944) | (1.382) | (2.606) | met |
@@ -78,7 +74,7 @@ with its reason.
 | ota_cm_step (<= 13 %) | 2.40 | 6.32 | 0.44 | 9.34 | met |
 | ota_startup (+-100 mV) | -10.6 | +23.3 | +4.2 | -34.1 | met |
 | bias_startup (1) | 1 | 1 | 1 | 1 | met |
-| joint_startup (1) | 1 | 1 | 1 | 1 | met (signoff sim, after the run; ss_cold could not run in it) |
+| joint_startup (1) | 1 | 1 | 1 | 1 | met |
 | bandgap_loop, constant_gm_loop (<= 10 % overshoot) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | q_ratio (25 to 100, ideal amplifier, codes 0/128/255) | 29.5-32.0 | 28.7-32.4 | 27.0-31.5 | 30.0-31.8 | met |
 | comparator_offset_mismatch (<= 8 mV, 8 samples) | 6.964 | | | | met |
@@ -87,24 +83,24 @@ with its reason.
 | flow_setup, flow_hold (>= 0 ns, slow and fast Liberty, 5 % derate) | 4.764, 0.126 | | | | met |
 | flow_drc, flow_router, flow_antenna (0) | 0, 0, 0 | | | | met |
 | crossed: loop_delay_sf_hot (<= 2.5 ns, 8 samples) | sf_hot 2.161-2.195 | | | | met |
-| crossed: bank_ring_q (<= 10 %), bank_im3 (<= -50 dBc) | sf_cold: could not run (time-out); -49.38 dBc at code 211 in its two-tone run | | | | bank_im3 pending |
+| crossed: bank_ring_q (<= 10 %), bank_im3 (<= -50 dBc) | sf_cold: 0.043 %, -49.38 dBc | | | | bank_ring_q met, bank_im3 pending |
 | resonator: resonator_q (5 to 60), resonator_vo_cm | 32.34, 0.589 V | 28.34, 0.620 V | 27.45, 0.616 V | 34.21, 0.566 V | met; DRC, LVS, extraction, planted layout fault: pass |
 | resonator: resonator_q_mismatch (20 to 60, 8 samples at tt, drawn extraction) | 28.11-37.99 | | | | met |
 
-The model's figures at each corner (model bench, run ci-5bf9823; design review V15, V19, V24):
+The model's figures at each corner (model bench, run ci-a1640f1; design review V15, V19, V24):
 
 | corner | full scale (V) | I_u (uA) | t_d (ns) | step met (mV) | ladder step (mV) | kick residue (mV a level) | input noise (nV/rtHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.831 | 6.892 | 1.292 | 92.0 | 65.4 | 1.84 | 198 |
-| ss_hot | 0.823 * | 6.130 | 1.906 | 84.1 | 64.5 | 1.55 * | 218 * |
-| ss_cold | 0.824 | 6.275 | 1.680 | 85.9 | 62.0 | 1.57 | 187 |
-| ff_cold | 0.833 | 7.726 | 0.941 | 100.1 | 66.4 | 2.17 | 165 |
+| tt | 0.831 | 6.892 | 1.292 | 91.8 | 65.4 | 1.85 | 198 |
+| ss_hot | 0.823 | 6.130 | 1.907 | 87.9 | 64.5 | 1.62 | 239 |
+| ss_cold | 0.824 | 6.275 | 1.680 | 86.0 | 62.0 | 1.64 | 187 |
+| ff_cold | 0.833 | 7.726 | 0.941 | 97.9 | 66.4 | 2.23 | 165 |
 
 Full scale is 7 k_p I_u R_in, with R_in as the loop sees it from the driver's source (0.8 % above
 the pins'). typical's power_mw takes the clock driver's ~8 uW from vddd with the IP's (2.229 mW at
 tt, against 2.221 before the drivers). The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS tone at
 16.375 MHz, the product's code; q[6:0] stable at every sampling edge but one at ss_cold
-(qr_unstable 1); transient 56-60 minutes a corner on one thread in run ci-5bf9823 (load 12-14).
+(qr_unstable 1: docs/review.md, V11); transient 56-60 minutes a corner on one thread in run ci-a1640f1. These transistor figures are run ci-5bf9823's to the last digit: the transient's deck is the same, byte for byte.
 One 512-sample record is a draw of the loop (docs, "Whole-circuit SNDR of one record"): tt's 38.45 dB
 lies at about the 10th percentile of its ideal loop.
 
@@ -170,36 +166,39 @@ under 38.45).
 
 ### CI time
 
-Run **ci-5bf9823** (above) took **94 minutes** of wall time and **520 CPU-minutes** (user 31031 s +
-system 172 s, `/usr/bin/time -v` over `.ci/run`), against the issue's 60 minutes and 400
-core-minutes (CI refuses past 120): missed, and listed in `signoff/pending` (ci-time). Other
-simulations of this session ran beside it (load 12-14 for most of it), so a quiet machine would take
-less; the run before the model and the logic, ci-0ef8838, took 52 minutes and 326 CPU-minutes.
+`.ci/run` against the model issue's 60 minutes and 400 core-minutes (CI refuses past 120), each a
+clean clone with an empty HOME under `/usr/bin/time -v`:
 
-The benches of run ci-5bf9823, with the wall minutes of each run on the loaded machine (one thread
-a run; the core-minutes of a bench are at most its runs' sum):
+| run | arrangement | wall (min) | CPU (min) | verdict |
+|---|---|---|---|---|
+| ci-5bf9823 | the rows' order at -j 8; model ~6 minutes a run; loop delay on 14 periods; other simulations beside it | 94 | 520 | FAIL (mended after it) |
+| ci-6619453 | -j 26, the other command benches at nice 10, so that the transients start at once | 73 | 501 | FAIL: trim, one model sample and the flow ran past their time-outs |
+| ci-a1640f1 | the rows' order at -j 8; model ~4.4 minutes; loop delay on 11 periods; dac_mm at 100 ps; typical's model blocks at nice 10 | 82 | 490 | OPEN (green) |
+
+Missed (pending, ci-time). The wall time is typical's: its four 577-period transients take 50-55
+CPU-minutes each on a loaded machine, and the sign-off starts runs in the rows' order, the
+specification's first, so they start after the model's twelve runs, trim and loop delay. The
+benches of run ci-a1640f1 (wall minutes of each run, one thread a run; a bench's core-minutes are at
+most the sum of its runs):
 
 | configuration | bench | runs | minutes a run (wall) | from - to (minutes after start) | sum of runs (minutes) |
 |---|---|---|---|---|---|
-| achbpdsm | model (4 corners + 8 samples) | 12 | 9.3-20.8 (~6 alone) | 1.3 - 32.7 | 139 |
-| achbpdsm | trim | 4 | 11.3-12.7 | 12.3 - 25.5 | 47 |
-| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | 4.8-7.5 | 20.9 - 51.2 | 65 |
-| achbpdsm | typical (transient, and the model's block simulations on a second core) | 4 | 61.5-63.1 | 25.0 - 90.1 | 249 |
-| achbpdsm | ddc | 1 | 1.2 | 25.1 - 26.2 | 1 |
-| achbpdsm | flow (ORFS on two threads, DRC two runs) | 1 | 7.2 | 25.5 - 32.7 | 7 |
-| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0-1.9 | 28.0 - 53.1 | 47 |
-| achbpdsm | planted faults: q_ratio after a redraw (4), dac_cell_mismatch (8), ddc (1) | 13 | | after the rows (90 - 94) | ~4 wall |
-| crossed (nice 10) | bank_large | 1 | 58.9 (time-out; ~18 alone) | 1.3 - 60.2 | 59 |
-| crossed (nice 10) | loopdelay (8 samples at sf_hot) | 8 | 3.5-40.7 (waiting for a core) | 1.2 - 63.6 | 125 |
-| resonator | DRC, LVS, extraction, resonator_drawn (4 + 8 samples), fault | 12 | 0.4-1.0 | 1.3 - 5.7 | 8 |
+| achbpdsm | model (4 corners + 8 samples) | 12 | 5.5-13.8 | 1.3 - 22.1 | 93 |
+| achbpdsm | trim | 4 | 7.6-9.2 | 9.0 - 19.0 | 34 |
+| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | 3.0-4.3 | 13.7 - 34.8 | 47 |
+| achbpdsm | typical (transient, and the model's block simulations at nice 10 beside it) | 4 | 56.8-60.5 | 17.1 - 79.1 | 232 |
+| achbpdsm | ddc | 1 | 0.9 | 17.4 - 18.3 | 1 |
+| achbpdsm | flow (ORFS on two threads, DRC) | 1 | 4.8 | 18.1 - 22.9 | 5 |
+| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0.0-1.9 | 20.5 - 37.3 | 30 |
+| achbpdsm | planted faults: q_ratio after a redraw (4), dac_cell_mismatch (8), ddc (1) | 13 | | after the rows | 2.5 wall |
+| crossed (nice 10) | bank_large | 1 | 53.6 | 1.3 - 54.9 | 54 |
+| crossed (nice 10) | loopdelay (8 samples at sf_hot) | 8 | 3.2-28.0 (waiting for a core) | 1.2 - 49.5 | 96 |
+| resonator | DRC, LVS, extraction, resonator_drawn (4 + 8 samples), fault | 12 | 0.3-0.9 | 1.3 - 4.9 | 7 |
 
-The wall time is typical's again, and it started late: the locked rows are queued first, and the
-model's twelve runs (sndr_peak at four corners and its eight mismatch samples) take the first eight
-cores for one or two waves, so typical's transients began at minute 25-28. The levers, none taken
-yet: a cheaper model bench (its quantizer deck runs ~60 clocked periods of the seven comparators,
-its DAC deck eight periods of the whole DAC, and its code search one operating point from scratch),
-a cheaper loop-delay deck (20 runs with the crossed samples), and the crossed corners' run held back
-until the main run's first wave has ended.
+The model bench alone at ss_cold (`signoff sim signoff/achbpdsm.toml model --corner ss_cold`,
+2026-12-21, beside that run's four transients): 6.2 minutes, 6.1 CPU-minutes, 5.4 of them in its
+block simulations. What each cut did and which settings were tried and left out: docs, "Cost of the
+whole-modulator transient".
 
 ## Loop: DAC sign, gain, and the loop as it runs
 

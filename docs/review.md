@@ -37,12 +37,12 @@ signoff/pending.
 | V11 | the model would take the idle resonator's Q | the model takes f0 and Q from the resonator's AC with the DAC and quantizer attached and the clock held low (dsm/modelparams.py, resonator), at the product's code; `typical` fits the running loop (loop_q) and the model's own running loop (model_loop_q) on the same record; ss_cold's record read again in windows of 128 samples (dsm/loopfit.py on run ci-5bf9823's tap.txt and q.txt, 2026-12-21) | run ci-5bf9823: AC Q 36.9 / 37.9 / 36.8 (model bench, tt / ss_cold / ff_cold) against the running loop's 38.0 / 20.8 / 35.6 (ss_hot: running loop 33.9); the model uses the AC's figures. The 20.8 at ss_cold is one event, not the loop's Q: at sample 337 the retimed bit q4 fell 6 ns late, at the logic's sampling edge (the record's one qr_unstable sample; its comparator 1.6 mV from its threshold), so the DAC's charge in that period was not the level the bitstream reads, and the tap rang down from a 42 mV error with the resonator's own decay (1 us). Windows of 128 samples give Q 50.9 / 41.6 / 53.1 / 38.9 before it and 46.2 after it (fit residual 1.3-1.5 %), 11.8 and 27.9 across it (residual 6.6 and 4.9 %); the first 256 samples alone give Q 39.6. The running loop's Q agrees with the AC's at every corner; the late decision is open (pending, review-metastability-ss-cold) |
 | V12 | the model's integration step changes Q | model/bpdsm.sv steps the state equations exactly (matrix exponential, input held over the step, pulse edges taken exactly, 64 steps a period); tests/test_model.py rings the model's resonator down at Q = 40 and 20 and reads Q back with dsm/resonance.py, compares the step with scipy's expm, and shows forward Euler would fail | Q 40.00 and 20.01 read back, f0 16.0000 MHz; the step equals expm to 1e-9; forward Euler with the same step reads Q = 369 (test passes, `make test`) |
 | V13 | planted faults that can't move their figure; a check that fails correct RTL | logic: the CIC's third integrators cut to 13 bits (tests/faults/ddc_third_integrator_narrow.patch; 14 bits stay inside the words' +-7200 at -6 dBFS and are invisible); circuit: DAC cell 5 wired to bit 4's line (tests/faults/dac_cell5_on_bit4.patch), which moves the model's figure; the ddc bench compares the decimated SNDR with the bitstream's weighted by the CIC's droop | ddc fault: 960 of 1028 words wrong, decimated SNDR 44.72 -> -43.40 dB, failures 15995 (logic helper's run, 2026-12-21); DAC fault: the model's sndr_peak at tt 48.91 -> 19.09 dB (model bench on a patched copy, 2026-12-21, not kept), caught in CI by dac_cell_mismatch; droop-weighted check: decimated minus predicted -0.03 to +0.41 dB over 20 seeds, inside +-0.75 dB |
-| V14 | the model bench's cost | one run: the product's code (coarse AC at every 32nd code, fine AC at 11 codes), the resonator's AC and noise, the OTA decks, the bias operating point, the DAC's staircase, the quantizer on its tap; one Verilator build reused for the sweep; timed at ss_cold | 6.6 minutes at ss_cold (`signoff sim signoff/achbpdsm.toml model --corner ss_cold`, 2026-12-21, on a loaded machine, load 8-11); 9.3-20.8 minutes a run in run ci-5bf9823 (load 12-14), 139 wall-minutes for its twelve runs: over the ~3 minutes asked (pending, ci-time; README, "CI time") |
+| V14 | the model bench's cost | one run: the product's code (coarse AC at every 32nd code, fine AC at 11 codes), the resonator's AC and noise, the OTA decks, the bias operating point, the DAC's staircase, the quantizer on its tap (its clocked decks at ngspice's default reltol since commit d0a2ab1: the thresholds moved within the fit's resolution, docs, "Cost of the whole-modulator transient"); one Verilator build reused for the sweep; timed at ss_cold | 6.2 minutes (6.1 CPU-minutes) at ss_cold (`signoff sim signoff/achbpdsm.toml model --corner ss_cold`, 2026-12-21, beside four transients); 5.5-13.8 minutes a run in run ci-a1640f1, 93 wall-minutes for its twelve runs (6.6 minutes and 139 before): over the ~3 minutes asked, and CI over its time (pending, ci-time) |
 | V15 | the model's quantizer steeper than the loop's | the `model` bench measures the thresholds with the seven comparators clocked on the tap's own source (dsm/modelparams.py, quantizer: C_q and R_q from the cell, V_o given the impedance the tap sees in the resonator at 2 GHz, pseudo-random samples aimed at the thresholds), prints step_met_mv beside ladder_step_mv; `typical` prints model_loop_a beside loop_a, row model_loop_agreement (+-5 %) | run ci-5bf9823: model_loop_a against loop_a -10.14 / -0.69 / +0.68 / -16.29 % (tt / ss_hot / ss_cold / ff_cold); steps met 92.0 / 84.1 / 85.9 / 100.1 mV in the deck against the loop's 83.6 / 82.0 / 84.3 / 84.8 mV, ladder 65.4 / 64.5 / 62.0 / 66.4 mV. Missed at tt and ff_cold after three attempts (stiff V_o with ideal clock edges: the model 9-22 % high; V_o matched to the tap's impedance at 2 GHz: this; stiff V_o with the real clock: 5-26 % high): pending, model_loop_agreement, with the figures |
 | V16 | benches drive the IP from ideal sources | benches/drivers.sp: the IF input through the receiver buffer's 300 ohm and 200 fF a side, the clock through a buffer of the kit's devices (sg13g2_buf_4's, edges 0.06-0.19 ns at the pin); every bench that feeds the input or the clock takes it, internal clocks (clkc, clkd) through the same driver loaded to match the clock generator's edge; each bench rerun at tt before and after (drivers helper, 2026-12-21, not kept) | what moved (README, "Real drivers"): loop delay 1.414 -> 1.443 ns (tt), 2.165 -> 2.226 ns (ss_hot); comparator decision at 2 mV 0.342-0.358 -> 0.387-0.401 ns (tt samples), 0.635 -> 0.722 ns at ss_cold (pending, review-comparator-speed); comparator offset sigma 7.376 -> 6.964 mV; the model's step 73.6 -> 80.9 mV at tt on a stiff V_o (V15); trim, q_ratio, resonator Q, bank_large and the OTA's loops within 0.3 %; the transistor SNDR at tt 42.39 -> 38.45 dB in one record (a draw: the ideal loop with that run's figures puts 10 % of its records lower) |
 | V18 | the resonator's Q under mismatch not shown | row resonator_q_mismatch in signoff/resonator.toml: signed Q of the drawn resonator on its own extraction (every MIM unit its own instance) at code 128, 8 fixed-seed samples at tt, window 20-60 | Q 28.1-38.0 over the 8 samples (nominal 32.25) (`signoff run signoff/resonator.toml --only spec`, 2026-12-21); met |
 | V19 | full scale not measured at the corners | the `model` bench prints full_scale_v = 7 k_p I_u R_in from the DAC deck's cell currents and R_in as the resonator's AC gives it (tap per current over tap per input volt); the model takes it from there | full scale 0.831 (tt), 0.823 (ss_hot, from that run's parameter file), 0.824 (ss_cold), 0.833 V (ff_cold) (run ci-5bf9823; R_in as the loop sees it from the driver's source, 0.8 % above the pins'); within 0.8 V +-10 % |
-| V21 | the new benches and CI's 400 core-minutes | README, "CI time": a core-minute table of every bench; the model's samples use short decks (the DAC's staircase, the quantizer on its tap); `typical` runs its model's block simulations beside its transient on a second core | run ci-5bf9823: 94 minutes and 520 CPU-minutes against 60 and 400: missed (pending, ci-time; the table in README, "CI time", with the levers not yet taken) |
+| V21 | the new benches and CI's 400 core-minutes | README, "CI time": a core-minute table of every bench and three arrangements of the run; the model's samples use short decks; `typical` runs its model's block simulations beside its transient at nice 10 | run ci-5bf9823: 94 minutes, 520 CPU-minutes; run ci-6619453 (-j 26, command benches at nice 10): 73 minutes, 501 CPU-minutes, FAIL by time-outs; run ci-a1640f1 (the rows' order, cheaper model, loop-delay and dac_mm decks): 82 minutes, 490 CPU-minutes, green. Missed after three runs: typical's four transients are ~210 core-minutes and start at minute 17-22 behind the specification's rows (pending, ci-time) |
 | V23 | a Q mismatch row on a merged netlist | the row runs on signoff/resonator.toml's own extraction (Magic's, every MIM unit an instance), not on dsm/reduce.py's merged netlist or the schematic | in place (V18) |
 | V24 | a slow ramp counts the kick's residue into every threshold | thresholds from aimed pseudo-random samples at the sample rate (each sample a different threshold, shuffled), fitted from the sampled tap; the residue of the last decision at the next edge fitted separately (kick_mv, the model's kick_v term) | kick residue 1.84 / 1.52 / 1.57 / 2.17 mV a level (tt / ss_hot / ss_cold / ff_cold, run ci-5bf9823); the model adds kick_v d[n-1] to each sample |
 
