@@ -150,10 +150,10 @@ The logic (rtl/ddc.sv), an fs/4 down-converter and decimate-by-16 CIC filter:
 
 | key in signoff/pending | state | reason |
 |---|---|---|
-| achbpdsm:spec:model_loop_agreement | missed, pending | the model's running loop gain against the transistors' loop_a on the same corner's run (design review V15), within +-5 %: tt -10.14 % (model_loop_a 0.938 against 1.044), ss_hot -0.69 % (1.063 against 1.070), ss_cold +0.68 % (1.092 against 1.085), ff_cold -16.29 % (0.794 against 0.949) (typical, clean-clone run ci-5bf9823). The model takes its quantizer's thresholds from a deck of the tap (C_q, R_q) and the seven clocked comparators on an ideal V_o: how far V_o gives way under a comparator's kick sets how far the kicks widen the steps, and the transistor loop meets 83.6 / 82.0 / 84.3 / 84.8 mV steps there where the deck meets 92.0 / 84.1 / 85.9 / 100.1 (ladder 65.4 / 64.5 / 62.0 / 66.4). Three attempts (model bench at the four corners, signoff sim of 2026-12-21, not kept): (1) a stiff V_o, ideal 50 ps clock edges: steps 73.6 / 68.1 / 76.3 / 76.1 mV, model_loop_a +11.9 / +22.0 / +10.7 / +9.0 % (the model optimistic); (2) V_o behind 500 ohm and a capacitance that gives the tap the impedance it has in the resonator at 2 GHz (143 against 87 ohm at tt), the clock through its driver: the figures above (kept: the model is pessimistic where it misses); (3) a stiff V_o with the clock through its driver: steps 73.4 / 66.6 / 68.4 / 79.4 mV, model_loop_a +12.4 / +25.7 / +26.4 / +5.1 %. Next: the OTA's own output (its second stage and the arrays on V_o) in the threshold deck in place of a one-frequency match |
+| achbpdsm:spec:model_loop_agreement | missed, pending | the model's running loop gain against the transistors' loop_a on the same corner's run (design review V15), within +-5 %: tt -10.16 % (model_loop_a 0.938 against 1.044), ss_hot -4.70 % (1.020 against 1.070), ss_cold +0.27 % (1.088 against 1.085), ff_cold -14.62 % (0.810 against 0.949) (typical, clean-clone run ci-a1640f1; ci-5bf9823 gave -10.14 / -0.69 / +0.68 / -16.29 % with the quantizer decks at reltol 1e-4). The model takes its quantizer's thresholds from a deck of the tap (C_q, R_q) and the seven clocked comparators on an ideal V_o: how far V_o gives way under a comparator's kick sets how far the kicks widen the steps, and the transistor loop meets 83.6 / 82.0 / 84.3 / 84.8 mV steps there where the deck meets 91.8 / 87.9 / 86.0 / 97.9 (ladder 65.4 / 64.5 / 62.0 / 66.4). Three attempts (model bench at the four corners, signoff sim of 2026-12-21, not kept): (1) a stiff V_o, ideal 50 ps clock edges: steps 73.6 / 68.1 / 76.3 / 76.1 mV, model_loop_a +11.9 / +22.0 / +10.7 / +9.0 % (the model optimistic); (2) V_o behind 500 ohm and a capacitance that gives the tap the impedance it has in the resonator at 2 GHz (143 against 87 ohm at tt), the clock through its driver: the figures above (kept: the model is pessimistic where it misses); (3) a stiff V_o with the clock through its driver: steps 73.4 / 66.6 / 68.4 / 79.4 mV, model_loop_a +12.4 / +25.7 / +26.4 / +5.1 %. Next: the OTA's own output (its second stage and the arrays on V_o) in the threshold deck in place of a one-frequency match |
 | crossed:spec:bank_im3 | missed, pending | IM3 of Y' -49.41 dBc against -50 dBc at sf_cold (cpf 5 fF: signoff sim signoff/crossed.toml bank_large --corner sf_cold, 2026-12-20, not kept; ring-down Q 31.32 / 31.31; -49.40 before it) (two tones 16.0/16.5 MHz, 0.248 V a side at V_o, table code 211 (209 before); the same network and switches around an ideal amplifier -90.4 dBc: the products are the OTA's), drawn resonator with the compensated CM sense (signoff sim signoff/crossed.toml bank_large --corner sf_cold, 2026-12-20, not kept; ring-down Q 35.97 / 35.96 at 0.21 / 0.02 V a side, row bank_ring_q met). Attempts: the switches moved from V_o to the virtual grounds (-43.98 dBc on the schematic, the review table's earlier entry), the folded-cascode OTA (-48.66 dBc on the schematic), the drawn resonator with the compensated CM sense (-49.40). Next: the OTA's output stage at 1.08 V (its gm2 and current against the 0.25 V swing) or more loop gain at 16 MHz |
 
-Parts and findings open in signoff/pending: `stretch-f0-trimmed`, `review-R3`, `review-comparator-speed`, `review-metastability-ss-cold`, `review-loopdelay-mid-mismatch`, `review-ota-gain-crossed`, `review-ota-gbw`, `review-ota-cm-crossed`, `crossed-bias-startup`, `resonator-wiring`, `ci-time`, `datasheet-committed`.
+Parts and findings open in signoff/pending: `stretch-f0-trimmed`, `review-R3`, `review-comparator-speed`, `review-metastability-ss-cold`, `review-loopdelay-mid-mismatch`, `review-ota-gain-crossed`, `review-ota-gbw`, `review-ota-cm-crossed`, `crossed-bias-startup`, `resonator-wiring`, `ci-time`.
 
 ## Sign-off runs
 
