@@ -38,7 +38,7 @@ signoff/pending.
 | V12 | the model's integration step changes Q | model/bpdsm.sv steps the state equations exactly (matrix exponential, input held over the step, pulse edges taken exactly, 64 steps a period); tests/test_model.py rings the model's resonator down at Q = 40 and 20 and reads Q back with dsm/resonance.py, compares the step with scipy's expm, and shows forward Euler would fail | Q 40.00 and 20.01 read back, f0 16.0000 MHz; the step equals expm to 1e-9; forward Euler with the same step reads Q = 369 (test passes, `make test`) |
 | V13 | planted faults that can't move their figure; a check that fails correct RTL | logic: the CIC's third integrators cut to 13 bits (tests/faults/ddc_third_integrator_narrow.patch; 14 bits stay inside the words' +-7200 at -6 dBFS and are invisible); circuit: DAC cell 5 wired to bit 4's line (tests/faults/dac_cell5_on_bit4.patch), which moves the model's figure; the ddc bench compares the decimated SNDR with the bitstream's weighted by the CIC's droop | ddc fault: 960 of 1028 words wrong, decimated SNDR 44.72 -> -43.40 dB, failures 15995 (logic helper's run, 2026-12-21); DAC fault: the model's sndr_peak at tt 48.91 -> 19.09 dB (model bench on a patched copy, 2026-12-21, not kept), caught in CI by dac_cell_mismatch; droop-weighted check: decimated minus predicted -0.03 to +0.41 dB over 20 seeds, inside +-0.75 dB |
 | V14 | the model bench's cost | one run: the product's code (coarse AC at every 32nd code, fine AC at 11 codes), the resonator's AC and noise, the OTA decks, the bias operating point, the DAC's staircase, the quantizer on its tap (its clocked decks at ngspice's default reltol since commit d0a2ab1: the thresholds moved within the fit's resolution, docs, "Cost of the whole-modulator transient"); one Verilator build reused for the sweep; timed at ss_cold | 6.2 minutes (6.1 CPU-minutes) at ss_cold (`signoff sim signoff/achbpdsm.toml model --corner ss_cold`, 2026-12-21, beside four transients); 5.5-13.8 minutes a run in run ci-a1640f1, 93 wall-minutes for its twelve runs (6.6 minutes and 139 before): over the ~3 minutes asked, and CI over its time (pending, ci-time) |
-| V15 | the model's quantizer steeper than the loop's | the `model` bench measures the thresholds with the seven comparators clocked on the tap's own source (dsm/modelparams.py, quantizer: C_q and R_q from the cell, V_o given the impedance the tap sees in the resonator at 2 GHz, pseudo-random samples aimed at the thresholds), prints step_met_mv beside ladder_step_mv; `typical` prints model_loop_a beside loop_a, row model_loop_agreement (+-5 %) | run ci-5bf9823: model_loop_a against loop_a -10.14 / -0.69 / +0.68 / -16.29 % (tt / ss_hot / ss_cold / ff_cold); steps met 92.0 / 84.1 / 85.9 / 100.1 mV in the deck against the loop's 83.6 / 82.0 / 84.3 / 84.8 mV, ladder 65.4 / 64.5 / 62.0 / 66.4 mV. Missed at tt and ff_cold after three attempts (stiff V_o with ideal clock edges: the model 9-22 % high; V_o matched to the tap's impedance at 2 GHz: this; stiff V_o with the real clock: 5-26 % high): pending, model_loop_agreement, with the figures |
+| V15 | the model's quantizer steeper than the loop's | the `model` bench measures the thresholds with the seven comparators clocked on the tap's own source (dsm/modelparams.py, quantizer: C_q and R_q from the cell, V_o given the impedance the tap sees in the resonator at 2 GHz, pseudo-random samples aimed at the thresholds), prints step_met_mv beside ladder_step_mv; `typical` prints model_loop_a beside loop_a, row model_loop_agreement (+-5 %) | run ci-a1640f1 (quantizer decks at the default reltol): model_loop_a against loop_a -10.16 / -4.70 / +0.27 / -14.62 %, steps met in the deck 91.8 / 87.9 / 86.0 / 97.9 mV; run ci-5bf9823: -10.14 / -0.69 / +0.68 / -16.29 % (tt / ss_hot / ss_cold / ff_cold); steps met 92.0 / 84.1 / 85.9 / 100.1 mV in the deck against the loop's 83.6 / 82.0 / 84.3 / 84.8 mV, ladder 65.4 / 64.5 / 62.0 / 66.4 mV. Missed at tt and ff_cold after three attempts (stiff V_o with ideal clock edges: the model 9-22 % high; V_o matched to the tap's impedance at 2 GHz: this; stiff V_o with the real clock: 5-26 % high): pending, model_loop_agreement, with the figures |
 | V16 | benches drive the IP from ideal sources | benches/drivers.sp: the IF input through the receiver buffer's 300 ohm and 200 fF a side, the clock through a buffer of the kit's devices (sg13g2_buf_4's, edges 0.06-0.19 ns at the pin); every bench that feeds the input or the clock takes it, internal clocks (clkc, clkd) through the same driver loaded to match the clock generator's edge; each bench rerun at tt before and after (drivers helper, 2026-12-21, not kept) | what moved (README, "Real drivers"): loop delay 1.414 -> 1.443 ns (tt), 2.165 -> 2.226 ns (ss_hot); comparator decision at 2 mV 0.342-0.358 -> 0.387-0.401 ns (tt samples), 0.635 -> 0.722 ns at ss_cold (pending, review-comparator-speed); comparator offset sigma 7.376 -> 6.964 mV; the model's step 73.6 -> 80.9 mV at tt on a stiff V_o (V15); trim, q_ratio, resonator Q, bank_large and the OTA's loops within 0.3 %; the transistor SNDR at tt 42.39 -> 38.45 dB in one record (a draw: the ideal loop with that run's figures puts 10 % of its records lower) |
 | V18 | the resonator's Q under mismatch not shown | row resonator_q_mismatch in signoff/resonator.toml: signed Q of the drawn resonator on its own extraction (every MIM unit its own instance) at code 128, 8 fixed-seed samples at tt, window 20-60 | Q 28.1-38.0 over the 8 samples (nominal 32.25) (`signoff run signoff/resonator.toml --only spec`, 2026-12-21); met |
 | V19 | full scale not measured at the corners | the `model` bench prints full_scale_v = 7 k_p I_u R_in from the DAC deck's cell currents and R_in as the resonator's AC gives it (tap per current over tap per input volt); the model takes it from there | full scale 0.831 (tt), 0.823 (ss_hot, from that run's parameter file), 0.824 (ss_cold), 0.833 V (ff_cold) (run ci-5bf9823; R_in as the loop sees it from the driver's source, 0.8 % above the pins'); within 0.8 V +-10 % |
