@@ -259,7 +259,8 @@ transistor run's input and record length (16 records, seeds and start phases apa
 (`model_loop_a` beside `loop_a`).
 
 Long records on the model (`make spectrum`, run "spectrum-773f949": `make spectrum` on commit 773f949,
-2026-12-21, 14:20-14:29 UTC; 65 536 samples at -6 dBFS, each corner on its own block simulations):
+2026-12-21, 14:20-14:29 UTC, with the quantizer's decks at reltol 1e-4 then; 65 536 samples at -6
+dBFS, each corner on its own block simulations):
 
 | corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -326,6 +327,6 @@ klayout.db script of the resonator core and its renderer; `tests/` the measureme
 project's own cases in `tests/cases/` and the planted faults in `tests/faults/`; `signoff/` the
 configurations, the locked limits copy and the pending list; `docs/` the review table, the design
 failures, the OTA's datasheet, the simulation-speed note, the note on one record's SNDR
-(docs/whole-circuit.md) and the plots (docs/datasheet.md is written there by `make datasheet` from a
-sign-off run; none is committed yet, as the one whole run of this state ended FAIL); `model/` the real-number model; `rtl/` the
+(docs/whole-circuit.md) and the plots (docs/datasheet.md and its two curves are written there by
+`make datasheet` from a sign-off run: the committed ones from run ci-a1640f1, by dsm/datasheet.py); `model/` the real-number model; `rtl/` the
 logic; `tb/` its testbenches; `flow/` its OpenROAD flow.
