@@ -13,8 +13,8 @@ loopdelay -- clk rise to DAC differential current settled within 2 % of a full-s
 *   edge 3:  +FS;  edge 4: -2 mV, the same falling;  edges 5-6: -FS;
 *   edge 7:  +(thr + 20 mV), past the OUTERMOST threshold: all seven cells reverse (largest step);
 *   edges 8-9: +FS;  edge 10: -(thr + 20 mV), the same falling.
-*   Two full-scale samples before each outermost case (with one, the outermost comparator of a
-*   mismatch sample at tt and of one at sf_hot did not reverse).
+*   Two full-scale samples before each outermost case: one is too few in mismatch samples
+*   (design failures).
 *   thr = v(r6) - v(r0) at that instant. The outermost comparators' thresholds sit 4-15 mV
 *   outside r6 - r0 in this bench (tap kickback; measured at tt with 4, 8, 15 and 30 mV), so
 *   2 mV past the tap voltage leaves them out; 20 mV past makes all seven reverse.

@@ -38,3 +38,18 @@ def test_outside_signoff_refuses(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(runner.RunError):
         runner.deck("", "x")
+
+
+def test_niced_runs_at_its_level_and_only_inside(tmp_path, monkeypatch):
+    seen = []
+
+    class Done:
+        returncode, stdout, stderr = 0, "x = 1\n", ""
+
+    monkeypatch.setattr(runner.subprocess, "run", lambda cmd, **kw: seen.append(cmd) or Done())
+    deck = "* t\n.end\n"
+    with runner.niced(10):
+        runner.run(deck, "a", wd=tmp_path)
+    runner.run(deck, "b", wd=tmp_path)
+    assert seen[0][:3] == ["nice", "-n", "10"] and seen[0][3] == "ngspice"
+    assert seen[1][0] == "ngspice"

@@ -100,7 +100,7 @@ Full scale is 7 k_p I_u R_in, with R_in as the loop sees it from the driver's so
 the pins'). typical's power_mw takes the clock driver's ~8 uW from vddd with the IP's (2.229 mW at
 tt, against 2.221 before the drivers). The transistor runs (`typical`): 64 settling + 512 recorded periods, a -6 dBFS tone at
 16.375 MHz, the product's code; q[6:0] stable at every sampling edge but one at ss_cold
-(qr_unstable 1: docs/review.md, V11); transient 56-60 minutes a corner on one thread in run ci-a1640f1. These transistor figures are run ci-5bf9823's to the last digit: the transient's deck is the same, byte for byte.
+(qr_unstable 1: docs/review.md, V11); transient 53-58 minutes a corner on one thread in run ci-a1640f1 (tran_time_s). These transistor figures are run ci-5bf9823's to the last digit: the transient's deck is the same, byte for byte.
 One 512-sample record is a draw of the loop (docs, "Whole-circuit SNDR of one record"): tt's 38.45 dB
 lies at about the 10th percentile of its ideal loop.
 
@@ -173,10 +173,10 @@ clean clone with an empty HOME under `/usr/bin/time -v`:
 |---|---|---|---|---|
 | ci-5bf9823 | the rows' order at -j 8; model ~6 minutes a run; loop delay on 14 periods; other simulations beside it | 94 | 520 | FAIL (mended after it) |
 | ci-6619453 | -j 26, the other command benches at nice 10, so that the transients start at once | 73 | 501 | FAIL: trim, one model sample and the flow ran past their time-outs |
-| ci-a1640f1 | the rows' order at -j 8; model ~4.4 minutes; loop delay on 11 periods; dac_mm at 100 ps; typical's model blocks at nice 10 | 82 | 490 | OPEN (green) |
+| ci-a1640f1 | the rows' order at -j 8; model 4-6 minutes a run on its own; loop delay on 11 periods; dac_mm at 100 ps; typical's model blocks at nice 10 | 82 | 490 | OPEN (green) |
 
-Missed (pending, ci-time). The wall time is typical's: its four 577-period transients take 50-55
-CPU-minutes each on a loaded machine, and the sign-off starts runs in the rows' order, the
+Missed (pending, ci-time). The wall time is typical's: its four 577-period transients take 53-58
+minutes each (about 50-55 CPU-minutes, read with ps during run ci-a1640f1), and the sign-off starts runs in the rows' order, the
 specification's first, so they start after the model's twelve runs, trim and loop delay. The
 benches of run ci-a1640f1 (wall minutes of each run, one thread a run; a bench's core-minutes are at
 most the sum of its runs):
@@ -195,8 +195,8 @@ most the sum of its runs):
 | crossed (nice 10) | loopdelay (8 samples at sf_hot) | 8 | 3.2-28.0 (waiting for a core) | 1.2 - 49.5 | 96 |
 | resonator | DRC, LVS, extraction, resonator_drawn (4 + 8 samples), fault | 12 | 0.3-0.9 | 1.3 - 4.9 | 7 |
 
-The model bench alone at ss_cold (`signoff sim signoff/achbpdsm.toml model --corner ss_cold`,
-2026-12-21, beside that run's four transients): 6.2 minutes, 6.1 CPU-minutes, 5.4 of them in its
+The model bench on its own at ss_cold (`signoff sim signoff/achbpdsm.toml model --corner ss_cold`,
+2026-12-21, while that run's four transients ran): 6.2 minutes, 6.1 CPU-minutes, 5.4 of them in its
 block simulations. What each cut did and which settings were tried and left out: docs, "Cost of the
 whole-modulator transient".
 
