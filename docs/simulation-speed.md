@@ -106,7 +106,7 @@ the machine, so the seconds are a loaded machine's):
 | not kept: the open-loop core's first operating point (trim, model, typical) without gmin stepping, which failed every time | 43 -> 11-22 s (tt) | the same solution to 86 uV (a latch's inner node), but `typical` seeds its transient's operating point from this chain, and the chaotic loop turns any change of its start into another record (see below) |
 | not kept: coarse tables at 100 kHz and fine tables at 81 points (0.2 % apart) | table 5.2 min either way: each code's operating point, not its points, sets it | code 110, f0 at 27 C 16.01593 -> 16.01588 MHz, step 0.5465 -> 0.5461 %, f0 error 0.0998 % both (tt, trim); left out for the same reason |
 | model: the quantizer's decks at ngspice's default reltol (1e-3 in place of 1e-4); the DAC's deck stays at 1e-4 (at 1e-3 its pulse centroid moved by 44 ps) | 384 -> 248 s (tt, DAC deck at 1e-3 in that run; ~15 s more at 1e-4) | step met 92.02 -> 91.83 mV (tt), 100.06 -> 97.86 mV (ff_cold); single thresholds moved by up to 10 mV (the outermost), within the fit's own resolution: five aimed samples a comparator within +-20 mV; sndr_peak 48.52 -> 48.27 (tt), 47.52 -> 46.88 dB (ff_cold) |
-| dac_mm: 100 ps steps in place of 20 ps (it reads settled currents) | 0.9-1.9 -> 0.6-0.8 minutes a run inside CI (runs ci-5bf9823 and ci-a1640f1) | every cell current the same to 1e-5 (8 samples); the row 0.28106 % both |
+| dac_mm: 100 ps steps in place of 20 ps (it reads settled currents) | 1.6-1.9 -> 0.6-0.8 minutes a run inside CI (runs ci-5bf9823 and ci-a1640f1) | every cell current the same to 1e-5 (8 samples); the row 0.28106 % both |
 | not kept: `typical` with trtol = 10 (ngspice's truncation-error factor, default 7) | 64-period test: 8377 against 9650 time points (-13 %); 577 periods in 2724 s at tt, 2673 s at ff_cold (loaded machine) | loop_a 1.055 / 0.948 against 1.044 / 0.949, loop_q 39.6 / 35.6 against 38.0 / 35.6, step met 82.0 / 85.1 against 83.6 / 84.8 mV (tt / ff_cold, run ci-5bf9823's figures beside); SNDR of the one record 37.70 / 41.28 against 38.45 / 39.91 dB |
 
 The whole-circuit transient is chaotic: a change of setting, or of its operating point in the sixth
