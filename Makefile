@@ -55,8 +55,8 @@ corners: setup layout
 	$(SIM) comparator --samples 8
 	@echo "results: build/signoff/achbpdsm.sim.*/spec/table.md (record them by run name in the README)"
 
-# The drawn resonator core: GDS and the bank bit's schematic that LVS compares (build/layout/), and
-# the PNG in docs/. Its DRC, LVS, extraction and row: signoff run signoff/resonator.toml. Then
+# The drawn resonator core: its GDS (build/layout/) and the PNG in docs/. Its DRC, LVS,
+# extraction and rows: signoff run signoff/resonator.toml. Then
 # Magic's extraction of it (signoff extract) with its parallel fingers merged (dsm/reduce.py):
 # build/layout/resonator.reduced.spice, the netlist that the modulator's benches simulate (the
 # sign-off matches it against the schematic and against Magic's capacitance). Every target that

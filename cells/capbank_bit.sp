@@ -13,11 +13,10 @@
 *     load from b (Y) to ground. Every bit has the same width per fF in both banks, so that share
 *     is the same in the C_n and C_p banks and their ratio holds. What still loads b when the
 *     bit is off is the gate overlap of m (gate at a static rail): ~0.3 fF/um.
-*   - the well's capacitance to the substrate hangs on a (X): estimate 0.3 fF per um of width.
+*   - the well's capacitance to the substrate hangs on a (X), in the drawn resonator's extraction.
 * Bottom plate (MINUS) on m: while the bit is off it hangs on the switch, not on b.
 .subckt capbank_bit a b t tb vddd vss cw=1.2u cl=1.2u wp=0.3u wd=0.15u
 xmps a tb m a sg13_lv_pmos w={wp} l=0.13u ng={max(1,floor(wp/2u))}   ; on: gate 0 V, Vsg = X_cm; off: gate vddd
 xmpd a a m a sg13_lv_pmos w={wd} l=0.13u ng={max(1,floor(wd/2u))}    ; dummy, always off: junction and overlap of m to a only
-xcwl a vss cparasitic c={0.3f*(wp+wd)/1u}                                   ; n-well to substrate: estimate for benches of the bank alone (the drawn resonator's extraction has the real well; make layout writes this file without it for LVS)
 xcb b m cap_cmim w={cw} l={cl}                                         ; the bit's capacitance, one MIM
 .ends capbank_bit

@@ -673,13 +673,6 @@ if missing:
     raise SystemExit("ports with no pin in the layout: %s" % missing)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
-# the schematic that LVS compares: cells/capbank_bit.sp without its n-well estimate (cparasitic),
-# which the drawing replaces (the extracted netlist carries the real wells and wiring); the other
-# files are compared as they are (resonet.sp has no estimates since it is drawn)
-with open(os.path.join(os.path.dirname(OUT), "capbank_bit.sp"), "w") as f:
-    for ln in open(os.path.join(ROOT, "cells/capbank_bit.sp")):
-        if not re.match(r"\s*x\S+\s.*\bcparasitic\b", ln):
-            f.write(ln)
 top.flatten(True) if os.environ.get("FLAT") else None
 ly.write(OUT)
 print("resonator: %d devices, %d rows, %d spines, %.1f x %.1f um -> %s" %
