@@ -1,22 +1,31 @@
 # OTA (cells/ota.sp): datasheet
 
-Two-stage Miller OTA of the achbpdsm resonator. Ports: `inp inn outp outn vocm ibias vdda vss`
-(unchanged). NMOS input pair at X ≈ 0.72 V into a folded cascode (PMOS top sources, fixed mirror
-plus CMFB part, PMOS cascodes, NMOS cascoded sinks); PMOS common-source second stage with NMOS
-sinks; Miller C (MIM, 0.25 pF) with an rppd nulling resistor; resistive CM sense (2 × 40 k) and a
-CMFB pair against vocm; a start-up detector on the output CM (the R5 latch). 45 devices (36 before).
+Two-stage Miller OTA of the achbpdsm resonator, with ports `inp inn outp outn vocm ibias vdda vss`.
+An NMOS input pair at X ≈ 0.72 V drives a folded cascode (PMOS top sources, a fixed mirror plus a
+CMFB part, PMOS cascodes, NMOS cascoded sinks). The second stage is a PMOS common source with NMOS
+sinks, compensated by a Miller C (MIM, 0.25 pF) with an rppd nulling resistor R_z of 1.1 k. The
+output CM is sensed by two 40 k resistors, each with a MIM C_f of 150 fF across it, and a CMFB pair
+holds it at vocm. A start-up detector on the output CM guards against the latch of review finding
+R5. The cell has 47 devices.
 
-All figures are ngspice runs through `signoff sim` on 2026-12-20, on the cell as committed with
-this datasheet, with ibias (the constant-gm current iota), vocm and the X level taken from the
-bias cell. Locked corners from signoff/achbpdsm.toml (tt, ss_hot, ss_cold, ff_cold), crossed corners
-from signoff/crossed.toml. Bold: short of the target (signoff/pending).
+## Rows in the sign-off
 
-Since then (later on 2026-12-20) the cell has a MIM C_f = 150 fF across each CM sense resistor and
-R_z 1.1 k in place of 870 ohm (the CM loop on the drawn resonator: design failures); 47 devices. The
-figures below are of the cell before that change and were not run again, except what run
-ci-1930261 printed with it: A0 65.44 / 60.18 / 66.04 / 68.48 dB, GBW 0.846 GHz at tt, DM step
-15.0 / 13.4 / 19.7 / 18.4 %, CM step 2.4 / 6.5 / 0.4 / 9.2 % (tt / ss_hot / ss_cold / ff_cold;
-README, "Results"). The plots are of the cell before the change.
+Run ci-a1640f1, ibias (the constant-gm current iota), vocm and the X level from the bias cell:
+
+| corner | A0 (dB) ≥ 60 | DM step overshoot (%) ≤ 23 | CM step overshoot (%) ≤ 13 | start-up V_o CM error (mV) ±100 |
+|---|---|---|---|---|
+| tt | 65.44 | 14.98 | 2.40 | -10.6 |
+| ss_hot | 60.18 | 13.36 | 6.32 | +23.3 |
+| ss_cold | 66.04 | 19.71 | 0.44 | +4.2 |
+| ff_cold | 68.48 | 18.38 | 9.34 | -34.1 |
+
+Run ci-1930261, on the same cell, gave the same A0, a GBW of 0.846 GHz at tt, DM steps of 15.0 /
+13.4 / 19.7 / 18.4 % and CM steps of 2.4 / 6.5 / 0.4 / 9.2 % (tt / ss_hot / ss_cold / ff_cold).
+
+The tables and plots below are `signoff sim` runs of 2026-12-20 on the cell without C_f and with
+R_z = 870 ohm, and were not run again on the cell as it is. The locked corners are those of
+signoff/achbpdsm.toml (tt, ss_hot, ss_cold, ff_cold), the crossed corners those of
+signoff/crossed.toml. Bold marks a figure short of its target (signoff/pending).
 
 ## Open loop, load 10 k to X and 0.4 pF per side (bench ota_ac)
 
@@ -37,12 +46,12 @@ README, "Results"). The plots are of the cell before the change.
 
 Targets: A0 ≥ 60 dB, GBW 0.7-1.2 GHz loaded, OTA power near 1.8 mW at tt (architecture and
 budgets, section 3). A1 is the first stage alone. C_in is the capacitance at one input with the
-other held (half of the pair's Cgs, all of Cgd and Cgb), 66.0 fF for the earlier OTA at tt; for a
-differential swing of X a side sees up to about twice that.
+other held (half of the pair's Cgs, all of Cgd and Cgb). For a differential swing of X a side sees
+up to about twice that.
 
 GBW tracking: gm1 follows iota (gm ∝ 1/R_rppd in the constant-gm core) and Cc is a MIM like C_n,
 so GBW moves with the resonator's 1/(RC) in direction: ss corners −17 to −29 %, ff_cold +37 %,
-against f0 untrimmed −19 to −21 % and +21 % (README). The pair runs in weak/moderate inversion, so
+against f0 untrimmed −19 to −21 % and +21 % (the README's results). The pair runs in weak/moderate inversion, so
 hot corners lose more gm than the core restores, and the spread is wider than the window.
 
 ## In the resonator, code 128, on the bias cell (benches ota_loop, ota_startup, ota_swing)
@@ -71,10 +80,3 @@ Swing per side at the 90 %-gain point around vocm (ota_swing, target ≥ 300 mV 
 Rows ota_dm_step, ota_cm_step, ota_gain and ota_startup are met at the four locked corners.
 The V_o CM moves ~1.65x a vocm step at every corner (plot); the cause is open (design failures).
 Curves: benches/ota_plots.py from the runs of ota_ac and ota_loop (its docstring).
-
-## Effect on the resonator (resonator_ac, code 128, as that bench stands: ideal 10 µA)
-
-Q = 48.3 at tt (23.9 with the earlier OTA in the same bench), 33.1 ss_hot, 17.9 ss_cold, 70.5
-ff_cold; f0 15.44 MHz at tt (15.55 before). The C_p/C_n ratio 41:20 was chosen against the
-earlier OTA's 4.3/A0 damping; with A0 ≥ 60 dB the ratio should move back towards its planned
-value (for the resonator's owner: ff_cold is now above the 60 limit of q_loaded).

@@ -33,27 +33,26 @@ Reading:
   now seeds it with the open-loop core's operating point (.nodeset, as the trim bench does).
 
 The record chosen for sign-off (`typical` at four corners in CI): 64 settling and 512 recorded
-periods. 512 is the least the issue allows, and 577 periods at ~4-5 s fit the bench in about 45-50
-minutes at each corner, in parallel with the other benches (README, "CI time"). 64 settling
+periods. 512 is the least the issue allows. 577 periods at ~4-5 s were estimated at 45-50 minutes
+a corner, and took 53-58 minutes in run ci-a1640f1 ("CI time" below). 64 settling
 periods (1 us) are ample: the loop's NTF poles sit at |p| ~ 0.4 (a transient falls by 1e-3 in 8
 samples), the bias starts from its DC operating point, and the quantizer tap's R_q C_q is 10 ns.
 The long records (2048 periods) are `make corners`.
 
-## The drawn resonator, merged; the linear solver; trapezoidal integration (2026-12-20, later)
+## The drawn resonator, merged, the linear solver and trapezoidal integration
 
 Magic writes every finger of a drawn transistor and every unit MIM as its own device: the drawn
 resonator came as 436 transistor instances (122 of them shorted dummies) and 328 MIM units, where
 the schematic has ~100 transistors, and each PSP instance is one model evaluation per Newton
-iteration. `make layout` now merges the extraction (dsm/reduce.py; the modulator's configuration
+iteration. `make layout` merges the extraction (dsm/reduce.py; the modulator's configuration
 lists the result as the resonator's `extracted` netlist, which the sign-off matches against the
 schematic and against Magic's capacitance): equal fingers on the same nets become one instance
 with `m` (exact), shorted dummies are dropped, unit MIMs between the same nets become one with `m`.
 173 transistor instances and 44 MIMs remain; every wiring capacitance is kept.
 
-A first version summed the fingers into one instance with `ng` = fingers and the junctions summed.
-It was not exact: the kit's PSP gives a multi-finger instance less drain capacitance than its
-fingers apart (5.6 against 6.8 fF for four 2/1 um fingers, a one-device AC run), which moved the
-drawn resonator's f0 by +0.24 % and its Q by -3 % (resonator_drawn at tt and ss_hot). With `m` the
+Fingers are merged with `m`, not into one instance with `ng` = fingers and the junctions summed.
+The kit's PSP gives a multi-finger instance less drain capacitance than its fingers apart (5.6 against 6.8 fF for four 2/1 um fingers, a one-device AC run), and `ng` moved the
+drawn resonator's f0 by +0.24 % and its Q by -3 % (resonator_drawn at tt and ss_hot, 2026-12-20). With `m` the
 same bench gives Magic's netlist's figures to the fourth digit (Q 35.812 against 35.8117, f0
 15.330 against 15.3296 MHz at tt; 31.122 / 12.433 MHz at ss_hot, both netlists).
 
@@ -93,10 +92,10 @@ ns). A small circuit with many short steps gains nothing from it; the bench keep
 a few seconds after the transient). `.save` chooses what ngspice writes, not what it solves; the
 cost of the larger output was not measured on its own.
 
-## Cheaper block benches for CI (2026-12-21)
+## Cheaper block benches for CI
 
 What each cut changed, from `signoff sim signoff/achbpdsm.toml BENCH --corner C --samples 0` before and
-after on commit b33182f and its successor (scratch folders build/lead/, not kept; 2-7 other runs on
+after on commit b33182f and its successor (2026-12-21, scratch folders build/lead/, not kept; 2-7 other runs on
 the machine, so the seconds are a loaded machine's):
 
 | bench, cut | time before -> after | figures before -> after |
@@ -114,6 +113,41 @@ digit, gives another 512-sample record, and one record's SNDR is a draw with an 
 "Whole-circuit SNDR of one record"). The trtol run's loop figures agree with the reference's within
 1-4 %, but its tt record read 37.70 dB, under the whole_circuit row's 38: a speed setting is not
 taken on evidence of one record a corner, and the settings that seed or integrate the transient
-stay as they were in the runs that the README's results name. The cuts kept are in the model,
+stay as they were in the runs that the results name. The cuts kept are in the model,
 loop-delay and DAC-mismatch benches, which feed no transient of `typical`. The CI time itself is
-set by the order of the runs (README, "CI time").
+set by the order of the runs ("CI time" below).
+
+## CI time
+
+The model issue sets 60 minutes and 400 core-minutes for `.ci/run`, and CI refuses a run past 120
+minutes. Each run below is a clean clone with an empty HOME under `/usr/bin/time -v`:
+
+| run | arrangement | wall (min) | CPU (min) | verdict |
+|---|---|---|---|---|
+| ci-5bf9823 | the rows' order at -j 8; model ~6 minutes a run; loop delay on 14 periods; other simulations beside it | 94 | 520 | FAIL (mended after it) |
+| ci-6619453 | -j 26, the other command benches at nice 10, so that the transients start at once | 73 | 501 | FAIL: trim, one model sample and the flow ran past their time-outs |
+| ci-a1640f1 | the rows' order at -j 8; model 4-6 minutes a run on its own; loop delay on 11 periods; dac_mm at 100 ps; typical's model blocks at nice 10 | 82 | 490 | OPEN (green) |
+
+The budget is missed (pending, ci-time). The wall time is typical's. Its four 577-period transients
+take 53-58 minutes each (about 50-55 CPU-minutes, read with ps during run ci-a1640f1). The sign-off
+starts runs in the rows' order, the specification's first, so they start after the model's twelve
+runs, trim and loop delay. The benches of run ci-a1640f1, one thread a run (a bench's core-minutes
+are at most the sum of its runs):
+
+| configuration | bench | runs | minutes a run (wall) | from - to (minutes after start) | sum of runs (minutes) |
+|---|---|---|---|---|---|
+| achbpdsm | model (4 corners + 8 samples) | 12 | 5.5-13.8 | 1.3 - 22.1 | 93 |
+| achbpdsm | trim | 4 | 7.6-9.2 | 9.0 - 19.0 | 34 |
+| achbpdsm | loopdelay (4 corners + 8 samples) | 12 | 3.0-4.3 | 13.7 - 34.8 | 47 |
+| achbpdsm | typical (transient, and the model's block simulations at nice 10 beside it) | 4 | 56.8-60.5 | 17.1 - 79.1 | 232 |
+| achbpdsm | ddc | 1 | 0.9 | 17.4 - 18.3 | 1 |
+| achbpdsm | flow (ORFS on two threads, DRC) | 1 | 4.8 | 18.1 - 22.9 | 5 |
+| achbpdsm | comparator (8), dac_mm (8), joint_startup, ota_loop, ota_startup, f0_ideal, ota_ac, bias_startup, bias_loop | 44 | 0.0-1.9 | 20.5 - 37.3 | 30 |
+| achbpdsm | planted faults: q_ratio after a redraw (4), dac_cell_mismatch (8), ddc (1) | 13 | | after the rows | 2.5 wall |
+| crossed (nice 10) | bank_large | 1 | 53.6 | 1.3 - 54.9 | 54 |
+| crossed (nice 10) | loopdelay (8 samples at sf_hot) | 8 | 3.2-28.0 (waiting for a core) | 1.2 - 49.5 | 96 |
+| resonator | DRC, LVS, extraction, resonator_drawn (4 + 8 samples), fault | 12 | 0.3-0.9 | 1.3 - 4.9 | 7 |
+
+The model bench on its own at ss_cold (`signoff sim signoff/achbpdsm.toml model --corner ss_cold`,
+2026-12-21, while that run's four transients ran) took 6.2 minutes and 6.1 CPU-minutes, 5.4 of them
+in its block simulations.
