@@ -1,25 +1,4 @@
-"""bank_large bench (command): the bank switches judged large-signal (design review R3, V4).
-
-1. The corner's table code, as the product gets it: the tuning table from the AC of resonator + DAC +
-   quantizer at 27 C and 1.2 V on this corner's process, res and cap models (dsm/trimsearch.py, the
-   same search as the `trim` bench), its code nearest fs/4 + 0.1 %.
-2. At the corner's own supply and temperature, the resonator with that code, fed by the bias cell
-   (constant-gm OTA current, vcm buffered as the input's CM, vocm, vcmq), the tap loaded by
-   C_in = 0.10 pF a side: AC from the input to V_o (per side) and to the tap Y'.
-3. Two tones at 16.0 and 16.5 MHz into the input, each sized from that AC for 0.125 V a side at V_o
-   (0.25 V a side for the pair at its peak). After 5 us of settling (> 8 time constants at Q 30),
-   4 us of Y' on a 1 ns grid: bins of 0.25 MHz, all four tones on a bin, no window.
-   im3_dbc: the larger of the products at 15.5 and 17.0 MHz against the mean of the two tones.
-   The same two tones (same input amplitudes) into the same network around an ideal amplifier
-   (VCVS, as in f0_ideal), settled 14 us (its Q is ~2x higher): im3_dbc_ideal_amp, what the
-   network and its switches give alone; the difference is the OTA's own distortion at that swing.
-4. Ring-down at two amplitudes: a tone at this code's f0 sized for 0.25 V (large) and 0.025 V
-   (small) a side at V_o, switched off at 4 us; Q = pi f0 tau from the decay of the cycle peaks of
-   V_o over 0.1-1.6 us after the stop (tau from a straight-line fit of ln(peak)). The switches sit at
-   the virtual grounds, so Q must not depend on the amplitude: q_ring_spread_pct is
-   |q_large - q_small| / q_small.
-5. bank_large.png in the run folder: both two-tone spectra and the ring-down peaks.
-"""
+"""Bank switches, large signal: two tones and ring-down at the table code."""
 import sys
 from pathlib import Path
 
@@ -39,8 +18,7 @@ T_OFF = 4e-6
 AMP = {
     "real": ("xres inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq iota vdda vddd 0 resonator",
              "xres.outp", "xres.outn"),
-    # the same network (resonet) around a VCVS pair of gain 1e5 a side, output CM = vocm: what the
-    # network and its switches do alone (as in the f0_ideal bench)
+    # the same network around a VCVS pair, 100 dB a side: the network and its switches alone
     "ideal": ("xdi iota iota 0 0 sg13_lv_nmos w=2u l=1u ng=1\nevo vob 0 vocm 0 1\n"
               "eop outp vob xn xp 5e4\neon outn vob xp xn 5e4\n"
               "xnet inp inn xp xn outp outn yp yn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq iota vdda vddd 0 resonet",
@@ -121,6 +99,7 @@ def two_tone(code, f, vo, amp="real", settle=5e-6):
              f"vin2 in1 vcmb dc 0 sin(0 {-a2 / 2:.6g} {F2:.6g})")
     name = "bl_twotone" if amp == "real" else "bl_twotone_ideal"
     t, vod, yq = tran(code, drive, name, f"{(settle + 4e-6) * 1e6:g}u", amp)
+    # 4 us of Y' on a 1 ns grid after settling: every tone on a bin, no window
     tg = settle + np.arange(4000) * 1e-9
     y = np.interp(tg, t, yq)
     vg = np.interp(tg, t, vod)
@@ -130,6 +109,7 @@ def two_tone(code, f, vo, amp="real", settle=5e-6):
     def at(fx):
         return spec[int(round(fx / (fb[1] - fb[0])))]
     fund = 0.5 * (at(F1) + at(F2))
+    # IM3: the larger product against the mean of the two tones
     im3 = max(at(2 * F1 - F2), at(2 * F2 - F1))
     sfx = "" if amp == "real" else "_ideal_amp"
     print(f"vo_peak_side_v{sfx} = {np.max(np.abs(vg)) / 2:.4f}")
@@ -146,6 +126,7 @@ def ring(code, f, vo, f0, side, name):
     drive = (f"bip sp vcmb v = {a / 2:.6g}*sin(2*pi*{f0:.6g}*time)*(time < {T_OFF:g} ? 1 : 0)\n"
              f"bin sn vcmb v = {-a / 2:.6g}*sin(2*pi*{f0:.6g}*time)*(time < {T_OFF:g} ? 1 : 0)")
     t, vod, _ = tran(code, drive, name, "6u")
+    # Q = pi f0 tau, tau from a line through ln(peak) of V_o 0.1-1.6 us after the stop
     tg = np.arange(T_OFF + 0.1e-6, T_OFF + 1.6e-6, 0.25e-9)
     v = np.interp(tg, t, vod)
     per = int(round(1 / f0 / 0.25e-9))
@@ -200,13 +181,17 @@ def plot(code, sr, si, rl, rs):
 
 
 def main():
+    # Take the product's code from the 27 C, 1.2 V table on this corner's process
     table = trimsearch.table("table", temp=27, vdd=1.2)
     code = trimsearch.pick(table)
     print(f"code = {code}")
     f, vo, f0 = ac(code)
     print(f"f0_mhz = {f0 / 1e6:.4f}")
+    # Two tones, 0.125 V a side each at V_o; the ideal copy settles longer for its higher Q
     sr = two_tone(code, f, vo)
     si = two_tone(code, f, vo, amp="ideal", settle=14e-6)
+
+    # Ring down from two amplitudes: with the switches at X, Q must not follow the amplitude
     ql, tl, vl = ring(code, f, vo, f0, RING_LARGE, "ring_large")
     qs, ts, vs = ring(code, f, vo, f0, RING_LARGE / 10, "ring_small")
     plot(code, sr, si, (tl, vl, ql), (ts, vs, qs))

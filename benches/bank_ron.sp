@@ -1,22 +1,18 @@
 bank_ron -- R_on of the bank MSBs at the virtual ground, and the off-state load on Y
-* the bank and its bit (the drawn resonator is the listed leaf; its bit is not)
+* the bank and its bit, which the configuration does not list as leaves
 .include cells/capbank_bit.sp
 .include cells/capbank.sp
-* Both banks are switched at X (a = X, CM ~0.72 V, a few mV of signal); sizes as in the resonator:
-*   C_p bank: bit = 1.98 x its C_n bit, PMOS 0.06 um/fF + always-off dummy 0.03 um/fF; b = Y (DC = V_o, 0.6 V)
-*   C_n bank: LSB 2.35 fF, PMOS 0.10 um/fF; b = V_o (0.6 V)
-* Code 128 (MSB only), a swept 0.62..0.82 V (X CM +-0.1 V): Z_ab at f0 = 16 MHz, R_on = Re(Z),
-*   w0_ron_cmsb = Re(Z)/|Im(Z)| (= omega0*R_on*C_MSB).
-* Off load: C_p bank at code 0, a and b driven together (AC 1): the current into b is what the
-*   bank loads Y with to ground (what it puts between Y and X joins C_p and is not counted);
-*   printed in % of C_p(0) = 40 x 32.5 fF + 24.2 fF (fine term) = 1.324 pF.
+
+* C_p bank at code 128: a at X, b at Y (0.6 V); C_p bit 1.98 x its C_n bit
 vdd vddd 0 {vddd}
 va  a 0 dc 0.72 ac 1
 vb  b 0 dc 0.6 ac 0
 xp  a b vddd 0 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd vddd 0 capbank cu={2.35*1.98} wpu=0.06u wdu=0.03u
+* C_n bank at code 128: b at V_o
 vna an 0 dc 0.72 ac 1
 vnb bn 0 dc 0.6 ac 0
 xn  an bn vddd 0 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd vddd 0 capbank cu=2.35 wpu=0.1u wdu=0
+* C_p bank at code 0, a and b driven together: the current into b is its load from Y to ground
 vc  ac0 0 dc 0.72 ac 1
 vcb bc0 0 dc 0.6 ac 1
 xc  ac0 bc0 0 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd vddd vddd 0 capbank cu={2.35*1.98} wpu=0.06u wdu=0.03u
@@ -29,7 +25,9 @@ let wrcmax = 0
 let rnmax = 0
 let wrcn = 0
 let lmax = 0
+* C_p(0) for the off load in %: 40 units and a 24.2 fF fine term
 let cp0 = 1.324e-12
+* sweep X's CM over 0.62-0.82 V; R_on = Re(Z_ab), w0RC = Re(Z)/|Im(Z)| at 16 MHz
 let k = 0
 while k < 5
   let v = xlist[k]

@@ -1,14 +1,6 @@
 bias_loop -- stability of the bias block's two feedback loops, from their step responses
-* The bandgap core's amplifier loop (output vg, the PMOS mirror gates, 0.6 pF dominant pole) and
-* the constant-gm core's loop (pg) are inner nets of cells/bias.sp; a current source at the top level
-* reaches them by their hierarchical names (xb.vg, xb.pg), which adds no element to the cell.
-* The block runs from its supply (no ramp: the operating point, checked for the right state by the
-* currents), with the consumers' NMOS diodes as in bias_startup. At 2 us a step of 50 nA is pulled
-* out of vg (a ~30 mV disturbance of the loop's output node, small-signal), at 4 us one out of pg.
-* Each loop answers with the closed-loop response of its output node; a loop near instability rings.
-* Figures per loop: overshoot_pct = largest excursion past the final value / final change (a
-* second-order loop: 4.3 % at phase margin ~65 deg, 16 % at ~52 deg, 25 % at ~45 deg), and
-* the settling time to 2 % of the change. idac_ua and iota_ua show the operating point.
+
+* bias cell from its supply, consumers' NMOS diodes as in bias_startup
 vdda vdda 0 {vdd}
 xb idac ilad iota vcm vocm vcmq vdda 0 bias
 vmd idac idm 0
@@ -17,8 +9,10 @@ vml ilad ilm 0
 xdl ilm ilm 0 0 sg13_lv_nmos w=4u l=2u
 vmo iota iom 0
 xdo iom iom 0 0 sg13_lv_nmos w=4u l=2u
-ivg xb.vg 0 pwl(0 0 2u 0 2.002u 50n)
-ipg xb.pg 0 pwl(0 0 4u 0 4.002u 50n)
+
+* 50 nA steps into the loops' inner nets by name, no element added to the cell
+ivg xb.vg 0 pwl(0 0 2u 0 2.002u 50n)      ; ~30 mV on vg at 2 us
+ipg xb.pg 0 pwl(0 0 4u 0 4.002u 50n)      ; pg at 4 us
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(xb.vg) v(xb.pg) i(vmd) i(vmo)
 .control
@@ -29,6 +23,8 @@ let idac_ua = idac_a*1e6
 let iota_ua = iota_a*1e6
 echo "idac_ua = $&idac_ua"
 echo "iota_ua = $&iota_ua"
+* overshoot: the largest excursion past the final value over the change (second order: 4.3 % at
+* 65 deg of phase margin, 16 % at 52 deg); settling: to 2 % of the change
 * --- bandgap loop: vg before (1.99 us) and after (3.99 us) the step
 meas tran g0 find v(xb.vg) at=1.99u
 meas tran g1 find v(xb.vg) at=3.99u

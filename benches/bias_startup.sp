@@ -1,12 +1,10 @@
 bias_startup -- bias block on a supply ramp: currents, references, start-up
-* vdda and vddd ramp from 0 V in 1 us, no .ic. idac, ilad, iota flow into dummy NMOS diodes
-* (the consumers' inputs); idac also through an rppd test resistor (w 1u, l 100u, ~26 k) so
-* that idac*R_rppd, the quantity the full scale follows, is printed (ir_mv; flat = R4 holds).
+* supplies ramp from 0 V in 1 us, no .ic; the currents flow into NMOS diodes like the consumers'
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 xb idac ilad iota vcm vocm vcmq vdda 0 bias
 vmd idac idm 0
-xrt idm idr 0 rppd w=1u l=100u
+xrt idm idr 0 rppd w=1u l=100u        ; ~26 k: idac R_rppd, which the full scale follows
 xdd idr idr 0 0 sg13_lv_nmos w=4u l=2u
 vml ilad ilm 0
 xdl ilm ilm 0 0 sg13_lv_nmos w=4u l=2u

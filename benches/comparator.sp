@@ -1,19 +1,5 @@
 comparator bench: offset, decision time at 2 mV, input capacitance
-* One run draws one mismatch sample for each instance. x1 is the device
-* under test; x2..x12 are further independent instances (refp = refn = vcmq),
-* so the run also prints the spread of offsets over 12 comparators.
-*
-* 1) offset: bisection over 10 single-decision transients; every instance
-*    gets its own differential input vd_i (centred on vcmq) and is bisected
-*    in parallel from +-40 mV down to 0.08 mV.
-* 2) decision time: x1 gets its own offset +2 mV after a -50 mV cycle (q
-*    rises), then its offset -2 mV after a +50 mV cycle (qb rises); clk rise
-*    (50 % at the comparators' clk pins) to q or qb crossing vddd/2, the
-*    slower of the two.
-* 3) input capacitance of x1 per side at the vcmq CM: AC current into inp
-*    at 16 MHz with clk low (reset) and clk high (resolved); cin_ff = larger.
-* Prints offset_mv, offset_sigma_mv (and offset_sigma_u_mv, unbiased), offset_mean_mv, tdec_ns, cin_ff,
-* cin_reset_ff, cin_eval_ff, power_uw (one comparator at 64 MHz).
+* x1 is under test; x2..x12 are further instances, for the spread over 12 comparators
 
 .include benches/drivers.sp
 
@@ -29,7 +15,7 @@ Vdd   vddd 0 {vddd}
 Vrp   refp 0 {vcmq}
 Vrn   refn 0 {vcmq}
 
-* x1: vd = Vd1 + steps (the steps start after the bisection window)
+* x1: vd = Vd1 and steps after the bisection window
 .param ts1 = {te0+0.75*tper}
 .param ts2 = {te0+1.75*tper}
 .param ts3 = {te0+2.75*tper}
@@ -39,10 +25,10 @@ Vst   d1 d1s PWL(0 0 {ts1} 0 {ts1+0.1n} -52m {ts2} -52m {ts2+0.1n} 0
 Vd1   d1s 0 0
 Bp1   inx1 0 V = {vcmq} + v(d1)/2
 Bn1   inn1 0 V = {vcmq} - v(d1)/2
-* sensing source in x1's inp (AC drive for the capacitance)
+* sensing source in x1's inp, AC drive for the capacitance
 Vsen  inx1 inp1 DC 0 AC 1
 x1    inp1 inn1 refp refn clk q1 qb1 vddd 0 comparator
-* load of q: one DAC retiming latch input (~5 fF), same on qb
+* load of q and qb: one retiming flip-flop input
 Cq1   q1  0 5f
 Cqb1  qb1 0 5f
 
@@ -75,10 +61,9 @@ x10  d10 vcm refp refn clkb q10 qb10 vddd 0 dut
 x11  d11 vcm refp refn clkb q11 qb11 vddd 0 dut
 x12  d12 vcm refp refn clkb q12 qb12 vddd 0 dut
 
-* clkc-like clock through two clock drivers on their own supply (out of power_uw), six comparators
-* and 20 fF of wire each: rising edges within 3 % of the clockgen's clkc with its seven (tt, ss_cold).
-* Vhi lifts the drivers' input to vddd for the resolved-state AC only. The drivers come after the
-* comparators, so that each comparator keeps its mismatch draw of a given seed.
+* clkc-like clock: two drivers on their own supply, six comparators and 20 fF of wire each
+* The drivers come after the comparators, so that each comparator keeps its mismatch draw of a given
+* seed. Vhi lifts the drivers' input to vddd for the resolved-state AC only.
 Vclk  clk0 0 PULSE(0 {vddd} {te0-25p} 50p 50p {tper/2-50p} {tper})
 Vhi   clkh clk0 0
 Vddk  vddk 0 {vddd}
@@ -91,7 +76,7 @@ let nin = 12
 let lo = 0*vector(12) - 40m
 let hi = 0*vector(12) + 40m
 save q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 qb1 clk vddd i(vdd) i(vsen)
-* ---- 1) offset: bisection, all instances in parallel
+* ---- 1) offset: bisection from +-40 mV in 10 steps, all instances in parallel
 let tstop = te0 + 3n
 let it = 0
 while it < 10
@@ -130,11 +115,11 @@ echo "offsets_mv: $&offsmv"
 echo "offset_mv = $&offmv"
 echo "offset_sigma_mv = $&somv"
 echo "offset_mean_mv = $&momv"
-* the same spread divided by c4(12) = 0.9776, so that its mean over mismatch samples estimates sigma
-* without the small-sample bias (the mismatch row takes that mean over 8 samples: 96 comparators)
+* the spread over c4(12) = 0.9776, so that its mean over mismatch samples is unbiased
 let sumv = somv/0.9776
 echo "offset_sigma_u_mv = $&sumv"
 * ---- 2) decision time of x1 at its offset +- 2 mV
+* clk rise at the pins to q or qb at vddd/2, after a 50 mV cycle the other way; the slower one
 let v1 = off1 + 2m
 alter vd1 = $&v1
 let tstop = te0 + 4*tper + 3n
@@ -165,7 +150,7 @@ meas tran iavg avg i(vdd) from=$&e1 to=$&e4
 let pwuw = -1e6*iavg*v(vddd)[0]/nin
 echo "power_uw = $&pwuw"
 destroy all
-* ---- 3) input capacitance per side of x1 at the vcmq CM
+* ---- 3) input capacitance a side of x1 at 16 MHz, reset and resolved; the larger one
 alter vd1 = 0
 ac lin 1 16meg 16meg
 let crf = 1e15*abs(imag(i(vsen)))/(2*pi*16e6)

@@ -1,26 +1,26 @@
 dac_cell -- one split RZ DAC cell: currents in both phases, settling after clkd edges, headroom
-* Outputs held at the virtual-ground CM (0.72 V) by 0 V sources; i(vop) is the current the cell
-* draws from outp. Bias: the DAC's own bias branches, rebuilt here around one cell
-* (cascoded diode at 10 uA, 3 x 5.05u against 5u of cells/dac.sp; vbc branch at I_u/2).
 .include benches/drivers.sp
+
+* outputs held at 0.72 V; i(vop) is the current drawn from outp
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vxp xp 0 0.72
 vxn xn 0 0.72
 vop xp outp 0
 von xn outn 0
-* bias replica of cells/dac.sp
+
+* bias replica of the DAC's
 iref vdda vbn 10u
 xmdc vbn vbc nd 0 sg13_lv_nmos w=2u l=0.5u m=3
 xmdm nd vbn 0 0 sg13_lv_nmos w=5.05u l=21u m=3
-* vbc branch as in cells/dac.sp: cascode replica on R_x (the bench's 3.3 uA is ideal, so I*R_x here
-* follows the rppd corner, where in the DAC it is constant)
+* vbc branch: cascode replica on R_x
+* The 3.3 uA here is ideal, so I R_x follows the rppd corner, where in the DAC it is constant.
 ivc vdda vbc 3.3u
 xmvc vbc vbc rx 0 sg13_lv_nmos w=2u l=0.5u
 xrvc rx 0 0 rppd w=1u l=292u
-* clkd: 64 MHz, 50 %, through the clock driver on its own supply; 70 fF on it gives the rising edge
-* of the DAC's gating clock clke (0.126 ns at tt); d changes ~1 ns before each clkd rise
-* (data 1,1,0,0,1,...)
+
+* clkd through the clock driver; 70 fF gives the edge of the DAC's clke
+* d changes ~1 ns before each clkd rise: 1, 1, 0, 0, 1, ...
 vck clks 0 pulse(0 {vddd} 4n 50p 50p 7.7625n 15.625n)
 vddk vddk 0 {vddd}
 xdrv clks clkd vddk 0 clkdriver croute=70f
@@ -63,8 +63,7 @@ echo "ip_d0_ua = $&ipd0"
 echo "in_d0_ua = $&ind0"
 echo "ip_rz_ua = $&iprz"
 echo "in_rz_ua = $&inrz"
-* settling of the differential current to 2 % of the step (step = iu) after clkd rises
-* (0 -> +iu) and falls (+iu -> 0) in its second period, from its 50 % crossings at the cell's pin
+* settling of the differential current to 2 % of iu after clkd's second rise and fall, from 50 %
 let vcd = v(clkd)/v(vddd)
 meas tran tcr when vcd=0.5 rise=2
 meas tran tcf when vcd=0.5 fall=2

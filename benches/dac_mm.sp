@@ -1,18 +1,9 @@
 dac_mm -- the seven DAC cells' currents in one mismatch sample, against their mean
-* levels above the leaf cells (the harness supplies the leaves)
+* levels above the leaf cells
 .include cells/dac.sp
 .include benches/drivers.sp
-* The DAC of cells/dac.sp (retiming flip-flops, gating clock, its own bias and cancelling sources)
-* with its outputs held at the virtual-ground CM (0.72 V) by 0 V sources, iref an ideal 10 uA (the
-* bias block's common error is a gain error of all cells, not a cell error). The decisions step
-* through the thermometer codes n = 0..7, one a period (q_k = 1 for k < n), each set 3 ns before
-* the clkd edge that takes it. id = i(outp) - i(outn) with n cells on is (2n - 7) I_u plus the
-* offset of the cancelling sources, so cell k's current is I_u,k = (id(n = k+1) - id(n = k)) / 2,
-* the offset dropping out. id is read 6 ns after each clkd rise at the DAC's pin (settled: loop
-* delay < 2.5 ns).
-* Prints iu0_ua .. iu6_ua, iu_mean_ua, iu_sigma_pct = sample standard deviation of the seven
-* over their mean (%) (and iu_sigma_u_pct, the same over c4(7), unbiased), iu_maxerr_pct = the largest |I_u,k - mean| / mean (%).
-* Budget (architecture and budgets, section 3): sigma(I_u)/I_u <= 0.3 %.
+
+* DAC with outputs held at 0.72 V and an ideal 10 uA iref: a common bias error is a gain error
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vxp xp 0 0.72
@@ -20,7 +11,7 @@ vxn xn 0 0.72
 vop xp outp 0
 von xn outn 0
 iref vdda iref 10u
-* q_k rises at (k+1) T - 3 ns: before edge k+1, while clkd is low
+* thermometer codes n = 0..7, one a period: q_k rises at (k+1) T - 3 ns, while clkd is low
 vq0 q0 0 pwl(0 0 12.575n 0 12.625n {vddd})
 vq1 q1 0 pwl(0 0 28.200n 0 28.250n {vddd})
 vq2 q2 0 pwl(0 0 43.825n 0 43.875n {vddd})
@@ -29,8 +20,8 @@ vq4 q4 0 pwl(0 0 75.075n 0 75.125n {vddd})
 vq5 q5 0 pwl(0 0 90.700n 0 90.750n {vddd})
 vq6 q6 0 pwl(0 0 106.325n 0 106.375n {vddd})
 xd outp outn q6 q5 q4 q3 q2 q1 q0 qr6 qr5 qr4 qr3 qr2 qr1 qr0 clkd iref vddd vdda 0 dac
-* clkd through the clock driver on its own supply, with the clockgen's wire on clkd; after the DAC,
-* so that its cells keep their mismatch draws of a given seed
+
+* clkd through the clock driver, after the DAC so that its cells keep their draws of a given seed
 vck clks 0 pulse(0 {vddd} 2n 50p 50p 7.7625n 15.625n)
 vddk vddk 0 {vddd}
 xdrv clks clkd vddk 0 clkdriver croute=30f
@@ -40,7 +31,7 @@ xdrv clks clkd vddk 0 clkdriver croute=30f
 * settled currents only: 100 ps steps read them as 20 ps steps do
 tran 50p 128n 0 100p
 let id = i(vop) - i(von)
-* id with n cells on, 6 ns after the clkd rise of period n
+* id with n cells on, 6 ns after the clkd rise of period n: (2n - 7) I_u and the cancelling offset
 let vcd = v(clkd)/v(vddd)
 foreach n 0 1 2 3 4 5 6 7
   let k = $n + 1
@@ -48,6 +39,7 @@ foreach n 0 1 2 3 4 5 6 7
   let tr = tck$n + 6n
   meas tran i$n find id at=$&tr
 end
+* cell k: (id(k + 1) - id(k))/2, the offset dropping out
 let iu = vector(7)
 let iu[0] = (i1 - i0)/2
 let iu[1] = (i2 - i1)/2
@@ -80,8 +72,7 @@ echo "iu6_ua = $&iu6_ua"
 echo "iu_mean_ua = $&iu_mean_ua"
 echo "iu_sigma_pct = $&iu_sigma_pct"
 echo "iu_maxerr_pct = $&iu_maxerr_pct"
-* the spread divided by c4(7) = 0.9594, so that its mean over mismatch samples estimates sigma without
-* the small-sample bias (the mismatch row takes that mean over 8 samples: 56 cells)
+* the spread over c4(7) = 0.9594, so that its mean over mismatch samples is unbiased
 let iu_sigma_u_pct = iu_sigma_pct/0.9594
 echo "iu_sigma_u_pct = $&iu_sigma_u_pct"
 .endc

@@ -27,11 +27,9 @@ LEAD = 64              # codes ahead of the record: the CIC's 46 taps fill in wo
 FIRST_WORD = LEAD // ddc.DECIMATION
 SETTLE = 256
 SEED = 1
-# The decimated figure beats the bitstream's by the droop (~1.3 dB). It also sits 0-0.4 dB above
-# the droop-weighted prediction (20 seeds of this record: mean 0.13, sd 0.11), because the
-# bitstream's rectangular window leaks shaped noise from outside the band into it and the CIC
-# removes that noise before the decimated record is windowed. 0.75 dB holds that spread and
-# still fails a prediction that leaves the droop out.
+# The decimated SNDR sits a little above the droop-weighted prediction: the bitstream's window
+# leaks shaped noise from outside the band, which the CIC removes first. 0.75 dB holds that spread
+# and still fails a prediction that leaves the droop out.
 GAP_TOL_DB = 0.75
 TONE_TOL_DB = 0.1      # the coherent tone's amplitude through the chain; in-bin noise is ~45 dB down
 WORD = re.compile(r"^(-?\d+) (-?\d+)$")

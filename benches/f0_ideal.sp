@@ -1,19 +1,12 @@
 f0_ideal -- f0 of the resonator against the same network around an ideal amplifier (design review V2)
-* the harness supplies the leaves (the drawn resonator, extracted, and bias); the network around
-* the ideal amplifier is the schematic's, with its bank bit
+* levels above the leaf cells; the ideal copy's network is the schematic's, with its bank bit
 .include cells/capbank_bit.sp
 .include cells/capbank.sp
 .include cells/resonet.sp
 .include cells/resonator.sp
 .include benches/drivers.sp
-* Two copies at the corner's supply and temperature, each fed by its own bias cell (the OTA's
-* constant-gm current, vcm (the IF driver's CM), vocm, vcmq as in the top cell) and its own IF driver,
-* the tap loaded by C_in = 0.10 pF:
-*   real : resonator (ota + resonet)
-*   ideal: resonet around a VCVS pair of gain 1e5 per side (100 dB, no pole), output CM = vocm
-* AC of the tap Y' (qp - qn) at codes 0, 128 and 255: f0 = peak of |Y'|, Q = -(w0/2) dphi/dw at f0
-* (signed, design review R2). pull_pct = (f0_real - f0_ideal)/f0_ideal: what the amplifier moves;
-* the trim takes it out at 27 C and 1.2 V, what it moves between there and the corner stays.
+
+* two copies, each on its own bias cell and IF driver, tap loaded by 0.10 pF a side
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * --- real
@@ -26,7 +19,7 @@ xin  sp sn cm vcm inp inn 0 ifdriver
 xres inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq iota vdda vddd 0 resonator
 cinp qp 0 0.1p
 cinn qn 0 0.1p
-* --- ideal
+* --- ideal: resonet around a VCVS pair, 100 dB a side, no pole
 xbi idi ili iotai vcmi vocmi vcmqi vdda 0 bias
 vidi idi 0 0
 vili ili 0 0
@@ -83,6 +76,7 @@ foreach c 0 128 255
     alter vt1 dc = $vb
     alter vt0 dc = $vb
   end
+* f0 at the peak of |Y'|, signed Q = -(w0/2) dphi/dw there; pull = (f0_real - f0_ideal)/f0_ideal
   ac lin 3001 6meg 36meg
   let hr = v(qp) - v(qn)
   let hi = v(qpi) - v(qni)

@@ -16,8 +16,8 @@ DERATE = 0.05
 PERIOD_NS = 15.625
 FLOW_CORES = 2
 DRC_DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
-# The kit's deck in two runs side by side: deep mode suits the front-end rules (flat takes 48 s on
-# Cnt.c alone), flat mode the rest. Each run must declare its own rules and log the deck's end.
+# Run the kit's deck twice side by side: deep mode for the front-end rules, where flat is slow, and
+# flat mode for the rest. Each run must declare its own rules and log the deck's end.
 DRC_RUNS = {
     "front": ({"run_mode": "deep", "no_beol": "true", "no_offgrid": "true", "no_angle": "true",
                "no_pin": "true", "no_forbidden": "true"}, {"Act.a", "Gat.a", "Cnt.a", "NW.b"}),

@@ -1,5 +1,5 @@
 joint_startup -- the whole analog core from one supply ramp: bias and resonator start together
-* levels above the leaf cells (the harness supplies the leaves)
+* levels above the leaf cells
 .include cells/capbank.sp
 .include cells/resonet.sp
 .include cells/resonator.sp
@@ -7,16 +7,8 @@ joint_startup -- the whole analog core from one supply ramp: bias and resonator 
 .include cells/dac.sp
 .include cells/bpdsm.sp
 .include benches/drivers.sp
-* The top cell bpdsm with its own bias block (no ideal current or reference anywhere): vdda and
-* vddd ramp from 0 V in 1 us, no .ic, no uic (the t = 0 point is the all-zero state of zero
-* supplies). The input sits at the top's own vcm through the IF driver (benches/drivers.sp); the
-* clock driver's input is held low (comparators in reset, DAC at its return-to-zero state), so
-* this is the start of bias, references and resonator together (design review V6); the clocked
-* loop's start is the settling of the `typical` bench. Code 128 (the bank bits ramp with vddd).
-* Figures at 8 us (the bias settles in ~2-3 us: bias_startup): the references, the OTA output CM
-* against vocm, the virtual-ground CM against vcm, the differential V_o, and the supply current.
-* startup_ok = 1 when vocm, vcmq, vcm are within 50 mV of 0.60 / 0.65 / 0.72 V, the V_o CM within
-* 100 mV of vocm (the ota_startup bound), X within 100 mV of vcm, and |V_o,dm| < 50 mV.
+
+* top cell on its own bias, supplies from 0 V in 1 us, no .ic; clock held low; code 128
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 * drivers on their own supply, ramped with vddd (out of idle_supply_ua)
@@ -28,8 +20,8 @@ vin sn cm 0
 xin sp sn cm vcm inp inn 0 ifdriver
 xdut inp inn clk t7 0 0 0 0 0 0 0 q6 q5 q4 q3 q2 q1 q0 vcm vdda vddd 0 bpdsm
 vt7 t7 0 pwl(0 0 1u {vddd})
-* simulator aid: 1 Tohm from every node (without it the clock driver's inner node stopped the step at
-* ss_cold while its supply ramps)
+* Put 1 Tohm on every node: without it the clock driver's inner node stops the time step at ss_cold
+* while its supply ramps.
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(vcm) v(xdut.vocm) v(xdut.vcmq) v(xdut.xp) v(xdut.xn) v(xdut.xres.outp) v(xdut.xres.outn) i(vdda) i(vddd)
 .control
@@ -58,6 +50,7 @@ echo "vo_cm_err_mv = $&vo_cm_err_mv"
 echo "x_cm_err_mv = $&x_cm_err_mv"
 echo "vo_dm_mv = $&vo_dm_mv"
 echo "idle_supply_ua = $&idle_ua"
+* start-up: references within 50 mV, V_o CM and X CM within 100 mV, |V_o,dm| < 50 mV
 let ok = (abs(vocm - 0.60) lt 0.05)*(abs(vcmq - 0.65) lt 0.05)*(abs(vcm - 0.72) lt 0.05)
 let ok = ok*(abs(vo_cm_err_mv) lt 100)*(abs(x_cm_err_mv) lt 100)*(abs(vo_dm_mv) lt 50)
 echo "startup_ok = $&ok"

@@ -1,28 +1,10 @@
 loopdelay -- clk rise to DAC differential current settled within 2 % of a full-scale step
-* levels above the leaf cells (the harness supplies the leaves)
+* levels above the leaf cells
 .include cells/quantizer.sp
 .include cells/dac.sp
 .include benches/drivers.sp
-* Quantizer (cells/quantizer.sp) + clockgen + DAC, each on its own supply source; virtual
-* grounds held at 0.72 V by 0 V sources (i(vop), i(von): currents the DAC draws from outp/outn).
-* Four measured samples, each after a sample at the opposite full scale (a reviewer's case: an
-* input held past a threshold for many cycles leaves the decision time out, because the SR latch
-* keeps the old value, and a 2 % band of a one-cell step is loose). Edges 0-1 at -FS, then:
-*   edge 2:  +2 mV, past the MIDDLE threshold (0 V): comparators 0-3 reverse, comparator 3 with a
-*            fresh 2 mV decision (both its references are the middle tap, so the ladder adds no error);
-*   edge 3:  +FS;  edge 4: -2 mV, the same falling;  edges 5-6: -FS;
-*   edge 7:  +(thr + 20 mV), past the OUTERMOST threshold: all seven cells reverse (largest step);
-*   edges 8-9: +FS;  edge 10: -(thr + 20 mV), the same falling.
-*   Two full-scale samples before each outermost case: one is too few in mismatch samples
-*   (design failures).
-*   thr = v(r6) - v(r0) at that instant. The outermost comparators' thresholds sit 4-15 mV
-*   outside r6 - r0 in this bench (tap kickback; measured at tt with 4, 8, 15 and 30 mV), so
-*   2 mV past the tap voltage leaves them out; 20 mV past makes all seven reverse.
-* delay = clk rise (50 % at the clk pin, behind the clock driver) to the last time
-* |i_d - i_final| > 2 % of the full-scale step, where i_d = i(outp) - i(outn), i_final its value
-* late in the same pulse (each pulse starts from the RZ zero) and the full-scale step |i_final| of
-* the all-cell samples. delay_ns is the worst of the four.
-* Also printed: clke_qd_skew_ns, the gating clock's margin after the retimed bit (design review V10).
+
+* quantizer, clockgen and DAC, each on its own supply; virtual grounds held at 0.72 V
 vdda  vdda  0 {vdd}
 vddq  vddq  0 {vddd}
 vddc  vddc  0 {vddd}
@@ -31,16 +13,19 @@ vxp xp 0 0.72
 vxn xn 0 0.72
 vop xp outp 0
 von xn outn 0
-* references: vcmq ideal; the two 10 uA currents are V_ref/R_rppd as in the bias block
-* (0.2576 V over an rppd of w 1u, l 100u, copied by CCCSs), so the ladder's thresholds and
-* I_u*R hold over the rppd corner and temperature as they do with the real bias
+
+* references: vcmq ideal, the two 10 uA currents V_ref/R_rppd as the bias block makes them
 vcq vcmq 0 0.65
 vref rr 0 0.2576
 vmr rr rr2 0
 xrr rr2 0 0 rppd w=1u l=100u
 fla vdda iladn vmr 1
 fda vdda idacn vmr 1
-* input: the value of sample n moves 4 ns before edge n (clk low, comparators in reset)
+
+* input: four measured samples, each after two at the opposite full scale
+* Edges 2 and 4 take +-2 mV past the middle threshold, a fresh decision on the middle tap; edges 7
+* and 10 take thr + 20 mV past the outermost, so that all seven cells reverse, since the outer
+* thresholds sit a few mV outside r6 - r0 here. Sample n moves 4 ns before edge n.
 vfs sfs 0 pwl(0 -0.4 29.250n -0.4 29.750n 0 44.875n 0 45.375n 0.4 60.500n 0.4 61.000n 0 76.125n 0 76.625n -0.4 107.375n -0.4 107.875n 0 123.000n 0 123.500n 0.4 154.250n 0.4 154.750n 0)
 vsl ssl 0 pwl(0 0 107.375n 0 107.875n 1 123.000n 1 123.500n 0 154.250n 0 154.750n -1)
 vsm smd 0 pwl(0 0 29.250n 0 29.750n 1 44.875n 1 45.375n 0 60.500n 0 61.000n -1 76.125n -1 76.625n 0)
@@ -51,12 +36,12 @@ einn inn vcmq vd 0 -0.5
 xq inp inn clkc q6 q5 q4 q3 q2 q1 q0 vcmq iladn vddq vdda 0 quantizer
 xck clk clkc clkd vddc 0 clockgen
 xd outp outn q6 q5 q4 q3 q2 q1 q0 qr6 qr5 qr4 qr3 qr2 qr1 qr0 clkd idacn vddl vdda 0 dac
-* clock 64 MHz, first rising edge at 2 ns (edge n at 2 ns + n T) behind the clock driver, on its
-* own supply (out of clock_power_uw); after the blocks, so that they keep their mismatch draws
+
+* clock: edge n at 2 ns + n T, after the blocks so that they keep their mismatch draws
 vck clks 0 pulse(0 {vddd} 2n 50p 50p 7.7625n 15.625n)
 vddk vddk 0 {vddd}
 xdrv clks clk vddk 0 clkdriver
-* the logic's load on qr, as in the top cell (route and pins, 50 fF each: design review V10)
+* the logic's load on qr, as in the top cell
 xcq6 qr6 0 cparasitic c=50f
 xcq5 qr5 0 cparasitic c=50f
 xcq4 qr4 0 cparasitic c=50f
@@ -73,6 +58,7 @@ let vcd = v(clkd)/v(vddc)
 let vcc = v(clkc)/v(vddc)
 let vq3 = v(q3)/v(vddc)
 let id = i(vop) - i(von)
+* delay: clk rise to the last time |i_d - i_final| > 2 % of the full-scale step, the worst of four
 * clock edges 2, 4, 7, 10 are rising crossings 3, 5, 8, 11
 meas tran ta when vck=0.5 rise=3
 meas tran tb when vck=0.5 rise=5
@@ -123,9 +109,7 @@ echo "tdec_2mv_fall_ns = $&tdec_fall_ns"
 echo "ifs_ua = $&ifs_ua"
 echo "imid_rise_ua = $&imid_rise_ua"
 echo "imid_fall_ua = $&imid_fall_ua"
-* gating-clock margin (design review V10): clke rising after the flip-flop output qd that the cell
-* takes, at the four measured edges (qd3 rising, qd3 falling, qd6 rising, qd0 falling); the smallest
-* is clke_qd_skew_ns (> 0: the cell never starts its pulse with the old bit)
+* gating-clock margin: clke rising after the qd that the cell takes, the smallest of four edges
 let vce = v(xd.clke)/v(vddc)
 let vd3 = v(xd.qd3)/v(vddc)
 let vd6 = v(xd.qd6)/v(vddc)
@@ -144,7 +128,7 @@ echo "clke_qd_skew_ns = $&clke_qd_skew_ns"
 meas tran tdfa when vcd=0.5 fall=3
 let clkd_pw_ns = (tdfa - tda)*1e9
 echo "clkd_pw_ns = $&clkd_pw_ns"
-* supply power over two whole periods (ta .. ta + 2T)
+* supply power over two whole periods
 let tap = ta + 31.25n
 let pck = -i(vddc)*v(vddc)
 let pdl = -i(vddl)*v(vddc)

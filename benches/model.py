@@ -28,7 +28,7 @@ def averaged_sweep(binary, params_path, full_scale_v, folder):
 
 
 def model_loop(binary, params_path, full_scale_v, folder, n=512, seed=1):
-    """The model's own running loop, fitted as typical fits the transistors' (design review V15)."""
+    """The model's own running loop, fitted as typical fits the transistors'."""
     k = spectrum.coherent_bin(16.25e6, n)
     f_tone = k * FS / n
     bits, tap = model.run(binary, params_path, full_scale_v * 10 ** (-6 / 20), f_tone, n, 64, seed,
@@ -93,18 +93,18 @@ def main():
     t0 = time.time()
     wd = runner.workdir()
 
-    # the product's code: the 27 C, 1.2 V table on this corner's process (design review V8)
+    # Take the product's code from the 27 C, 1.2 V table on this corner's process
     code, f0_table = trimsearch.product_code("mtable")
     print(f"code {code} ({f0_table / 1e6:.4f} MHz at 27 C)", flush=True)
 
-    # block simulations
+    # Simulate the blocks
     ref, res, ota, dac, qz = modelparams.measure(code)
     params = modelparams.parameters(res, ota, dac, qz)
     params_path = wd / "params.txt"
     model.write_params(params_path, params)
     t_blocks = time.time() - t0
 
-    # model: build once, sweep the amplitude
+    # Build the model once and sweep the amplitude
     binary = model.build(wd / "model")
     fs_v = model.full_scale(params)
     rows = averaged_sweep(binary, params_path, fs_v, wd)

@@ -1,12 +1,8 @@
 ota_ac -- open-loop AC of the OTA with a resonator-like load per side, on the bias cell
-* the OTA alone: the modulator's configuration lists the drawn resonator as one leaf, not its OTA
+* the OTA itself: the configuration lists only the drawn resonator as a leaf
 .include cells/ota.sp
-* The OTA runs from the bias cell as in the circuit: ibias is the constant-gm current iota (printed,
-* ibias_ua), vocm and the X level (vcm, through a buffer: the 10 k loads must not load the
-* reference) come from the same cell. idac and ilad sink into dummy NMOS diodes.
-* DC loop closed through 1 Mohm and 1 F (outp -> inn with +0.12 V so inputs sit at ~0.72 V), open for AC.
-* Load per side: 10 k to X (R_n into X) and 0.4 pF to ground: what V_o sees at GHz in the
-* resonator (C_n in series with C_x ~0.17 pF, tap C_q in series with C_in ~0.11 pF, Y and wires).
+
+* OTA on the bias cell, X level from vcm through a buffer
 vdda vdda 0 {vdd}
 xb idac ilad iota vcm vocm vcmq vdda 0 bias
 xdi idac idac 0 0 sg13_lv_nmos w=4u l=2u
@@ -16,18 +12,18 @@ ecm xcm 0 vcm 0 1
 * the OTA on its own supply source, so that idd_ma is the OTA's current alone
 vddo vddo 0 {vdd}
 xdut inp inn outp outn vocm ibias vddo 0 ota
+* DC loop through 1 Mohm and 1 F, open for AC; +0.12 V puts the inputs at ~0.72 V
 vin inp xcm dc 0 ac 1
 rfb  fbn inn 1meg
 vsh  fbn outp 0.12
 cfb  inn xcm 1
+* load a side: R_n to X, and 0.4 pF for what V_o sees at GHz in the resonator
 rlp outp xcm 10k
 rln outn xcm 10k
 clp outp 0 0.4p
 cln outn 0 0.4p
 .option method=gear reltol=1e-4
-* the bias cell's operating point fails gmin and source stepping at ss_cold without these (as in loopdelay, trim);
-* the swing amplifier is a bench of its own (ota_swing): with it in this deck the operating point
-* found a latched root at ss_cold and sf_cold
+* the bias cell's operating point fails gmin and source stepping at ss_cold without these
 .option rshunt=1e12 itl1=500
 * start the operating point near the intended levels (the open-loop DC has a second, latched root)
 .nodeset v(outp)=0.6 v(outn)=0.6 v(inn)=0.72
@@ -61,8 +57,7 @@ meas ac a1_db find a1 at=1k
 meas ac gbw_hz when adb=0
 meas ac ph_ugf find ph at=gbw_hz
 let pm = ph_ugf + 180
-* input capacitance at inp with inn held (half of the pair's Cgs, all of Cgd and Cgb), at 100 MHz;
-* for a differential swing of X the pair's tail is still and a side sees up to twice this
+* input capacitance at inp with inn held, at 100 MHz; a differential swing of X sees up to twice this
 let yin = -i(vin)
 let cin = imag(yin)/(2*pi*frequency)*1e15
 meas ac cin_ff find cin at=100meg

@@ -1,23 +1,13 @@
 ota_loop -- the OTA's differential and common-mode loops, closed in the resonator network, on the bias cell
-* levels above the leaf cells (the harness supplies the leaves)
+* levels above the leaf cells
 .include cells/capbank.sp
 .include cells/resonet.sp
 .include cells/resonator.sp
 .include benches/drivers.sp
-* The resonator (code 128) runs from the bias cell: its OTA takes iota (constant-gm), the network
-* takes vocm, vcmq and vcm (inputs inp/inn held at vcm by the IF driver). idac and ilad sink into
-* dummy NMOS diodes.
-* Neither loop can be opened without editing the resonator, so both are judged by closed-loop steps:
-*  DM: a 10 uA differential current step into X (the DAC's own disturbance) at 5 ns. X's voltage is
-*   v_X = I/(s C (1+T)) (C = C_x + C_n): a step of I/(C w_t) shaped by the loop. For a two-pole
-*   loop T = w_t/(s(1+s/p2)) the overshoot of v_X over its plateau is 47 / 34 / 23 / 15 / 7 % at
-*   PM 45 / 50 / 55 / 60 / 65 deg (zero at p2 in v_X): PM >= 55 deg <-> overshoot <= 23 %.
-*   The plateau: the line through v_X at 7 and 9 ns (loop settled; the network then moves X
-*   slowly), extrapolated back; overshoot = largest excess over it 0.1-2 ns after the step,
-*   over the plateau 0.5 ns after the step.
-*  CM: a 10 mV step of vocm at 15 ns (the CM loop's reference input): V_o's CM follows through
-*   T_cm/(1+T_cm), whose overshoot is 23 / 18 / 13 / 9 / 5 % at PM 45..65 deg:
-*   PM >= 55 deg <-> overshoot <= 13 %. Settling to +-1 mV (10 %) and the static CM error are printed.
+
+* resonator at code 128 on the bias cell
+* Neither loop can be opened without editing the resonator, so both are judged by closed-loop steps.
+* For a two-pole loop at 55 deg of phase margin, X's DM step overshoots 23 % and the CM step 13 %.
 .param code = 128
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -25,7 +15,7 @@ xb idac ilad iota vcm vocm_b vcmq vdda 0 bias
 xdi idac idac 0 0 sg13_lv_nmos w=4u l=2u
 xdl ilad ilad 0 0 sg13_lv_nmos w=4u l=2u
 vmo iota ibias 0
-vst vocm vocm_b pwl(0 0 15n 0 15.05n 10m)
+vst vocm vocm_b pwl(0 0 15n 0 15.05n 10m)    ; CM step: 10 mV of vocm at 15 ns
 vt7 t7 0 {vddd*(floor(code/128)-2*floor(code/256))}
 vt6 t6 0 {vddd*(floor(code/64)-2*floor(code/128))}
 vt5 t5 0 {vddd*(floor(code/32)-2*floor(code/64))}
@@ -35,16 +25,17 @@ vt2 t2 0 {vddd*(floor(code/4)-2*floor(code/8))}
 vt1 t1 0 {vddd*(floor(code/2)-2*floor(code/4))}
 vt0 t0 0 {vddd*(floor(code/1)-2*floor(code/2))}
 xdut inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq ibias vdda vddd 0 resonator
-* the IF driver holds inp/inn at vcm (it buffers vcm: R_in's current must not load the reference)
+* IF driver holds inp, inn at vcm, buffered
 vip sp cm 0
 vin sn cm 0
 xin sp sn cm vcm inp inn 0 ifdriver
 cinp qp 0 0.1p
 cinn qn 0 0.1p
+* DM step: 10 uA into X at 5 ns, as the DAC disturbs it
 ixp 0 xp pwl(0 0 5n 0 5.02n 10u)
 ixn xn 0 pwl(0 0 5n 0 5.02n 10u)
 .option method=gear reltol=1e-4
-* the bias cell's operating point fails gmin and source stepping at ss_cold without these (as in loopdelay, trim)
+* the bias cell's operating point fails gmin and source stepping at ss_cold without these
 .option rshunt=1e12 itl1=500
 .nodeset v(xdut.outp)=0.6 v(xdut.outn)=0.6 v(xp)=0.72 v(xn)=0.72 v(xdut.yp)=0.72 v(xdut.yn)=0.72
 .save v(xp) v(xn) v(xdut.outp) v(xdut.outn) v(vocm) i(vmo) v(vcm)
@@ -74,6 +65,7 @@ let dmov = 100*excmax/(xdpl-xd0)
 let dmpl = (xdpl-xd0)*1000
 echo "dm_plateau_mv = $&dmpl"
 echo "dm_overshoot_pct = $&dmov"
+* CM overshoot and settling to 10 % of the step
 meas tran ocm1 find ocm at=14.9n
 meas tran ocmf find ocm at=60n
 meas tran ocmpk max ocm from=15n to=60n

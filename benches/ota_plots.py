@@ -1,16 +1,12 @@
-"""Datasheet curves of the OTA (docs/ota.md) from the runs of ota_ac and ota_loop.
+"""OTA datasheet curves from the ota_ac and ota_loop runs.
 
-Run the two benches at the four locked corners, each into its own folder, then this script:
+Run both benches at the four locked corners into build/plot/, then this script:
 
     for c in tt ss_hot ss_cold ff_cold; do
         signoff sim signoff/achbpdsm.toml ota_ac --corner $c --out build/plot/ota_ac_$c
         signoff sim signoff/achbpdsm.toml ota_loop --corner $c --out build/plot/ota_loop_$c
     done
     python3 benches/ota_plots.py
-
-It reads the curves the decks write with wrdata (ota_ac_bode.txt, ota_loop_steps.txt) and writes
-docs/ota_bode.png (open-loop gain and phase with the resonator-like load) and docs/ota_steps.png
-(X after the differential current step, V_o CM after the vocm step, in the resonator).
 """
 import glob
 import os

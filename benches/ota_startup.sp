@@ -1,13 +1,11 @@
 ota_startup -- the OTA in its resonator network reaches its operating point from a supply ramp
-* levels above the leaf cells (the harness supplies the leaves)
+* levels above the leaf cells
 .include cells/capbank.sp
 .include cells/resonet.sp
 .include cells/resonator.sp
 .include benches/drivers.sp
-* Supplies ramp from 0 V in 1 us; the bias cell (its own start-up) brings iota (the OTA's ibias),
-* vocm, vcmq and vcm up with them, as in the circuit; the IF driver holds inp/inn at vcm
-* (buffered). No .ic, no uic: the t = 0 point is the all-zero state of zero supplies. Code 128.
-* Figures at 5 us: V_o, X, Y common modes, the error of the V_o CM against vocm, and ibias.
+
+* supplies ramp from 0 V in 1 us, no .ic: the bias cell starts the OTA as in the circuit; code 128
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 xb idac ilad iota vcm vocm vcmq vdda 0 bias
@@ -26,6 +24,7 @@ cinn qn 0 0.1p
 .tran 2n 5u 0 2n
 .control
 run
+* common modes and the V_o CM error at 5 us
 let ocm = (v(xdut.outp)+v(xdut.outn))/2
 let xcm = (v(xp)+v(xn))/2
 let ycm = (v(xdut.yp)+v(xdut.yn))/2

@@ -1,19 +1,7 @@
 quantizer bench: thresholds, bubbles and power on a slow ramp at 64 MHz
-* levels above the leaf cells (the harness supplies the leaves)
+* levels above the leaf cells
 .include cells/quantizer.sp
 .include benches/drivers.sp
-* A differential ramp of -0.4 V to +0.4 V around vcmq over 160 clock cycles
-* (5 mV a cycle). iref is sourced as the bias block makes it, V_ref / R_rppd
-* (0.2576 V over an rppd of w 1u, l 100u), so the ladder's I*R holds over the rppd corner
-* (lsb_mv 62.8 at tt here, signoff sim 2026-12-20, not kept; 65.4 mV in the top cell's operating
-* point, typical, run ci-da1e661). The trip points are judged against the ladder's own step, so
-* this bench no longer checks the step's absolute size against a design value: the loop's gain,
-* row loop_gain (typical), is what judges the step now.
-* Comparator k must go 0 -> 1 once, at (k - 3) * LSB within +-0.5 LSB (LSB from the ladder's taps);
-* a trip point is the mid-point between the last cycle at 0 and the first
-* at 1. A code is thermometer while the trip cycles are in the order of k.
-* Prints thr_mv_k (k = 0..6), thr_err_max_mv, bubbles, lsb_mv (ladder, from its taps),
-* power_uw (vddd + vdda).
 
 .param vcmq  = 0.65
 .param tper  = 15.625n
@@ -29,25 +17,24 @@ quantizer bench: thresholds, bubbles and power on a slow ramp at 64 MHz
 Vdd   vdda 0 {vdd}
 Vddd  vddd 0 {vddd}
 Vcmq  vcmq 0 {vcmq}
-* clkc-like clock through the clock driver on its own supply (out of power_uw): into the seven
-* comparators with no wire, its rising edge is within 5 % of the clockgen's clkc (tt, ss_cold)
+* clkc-like clock through the clock driver on its own supply, no wire
 Vclk  clks 0 PULSE(0 {vddd} {te0-25p} 50p 50p {tper/2-50p} {tper})
 Vddk  vddk 0 {vddd}
 Xdrv  clks clk vddk 0 clkdriver croute=0
 
-* bias block stand-in: I = V_ref / R_rppd as the bias block makes it
+* bias block stand-in: I = V_ref/R_rppd, so the ladder's I R holds over the rppd corner
 Vref  vr 0 0.2576
 Vrm   vr vrr 0
 Xrb   vrr 0 0 rppd w=1u l=100u
 Fref  vdda iref Vrm 1
 
-* slow differential ramp, centred on vcmq; each sample at te0 + n*tper
+* differential ramp of +-0.4 V around vcmq over 160 cycles, 5 mV a cycle
 Vd    vd 0 PWL(0 {-vfs} {te0} {-vfs} {te0+ncyc*tper} {vfs})
 Bp    inp 0 V = v(vcmq) + v(vd)/2
 Bn    inn 0 V = v(vcmq) - v(vd)/2
 
 xq  inp inn clk q6 q5 q4 q3 q2 q1 q0 vcmq iref vddd vdda 0 quantizer
-* load of each q: one DAC retiming latch input
+* load of each q: one retiming flip-flop input
 Cq6 q6 0 5f
 Cq5 q5 0 5f
 Cq4 q4 0 5f
@@ -67,6 +54,7 @@ let td0 = te0 + 0.5*tper
 let ncy = 0*vector(7)
 let thr = 0*vector(7)
 let extra = 0
+* trip point: mid-point between the last cycle at 0 and the first at 1
 let k = 0
 foreach i 0 1 2 3 4 5 6
   let dq = v(q$i) - vh
@@ -92,7 +80,7 @@ while k < 6
   end
   let k = k + 1
 end
-* against the ladder's own step (its taps; this stand-in's I_lad is ~4 % under the bias block's)
+* error against the ladder's own step, from its taps
 let lsbv = 2*(v(xq.r6)[10] - v(xq.r0)[10])/6
 let ideal = lsbv*(vector(7) - 3)
 let err = thr - ideal

@@ -1,12 +1,12 @@
 resonator_ac -- AC of the resonator: f0, signed Q, tap gain and phase, CM levels
-* levels above the leaf cells (the harness supplies the leaves)
+* levels above the leaf cells
 .include cells/capbank.sp
 .include cells/resonet.sp
 .include cells/resonator.sp
 .include benches/drivers.sp
-* Voltage drive into X through the IF driver and R_in (0.72 V +- 0.5 AC); DAC and quantizer absent
-* (their loads: C_in of the comparators is in the tap design, 0.10 pF per side, added here).
-* code from .param (0..255); bit k = floor(code/2^k) mod 2.
+
+* drive through the IF driver and R_in; no DAC, the comparators' 0.10 pF a side on the tap
+* trim code from .param, bit k = floor(code/2^k) mod 2
 .param code = 128
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -29,8 +29,8 @@ xdut inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq ibias vdda vddd 0 res
 cinp qp 0 0.1p
 cinn qn 0 0.1p
 .option method=gear reltol=1e-4
-* the DC solution has a second (latched, V_o ~0.2 V) root that gmin/source stepping can find
-* (met at ss_hot, code 255): start the operating point near the intended CM
+* Start the operating point near the intended CM: the DC solution has a second, latched root
+* (V_o ~0.2 V) that gmin and source stepping can find.
 .nodeset v(xdut.outp)=0.6 v(xdut.outn)=0.6 v(xp)=0.72 v(xn)=0.72 v(xdut.yp)=0.6 v(xdut.yn)=0.6
 .control
 op
@@ -44,11 +44,12 @@ echo "op_vo_cm = $&ocm"
 echo "idd_ma = $&idd"
 ac lin 6401 8meg 40meg
 let vo = v(xdut.outp)-v(xdut.outn)
-* the bandpass signal s/D(s): the R_p current times R_p (Y now sits between R_p and C_p)
+* the bandpass signal s/D(s): the R_p current times R_p
 let y  = (v(xdut.outp)-v(xdut.yp))-(v(xdut.outn)-v(xdut.yn))
 let yq = v(qp)-v(qn)
 let mvo = abs(vo)
 let dm = deriv(mvo)
+* f0 at the peak of |V_o|; Q from the phase slope of y there
 meas ac f0_hz when dm=0 fall=1
 let ph = unwrap(cph(y))
 let dph = deriv(ph)

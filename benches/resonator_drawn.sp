@@ -1,15 +1,11 @@
 resonator_drawn -- AC of the drawn (extracted) resonator: f0, signed Q, CM levels; ideal loads
-* The resonator_ac bench on the drawn resonator (signoff/resonator.toml supplies its extracted
-* netlist), with the OTA's start-up nodes also set near the intended operating point: on the
-* extracted netlist at ss_cold the operating point found the latched root (V_o CM 0.03 V) with
-* the six nodesets alone (design failures, "Layout of the resonator core").
-* levels above the leaf cells (the harness supplies the leaves)
+* levels above the leaf cells; the resonator is its extracted netlist
 .include cells/capbank.sp
 .include cells/resonator.sp
 .include benches/drivers.sp
-* Voltage drive into X through the IF driver and R_in (0.72 V +- 0.5 AC); DAC and quantizer absent
-* (their loads: C_in of the comparators is in the tap design, 0.10 pF per side, added here).
-* code from .param (0..255); bit k = floor(code/2^k) mod 2.
+
+* drive through the IF driver and R_in; no DAC, the comparators' 0.10 pF a side on the tap
+* trim code from .param, bit k = floor(code/2^k) mod 2
 .param code = 128
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -32,11 +28,11 @@ xdut inp inn xp xn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vocm vcmq ibias vdda vddd 0 res
 cinp qp 0 0.1p
 cinn qn 0 0.1p
 .option method=gear reltol=1e-4
-* more Newton iterations before gmin stepping, and 1 Tohm at every node (as the trim bench's fixture):
-* on the extracted netlist at ss_cold the stepping otherwise ends on the latched root
+* Give more Newton iterations and 1 Tohm at every node: at ss_cold the stepping otherwise ends on
+* the latched root of the extracted netlist.
 .option itl1=500 rshunt=1e12
-* the DC solution has a second (latched, V_o ~0.2 V) root that gmin/source stepping can find
-* (met at ss_hot, code 255): start the operating point near the intended CM
+* Start the operating point near the intended CM, the OTA's start-up nodes included: the DC
+* solution has a second, latched root (V_o ~0.2 V).
 .nodeset v(xdut.outp)=0.6 v(xdut.outn)=0.6 v(xp)=0.72 v(xn)=0.72 v(xdut.yp)=0.72 v(xdut.yn)=0.72
 + v(xdut.xota.cms)=0.6 v(xdut.xota.su)=0 v(xdut.xota.sb)=1.0
 .control
@@ -55,6 +51,7 @@ let y  = v(xdut.yp)-v(xdut.yn)
 let yq = v(qp)-v(qn)
 let mvo = abs(vo)
 let dm = deriv(mvo)
+* f0 at the peak of |V_o|; Q from the phase slope of y there
 meas ac f0_hz when dm=0 fall=1
 let ph = unwrap(cph(y))
 let dph = deriv(ph)

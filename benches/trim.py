@@ -1,20 +1,4 @@
-"""trim bench (command): the tuning table and the trimmed resonator at one corner.
-
-1. On the corner's process, res and cap models at 27 C and 1.2 V: AC of resonator + DAC +
-   quantizer at all 256 bank codes -> f0(code); the code nearest fs/4 + 0.1 % (R7) is the table's
-   entry for this process corner. Prints step_max_pct (largest f0 step between adjacent codes, as
-   a share of fs/4) and range_margin_pct (how far fs/4 lies inside f0(255) .. f0(0)).
-2. At the corner's own supply and temperature, with that code: f0_error_pct = |f0 - fs/4| / (fs/4),
-   q (signed, from the phase slope through f0: design review R2), f0_untrimmed_pct (signed, middle
-   code 128), and the signed Q at codes 0, 128 and 255 (R1, R3).
-
-Rule for the drawn resonator (a reviewer's case): the figures of this bench are signed off only on
-the LVS-clean extracted resonator netlist with the DAC and quantizer attached. The modulator's
-configuration lists the resonator with its layout, so the harness's netlist holds the extracted
-resonator first (ngspice keeps a subcircuit's first definition; cells/resonator.sp, included after
-it, is not used). The bench fails when that netlist holds no extracted resonator, or is older than
-the layout (build/layout/resonator.gds).
-"""
+"""Tuning table and trimmed resonator at one corner, on the extracted netlist."""
 import re
 import sys
 from pathlib import Path
@@ -31,8 +15,8 @@ def drawn_check():
     netlist = Path(runner.env("SIGNOFF_NETLIST"))
     gds = runner.ROOT / "build" / "layout" / "resonator.gds"
     text = netlist.read_text() if netlist.exists() else ""
-    # the harness heads it "* resonator, extracted by Magic" (or "by the project" for the merged
-    # netlist of make layout, dsm/reduce.py), then comment lines, then the subcircuit
+    # The harness heads it "* resonator, extracted by ...", then comment lines, then the subcircuit.
+    # ngspice keeps a subcircuit's first definition, so the extracted one must come first.
     m = re.search(r"^\* resonator, extracted.*\n(?:\*.*\n)*\.subckt resonator\b", text, re.M | re.I)
     first = re.search(r"^\.subckt\s+resonator\b", text, re.M | re.I)
     if not m or not first or first.start() < m.start():
@@ -49,6 +33,8 @@ def drawn_check():
 def main():
     drawn_check()
     c = runner.corner()
+
+    # Build the table at 27 C, 1.2 V on this corner's process; its code nearest fs/4 + 0.1 %
     table = trimsearch.table("table", temp=27, vdd=1.2)
     f0 = [r[1] for r in table]
     steps = [abs(f0[i + 1] - f0[i]) / FS4 * 100 for i in range(255)]
@@ -59,8 +45,8 @@ def main():
                  f"written by benches/trim.py\n")
         fh.writelines(f"{r[0]} {r[1]:.1f}\n" for r in table)
     probe = [code, 0, 128, 255]
-    # the corner's operating point is taken at the probe list's middle code (trimsearch.sweep), so
-    # its 27 C seed is taken at that same code (a seed at another code left ss_cold without one)
+    # Measure at the corner's supply and temperature: that code, then 0, 128, 255
+    # The 27 C seed is taken at the probe list's middle code, where the corner's operating point is.
     seed = trimsearch.nodesets("seed", temp=27, vdd=1.2, code=probe[len(probe) // 2])
     at = trimsearch.measure(probe, 5e6, 36e6, 1241, "corner", temp=c["temp"], vdd=c["vdd"],
                             seed=seed)

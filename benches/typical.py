@@ -1,42 +1,4 @@
-"""typical bench (command): the whole modulator on transistors at one corner (tt in sign-off).
-
-1. The product's code (design review V8): the tuning table's entry for this corner's process,
-   from the AC of the top cell with the clock held low at 27 C and 1.2 V, the code nearest
-   fs/4 + 0.1 %, as the trim bench builds it (its own search: benches share no results). The
-   transient then runs at the corner's own supply and temperature with that code.
-2. A transient of the top cell: 64 MHz clock, a -6 dBFS coherent tone near 16.25 MHz,
-   SETTLE periods to settle and PERIODS recorded, saving q[6:0], the supply currents, the tap and clkc.
-3. q[6:0] sampled at each falling clock edge (mid-window of qr, R6) -> bitstream.txt (q6..q0 per
-   line) and levels 2*popcount - 7 -> in-band SNDR (15-17 MHz); supply power averaged over the
-   record from the transient; spectrum.png. Also counts samples where q was not stable for
-   1.5 ns either side of the sampling edge (qr_unstable).
-
-Prints sndr_transistor_db, tone_dbfs, power_mw, code (and f0_table_27c_mhz), periods, run_time_s,
-and the loop as it runs (design review V7, V11; dsm/loopfit.py): loop_a (the sampled pulse
-response's gain over the quantizer's step as the loop meets it), loop_phi_deg, loop_q, loop_f0_mhz,
-loop_step_mv, loop_thresholds_mv and the fit's residual, from the tap's voltage at each clkc edge
-(saved beside q[6:0]; .save chooses what is written, not what is solved).
-
-Record: 64 settling + 512 recorded periods in sign-off (all four corners in CI, one core each),
-2048 with `--periods 2048` (make corners, outside CI). Reason (design review R9; docs, "Cost of the
-whole-modulator transient"): the top cell is ~650 PSP instances through OSDI (the drawn resonator's
-fingers merged, make layout); a period takes ~134 accepted and ~29 rejected time points at ~4
-iterations, ~4.5-5.5 s a period on one thread beside the other benches: 577 periods took 50-53
-minutes in run ci-da1e661, 2112 periods about 3 hours. 512 is the least record the issue allows.
-64 settling periods (1 us) are ample: the loop's NTF poles are at |p| ~ 0.4 (a transient falls by
-1e-3 in 8 samples), the circuit starts from its operating point (bias and references at DC), and
-the quantizer tap's R_q C_q is 10 ns. Fewer would do and save ~2.5 minutes for 32, but the settling
-length chooses which 512-sample window of the transient is judged: the transient is the same
-whatever its length (the bitstreams agree sample for sample), and at ff_cold windows starting at
-periods 24, 32, 40, 48, 56 and 64 gave 38.69 / 38.43 / 36.16 / 38.17 / 38.17 / 36.94 dB (docs,
-"Whole-circuit SNDR of one record"). The window stays where it was before that was known.
-Operating point: from scratch it fails at ss_cold (and falls back to a transient operating point at
-tt), so the transient starts from the open-loop core's operating point at this code, given as
-.nodeset (found at 27 C, 1.2 V and carried to the corner, as the trim bench does).
-Integration: gear. A trapezoidal run stopped at 9.6 us with "timestep too small" in the bias
-block's PNP (design failures); gear ran through. Linear solver: KLU, 10 % faster than Sparse 1.3
-with the same time points (docs, "Cost of the whole-modulator transient").
-"""
+"""Whole modulator on transistors at one corner."""
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -49,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dsm import loopfit, model, modelparams, runner, spectrum, trimsearch  # noqa: E402
 
 T = 1 / 64e6
-SETTLE = 64              # settling periods before the record (see the docstring)
-PERIODS = 512             # sign-off's record (see the docstring); `--periods 2048` for make corners
+SETTLE = 64              # settling periods: NTF poles at |p| ~0.4, tap R_q C_q 10 ns
+PERIODS = 512             # the least record allowed; `--periods 2048` for make corners
 TONE_DBFS = -6.0
 FULL_SCALE_V = 0.8      # differential peak
 MODEL_RECORDS = 16      # model records of the same length: one record's SNDR has an sd of 1-3 dB
@@ -67,6 +29,7 @@ def tran_deck(code, n_rec):
     tv = "\n".join(f"Vt{7 - i} t{7 - i} 0 dc {b * c['vddd']:.4f}" for i, b in enumerate(bits))
     q = " ".join(f"q{i}" for i in range(6, -1, -1))
     t = " ".join(f"t{i}" for i in range(7, -1, -1))
+    # gear: a trapezoidal run stops with "timestep too small" in the bandgap's PNP
     body = f"""
 .include {runner.ROOT / 'benches' / 'drivers.sp'}
 Vdda vdda 0 {{vdd}}
@@ -108,11 +71,10 @@ def sample(a, t_start, n_rec, vth, offset):
 
 
 def running_loop(q, tap, t_start, f_tone, vth):
-    """The loop as it runs (design review V7, V11): at each rising edge of clkc, the tap's
-    differential voltage v and the decision d (on q half a period later, where the bitstream reads
-    it); dsm.loopfit fits v against the past decisions (A, phi, Q, f0 of the sampled pulse
-    response) and reads the thresholds the loop meets (the comparators' kickback on the tap
-    included). loop_a = |c| * 2 / step: the loop gain with the quantizer as it runs."""
+    """The loop as it runs: the tap's voltage at each clkc rise against the decisions.
+
+    dsm.loopfit fits the sampled pulse response (A, phi, Q, f0) and the thresholds that the loop
+    meets, the comparators' kickback included; loop_a = |c| * 2 / step."""
     if tap.shape[1] != 4:
         raise runner.RunError(f"tap.txt: expected 4 columns, found {tap.shape[1]}")
     t, vd, ck = tap[:, 0], tap[:, 1] - tap[:, 2], tap[:, 3]
@@ -136,7 +98,7 @@ def running_loop(q, tap, t_start, f_tone, vth):
 def model_records(params, k, f_tone, n_rec, sndr_transistor):
     """The model on this corner's block figures, on the transistor run's input and record length:
     MODEL_RECORDS records (seeds and start phases apart), their mean SNDR and its gap to the
-    transistor record, and the model's running loop fitted as the transistors' (design review V15)."""
+    transistor record, and the model's running loop fitted as the transistors'."""
     wd = runner.workdir()
     params_path = wd / "model_params.txt"
     model.write_params(params_path, params)
@@ -170,17 +132,16 @@ def main():
     c = runner.corner()
     t0 = time.time()
     code, f0_table = trimsearch.product_code("table")
-    # operating point at t = 0 (the clock starts low): the open-loop core's, at this code, found at
-    # 27 C and 1.2 V and carried to the corner's supply and temperature, given as .nodeset (from
-    # scratch, the transient operating point failed at ss_cold: design failures)
+    # Seed the operating point with the open-loop core's at this code, found at 27 C and 1.2 V and
+    # carried to the corner: from scratch it fails at ss_cold.
     seed = trimsearch.nodesets("op27", temp=27, vdd=1.2, code=code)
     seed = trimsearch.nodesets("op", code=code, seed=seed)
     body, k, f_tone, t_start = tran_deck(code, n_rec)
     body = seed + "\n" + body
     text = runner.deck(body, "typical: whole modulator, transient", cells=trimsearch.CELLS)
 
-    # the transient on one core; the model's block simulations beside it on another, at lower
-    # priority (CI's long pole is the transient: README, "CI time")
+    # Run the transient on one core and the model's block simulations beside it, niced: the
+    # transient is CI's long pole.
     with ThreadPoolExecutor(max_workers=1) as pool:
         tran = pool.submit(runner.run, text, "tran", outputs=["q.txt", "tap.txt"])
         try:
@@ -193,6 +154,7 @@ def main():
     a = np.loadtxt(runner.workdir() / "q.txt", ndmin=2)
     if a.shape[1] != 8:
         raise runner.RunError(f"q.txt: expected 8 columns, found {a.shape[1]}")
+    # Sample q at clk falling, mid-window; count samples where q moves within 1.5 ns of that edge
     vth = c["vddd"] / 2
     bits = sample(a, t_start, n_rec, vth, 0.0)
     early = sample(a, t_start, n_rec, vth, -1.5e-9)
