@@ -717,10 +717,10 @@ def build(root, signoff_dir, run_name, out):
              "## Block diagram", "", "```", diagram, "```", ""]
     results, open_rows = results_section(runs, run_name, pending)
     lines += results
+    lines += pins_section(root)
     lines += trim_section(runs["achbpdsm"], run_name, plots)
     lines += power_section(runs["achbpdsm"])
     lines += model_sections(runs["achbpdsm"], run_name, plots, root, out, layout)
-    lines += pins_section(root)
     lines += open_section(open_rows, pending)
     lines += runs_section(runs, run_name)
 

@@ -42,7 +42,7 @@ achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN, resonator SIGNOFF PASS). In that ru
 resonator passed DRC, LVS and extraction, and all four planted faults were caught. The column
 "from" says where a figure comes from: the model, the schematics, the drawn resonator's extraction
 with the other blocks' schematics ("extracted"), the extracted resonator alone ("layout"), the RTL or
-the routed logic. A row at a crossed corner gives its corner in the first column. A missed row stands
+the routed logic. A row at a crossed corner gives its corner in the first column. A blank cell is a corner at which the row is not run. A missed row stands
 in `signoff/pending` with its reason. The datasheet gives each row's least, typical and greatest
 value, and the run records give how each bench ran.
 

@@ -30,7 +30,7 @@ Reading:
 - Where the time goes (rusage, reference run): matrix load 85 % of the transient (the PSP devices
   through OSDI), factor 10 %, solve 2 %. The first operating point fails at tt and falls back to
   the transient operating point (~34 s). At ss_cold it fails altogether from scratch, so the bench
-  now seeds it with the open-loop core's operating point (.nodeset, as the trim bench does).
+  seeds it with the open-loop core's operating point (.nodeset, as the trim bench does).
 
 The record chosen for sign-off (`typical` at four corners in CI): 64 settling and 512 recorded
 periods. 512 is the least the issue allows. 577 periods at ~4-5 s were estimated at 45-50 minutes
