@@ -1,19 +1,5 @@
 """The ideal sampled loop of architecture and budgets, section 1, for judging one transistor record.
 
-The transistor bench (`typical`) prints the loop as it runs (dsm/loopfit.py): the gain A and phase
-phi of the sampled pulse response, the resonator's Q and f0. This module runs the same loop with
-ideal parts and those four figures, from many starts, and gives the spread of the in-band SNDR
-that one record of the given length has. A transistor record is then read against that spread: a
-record in its lower tail is a draw of the loop, not a fault of the circuit; one far below it is.
-
-Loop (one sample per clock, levels d in -7, -5, .. 7, thresholds at the even levels, gain 1):
-    w[n] = p (w[n-1] + d[n-1]),          p = r exp(j th), th = 2 pi f0 / fs, r = exp(-th / (2 Q))
-    v[n] = Re(c wu[n]) - Re(c w[n]),     c = A exp(-j phi)
-    d[n] = quantizer(v[n])
-where wu is the same recursion driven by the input tone u (the input passes the same resonator).
-The tone's amplitude is set so that the output's tone has the level given (dBFS, full scale 7).
-SNDR: dsm.spectrum.sndr, coherent record, rectangular window, as the bench measures it.
-
 Usage: python3 -m dsm.idealloop RUN_DIR [--starts N] [--bar DB]
   RUN_DIR holds one folder per corner with the bench's command.log (spec/typical of a sign-off run).
 """
@@ -35,7 +21,13 @@ def quantize(v):
 
 
 def run(a, phi_deg, q, f0, n, f_tone, amp, settle=64, seed=0):
-    """Levels of the ideal loop over n samples after settle, tone amplitude amp (levels)."""
+    """Levels of the ideal loop over n samples after settle, tone amplitude amp (levels).
+
+        w[n] = p (w[n-1] + d[n-1]),          p = r exp(j th), th = 2 pi f0 / fs, r = exp(-th / (2 Q))
+        v[n] = Re(c wu[n]) - Re(c w[n]),     c = A exp(-j phi)
+        d[n] = quantizer(v[n])
+    where wu is the same recursion driven by the input tone u.
+    """
     if not q > 0:
         raise ValueError(f"idealloop: Q must be positive, got {q}")
     rng = np.random.default_rng(seed)

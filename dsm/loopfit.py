@@ -1,21 +1,4 @@
-"""The running loop's sampled pulse response, fitted from a transistor transient (design review V7, V11).
-
-At each sampling edge n the quantizer sees v[n] (the tap's differential voltage) and decides d[n]
-(the level 2*popcount - 7). Architecture and budgets, section 1: an RZ pulse of the DAC answers at
-the later edges with A cos(k theta - phi) r^k (theta = 2 pi f0 / fs, r = exp(-theta / 2Q)), so
-
-    v[n] = -Re(c w[n]) + Re(h p^n) + a cos(w_t t_n) + b sin(w_t t_n) + e,
-    w[n] = p (w[n-1] + d[n-1]),   p = r e^{j theta},   c = A e^{-j phi},
-
-with v in units of half the ladder's nominal step (the units in which the quantizer's thresholds
-sit at the even numbers and its gain is 1), a tone at the input's frequency, the resonator's free
-response from its starting state (h) and an offset. For a given p the rest is linear: p is found on
-a grid of f0 and Q and refined around the best point, the rest by least squares.
-
-The quantizer's thresholds as the loop meets them (with the comparators' kickback on the tap) are
-read from the same samples: for comparator k the threshold that best separates its decisions, and
-the mean step of the inner five. The loop gain is then A_eff = A * lsb_nominal / step.
-"""
+"""Sampled pulse response of the running loop, fitted from a transient."""
 import numpy as np
 
 
@@ -45,6 +28,12 @@ def _solve(v, d, t, f_tone, p, use):
 
 def fit(v, d, t, f_tone, fs, t_from=0.0, f0_range=(0.94, 1.06), q_range=(3.0, 2000.0)):
     """Fit A, phi, Q and f0 of the running loop.
+
+        v[n] = -Re(c w[n]) + Re(h p^n) + a cos(w_t t_n) + b sin(w_t t_n) + e,
+        w[n] = p (w[n-1] + d[n-1]),   p = r e^{j theta},   c = A e^{-j phi},
+    with theta = 2 pi f0 / fs and r = exp(-theta / 2Q): the DAC's pulse, the input tone, the
+    resonator's free response and an offset. For a given p the rest is linear, so p is searched on
+    a grid of f0 and Q and refined, the rest solved by least squares.
 
     v: tap voltage at each edge in half-steps of the nominal ladder; d: levels; t: edge times (s);
     f_tone: the input tone (Hz); fs: the clock (Hz); samples before t_from are history only.
@@ -122,8 +111,11 @@ def step(thr):
 
 
 def running(v, bits, t, f_tone, fs, t_from):
-    """The loop as it runs, from the tap at each edge and the decisions (bits (n, 7), q6..q0):
-    gain A over the quantizer's step as met, phi, Q, f0, the step, the thresholds and the residual."""
+    """The loop as it runs, from the tap at each edge and the decisions (bits (n, 7), q6..q0).
+
+    Returns phi, Q, f0, the thresholds as the loop meets them, the mean step of the inner five, the
+    residual, and the loop gain A_eff = A * lsb_nominal / step.
+    """
     bits = np.asarray(bits, bool)
     d = 2.0 * bits.sum(axis=1) - 7.0
     f = fit(v, d, t, f_tone, fs, t_from=t_from)

@@ -1,9 +1,6 @@
 """Block simulations that give the model its parameters at one corner.
 
-Each function simulates blocks of the listed cells through the harness's header and netlist
-(dsm/runner.py) in the run folder, and returns figures in the units of the model's parameter file
-(dsm/model.py). Differential current means the current into xp less the current into xn; a DAC cell
-that is on puts +-I_u of it into the virtual grounds during its pulse, and an input v_d puts v_d/R_in.
+Differential current is the current into xp less the current into xn.
 """
 import re
 
@@ -292,7 +289,7 @@ def _scale(point):
     return f"{t} {{{float(v)}*vddd}}"
 
 
-# --- quantizer: thresholds and kick residue as the loop meets them (design review V15, V24)
+# --- quantizer: thresholds and kick residue as the loop meets them
 
 def tap_subckt():
     """The resonator's tap (C_q, R_q) as the cell draws it, from cells/resonet.sp's own lines."""

@@ -1,24 +1,5 @@
 """Merge the parallel fingers of an extracted netlist, for simulation speed.
 
-Magic writes every finger of a drawn transistor and every unit of a MIM array as its own device.
-Through OSDI each PSP instance is one model evaluation per Newton iteration, and each cap_cmim is
-one more node (its 55 mOhm series resistor), so the drawn resonator (436 finger instances where the
-schematic has ~100 transistors) made every iteration of the whole modulator ~1.5x dearer (docs,
-"Cost of the whole-modulator transient").
-
-This rewrites the extracted netlist with the same nets and every parasitic capacitance kept:
-- transistor fingers that are the same device on the same nets (model, the four nets with drain
-  and source in either order, w, l, and ad/as/pd/ps taken in that order) become one instance with
-  m = fingers: the multiplier scales every current and charge, so this is exact. (One instance
-  with w and the junctions summed and ng = fingers is not: the kit's PSP gives a multi-finger
-  device other gate-edge and junction capacitance than its fingers apart, 5.6 against 6.8 fF
-  of drain capacitance for four 2/1 um fingers, which moved the resonator's f0 by +0.24 % and
-  its Q by -3 %);
-- MIM units between the same two nets with the same w and l become one instance with m = units
-  (the kit's cap_cmim is a series 55 mOhm and the MIM; m multiplies both as parallel units do);
-- devices whose terminals are all one net (shorted dummies: no current, no charge) are dropped.
-Everything else (rppd, the coupling and ground capacitances, Rfloat) is copied as it is.
-
 Usage: python3 -m dsm.reduce IN.spice OUT.spice   (make layout; the file it writes says so)
 """
 import re
@@ -47,7 +28,14 @@ def params(tokens):
 
 
 def reduce_lines(lines):
-    """Return (output lines, counts) for the lines of one flat extracted netlist."""
+    """Return (output lines, counts) for the lines of one flat extracted netlist.
+
+    Fingers of one device on the same nets become one instance with m = fingers, which is exact.
+    Summing them into one wide instance with ng = fingers is not: the kit's PSP gives a multi-finger
+    device other gate-edge and junction capacitance. MIM units on the same nets with the same w
+    and l become one instance with m = units. Devices with all terminals on one net are dropped;
+    everything else is copied as it is.
+    """
     out, mos, mim = [], OrderedDict(), OrderedDict()
     n = {"mos_in": 0, "mos_out": 0, "mim_in": 0, "mim_out": 0, "dropped": 0}
     body_at = None

@@ -1,14 +1,4 @@
-"""Centre frequency and signed Q of a resonance from a complex AC response.
-
-For a bandpass H(s) = K s / (s^2 + s w0/Q + w0^2) the magnitude is the same for +Q and -Q, but the
-phase is not: through w0 it falls by pi with slope -2Q/w0 when Q > 0 (poles in the left half plane)
-and rises with slope +2|Q|/w0 when Q < 0 (an oscillator). So
-
-    Q = -(w0 / 2) * dphi/dw   at w0,
-
-which carries the sign that an AC magnitude alone can't show (design review, R2). f0 is the peak of
-|H|, refined by a parabola through the three points around the largest sample (in log frequency).
-"""
+"""Centre frequency and signed Q of a resonance."""
 import numpy as np
 
 
@@ -19,7 +9,13 @@ class ResonanceError(ValueError):
 def f0_q(freq, h):
     """Return (f0, q_signed, q_bw) from frequencies (Hz, increasing) and complex response h.
 
-    q_bw is |Q| from the -3 dB bandwidth, a cross-check of the phase-slope value.
+    The magnitude of K s / (s^2 + s w0/Q + w0^2) is the same for +Q and -Q, but the phase slope
+    through w0 carries the sign:
+
+        Q = -(w0 / 2) * dphi/dw   at w0
+
+    f0 is the peak of |H|, refined by a parabola through the three points around the largest
+    sample (in log frequency). q_bw is |Q| from the -3 dB bandwidth, a cross-check.
     """
     f = np.asarray(freq, dtype=float)
     h = np.asarray(h, dtype=complex)

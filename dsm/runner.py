@@ -1,11 +1,7 @@
-"""Builds ngspice decks from the sign-off harness's header and netlist, runs them, fails loudly.
+"""ngspice decks from the sign-off harness's header and netlist, run and checked.
 
-A command bench of signoff gets $SIGNOFF_HEADER (models, corner, .temp, .param vdd/vddd) and
-$SIGNOFF_NETLIST (the listed leaf cells) and works in $SIGNOFF_DIR. The levels above the leaves
-(resonator, quantizer, dac, bpdsm) are included from cells/ by the deck itself.
-
-Every run is checked: a non-zero exit, an error line in the log, a missing output file or a
-missing figure raises RunError, so a bench never turns a failed simulation into a number.
+Every run is checked: a non-zero exit, an error line, a missing output or a missing figure raises
+RunError, so a bench never turns a failed simulation into a number.
 """
 import contextlib
 import os

@@ -1,12 +1,4 @@
-"""In-band SNDR of a coherent tone from a modulator's output sequence.
-
-The modulator's output is the thermometer code q[6:0]; its level is v = 2*popcount(q) - 7
-(-7 .. +7 in steps of 2), and +-7 stands for the full scale (0.8 V differential peak).
-
-A coherent tone has an odd whole number of cycles k in the record of N samples (N a power of two),
-so with a rectangular window it falls in one bin and the noise leaks nowhere. SNDR is the tone's
-power over the sum of every other bin inside the band (15-17 MHz by default).
-"""
+"""In-band SNDR of a coherent tone."""
 import numpy as np
 
 FS = 64e6
@@ -35,8 +27,9 @@ def coherent_bin(f_target, n, fs=FS):
 def sndr(x, fs=FS, band=BAND, tone_bin=None, window="rect", full_scale=FULL_SCALE_LEVEL):
     """SNDR (dB) of the tone in band, with the tone's level in dBFS.
 
-    x: output sequence (levels). tone_bin: the tone's bin if known (coherent record), else the
-    largest in-band bin. window 'rect' (coherent) takes one bin for the tone; 'hann' takes three.
+    x: output sequence (levels, +-7 full scale). tone_bin: the tone's bin if known (coherent
+    record), else the largest in-band bin. window 'rect' (coherent) takes one bin for the tone;
+    'hann' takes three. SNDR is the tone's power over every other bin in the band.
     Returns a dict: sndr_db, tone_dbfs, tone_hz, noise_bins.
     """
     x = np.asarray(x, dtype=float)

@@ -1,15 +1,4 @@
-"""AC of the resonator with its DAC and quantizer attached, over capacitor-bank codes.
-
-Used by the `trim` bench (the tuning table, step and range at 27 C and 1.2 V on the corner's
-process, then f0 and signed Q at the corner's own supply and temperature) and by the `typical`
-bench (its own code search; benches share no results).
-
-The fixture is the modulator's analog core without its loop closed: bias, resonator, DAC and
-quantizer as in the top cell, the clock held low (comparators in reset, DAC in its return-to-zero
-state, so its outputs load X with their real impedance). The input is driven differentially
-around vcm; the response is taken at the quantizer tap Y' (qp - qn), a clean bandpass
-s/D(s) when R_q (C_q + C_in) = R_p C_p.
-"""
+"""AC of the resonator with its DAC and quantizer attached, over bank codes."""
 import re
 
 import numpy as np
@@ -18,7 +7,7 @@ from dsm import resonance, runner
 
 FS4 = 16e6
 CELLS = ["capbank", "resonet", "resonator", "quantizer", "dac", "bpdsm"]   # levels above the leaves
-AIM = 1.001                                   # the table aims f0 at fs/4 + 0.1 % (R7)
+AIM = 1.001                                   # the table aims f0 at fs/4 + 0.1 %
 _LAST = {}                                    # (temp, vdd) -> the last operating point found there
 
 
@@ -100,9 +89,8 @@ quit
     except runner.RunError as first:
         if seed:
             raise
-        # from scratch the latches and the bandgap can defeat gmin and source stepping and the
-        # transient operating point (slow transistors with fast passives, 27 C: design failures);
-        # then the chip's own start seeds it: the state after a supply ramp (ramp_seed)
+        # From scratch the latches and the bandgap can defeat every operating-point method; then
+        # seed it with the chip's own start, the state after a supply ramp.
         try:
             body = fixture() + "\n" + ramp_seed(name, temp, vdd) + body[len(fixture()):]
             text = runner.deck(body, f"{name}: operating point of the open-loop core, seeded by a "

@@ -8,7 +8,7 @@ FS = 64e6
 
 
 def ideal_loop(a, phi_deg, q, f0, n=576, f_tone=16.375e6, amp=1.5, thr=None):
-    """Architecture and budgets, section 1: sampled RZ loop, 8 levels (thresholds at even units)."""
+    """Sampled RZ loop, 8 levels (thresholds at even units)."""
     th = 2 * np.pi * f0 / FS
     p = np.exp(-th / (2 * q)) * np.exp(1j * th)
     c = a * np.exp(-1j * np.radians(phi_deg))

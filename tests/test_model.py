@@ -80,7 +80,7 @@ def euler_ringdown(p, t):
     return np.array(out)
 
 
-# ring-down of the resonator alone (design review V12)
+# ring-down of the resonator alone
 
 @pytest.mark.parametrize("q", [40.0, 20.0])
 def test_ringdown_reads_back_f0_and_q(binary, tmp_path, q):
@@ -218,7 +218,7 @@ def test_full_scale():
 
 
 def ideal_a_phi(p):
-    """A and phi of architecture section 1 for a parameter set (tap phase 0)."""
+    """A and phi of the sampled loop for a parameter set (tap phase 0)."""
     w0 = 2 * math.pi * p["f0_hz"]
     lsb = p["thr4_v"] - p["thr3_v"]
     a = 2 * model.K_P * p["zt_ohm"] * (w0 / p["q"]) * p["iu0_a"] / (p["fs_hz"] * lsb)

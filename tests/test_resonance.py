@@ -1,4 +1,4 @@
-"""f0 and signed Q on synthetic resonances (tests/cases/resonances.toml), including Q < 0 (R2)."""
+"""f0 and signed Q on synthetic resonances (tests/cases/resonances.toml), including Q < 0."""
 import tomllib
 from pathlib import Path
 
