@@ -1,5 +1,4 @@
-# achbpdsm: continuous-time bandpass delta-sigma modulator, IHP SG13G2.
-# Every target installs what it needs (setup) and runs through the sign-off command `signoff`.
+# achbpdsm build and sign-off
 PY      ?= python3
 CONFIG  := signoff/achbpdsm.toml
 SIM     := signoff sim $(CONFIG)
@@ -14,19 +13,9 @@ setup:
 	@test -d "$(FLOW_HOME)" || { echo "FLOW_HOME (the OpenROAD flow) is not set or missing" >&2; exit 1; }
 	$(PY) -m pip install -q -r requirements.txt
 
-# The tests of the measurement code, the drawn resonator's GDS (make layout: built here, never
-# committed), then the whole sign-off: the locked corners (signoff/achbpdsm.toml, all cores) and,
-# beside it, the rows kept from the crossed corners (signoff/crossed.toml) and the drawn resonator
-# alone (signoff/resonator.toml: DRC, LVS, extraction and its row); every bench of the first two
-# simulates the extracted resonator. Then the open items. Each run's last line is its verdict;
-# make test fails when any run fails.
-# The crossed corners' run goes at lower priority (nice 10) on three cores: the wall time is the main
-# run's four `typical` transients (one thread each, ~45 minutes), and at equal priority the side
-# runs' jobs took a share of their cores (12 jobs on 8 cores: 5.2-5.5 s a period in run
-# ci-da1e661, against 4.6-4.9 in a signoff sim of the same circuit with fewer jobs beside it). At
-# nice 10 it takes what the main run leaves, four cores once the main run's short benches are done
-# (its benches' time-outs allow for the wait: signoff/benches.toml). The drawn resonator's run is
-# short (DRC, LVS, extraction and one row: ~4 minutes) and runs at equal priority on two cores.
+# Tests, the drawn resonator, then the three sign-off runs side by side; fails when any run fails
+# The crossed corners run at nice 10 so that they take only what the main run's transients, the
+# wall time, leave free.
 test: setup layout
 	$(PY) -m pytest -q tests
 	signoff lock
@@ -47,21 +36,17 @@ typical: setup layout
 	   build/signoff/achbpdsm.sim.typical/spec/typical/tt/bitstream.txt build/typical/
 	@echo "wrote build/typical/spectrum.png and build/typical/bitstream.txt"
 
-# The whole modulator at the four corners with the long record (2048 periods, one core each, ~2.5 h;
-# outside CI), then the fixed-seed mismatch runs of the DAC cells and the comparators (8 samples).
+# The whole modulator at the four corners with the long record (2048 periods, outside CI), then the
+# fixed-seed mismatch runs of the DAC cells and the comparators (8 samples).
 corners: setup layout
 	$(SIM) typical_long
 	$(SIM) dac_mm --samples 8
 	$(SIM) comparator --samples 8
 	@echo "results: build/signoff/achbpdsm.sim.*/spec/table.md (record them by run name in the README)"
 
-# The drawn resonator core: its GDS (build/layout/) and the PNG in docs/. Its DRC, LVS,
-# extraction and rows: signoff run signoff/resonator.toml. Then
-# Magic's extraction of it (signoff extract) with its parallel fingers merged (dsm/reduce.py):
-# build/layout/resonator.reduced.spice, the netlist that the modulator's benches simulate (the
-# sign-off matches it against the schematic and against Magic's capacitance). Every target that
-# simulates needs it first.
-# (make gds draws alone: the planted layout fault builds with it, so that LVS, not the build, meets it.)
+# The drawn resonator core: its GDS and PNG, then its extraction with the parallel fingers merged,
+# the netlist that every simulating target needs first.
+# make gds draws alone, so that a planted layout fault builds and LVS, not the build, meets it.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 gds:
 	mkdir -p build/layout
@@ -72,14 +57,12 @@ layout: gds
 	signoff extract signoff/resonator.toml resonator
 	$(PY) -m dsm.reduce build/extracted/resonator.spice build/layout/resonator.reduced.spice
 
-# The datasheet (docs/datasheet.md, generated: never edit it) from the sign-off run in build/signoff,
-# named by RUN (for instance RUN=ci-0123abc, the run that `make test` made on that commit).
+# The datasheet, generated from the sign-off run named by RUN (for instance RUN=ci-0123abc)
 datasheet:
 	@test -n "$(RUN)" || { echo "make datasheet RUN=NAME: the sign-off run whose figures to take" >&2; exit 1; }
 	$(PY) -m dsm.datasheet --run $(RUN) --out docs/datasheet.md
 
-# A long record (65 536 samples, -6 dBFS) on the model at each corner, on that corner's block
-# simulations: its SNDR (table.md) and spectrum, copied to docs/spectrum_model_CORNER.png.
+# A long record (65 536 samples, -6 dBFS) on the model at each corner: SNDR and spectrum
 spectrum: setup layout
 	$(SIM) spectrum
 	@for c in tt ss_hot ss_cold ff_cold; do \
