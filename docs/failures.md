@@ -131,7 +131,8 @@ where it is listed). Figures come from the block benches named, at the corner na
   together to ~vddd/2 before they split, and the NAND (trip ~0.8 V) decided the race with its own
   mismatch and state-dependent load (also hysteresis). Fix: inverters into a NOR SR latch (that
   part 1.0 mV); total 5.2-7.3 mV over corners.
-- **Latch NMOS offset 8.3 mV at 2/0.13 um.** Fix: latch NMOS 6/0.2, input pairs 8/0.25.
+- **Latch NMOS offset 8.3 mV at 2/0.13 um.** Fix: latch NMOS 6/0.2, input pairs 8/0.25. Latch NMOS
+  of 4/0.13 and 10/0.2 um were slower.
 - **Decision 0.73 ns at ss_cold** (budget 0.6 ns). Cause: at 1.08 V, -40 C the latch PMOS turn on
   only once the outputs reach ~0.54 V. Partial fix (stronger SR latch and latch PMOS): 0.632 ns.
   Still open against the budget; the loop-delay row, which includes it, holds.
@@ -157,6 +158,12 @@ where it is listed). Figures come from the block benches named, at the corner na
   (the ladder's failure note further down).
 - **Offset bench far too slow** (> 14 min for a 200-cycle ramp). Cause: `tran 20p` caps the step
   at 20 ps. Fix: bisection over short single-edge transients, ~1 min a corner.
+- **An input CM of 0.70 V bought no decision time** at ss, -40 C (comparator bench). The input CM
+  stayed at vcmq, 0.65 V, which also leaves the ladder's top tap room to its PMOS source.
+- **The quantizer bench's step read low against the top cell's** (lsb_mv 62.8 at tt, signoff sim of
+  2026-12-20, not kept; 65.4 mV in the top cell's operating point, typical, run ci-da1e661). Cause:
+  the bench's stand-in for the bias block gives I_lad ~4 % under the bias cell's. Fix: the trip
+  points are judged against the ladder's own step, from its taps; the loop_gain row judges the step.
 
 ## DAC, flip-flops, clocks, bias (cells/dac_cell.sp, dac.sp, dff.sp, clockgen.sp, bias.sp)
 - **DAC mirror 15 % off** (diode 9.09u against 3u sinks). Cause: the kit's narrow-width Vth
@@ -170,8 +177,12 @@ where it is listed). Figures come from the block benches named, at the corner na
   had 0.10 V of Vds so the cell settled with a 2 ns tail. Fix: cascode bias diode L 6 -> 4.5 um.
   The remaining margin is small (see the loop-delay figures in the README).
 - **vbc kicked 4.7 mV by the 14 cascode gates at each edge**, recovering in ~2 ns. Fix: 1.9 pF on vbc.
+- **DAC sinks at W/L 1/12 (3/36 um) sat at the triode edge**, so the cascode's Vth mismatch leaked
+  into the current. Fix: 5/21 um, W/L 1/4, near weak inversion and saturated at 0.21 V.
 - **Constant-gm core gave 1.2 uA.** Cause: the K = 4 device drained into a dangling net. Fix: wired
   to the PMOS diode; Rs 47 um for 10 uA.
+- **Bias mirror PMOS at 10/2 um left the bandgap core in triode** at -40 C, 1.08 V (core drains at
+  V_EB ~0.85 V) and idac fell 18 %. Fix: 20/2 um, Vdsat under 0.1 V.
 - **Loop-delay bench, ss_cold: the operating point failed** (gmin and source stepping). Fix in
   the bench: `.option rshunt=1e12 itl1=500`.
 
@@ -195,6 +206,10 @@ where it is listed). Figures come from the block benches named, at the corner na
   failed, then the transient operating point too). Fix: the corner pass is seeded with the
   .nodeset of the 27 C operating point at the same code, and the fixture carries
   `.option rshunt=1e12 itl1=500` (1 Tohm to ground at every node).
+- **A 27 C seed taken at another code left ss_cold without an operating point** (trim bench). The
+  corner's operating point is found at the probe list's middle code. Fix: the seed at that code.
+- **joint_startup stopped at ss_cold while its supply ramped** (run ci-5bf9823): the clock driver's
+  inner node stopped the time step. Fix: `.option rshunt=1e12` (1 Tohm from every node).
 - **The runner stopped on "Warning: singular matrix"** during source stepping at ss_hot, although
   ngspice went on to "Source stepping completed". Cause: the warning was in the runner's list of
   fatal patterns. Fix: only errors, aborted analyses and a too-small time step stop a run.
@@ -330,7 +345,8 @@ where it is listed). Figures come from the block benches named, at the corner na
   opposite X, in parallel with C_p (+1.7 % of C_p at code 0), and ~0.25 pF on X, which makes the
   term (R_n/R_in - C_x/C_n) f0/GBW negative; the 1 % delta of the schematic was gone. Fix (V3 on
   the extracted netlist): delta ~3.5 %: C_p 39 U, rb 1.93, cpf 16 fF (1 % of C_p ~ 0.009 in 1/Q):
-  ss_hot then Q 36.1 trimmed, 39.5 / 30.6 / 31.8 at codes 0 / 128 / 255.
+  ss_hot then Q 36.1 trimmed, 39.5 / 30.6 / 31.8 at codes 0 / 128 / 255. The schematic's earlier plan,
+  delta ~1.5 % (rb 1.97, cpf 17.7 fF) once the OTA had its gain, was overtaken by the drawing.
 - **The planted fault's patch stopped applying** after V3 changed the C_p line it had as context
   (40 U to 39 U), and the row q_ratio's window (40-250, set for delta = 1 %) no longer held the
   design once V3 moved delta to 3.5 % on the extracted netlist (ideal-amplifier Q 30.8-44.4; run
@@ -413,7 +429,10 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **The ladder's mirrors pushed current into vcmq** (pending in the last sessions as
   crossed-joint-startup: vcmq +50.3 / +53.9 mV at the crossed fs_cold / fs_hot; +19 mV at tt in the
   top's operating point, run ci-c188ac1). The leg and the sink ran at different Vds. Fix: an NMOS
-  cascode (gate on vcmq) above each, and the PMOS pair at 16/2 um.
+  cascode (gate on vcmq) above each, and the PMOS pair at 16/2 um. With the cascodes the ladder
+  alone pushes -0.22 to +0.09 uA into vcmq (scratch operating points with the 18.3 um segments, tt,
+  ss and ff at -40 and 105 C; not repeated with 12.2 um); in the top cell with 12.2 um, vcmq sits at
+  0.642-0.664 V over the four corners (0.669 V at tt before, run ci-c188ac1).
 - **whole_circuit missed at ff_cold with the 65 mV ladder: 36.94 dB** (typical, signoff sim of
   2026-12-20, build/typ4, not kept; tt 42.39, ss_hot 41.55, ss_cold 43.43). With the 54 mV ladder the
   same corners gave 45.68 / 38.38 / 44.08 / 44.87, with the 104 mV one 39.48 / 38.88 / 38.16 /
@@ -495,7 +514,8 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **The ddc bench's first record was too short to compare SNDRs** (logic helper, 2026-12-21).
   With 4096 samples the decimated SNDR lay up to 1.5-1.7 dB above the droop-weighted prediction,
   as the bitstream's rectangular window leaks shaped noise from outside the band into it. Fix:
-  16 384 samples; over 20 seeds the gap was -0.03 to +0.41 dB, inside the bench's +-0.75 dB.
+  16 384 samples; over 20 seeds the gap was -0.03 to +0.41 dB (mean 0.13, sd 0.11), inside the
+  bench's +-0.75 dB.
 - **A third integrator of 14 bits was invisible** as a planted fault at -6 dBFS: the words reach
   about +-7200, inside +-8192. The planted fault uses 13 bits.
 - **The flow's synthesis ran without a clock period.** The platform reads `set clk_period X` or a
