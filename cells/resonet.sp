@@ -5,7 +5,7 @@
 * wsn, wsp, wsd: switch widths per fF of bit (C_n bank, C_p bank, C_p bank's dummy)
 * rb: C_p bit over C_n bit, 2(1 - delta) with delta 3.5 %
 * Nets: X (xp, xn) virtual grounds, V_o (outp, outn) OTA outputs, Y (yp, yn) between R_p and C_p
-* Units: rppd 1 x 19.2 um (~5.0 k), MIM 4.6 x 4.6 um (~32.5 fF)
+* Units: rppd 1 x 19.2 um (~5.0 k); MIM U, 4.6 x 4.6 um (~32.5 fF)
 
 * --- R_in: 7 units a side, 35 k
 xrinp1 inp  ip1 vss rppd w=1u l=19.2u b=0
