@@ -213,7 +213,7 @@ def table(name, temp=None, vdd=None, codes=range(256)):
 
 
 def product_code(name):
-    """The product's code at this corner's process (design review V8): the tuning table is built
+    """The product's code at this corner's process: the tuning table is built
     at 27 C and 1.2 V, and its entry is the code nearest fs/4 + 0.1 %. f0 falls smoothly and
     monotonically with the code (1/f0 nearly linear), so a coarse AC at every 32nd code finds the
     neighbourhood and the fine step is taken only at the 11 codes around the coarse pick, with the
