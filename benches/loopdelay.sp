@@ -22,7 +22,7 @@ xrr rr2 0 0 rppd w=1u l=100u
 fla vdda iladn vmr 1
 fda vdda idacn vmr 1
 
-* input: four measured samples, each after two at the opposite full scale
+* input: four measured samples, each after the opposite full scale (two samples of it before edges 7, 10)
 * Edges 2 and 4 take +-2 mV past the middle threshold, a fresh decision on the middle tap; edges 7
 * and 10 take thr + 20 mV past the outermost, so that all seven cells reverse, since the outer
 * thresholds sit a few mV outside r6 - r0 here. Sample n moves 4 ns before edge n.
