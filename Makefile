@@ -42,7 +42,7 @@ corners: setup layout
 	$(SIM) typical_long
 	$(SIM) dac_mm --samples 8
 	$(SIM) comparator --samples 8
-	@echo "results: build/signoff/achbpdsm.sim.*/spec/table.md (record them by run name in the README)"
+	@echo "results: build/signoff/achbpdsm.sim.*/spec/table.md (record them by run name in docs/runs.md)"
 
 # The drawn resonator core: its GDS and PNG, then its extraction with the parallel fingers merged,
 # the netlist that every simulating target needs first.

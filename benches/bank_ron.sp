@@ -3,11 +3,11 @@ bank_ron -- R_on of the bank MSBs at the virtual ground, and the off-state load 
 .include cells/capbank_bit.sp
 .include cells/capbank.sp
 
-* C_p bank at code 128: a at X, b at Y (0.6 V); C_p bit 1.98 x its C_n bit
+* C_p bank at code 128: a at X, b at Y (0.6 V); C_p bit 1.93 x its C_n bit (rb, cells/resonet.sp)
 vdd vddd 0 {vddd}
 va  a 0 dc 0.72 ac 1
 vb  b 0 dc 0.6 ac 0
-xp  a b vddd 0 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd vddd 0 capbank cu={2.35*1.98} wpu=0.06u wdu=0.03u
+xp  a b vddd 0 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd vddd 0 capbank cu={2.35*1.93} wpu=0.06u wdu=0.03u
 * C_n bank at code 128: b at V_o
 vna an 0 dc 0.72 ac 1
 vnb bn 0 dc 0.6 ac 0
@@ -15,7 +15,7 @@ xn  an bn vddd 0 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd vddd 0 capbank
 * C_p bank at code 0, a and b driven together: the current into b is its load from Y to ground
 vc  ac0 0 dc 0.72 ac 1
 vcb bc0 0 dc 0.6 ac 1
-xc  ac0 bc0 0 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd vddd vddd 0 capbank cu={2.35*1.98} wpu=0.06u wdu=0.03u
+xc  ac0 bc0 0 0 0 0 0 0 0 0 vddd vddd vddd vddd vddd vddd vddd vddd vddd 0 capbank cu={2.35*1.93} wpu=0.06u wdu=0.03u
 .option method=gear reltol=1e-4
 .control
 let w0 = 2*pi*16e6
@@ -25,8 +25,8 @@ let wrcmax = 0
 let rnmax = 0
 let wrcn = 0
 let lmax = 0
-* C_p(0) for the off load in %: 40 units and a 24.2 fF fine term
-let cp0 = 1.324e-12
+* C_p(0) for the off load in %: 39 units and the 60 fF fine term
+let cp0 = 1.3275e-12
 * sweep X's CM over 0.62-0.82 V; R_on = Re(Z_ab), w0RC = Re(Z)/|Im(Z)| at 16 MHz
 let k = 0
 while k < 5

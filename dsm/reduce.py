@@ -30,11 +30,14 @@ def params(tokens):
 def reduce_lines(lines):
     """Return (output lines, counts) for the lines of one flat extracted netlist.
 
-    Fingers of one device on the same nets become one instance with m = fingers, which is exact.
-    Summing them into one wide instance with ng = fingers is not: the kit's PSP gives a multi-finger
-    device other gate-edge and junction capacitance. MIM units on the same nets with the same w
-    and l become one instance with m = units. Devices with all terminals on one net are dropped;
-    everything else is copied as it is.
+    Fingers of one device on the same nets become one instance with m = fingers. Their drain and
+    source areas and perimeters are averaged: exact where every perimeter is at least w, since the
+    kit's junction model is linear in area and perimeter there (a perimeter under w is clipped, so
+    such fingers merge only with fingers of the same geometry). Summing fingers into one wide
+    instance with ng = fingers is not exact: the kit's PSP gives a multi-finger device other
+    gate-edge and junction capacitance. MIM units on the same nets with the same w and l become
+    one instance with m = units. Devices with all terminals on one net are dropped; everything
+    else is copied as it is.
     """
     out, mos, mim = [], OrderedDict(), OrderedDict()
     n = {"mos_in": 0, "mos_out": 0, "mim_in": 0, "mim_out": 0, "dropped": 0}
@@ -54,12 +57,16 @@ def reduce_lines(lines):
             if (d, s) != tuple(sorted((d, s))):          # canonical orientation: drain <= source
                 d, s = s, d
                 geo = {"ad": geo["as"], "as": geo["ad"], "pd": geo["ps"], "ps": geo["pd"]}
-            key = (model, d, g, s, b, p["w"], p["l"], p.get("pre_layout", "0"),
-                   tuple(round(geo[k], 21) for k in ("ad", "as", "pd", "ps")))
+            key = (model, d, g, s, b, p["w"], p["l"], p.get("pre_layout", "0"))
+            if min(geo["pd"], geo["ps"]) < num(p["w"]) * (1 - 1e-9):
+                key += (tuple(round(geo[k], 21) for k in ("ad", "as", "pd", "ps")),)
+            m_ = int(p.get("m", "1"))
             if key in mos:
-                mos[key]["m"] += int(p.get("m", "1"))
+                mos[key]["m"] += m_
+                for k in geo:
+                    mos[key]["sum"][k] += m_ * geo[k]
             else:
-                mos[key] = {"m": int(p.get("m", "1")), "name": tok[0], "geo": geo}
+                mos[key] = {"m": m_, "name": tok[0], "sum": {k: m_ * v for k, v in geo.items()}}
             body_at = body_at if body_at is not None else len(out)
             continue
         if tok and tok[0][0] in "Xx" and len(tok) >= 4 and tok[3] == "cap_cmim":
@@ -81,7 +88,7 @@ def reduce_lines(lines):
     new = []
     for key, e in mos.items():
         model, d, g, s, b, w, l, pre = key[:8]
-        geo = e["geo"]
+        geo = {k: v / e["m"] for k, v in e["sum"].items()}
         mm = "" if e["m"] == 1 else f" m={e['m']}"
         new.append(f"{e['name']} {d} {g} {s} {b} {model} ad={geo['ad']:.6g} pd={geo['pd']:.6g} "
                    f"as={geo['as']:.6g} ps={geo['ps']:.6g} w={w} l={l}{mm} pre_layout={pre}")

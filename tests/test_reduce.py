@@ -12,13 +12,21 @@ def reduced():
     return reduce.reduce_lines((CASES / "fingers.spice").read_text().splitlines())
 
 
-def test_equal_fingers_become_one_instance_with_m():
+def test_fingers_become_one_instance_with_m():
     out, n = reduced()
     mos = [l for l in out if "sg13_lv_nmos" in l]
-    assert n["mos_in"] == 5 and n["mos_out"] == 2
-    assert mos[0] == "X0 a g b vss sg13_lv_nmos ad=2e-13 pd=2.4e-06 as=1e-13 ps=1.4e-06 w=1u l=0.5u m=3 pre_layout=0"
-    # the end finger has other junctions: kept apart, with its own geometry
-    assert mos[1] == "X8 a g b vss sg13_lv_nmos ad=2e-13 pd=2.4e-06 as=3e-13 ps=3.4e-06 w=1u l=0.5u pre_layout=0"
+    assert n["mos_in"] == 7 and n["mos_out"] == 3
+    # three equal fingers and an end finger with other junctions (every perimeter >= w): one
+    # instance, the areas and perimeters averaged
+    assert mos[0] == "X0 a g b vss sg13_lv_nmos ad=2e-13 pd=2.4e-06 as=1.5e-13 ps=1.9e-06 w=1u l=0.5u m=4 pre_layout=0"
+
+
+def test_a_perimeter_under_w_keeps_its_geometry():
+    out, _ = reduced()
+    mos = [l for l in out if "sg13_lv_nmos" in l]
+    # the junction model clips a perimeter under w: such a finger is not averaged with others
+    assert mos[1] == "X9 a g vss vss sg13_lv_nmos ad=5e-14 pd=6e-07 as=2e-13 ps=2.4e-06 w=1u l=0.5u pre_layout=0"
+    assert mos[2] == "X10 a g vss vss sg13_lv_nmos ad=2e-13 pd=2.4e-06 as=2e-13 ps=2.4e-06 w=1u l=0.5u pre_layout=0"
 
 
 def test_a_multi_finger_instance_is_refused():

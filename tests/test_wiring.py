@@ -10,18 +10,22 @@ def figs():
     return wiring.figures((CASES / "wiring_small.spice").read_text())
 
 
+OWN = wiring.C_OWN * 1e15        # fF between the plates of one unit, the array's own
+
+
 def test_couplings_a_side():
     f = figs()
-    assert f["vo_x_same_p"] == pytest.approx(4.0)
+    # the case's arrays: one unit xp-outp, two xn-outn, one yn-xp
+    assert f["vo_x_same_p"] == pytest.approx(4.0 - OWN)
     assert f["vo_x_opp_p"] == pytest.approx(1.5)
-    assert f["vo_x_diff_n"] == pytest.approx(2.0 - 3.0)
-    assert f["vo_x_diff"] == pytest.approx(2.5)
+    assert f["vo_x_diff_n"] == pytest.approx(2.0 - 2 * OWN - 3.0)
+    assert f["vo_x_diff"] == pytest.approx(4.0 - OWN - 1.5)
     assert f["y_xopp_p"] == pytest.approx(6.0)
-    assert f["y_xopp"] == pytest.approx(7.0)
+    assert f["y_xopp"] == pytest.approx(7.0 - OWN)
     # rails and static code lines only: not Y's coupling to V_o
     assert f["y_gnd_p"] == pytest.approx(12.0)
     assert f["tap_p"] == pytest.approx(15.0)
-    assert f["xwire_p"] == pytest.approx(4.0 + 3.0 + 7.0 + 40.0)
+    assert f["xwire_p"] == pytest.approx(4.0 + 3.0 + 7.0 + 40.0 - 2 * OWN)
 
 
 def test_cn0_counts_units():

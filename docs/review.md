@@ -42,7 +42,7 @@ signoff/pending.
 | V16 | benches drive the IP from ideal sources | benches/drivers.sp: the IF input through the receiver buffer's 300 ohm and 200 fF a side, the clock through a buffer of the kit's devices (sg13g2_buf_4's, edges 0.06-0.19 ns at the pin); every bench that feeds the input or the clock takes it, internal clocks (clkc, clkd) through the same driver loaded to match the clock generator's edge; each bench rerun at tt before and after (drivers helper, 2026-12-21, not kept) | what moved (README, "Real drivers"): loop delay 1.414 -> 1.443 ns (tt), 2.165 -> 2.226 ns (ss_hot); comparator decision at 2 mV 0.342-0.358 -> 0.387-0.401 ns (tt samples), 0.635 -> 0.722 ns at ss_cold (pending, review-comparator-speed); comparator offset sigma 7.376 -> 6.964 mV; the model's step 73.6 -> 80.9 mV at tt on a stiff V_o (V15); trim, q_ratio, resonator Q, bank_large and the OTA's loops within 0.3 %; the transistor SNDR at tt 42.39 -> 38.45 dB in one record (a draw: the ideal loop with that run's figures puts 10 % of its records lower) |
 | V18 | the resonator's Q under mismatch not shown | row resonator_q_mismatch in signoff/resonator.toml: signed Q of the drawn resonator on its own extraction (every MIM unit its own instance) at code 128, 8 fixed-seed samples at tt, window 20-60 | Q 28.1-38.0 over the 8 samples (nominal 32.25) (`signoff run signoff/resonator.toml --only spec`, 2026-12-21); met |
 | V19 | full scale not measured at the corners | the `model` bench prints full_scale_v = 7 k_p I_u R_in from the DAC deck's cell currents and R_in as the resonator's AC gives it (tap per current over tap per input volt); the model takes it from there | full scale 0.831 (tt), 0.823 (ss_hot, from that run's parameter file), 0.824 (ss_cold), 0.833 V (ff_cold) (run ci-5bf9823; R_in as the loop sees it from the driver's source, 0.8 % above the pins'); within 0.8 V +-10 % |
-| V21 | the new benches and CI's 400 core-minutes | README, "CI time": a core-minute table of every bench and three arrangements of the run; the model's samples use short decks; `typical` runs its model's block simulations beside its transient at nice 10 | run ci-5bf9823: 94 minutes, 520 CPU-minutes; run ci-6619453 (-j 26, command benches at nice 10): 73 minutes, 501 CPU-minutes, FAIL by time-outs; run ci-a1640f1 (the rows' order, cheaper model, loop-delay and dac_mm decks): 82 minutes, 490 CPU-minutes, green. Missed after three runs: typical's four transients are ~210 core-minutes and start at minute 17-22 behind the specification's rows (pending, ci-time) |
+| V21 | the new benches and CI's 400 core-minutes | docs, "Cost of the whole-modulator transient", section "CI time": a core-minute table of every bench and three arrangements of the run; the model's samples use short decks; `typical` runs its model's block simulations beside its transient at nice 10 | run ci-5bf9823: 94 minutes, 520 CPU-minutes; run ci-6619453 (-j 26, command benches at nice 10): 73 minutes, 501 CPU-minutes, FAIL by time-outs; run ci-a1640f1 (the rows' order, cheaper model, loop-delay and dac_mm decks): 82 minutes, 490 CPU-minutes, green. Missed after three runs: typical's four transients are ~210 core-minutes and start at minute 17-22 behind the specification's rows (pending, ci-time) |
 | V23 | a Q mismatch row on a merged netlist | the row runs on signoff/resonator.toml's own extraction (Magic's, every MIM unit an instance), not on dsm/reduce.py's merged netlist or the schematic | in place (V18) |
 | V24 | a slow ramp counts the kick's residue into every threshold | thresholds from aimed pseudo-random samples at the sample rate (each sample a different threshold, shuffled), fitted from the sampled tap; the residue of the last decision at the next edge fitted separately (kick_mv, the model's kick_v term) | kick residue 1.84 / 1.52 / 1.57 / 2.17 mV a level (tt / ss_hot / ss_cold / ff_cold, run ci-5bf9823); the model adds kick_v d[n-1] to each sample |
 
