@@ -547,3 +547,38 @@ where it is listed). Figures come from the block benches named, at the corner na
   and at sf_hot): with one full-scale sample before the outermost case in place of two, that
   sample's outermost comparator did not reverse at 20 mV past the ladder's outer taps. Fix: two
   full-scale samples before each outermost case again (11 periods); all 16 samples as before.
+
+## Resonator core redrawn by hand (layout/resonator.py, session of 2026-12-21, fourth)
+- **A failing layout script passed `make gds`.** Cause: under `klayout -zz` a `raise SystemExit(...)`
+  ends the script silently with exit status 0 (an uncaught exception does give status 1), so the
+  first draw's own check for ports with no pin could never stop the build. Fix: the script raises
+  RuntimeError for every check (a missing track, a missing port pin, Metal2 drops of two nets side
+  by side).
+- **DRC on the first hand draw: two Metal2 drops 0.1 um apart** (M2.b, V2.b). Cause: a pin of the
+  array and a pin of the bank row, both on V_o, dropped to one track at almost the same x. Fix:
+  a drop lands on a via of its own net within 0.45 um and shares it; drops of different nets that
+  run side by side stop the script.
+- **The units' own fringe read as coupling.** The wiring bench first counted every extracted
+  capacitance between V_o and X as coupling: 14.3 fF against a budget of 5. Cause: Magic finds
+  2.19 fF between the plates of a 5-unit column beyond the MIM devices themselves (a column
+  extracted alone), 0.438 fF a unit, the same for C_n's, C_p's and C_q's units, so it keeps their
+  ratio and does not move Q. Fix: the bench gives couplings beyond that, per unit (dsm/wiring.py).
+- **Q 17.3 at tt with cpf 5 fF on the new extraction** (resonator_drawn, code 128; the first draw
+  gave 27.5-34.2). Cause, found by removing one group of extracted capacitances at a time
+  (resonator_drawn at tt, cpf 65 fF: Q 35.6 with all): Y to ground 45 fF damps (removed: Q 108),
+  Y to the opposite X helps (removed: 22.5), V_o to its own X damps (removed: 68); the OTA's
+  drawing adds ~0.005 in 1/Q (the schematic OTA in the drawn network: Q 43.8). Fix for now: cpf
+  60 fF (Q 30.4-32.9 over the corners, q_loaded 34.6-42.2); the network around an ideal amplifier
+  is then undamped at code 0 (q_ratio pending) until Y's load meets its 20 fF.
+- **The merged extraction kept 173 transistors (123 before).** Cause: dsm/reduce.py merged only
+  fingers with equal junction geometry, and the new OTA's groups end in fingers of other drain and
+  source areas. Fix: fingers on the same nets with the same w and l merge with their mean areas and
+  perimeters where every perimeter is at least w (the kit's junction model is linear there: two
+  such fingers and their merge give the same drain admittance to 10 digits; a perimeter under w is
+  clipped and gave 0.5 % apart, so such fingers stay apart): 123 transistors again.
+- **Removed from the OTA datasheet and README with the style pass** (history kept here): the OTA went
+  from 36 to 45 devices before C_f and has 47 with it; the earlier OTA's C_in was 66.0 fF at tt;
+  on resonator_ac at code 128 with an ideal 10 uA, Q was 48.3 / 33.1 / 17.9 / 70.5 (tt / ss_hot /
+  ss_cold / ff_cold), 23.9 at tt with the earlier OTA, f0 15.44 MHz at tt (15.55 before); the
+  C_p/C_n ratio of 41:20 was chosen against the earlier OTA's 4.3/A0 damping; the first cut's full
+  scale was 0.789 V at tt (run ci-89fc5c4), where the model now measures 0.823-0.833 V.
