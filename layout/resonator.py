@@ -3,9 +3,9 @@
 #
 # By hand, to architecture and budgets, section 5: two mirrored halves, each the network at one
 # virtual ground X, the OTA between them, the code inverters and the CM source under the OTA.
-# A half, bottom to top: channel CN; the C_n bank with R_in at its outer end; the C_p bank upside
-# down with R_q, R_n, cpf and R_p; channel A; the unit array (the tap's C_q at the outer end, then
-# C_p and C_n interleaved p p n p p n n p p n p p, a vss strip between a C_n and a C_p column).
+# A half, bottom to top: channel CN; the C_n bank between R_in (outer end) and R_n; the C_p bank
+# upside down after R_q; channel A; the unit array (the tap's C_q at the outer end, then C_n and C_p
+# interleaved n p p n p p p p n p p n, a vss strip between a C_n and a C_p column), cpf and R_p.
 # Its inner strip holds the Metal4 lines to the OTA and to the centre.
 # Sizes are read from the schematic; placements are explicit coordinates of named groups; each
 # channel's tracks are listed by hand and every pin drops straight to its net's track.
@@ -548,8 +548,9 @@ def half():
     cell = ly.create_cell("half")
     CUR[0] = cell
     # -- the array row: the tap's C_q (outer end) and the interleaved C_n / C_p at X (symmetric
-    #    in x: both centroids at the middle); every pin down into channel A
-    seq = "ppnppnnppnpp"
+    #    in x: both centroids at the middle, C_n at the ends so X's plates meet no end dummy);
+    #    every pin down into channel A
+    seq = "nppnppppnppn"
     cnt = {"p": [5, 5, 5, 5, 5, 5, 5, 4], "n": [5, 5, 5, 5]}
     cols, used = [], {"p": 0, "n": 0}
     for k in seq:
@@ -563,13 +564,14 @@ def half():
     wq, hq, drawq, pinsq = unit_array(qcols, 5)
     wa, ha, drawa, pinsa = unit_array(cols, 5)
     # rows below the array
-    cn_row = [rchain_fp("rin", ("xp", "inp"), ["xnet.xrinp%d" % i for i in range(1, 8)])] + bank_bits("xnet.xbnp")
-    cp_row = [rchain_fp("rq", ("qp", "vcmq"), ["xnet.xrqp1", "xnet.xrqp2"]),
-              rchain_fp("rn", ("outp", "xp"), ["xnet.xrnp1", "xnet.xrnp2"])] + bank_bits("xnet.xbpn")
+    cn_row = ([rchain_fp("rin", ("xp", "inp"), ["xnet.xrinp%d" % i for i in range(1, 8)])] + bank_bits("xnet.xbnp")
+              + [rchain_fp("rn", ("outp", "xp"), ["xnet.xrnp1", "xnet.xrnp2"])])
+    cp_row = [rchain_fp("rq", ("qp", "vcmq"), ["xnet.xrqp1", "xnet.xrqp2"])] + bank_bits("xnet.xbpn")
+    # beside the array, pins down into channel A: cpf and R_p (its Y end down, V_o end up)
     d = DEV["xnet.xcfn"]
-    cp_row.append(place_mim(mim_fp("cpf", d["nets"][0], d["nets"][1], g(d["p"]["w"] * 1e6) * 1e-6, g(d["p"]["l"] * 1e6) * 1e-6)))
+    extra = [place_mim(mim_fp("cpf", d["nets"][0], d["nets"][1], g(d["p"]["w"] * 1e6) * 1e-6, g(d["p"]["l"] * 1e6) * 1e-6))]
     d = DEV["xnet.xrpn"]
-    cp_row.append(rppd_fp("rp", d["nets"][1], d["nets"][0], d["p"]["w"], d["p"]["l"]))   # Y end toward channel A
+    extra.append(rppd_fp("rp", d["nets"][1], d["nets"][0], d["p"]["w"], d["p"]["l"]))
     # channel CN (below the C_n bank row), the C_n bank row
     y_cn = 14.0
     cn_h = max(fp.h for fp in cn_row)
@@ -577,7 +579,7 @@ def half():
     tracks("CN", y_cn - max(fp.y0 for fp in cn_row), ["xp", "", "vss:1", "", "outp", ""] + TB)
     drop("CN", cn_pins, "down")
     # the C_p bank row, upside down, above it
-    cell_cp, cp_pins, cp_end = mirrored_row(cp_row, 0.0)
+    cell_cp, cp_pins, cp_end = mirrored_row(cp_row, 1.0)    # 1 um in: its drops clear the array's
     CUR[0] = cell
     cp_h = max(fp.h for fp in cp_row)
     y_cp = g(y_cn + cn_h + 3.0 + cp_h)             # the mirrored row's origin line
@@ -585,7 +587,7 @@ def half():
     cp_pins = [(n, x, y + y_cp, dr, lv) for n, x, y, dr, lv in cp_pins]
     top_cp = y_cp + max(fp.y0 for fp in cp_row)
     # channel A, between the bank row (pins up) and the array row (pins down)
-    order = ["vss", "outp", "", "yn", "", "vss:2", "", "xp", "", "qp", "vcmq", "outn", ""] + TB
+    order = ["vss", "outp", "", "yn", "", "vss:2", "", "xp", "", "qp", "vcmq", ""] + TB
     ntr = len([o for o in order if o]) * TRK + order.count("") * 1.2 + 2.3
     y_arr = g(top_cp + ntr)
     tracks("A", y_arr, order)
@@ -595,7 +597,9 @@ def half():
     drop("A", [(n, x, y + y_arr, dr, lv) for n, x, y, dr, lv in pinsq], "down")
     drop("A", [(n, x + xa, y + y_arr, dr, lv) for n, x, y, dr, lv in pinsa], "down")
     drop("A", cp_pins, "up")
-    w = max(cn_end, cp_end, xa + wa)
+    ex_pins, ex_end = place(extra, g(xa + wa + GAP + 1.0), g(y_arr + max(fp.y0 for fp in extra) + 0.5))
+    drop("A", ex_pins, "down")
+    w = max(cn_end, cp_end, ex_end)
     # -- the inner strip: Metal4 verticals beside the OTA, x increasing toward it
     strip = [("vcmq", 0.8), ("vss", 0.8)] + [(t, 0.8) for t in TB] + [("outn", 2.0), ("outp", 2.0), ("vss2", 2.0), ("xp", 2.0)]
     sx, x = {}, g(w + 1.5)
@@ -615,7 +619,7 @@ def half():
     sq("V2", x, yi, 0.19)
     box("M3", -0.5, yi - W3 / 2, x + 0.25, yi + W3 / 2)
     return cell, {"w": sx["xp"] + 1.0, "inp": (-0.5, yi), "h": y_arr + max(ha, hq), "sx": sx, "y_cn": y_cn, "y_cp": y_cp,
-                  "y_arr": y_arr, "cp_pins": cp_pins, "cp_h": cp_h}
+                  "y_arr": y_arr, "rp_top": [p for p in ex_pins if p[0] == "outn"][0]}
 
 
 def half_strip(cell, info, y_lo, y_hi, y_x):
@@ -634,12 +638,12 @@ def half_strip(cell, info, y_lo, y_hi, y_x):
     # vss between V_o and X: a shield, tied to the vss track of channel A
     reach("A", "vss", sx["vss2"])
     vline("vss", sx["vss2"], ["A"], ends=(TRACKS[("CN", "xp")][0],))
-    # R_p's V_o end (the mirrored row's lower side): down into the gap below the row, then across
-    n, x, y, _, _ = [p for p in info["cp_pins"] if p[0] == "outn" and p[3] == "down"][0]
-    yw = g(info["y_cp"] - info["cp_h"] - 1.5)
+    # R_p's V_o end (its top): up over it, then across to the V_o line
+    n, x, y, _, _ = info["rp_top"]
+    yw = g(y + 1.5)
     x = g(x)
     sq("V1", x, y, 0.19)
-    box("M2", x - 0.1, yw - 0.145, x + 0.1, y + 0.145)
+    box("M2", x - 0.1, y - 0.145, x + 0.1, yw + 0.145)
     sq("V2", x, yw, 0.19)
     box("M3", x - 0.25, yw - W3 / 2, sx["outn"] + 0.25, yw + W3 / 2)
     sq("V3", sx["outn"], yw, 0.19)
