@@ -364,15 +364,6 @@ def place(fps, x0, base, gaps=None):
     return pins, x
 
 
-def via_stack(x, y, lo, hi):
-    """Vias from level lo up to level hi at (x, y), with the metal landings between."""
-    vias = {1: "V1", 2: "V2", 3: "V3", 4: "V4"}
-    for k in range(lo, hi):
-        sq(vias[k], x, y, 0.19)
-        if k + 1 < hi and k + 1 > 1:
-            sq("M%d" % (k + 1), x, y, 0.42)
-
-
 def tracks(ch, y_edge, order, direction=-1):
     """Metal3 tracks of a channel beside a row edge, in the order given from the edge outwards
     ('' is a wider space); returns the channel's far edge."""
@@ -479,9 +470,9 @@ def unit_array(cols, H):
 
     def draw(x0, y0):
         for x_, col in zip(xs, full):
-            dummy_stack(x0 + x_, y0 + 0.6, 1, [])
+            dummy_stack(x0 + x_, y0 + 0.6, 1)
             if col[0] == "d":
-                dummy_stack(x0 + x_, y0 + ybot + 0.6, H + 1, [])
+                dummy_stack(x0 + x_, y0 + ybot + 0.6, H + 1)
                 continue
             k = col[3]
             y = y0 + ybot + 0.6
@@ -492,13 +483,13 @@ def unit_array(cols, H):
             box("TM1", x0 + x_ + 1.48, y - 1.75, x0 + x_ + 3.12, y + 0.6)
             sq("TV1", x0 + x_ + 2.3, y - 1.12, 0.42)
             sq("M5", x0 + x_ + 2.3, y - 1.12, 0.62)
-            dummy_stack(x0 + x_, y + k * UP + 0.3, H - k + 1, [])
+            dummy_stack(x0 + x_, y + k * UP + 0.3, H - k + 1)
         for sx in shields:
             box("M5", x0 + sx - 0.21, y0 + ybot + 0.6 - 0.51, x0 + sx + 0.21, y0 + height - 0.6)
     return width, height, draw, pins
 
 
-def dummy_stack(x, y, n, pins):
+def dummy_stack(x, y, n):
     """n abutted dummy units from (x, y) up, both plates on vss (TopVia1 above the last unit)."""
     c = pcell("cmim", {"w": "4.6u", "l": "4.6u"})
     for i in range(n):
