@@ -1,4 +1,4 @@
-f0_ideal -- f0 of the resonator against the same network around an ideal amplifier (design review V2)
+f0_ideal -- f0 and Q of the resonator against the same network around an ideal amplifier
 * levels above the leaf cells; the ideal copy's network is the schematic's, with its bank bit
 .include cells/capbank_bit.sp
 .include cells/capbank.sp

@@ -33,10 +33,8 @@ Xdut inp inn clk {t} {q} vcm vdda vddd 0 bpdsm
 Xin sp sn vcmb vcm inp inn 0 ifdriver
 Vinp sp vcmb dc 0 ac 0.5
 Vinn sn vcmb dc 0 ac 0.5 180
-* simulator aids for the latches' operating point at the cold corners: 1 Tohm from every node to
-* ground (pA at 1 V, far below any node's own conductance) and more DC iterations; gear for the
-* transient operating point that ngspice falls back to (with the drawn resonator at tt, the default
-* trapezoidal one stopped with "timestep too small" at the bias block's idac; gear finishes)
+* simulator aids for the latches' operating point: 1 Tohm from every node to ground (pA at 1 V),
+* more DC iterations, gear for the transient operating point that ngspice falls back to
 .option rshunt=1e12 itl1=500 method=gear
 """ + "\n".join(f"Vt{k} t{k} 0 dc 0" for k in range(7, -1, -1))
 
