@@ -40,12 +40,12 @@ signoff/pending.
 | V14 | the model bench's cost | one run: the product's code (coarse AC at every 32nd code, fine AC at 11 codes), the resonator's AC and noise, the OTA decks, the bias operating point, the DAC's staircase, the quantizer on its tap (its clocked decks at ngspice's default reltol since commit d0a2ab1: the thresholds moved within the fit's resolution, docs, "Cost of the whole-modulator transient"); one Verilator build reused for the sweep; timed at ss_cold | 6.2 minutes (6.1 CPU-minutes) at ss_cold (`signoff sim signoff/achbpdsm.toml model --corner ss_cold`, 2026-12-21, beside four transients); 5.5-13.8 minutes a run in run ci-a1640f1, 93 wall-minutes for its twelve runs (6.6 minutes and 139 before): over the ~3 minutes asked, and CI over its time (pending, ci-time) |
 | V15 | the model's quantizer steeper than the loop's | the `model` bench measures the thresholds with the seven comparators clocked on the tap's own source (dsm/modelparams.py, quantizer: C_q and R_q from the cell, V_o given the impedance the tap sees in the resonator at 2 GHz, pseudo-random samples aimed at the thresholds), prints step_met_mv beside ladder_step_mv; `typical` prints model_loop_a beside loop_a, row model_loop_agreement (+-5 %) | run ci-a1640f1 (quantizer decks at the default reltol): model_loop_a against loop_a -10.16 / -4.70 / +0.27 / -14.62 %, steps met in the deck 91.8 / 87.9 / 86.0 / 97.9 mV; run ci-5bf9823: -10.14 / -0.69 / +0.68 / -16.29 % (tt / ss_hot / ss_cold / ff_cold); steps met 92.0 / 84.1 / 85.9 / 100.1 mV in the deck against the loop's 83.6 / 82.0 / 84.3 / 84.8 mV, ladder 65.4 / 64.5 / 62.0 / 66.4 mV. Missed at tt and ff_cold after three attempts (stiff V_o with ideal clock edges: the model 9-22 % high; V_o matched to the tap's impedance at 2 GHz: this; stiff V_o with the real clock: 5-26 % high): pending, model_loop_agreement, with the figures |
 | V16 | benches drive the IP from ideal sources | benches/drivers.sp: the IF input through the receiver buffer's 300 ohm and 200 fF a side, the clock through a buffer of the kit's devices (sg13g2_buf_4's, edges 0.06-0.19 ns at the pin); every bench that feeds the input or the clock takes it, internal clocks (clkc, clkd) through the same driver loaded to match the clock generator's edge; each bench rerun at tt before and after (drivers helper, 2026-12-21, not kept) | what moved (README, "Real drivers"): loop delay 1.414 -> 1.443 ns (tt), 2.165 -> 2.226 ns (ss_hot); comparator decision at 2 mV 0.342-0.358 -> 0.387-0.401 ns (tt samples), 0.635 -> 0.722 ns at ss_cold (pending, review-comparator-speed); comparator offset sigma 7.376 -> 6.964 mV; the model's step 73.6 -> 80.9 mV at tt on a stiff V_o (V15); trim, q_ratio, resonator Q, bank_large and the OTA's loops within 0.3 %; the transistor SNDR at tt 42.39 -> 38.45 dB in one record (a draw: the ideal loop with that run's figures puts 10 % of its records lower) |
-| V17 | the drawn resonator placed and routed by a netlist-driven row-and-spine scheme | layout/resonator.py redrawn by hand: two mirrored halves around the OTA (its floor plan drawn as one group: the pair common-centroid with dummies on the centre line), each half the network at one X: the C_n bank row, the C_p bank row upside down with R_q, R_n, cpf and R_p, channel A, and the unit array (C_q, then C_p and C_n interleaved); the code inverters and CM source under the OTA. Placements are explicit coordinates of named groups, each channel's tracks are listed by hand, every pin drops straight to its track; the script writes no schematic, and the bank bit's schematic has no well estimate. signoff run signoff/resonator.toml (2026-12-21, build/lead/res60, and run ci-c1619e3) | DRC and LVS clean; 6.84e4 um2 against 2.975e5 (core_area, 5e4: pending); X's wiring 209 fF beyond the units' own against 222-274, V_o 213-216 fF against 224-234, the tap 27.6 fF beyond C_q's own (met); Q at code 128 30.4-32.9 over the corners with cpf 60 fF, 26.2-36.8 in the 8 mismatch samples; trim: q_loaded 34.6-42.2, Q at codes 0/128/255 29.9-42.1 at every corner, f0 after trim 0.009 / 2.49 / 1.01 / 1.52 % (signoff sim of trim, build/lead/trim60); the planted layout fault (qp and qn labels swapped) caught by LVS. The wiring rows still missed are pending with their attempts |
+| V17 | the drawn resonator placed and routed by a netlist-driven row-and-spine scheme | layout/resonator.py redrawn by hand: two mirrored halves around the OTA (its floor plan drawn as one group: the pair common-centroid with dummies on the centre line), each half the network at one X: the C_n bank row between R_in and R_n, the C_p bank row upside down after R_q, channel A, the unit array (C_q, then C_n and C_p interleaved n p p n p p p p n p p n, a vss strip between a C_n and a C_p column) with cpf and R_p beside it; the code inverters and CM source under the OTA. Placements are explicit coordinates of named groups, each channel's tracks are listed by hand, every pin drops straight to its track; the script writes no schematic, and the bank bit's schematic has no well estimate. signoff run signoff/resonator.toml (2026-12-21, build/lead/resC; run ci-8613384 prints the same) | DRC and LVS clean; 6.39e4 um2 against 2.975e5 (core_area, 5e4: pending); X's wiring 199 fF beyond the units' own against 222-274, the tap 26.0 fF beyond C_q's own (met), V_o to each X 4.92 fF (met); Q at code 128 32.7-36.1 over the corners with cpf 60 fF, 29.3-44.8 in the 8 mismatch samples; the planted layout fault (qp and qn labels swapped) caught by LVS. Trim, q_loaded and f0 after trim: run ci-8613384 (README, "Results"). The wiring rows still missed are pending with their three attempts |
 | V18 | the resonator's Q under mismatch not shown | row resonator_q_mismatch in signoff/resonator.toml: signed Q of the drawn resonator on its own extraction (every MIM unit its own instance) at code 128, 8 fixed-seed samples at tt, window 20-60 | Q 28.1-38.0 over the 8 samples (nominal 32.25) (`signoff run signoff/resonator.toml --only spec`, 2026-12-21); met |
 | V19 | full scale not measured at the corners | the `model` bench prints full_scale_v = 7 k_p I_u R_in from the DAC deck's cell currents and R_in as the resonator's AC gives it (tap per current over tap per input volt); the model takes it from there | full scale 0.831 (tt), 0.823 (ss_hot, from that run's parameter file), 0.824 (ss_cold), 0.833 V (ff_cold) (run ci-5bf9823; R_in as the loop sees it from the driver's source, 0.8 % above the pins'); within 0.8 V +-10 % |
 | V20 | the files do not read as the project's style | every cell, bench, script and configuration read against the specification's Style and rewritten in comments only (a title line, short labels, reasons beside the devices, history to docs/failures.md; the netlists, decks and code compared with comments stripped before and after); the README rewritten as a user guide (what the IP is, block diagram, results table, pins, commands, sign-off) with the run records moved to docs/runs.md and the cost note | cells/resonet.sp gives delta 3.5 % in the banks and cpf 60 fF; no cell carries a run figure or history; pytest 160 passed. Left, each listed: benches/f0_ideal.sp's title line cites a review id, several about strings cite plan sections |
 | V21 | the new benches and CI's 400 core-minutes | docs, "Cost of the whole-modulator transient", section "CI time": a core-minute table of every bench and three arrangements of the run; the model's samples use short decks; `typical` runs its model's block simulations beside its transient at nice 10 | run ci-5bf9823: 94 minutes, 520 CPU-minutes; run ci-6619453 (-j 26, command benches at nice 10): 73 minutes, 501 CPU-minutes, FAIL by time-outs; run ci-a1640f1 (the rows' order, cheaper model, loop-delay and dac_mm decks): 82 minutes, 490 CPU-minutes, green. Missed after three runs: typical's four transients are ~210 core-minutes and start at minute 17-22 behind the specification's rows (pending, ci-time) |
-| V22 | the layout budgets do not bound the couplings that set Q | rows on the couplings in signoff/resonator.toml from the command bench resonator_wiring (dsm/wiring.py: V_o to each X and their difference, Y to the opposite X, Y to ground, the tap, C_x with the pair's gate, the damping margin R_n/R_in - C_x/C_n(0), area), beyond the units' own fringe (0.438 fF a unit, a column extracted alone); each coupling's weight measured on the drawn netlist by removing it (resonator_drawn at tt, cpf 65 fF: Q 35.6) | V_o to X 5.50 fF (5), difference 5.45 (3), Y to the opposite X 17.1 (10), Y to ground 45.0 (20), tap 27.6 (30, met), C_x 309-315 fF (180), damping margin -0.19 to -0.20, area 6.84e4 um2 (5e4). Removing Y to ground takes Q to 108, Y to the opposite X to 22.5, V_o to its X to 68, X to ground to 32.4: Y's load is the term that sets Q here, so cpf rose from 5 to 60 fF and q_ratio (the network around an ideal amplifier) is pending until Y meets its budget |
+| V22 | the layout budgets do not bound the couplings that set Q | rows on the couplings in signoff/resonator.toml from the command bench resonator_wiring (dsm/wiring.py: V_o to each X and their difference, Y to the opposite X, Y to ground, the tap, C_x with the pair's gate, the damping margin R_n/R_in - C_x/C_n(0), area), beyond the units' own fringe (0.438 fF a unit, a column extracted alone); each coupling's weight measured on the drawn netlist by removing it (resonator_drawn at tt on the second hand draw, cpf 65 fF: Q 35.6 with all) | on the third draw (build/lead/resC): V_o to X 4.92 fF (5, met), difference 4.58 (3), Y to the opposite X 16.2 (10), Y to ground 39.2 (20), tap 26.0 (30, met), C_x 299-305 fF (180), damping margin -0.17 to -0.18, area 6.39e4 um2 (5e4). Removing Y to ground took Q to 108, Y to the opposite X to 22.5, V_o to its X to 68, X to ground to 32.4: Y's load is the term that sets Q here, so cpf rose from 5 to 60 fF and q_ratio (the network around an ideal amplifier) is pending until Y meets its budget |
 | V23 | a Q mismatch row on a merged netlist | the row runs on signoff/resonator.toml's own extraction (Magic's, every MIM unit an instance), not on dsm/reduce.py's merged netlist or the schematic | in place (V18) |
 | V24 | a slow ramp counts the kick's residue into every threshold | thresholds from aimed pseudo-random samples at the sample rate (each sample a different threshold, shuffled), fitted from the sampled tap; the residue of the last decision at the next edge fitted separately (kick_mv, the model's kick_v term) | kick residue 1.84 / 1.52 / 1.57 / 2.17 mV a level (tt / ss_hot / ss_cold / ff_cold, run ci-5bf9823); the model adds kick_v d[n-1] to each sample |
 
