@@ -68,10 +68,9 @@ def nodesets(name, temp=None, vdd=None, code=128, seed=""):
     transient operating point, ~1.5-2 minutes with the drawn resonator."""
     vbit = vdd if vdd is not None else runner.corner()["vddd"]
     seed = seed or _LAST.get((temp, vdd), "")
-    body = fixture() + "\n" + seed
     sets = "\n".join(f"alter vt{k} dc = {b * vbit:.4f}"
                      for k, b in zip(range(7, -1, -1), bits(code)))
-    body += f"""
+    ctrl = f"""
 .control
 {sets}
 op
@@ -80,17 +79,16 @@ print all > {name}_op.txt
 quit
 .endc
 """
-    text = runner.deck(body, f"{name}: operating point of the open-loop core", cells=CELLS,
-                       temp=temp, vdd=vdd, vddd=vdd)
+    text = runner.deck(fixture() + "\n" + seed + ctrl, f"{name}: operating point of the open-loop core",
+                       cells=CELLS, temp=temp, vdd=vdd, vddd=vdd)
     try:
         runner.run(text, f"{name}_op", outputs=[f"{name}_op.txt"])
     except runner.RunError as first:
-        if seed:
-            raise
-        # From scratch the latches and the bandgap can defeat every operating-point method; then
-        # seed it with the chip's own start, the state after a supply ramp.
+        # The latches and the bandgap can defeat every operating-point method, from scratch or from
+        # another temperature's solution; then seed it with the chip's own start, the state after a
+        # supply ramp at this corner.
         try:
-            body = fixture() + "\n" + ramp_seed(name, temp, vdd) + body[len(fixture()):]
+            body = fixture() + "\n" + ramp_seed(name, temp, vdd) + ctrl
             text = runner.deck(body, f"{name}: operating point of the open-loop core, seeded by a "
                                      f"supply ramp", cells=CELLS, temp=temp, vdd=vdd, vddd=vdd)
             runner.run(text, f"{name}_op", outputs=[f"{name}_op.txt"])
