@@ -25,8 +25,8 @@ let wrcmax = 0
 let rnmax = 0
 let wrcn = 0
 let lmax = 0
-* C_p(0) for the off load in %: 39 units and the 60 fF fine term
-let cp0 = 1.3275e-12
+* C_p(0) for the off load in %: 39 units and the 50 fF fine term
+let cp0 = 1.3175e-12
 * sweep X's CM over 0.62-0.82 V; R_on = Re(Z_ab), w0RC = Re(Z)/|Im(Z)| at 16 MHz
 let k = 0
 while k < 5

@@ -1,8 +1,9 @@
 * Resonator network, both sides
 .subckt resonet inp inn xp xn outp outn yp yn qp qn t7 t6 t5 t4 t3 t2 t1 t0 vcmq ibias vdda vddd vss
-+ cpf=60 wsn=0.1u wsp=0.06u wsd=0.03u rb=1.93
-* cpf: fine C_p term in fF, one MIM from Y to the opposite X; 60 fF sets Q 30-42 on the drawn core:
-*   C_p(0) = 2.02 C_n(0), delta -1 % at code 0, the drawn Y's load to ground doing the damping
++ cpf=50 wsn=0.1u wsp=0.06u wsd=0.03u rb=1.93
+* cpf: fine C_p term in fF, one MIM from Y to the opposite X; 50 fF sets Q ~28-36 on the drawn core:
+*   C_p(0) = 2.03 C_n(0) at code 0, the drawn Y's load to ground doing the damping; Q ~40 at ff_cold
+*   (60 fF) overloads the loop over -18 dBFS
 * wsn, wsp, wsd: switch widths per fF of bit (C_n bank, C_p bank, C_p bank's dummy)
 * rb: C_p bit over C_n bit, 2(1 - delta) with delta 3.5 %
 * Nets: X (xp, xn) virtual grounds, V_o (outp, outn) OTA outputs, Y (yp, yn) between R_p and C_p
