@@ -221,7 +221,10 @@ def read_report(path, name):
 
 
 def parse_where(where):
-    """(corner, conditions, sample, statistic) of a values.csv place."""
+    """(corner, conditions, sample, statistic) of a values.csv place; a drawn cell's area is
+    placed at its bounding box, which stands in for the corner."""
+    if re.fullmatch(r"the bounding box of \w+", where):
+        return where, "", None, None
     match = re.fullmatch(r"(\w[\w.+-]*)((?: \S+=\S+)*)(?:, (\S+) of (\d+) samples| sample (\d+))?", where)
     if not match:
         raise DatasheetError(f"cannot read the place {where!r}")
@@ -282,6 +285,8 @@ def source_of(folder, row):
     """Whether a row's figure comes from the model, a schematic or an extracted layout."""
     if not row.values:
         return "-"
+    if row.figure.endswith(".area_um2"):
+        return "layout"
     if row.figure in FIGURE_SOURCES:
         return FIGURE_SOURCES[row.figure]
     if row.bench in SOURCES:

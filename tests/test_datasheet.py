@@ -78,6 +78,12 @@ def test_no_typical_corner():
     assert (low[0], high[0]) == (2.109, 2.144)
 
 
+def test_a_drawn_area_is_placed_at_its_bounding_box():
+    low, typ, high = datasheet.summarize([(63858.06, "the bounding box of resonator")])
+    assert low == high == (63858.06, "the bounding box of resonator")
+    assert typ is None
+
+
 def test_unreadable_place_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.summarize([(1.0, "tt; sample one")])

@@ -582,3 +582,15 @@ where it is listed). Figures come from the block benches named, at the corner na
   ss_cold / ff_cold), 23.9 at tt with the earlier OTA, f0 15.44 MHz at tt (15.55 before); the
   C_p/C_n ratio of 41:20 was chosen against the earlier OTA's 4.3/A0 damping; the first cut's full
   scale was 0.789 V at tt (run ci-89fc5c4), where the model now measures 0.823-0.833 V.
+- **The model overloaded at ff_cold with cpf 60 fF** (run ci-8613384: sndr_peak 30.17 dB at
+  -20 dBFS, the loop falling above -17.65 dBFS; model_loop_a 0.775, phase 22.7 deg, Q 39.8 after
+  trim). Cause: at ff_cold the trimmed f0 sits 1.4 % above fs/4 and the higher Q of the third draw
+  left the model's loop at the edge of its stable range; the same loop gain and phase with Q 36.8
+  (cpf 55 fF) ran to 0 dBFS. Fix: cpf 50 fF (Q 33.7 at ff_cold in the model, sndr_peak 47.40 dB;
+  45 and 55 fF gave 47.44 and 47.43: signoff sim of the model bench at ff_cold, 2026-12-21).
+- **typical and model stopped at ss_cold on the redrawn core** (run ci-8613384: "Transient op failed,
+  timestep too small" at the bandgap's pnp). Cause: the operating point at -40 C, seeded by the
+  27 C one at the product's code, fell through every method; the trim bench, seeded at code 128,
+  converged. Fix: a seeded operating point that fails falls back to the state after a supply ramp
+  at the corner, as one from scratch does (dsm/trimsearch.py); with the run's own 27 C seed it
+  converged that way in 7 minutes.

@@ -25,7 +25,7 @@ signoff/pending.
 | issue 4, case 3 | trim not tied to the extracted layout | the resonator is drawn (layout/resonator.py); signoff/benches.toml lists it with its layout (extracted, capacitance) in place of its children, so trim, typical and every bench that holds the resonator simulate the extracted netlist; trim checks that the harness's netlist starts the resonator with its extracted netlist and that it is newer than the GDS, and exits non-zero otherwise (benches/trim.py, drawn_check) | in place; signoff/resonator.toml (DRC, LVS, extraction, its row, the planted layout fault) passes (run ci-1930261). Since then the modulator's benches take Magic's extraction with its equal fingers merged into one instance with m (make layout, dsm/reduce.py), given as the resonator's `extracted` netlist, which the sign-off matches against the schematic and Magic's capacitance; the drawn check accepts it only when newer than the GDS. Same figures as Magic's netlist (resonator_drawn Q 35.812 against 35.8117 at tt). Figures of trim on it: the README |
 | V1 | OTA gain short of budget | `ota_ac` on the bias cell at every locked and crossed corner (OTA helper's runs, and `signoff sim ... --out build/short4` on 2026-12-20); row ota_gain (>= 60 dB) | folded-cascode first stage (docs/ota.md): A0 65.4 (tt), 60.2 (ss_hot), 66.0 (ss_cold), 68.5 dB (ff_cold), met; GBW 0.785 / 0.559 / 0.649 / 1.078 GHz (the 0.7-1.2 window missed at ss_hot and ss_cold: pending); C_in 76 fF a side; 1.86 mW at tt. Crossed hot corners 52.1-56.4 dB (pending). With this OTA the amplifier's damping term turned negative (C_x/C_n > R_n/R_in: f0_ideal, Q of the real resonator above the ideal-amplifier Q at tt, ss_cold, ff_cold), so the ratio must give more damping (V3). |
 | V2 | f0 moves after the 27 C trim (GBW pull) | `f0_ideal`: f0 of the resonator against the same network around an ideal amplifier, codes 0/128/255, every corner; `trim` at every corner | with the first OTA (A0 42.5-50 dB) the pull at code 128 was -5.01 % (tt) to -5.88 % (ss_hot) and moved with temperature and supply (ff process, code 255: -5.27 % at 27 C, 1.2 V against -3.58 % at -40 C, 1.32 V), so f0 after trim was 3.64 % off at ff_cold. A lead resistor in series with C_n made it worse (design failures). With the folded-cascode OTA (V1) the pull is -5.6 (tt), -6.3 (ss_hot), -5.6 (ss_cold), -5.2 % (ff_cold) at code 128 (`signoff sim ... f0_ideal`, build/short4, 2026-12-20) and f0 after trim on the schematic fell to 0.10 (tt), 2.38 (ss_hot), 1.59 % (ff_cold); on the drawn resonator 2.46 (ss_hot) and 1.51 % (ff_cold) (layout helper's trim runs); all four corners: README (CI run). The pull's cause, the pair in weak inversion whose gm does not follow 1/R, stays (review-ota-gbw in pending); the stretch (1.5 %) is not reached at ss_hot. |
-| V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta) in the matched units and in every bank bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM) for the Y load and the fine tuning, chosen on the extracted netlist: C_p 39 U, rb = 1.93, cpf = 5 fF (bank delta 3.5 %) on the first draw, cpf = 60 fF on the redraw (V17, V22); `trim` on the drawn resonator | the ratio holds over the codes (same delta in every bit). With cpf = 16 fF (run ci-1930261, after the CM sense's C_f raised Q ~8 %) Q at code 0 was 59.5 / 44.9 / 60.4 / 71.1 (tt / ss_hot / ss_cold / ff_cold), above 50 at three corners; cpf 7 fF was tried at ff_cold and ss_hot (50.4/37.4/39.9 and 35.6/28.5/29.9). With cpf = 5 fF (`signoff sim signoff/achbpdsm.toml trim --samples 0`, build/trim4, 2026-12-20) Q after trim 36.5 / 32.1 / 37.4 / 36.3, codes 0/128/255: 42.4/32.7/34.5, 34.0/27.8/29.2, 42.2/29.8/30.3, 48.3/35.9/38.2: within 25-50 everywhere; q_ratio (ideal amplifier) 26.97-32.41 (window 25-100, f0_ideal); the drawn resonator passes DRC and LVS with it (signoff run signoff/resonator.toml, SIGNOFF PASS). Met. |
+| V3 | ratio drifts with code; the Q knob is coarse | ratio 2(1 - delta) in the matched units and in every bank bit (one MIM a bit, exact area), a fixed C_p term cpf (one MIM) for the Y load and the fine tuning, chosen on the extracted netlist: C_p 39 U, rb = 1.93, cpf = 5 fF (bank delta 3.5 %) on the first draw, cpf = 50 fF on the redraw (V17, V22); `trim` on the drawn resonator | the ratio holds over the codes (same delta in every bit). With cpf = 16 fF (run ci-1930261, after the CM sense's C_f raised Q ~8 %) Q at code 0 was 59.5 / 44.9 / 60.4 / 71.1 (tt / ss_hot / ss_cold / ff_cold), above 50 at three corners; cpf 7 fF was tried at ff_cold and ss_hot (50.4/37.4/39.9 and 35.6/28.5/29.9). With cpf = 5 fF (`signoff sim signoff/achbpdsm.toml trim --samples 0`, build/trim4, 2026-12-20) Q after trim 36.5 / 32.1 / 37.4 / 36.3, codes 0/128/255: 42.4/32.7/34.5, 34.0/27.8/29.2, 42.2/29.8/30.3, 48.3/35.9/38.2: within 25-50 everywhere; q_ratio (ideal amplifier) 26.97-32.41 (window 25-100, f0_ideal); the drawn resonator passes DRC and LVS with it (signoff run signoff/resonator.toml, SIGNOFF PASS). Met. |
 | V4 | C_p bank switches at V_o are signal-dependent | `bank_large` at the crossed corner sf_cold, its table code 214 (rows bank_im3, bank_ring_q in signoff/crossed.toml); `bank_ron` | switches moved to the virtual grounds (R3). On the drawn resonator with the compensated CM sense (signoff sim signoff/crossed.toml bank_large --corner sf_cold, 2026-12-20, and run ci-1930261): ring-down Q 35.97 at 0.21 V and 35.96 at 0.02 V a side (0.03 %, met); IM3 of Y' -49.40 dBc with 0.248 V a side at V_o (bound -50 dBc, missed) against -90.4 dBc for the same network and switches around an ideal amplifier: the products are the OTA's (pending bank_im3). Earlier figures of this bench on the schematic: -43.98 dBc (this table's earlier entry) and -48.66 dBc (the pending list's earlier entry, folded-cascode OTA). Plot: docs/bank_large_sf_cold.png (written by benches/bank_large.py). |
 | V5 | CM loop marginal; benches on an ideal bias | `ota_ac`, `ota_loop`, `ota_startup` now on the bias cell (ibias = iota, vocm and the input CM from it) at every corner (OTA helper's runs and `signoff sim ... --out build/short4`, 2026-12-20); CMFB rebuilt (docs/ota.md) | OTA bias current 10.0 (tt), 10.45 (ss_hot), 7.05 (ss_cold), 9.78 uA (ff_cold); swing per side 570 / 410 / 446 / 589 mV; V_o CM error -10.6 / +23.3 / +4.2 / -34.0 mV. On the drawn resonator the CM step overshot 27.1 % (tt) and 36.0 % (ff_cold) (run ci-ba33f7e): the drawn cms net put a pole at ~180 MHz in the CM loop. Fix: C_f = 150 fF across each sense resistor and R_z 870 -> 1.1 k for the DM loop that C_f loads: CM step 2.4 / 6.5 / 0.4 / 9.2 %, DM step 15.0 / 13.4 / 19.7 / 18.4 % (run ci-1930261; met). Crossed sf_hot: CM step 22.9 % (pending, review-ota-cm-crossed). Open and not understood: the output CM moves ~1.65x a vocm step (docs/ota.md). |
 | V6 | stability and start-up not all shown | rows at every corner: `ota_dm_step` and `ota_cm_step` (ota_loop), `bandgap_loop` and `constant_gm_loop` (bias_loop: a 50 nA step pulled out of the loop's output node by its hierarchical name), `joint_startup` (top cell from one supply ramp, clock held low), `ota_startup` kept; `signoff sim ... --out build/short4` on 2026-12-20 | DM step overshoot 15.0 / 13.4 / 19.7 / 18.4 % and CM step 2.4 / 6.5 / 0.4 / 9.2 % (tt, ss_hot, ss_cold, ff_cold; <= 23 % and <= 13 %); bandgap and constant-gm loops: no overshoot at any locked or crossed corner; ota_startup -10.6 / +23.2 / +4.2 / -34.0 mV; joint_startup met at all four (run ci-1930261). joint_startup at ff_cold was missed in run ci-ba33f7e (vcmq +52 mV against the bench's 50 mV window): part of it (~6 mV) the ladder's NMOS mirror (L 2 -> 4 um); vcmq now +46 mV (4 mV to spare). The rest is the ladder too (scratch operating points: the bias cell alone holds vocm within 1.3 % from 1.08 to 1.32 V, the ladder alone pushes 0.81 uA into vcmq at 1.32 V: its NMOS leg and sink run at different Vds); not mended (pending, crossed-joint-startup). |
@@ -40,12 +40,12 @@ signoff/pending.
 | V14 | the model bench's cost | one run: the product's code (coarse AC at every 32nd code, fine AC at 11 codes), the resonator's AC and noise, the OTA decks, the bias operating point, the DAC's staircase, the quantizer on its tap (its clocked decks at ngspice's default reltol since commit d0a2ab1: the thresholds moved within the fit's resolution, docs, "Cost of the whole-modulator transient"); one Verilator build reused for the sweep; timed at ss_cold | 6.2 minutes (6.1 CPU-minutes) at ss_cold (`signoff sim signoff/achbpdsm.toml model --corner ss_cold`, 2026-12-21, beside four transients); 5.5-13.8 minutes a run in run ci-a1640f1, 93 wall-minutes for its twelve runs (6.6 minutes and 139 before): over the ~3 minutes asked, and CI over its time (pending, ci-time) |
 | V15 | the model's quantizer steeper than the loop's | the `model` bench measures the thresholds with the seven comparators clocked on the tap's own source (dsm/modelparams.py, quantizer: C_q and R_q from the cell, V_o given the impedance the tap sees in the resonator at 2 GHz, pseudo-random samples aimed at the thresholds), prints step_met_mv beside ladder_step_mv; `typical` prints model_loop_a beside loop_a, row model_loop_agreement (+-5 %) | run ci-a1640f1 (quantizer decks at the default reltol): model_loop_a against loop_a -10.16 / -4.70 / +0.27 / -14.62 %, steps met in the deck 91.8 / 87.9 / 86.0 / 97.9 mV; run ci-5bf9823: -10.14 / -0.69 / +0.68 / -16.29 % (tt / ss_hot / ss_cold / ff_cold); steps met 92.0 / 84.1 / 85.9 / 100.1 mV in the deck against the loop's 83.6 / 82.0 / 84.3 / 84.8 mV, ladder 65.4 / 64.5 / 62.0 / 66.4 mV. Missed at tt and ff_cold after three attempts (stiff V_o with ideal clock edges: the model 9-22 % high; V_o matched to the tap's impedance at 2 GHz: this; stiff V_o with the real clock: 5-26 % high): pending, model_loop_agreement, with the figures |
 | V16 | benches drive the IP from ideal sources | benches/drivers.sp: the IF input through the receiver buffer's 300 ohm and 200 fF a side, the clock through a buffer of the kit's devices (sg13g2_buf_4's, edges 0.06-0.19 ns at the pin); every bench that feeds the input or the clock takes it, internal clocks (clkc, clkd) through the same driver loaded to match the clock generator's edge; each bench rerun at tt before and after (drivers helper, 2026-12-21, not kept) | what moved (README, "Real drivers"): loop delay 1.414 -> 1.443 ns (tt), 2.165 -> 2.226 ns (ss_hot); comparator decision at 2 mV 0.342-0.358 -> 0.387-0.401 ns (tt samples), 0.635 -> 0.722 ns at ss_cold (pending, review-comparator-speed); comparator offset sigma 7.376 -> 6.964 mV; the model's step 73.6 -> 80.9 mV at tt on a stiff V_o (V15); trim, q_ratio, resonator Q, bank_large and the OTA's loops within 0.3 %; the transistor SNDR at tt 42.39 -> 38.45 dB in one record (a draw: the ideal loop with that run's figures puts 10 % of its records lower) |
-| V17 | the drawn resonator placed and routed by a netlist-driven row-and-spine scheme | layout/resonator.py redrawn by hand: two mirrored halves around the OTA (its floor plan drawn as one group: the pair common-centroid with dummies on the centre line), each half the network at one X: the C_n bank row between R_in and R_n, the C_p bank row upside down after R_q, channel A, the unit array (C_q, then C_n and C_p interleaved n p p n p p p p n p p n, a vss strip between a C_n and a C_p column) with cpf and R_p beside it; the code inverters and CM source under the OTA. Placements are explicit coordinates of named groups, each channel's tracks are listed by hand, every pin drops straight to its track; the script writes no schematic, and the bank bit's schematic has no well estimate. signoff run signoff/resonator.toml (2026-12-21, build/lead/resC; run ci-8613384 prints the same) | DRC and LVS clean; 6.39e4 um2 against 2.975e5 (core_area, 5e4: pending); X's wiring 199 fF beyond the units' own against 222-274, the tap 26.0 fF beyond C_q's own (met), V_o to each X 4.92 fF (met); Q at code 128 32.7-36.1 over the corners with cpf 60 fF, 29.3-44.8 in the 8 mismatch samples; the planted layout fault (qp and qn labels swapped) caught by LVS. Trim, q_loaded and f0 after trim: run ci-8613384 (README, "Results"). The wiring rows still missed are pending with their three attempts |
+| V17 | the drawn resonator placed and routed by a netlist-driven row-and-spine scheme | layout/resonator.py redrawn by hand: two mirrored halves around the OTA (its floor plan drawn as one group: the pair common-centroid with dummies on the centre line), each half the network at one X: the C_n bank row between R_in and R_n, the C_p bank row upside down after R_q, channel A, the unit array (C_q, then C_n and C_p interleaved n p p n p p p p n p p n, a vss strip between a C_n and a C_p column) with cpf and R_p beside it; the code inverters and CM source under the OTA. Placements are explicit coordinates of named groups, each channel's tracks are listed by hand, every pin drops straight to its track; the script writes no schematic, and the bank bit's schematic has no well estimate. run ci-19ad4a0 | DRC and LVS clean; 6.39e4 um2 against 2.975e5 (core_area, 5e4: pending); X's wiring ~199 fF beyond the units' own against 222-274, the tap 26.0 fF beyond C_q's own (met), V_o to each X 4.92 fF (met); with cpf 50 fF, Q at code 128 28.3-30.8 over the corners and 26.5-41.5 in the 8 mismatch samples, q_loaded 31.6-37.6, Q at codes 0/128/255 28.0-36.8 at every corner, f0 after trim 0.13 / 2.36 / 1.14 / 1.45 % (tt / ss_hot / ss_cold / ff_cold); the planted layout fault (qp and qn labels swapped) caught by LVS. The wiring rows still missed are pending with their three attempts |
 | V18 | the resonator's Q under mismatch not shown | row resonator_q_mismatch in signoff/resonator.toml: signed Q of the drawn resonator on its own extraction (every MIM unit its own instance) at code 128, 8 fixed-seed samples at tt, window 20-60 | Q 28.1-38.0 over the 8 samples (nominal 32.25) (`signoff run signoff/resonator.toml --only spec`, 2026-12-21); met |
 | V19 | full scale not measured at the corners | the `model` bench prints full_scale_v = 7 k_p I_u R_in from the DAC deck's cell currents and R_in as the resonator's AC gives it (tap per current over tap per input volt); the model takes it from there | full scale 0.831 (tt), 0.823 (ss_hot, from that run's parameter file), 0.824 (ss_cold), 0.833 V (ff_cold) (run ci-5bf9823; R_in as the loop sees it from the driver's source, 0.8 % above the pins'); within 0.8 V +-10 % |
 | V20 | the files do not read as the project's style | every cell, bench, script and configuration read against the specification's Style and rewritten in comments only (a title line, short labels, reasons beside the devices, history to docs/failures.md; the netlists, decks and code compared with comments stripped before and after); the README rewritten as a user guide (what the IP is, block diagram, results table, pins, commands, sign-off) with the run records moved to docs/runs.md and the cost note | cells/resonet.sp gives delta 3.5 % in the banks and cpf 60 fF; no cell carries a run figure or history; pytest 160 passed. Left, each listed: benches/f0_ideal.sp's title line cites a review id, several about strings cite plan sections |
 | V21 | the new benches and CI's 400 core-minutes | docs, "Cost of the whole-modulator transient", section "CI time": a core-minute table of every bench and three arrangements of the run; the model's samples use short decks; `typical` runs its model's block simulations beside its transient at nice 10 | run ci-5bf9823: 94 minutes, 520 CPU-minutes; run ci-6619453 (-j 26, command benches at nice 10): 73 minutes, 501 CPU-minutes, FAIL by time-outs; run ci-a1640f1 (the rows' order, cheaper model, loop-delay and dac_mm decks): 82 minutes, 490 CPU-minutes, green. Missed after three runs: typical's four transients are ~210 core-minutes and start at minute 17-22 behind the specification's rows (pending, ci-time) |
-| V22 | the layout budgets do not bound the couplings that set Q | rows on the couplings in signoff/resonator.toml from the command bench resonator_wiring (dsm/wiring.py: V_o to each X and their difference, Y to the opposite X, Y to ground, the tap, C_x with the pair's gate, the damping margin R_n/R_in - C_x/C_n(0), area), beyond the units' own fringe (0.438 fF a unit, a column extracted alone); each coupling's weight measured on the drawn netlist by removing it (resonator_drawn at tt on the second hand draw, cpf 65 fF: Q 35.6 with all) | on the third draw (build/lead/resC): V_o to X 4.92 fF (5, met), difference 4.58 (3), Y to the opposite X 16.2 (10), Y to ground 39.2 (20), tap 26.0 (30, met), C_x 299-305 fF (180), damping margin -0.17 to -0.18, area 6.39e4 um2 (5e4). Removing Y to ground took Q to 108, Y to the opposite X to 22.5, V_o to its X to 68, X to ground to 32.4: Y's load is the term that sets Q here, so cpf rose from 5 to 60 fF and q_ratio (the network around an ideal amplifier) is pending until Y meets its budget |
+| V22 | the layout budgets do not bound the couplings that set Q | rows on the couplings in signoff/resonator.toml from the command bench resonator_wiring (dsm/wiring.py: V_o to each X and their difference, Y to the opposite X, Y to ground, the tap, C_x with the pair's gate, the damping margin R_n/R_in - C_x/C_n(0), area), beyond the units' own fringe (0.438 fF a unit, a column extracted alone); each coupling's weight measured on the drawn netlist by removing it (resonator_drawn at tt on the second hand draw, cpf 65 fF: Q 35.6 with all) | on the third draw with cpf 50 fF (run ci-19ad4a0): V_o to X 4.92 fF (5, met), difference 4.58 (3), Y to the opposite X 16.1 (10), Y to ground 39.0 (20), tap 26.0 (30, met), C_x 298-305 fF (180), damping margin -0.17 to -0.18, area 6.39e4 um2 (5e4). Removing Y to ground took Q to 108, Y to the opposite X to 22.5, V_o to its X to 68, X to ground to 32.4: Y's load is the term that sets Q here, so cpf rose from 5 to 50 fF (60 fF overloaded the model at ff_cold) and q_ratio (the network around an ideal amplifier) is pending until Y meets its budget |
 | V23 | a Q mismatch row on a merged netlist | the row runs on signoff/resonator.toml's own extraction (Magic's, every MIM unit an instance), not on dsm/reduce.py's merged netlist or the schematic | in place (V18) |
 | V24 | a slow ramp counts the kick's residue into every threshold | thresholds from aimed pseudo-random samples at the sample rate (each sample a different threshold, shuffled), fitted from the sampled tap; the residue of the last decision at the next edge fitted separately (kick_mv, the model's kick_v term) | kick residue 1.84 / 1.52 / 1.57 / 2.17 mV a level (tt / ss_hot / ss_cold / ff_cold, run ci-5bf9823); the model adds kick_v d[n-1] to each sample |
 
@@ -53,7 +53,7 @@ signoff/pending.
 
 This section records the first cut (the schematic with wire-load estimates, delta +1 %, 40 U : 20 U,
 bank bits at 1.98x, the OTA of A0 42.5-50 dB); the drawn core's terms are measured on its own
-extraction in V22 above (delta 3.5 % in the banks, 39 U : 20 U and cpf 60 fF since the redraw).
+extraction in V22 above (delta 3.5 % in the banks, 39 U : 20 U and cpf 50 fF since the redraw).
 
 1/Q of the resonator is the sum of the ratio's term and what the amplifier, the switches and the
 wiring add (design review R1, V1, V3). Each line below is measured by taking a piece out or by

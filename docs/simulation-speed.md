@@ -127,6 +127,8 @@ minutes. Each run below is a clean clone with an empty HOME under `/usr/bin/time
 | ci-5bf9823 | the rows' order at -j 8; model ~6 minutes a run; loop delay on 14 periods; other simulations beside it | 94 | 520 | FAIL (mended after it) |
 | ci-6619453 | -j 26, the other command benches at nice 10, so that the transients start at once | 73 | 501 | FAIL: trim, one model sample and the flow ran past their time-outs |
 | ci-a1640f1 | the rows' order at -j 8; model 4-6 minutes a run on its own; loop delay on 11 periods; dac_mm at 100 ps; typical's model blocks at nice 10 | 82 | 490 | OPEN (green) |
+| ci-8613384 | the same, on the redrawn core (cpf 60 fF) | 67 | 365 | FAIL: model and typical at ss_cold found no operating point (mended), the model overloaded at ff_cold (cpf to 50 fF), bank_im3 met under its pending row |
+| ci-19ad4a0 | the same, on the redrawn core (cpf 50 fF); a failing seeded operating point falls back to a supply ramp (~7 minutes more at ss_cold in model and typical) | 66 | 402 | OPEN (green) |
 
 The budget is missed (pending, ci-time). The wall time is typical's. Its four 577-period transients
 take 53-58 minutes each (about 50-55 CPU-minutes, read with ps during run ci-a1640f1). The sign-off
