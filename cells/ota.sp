@@ -48,7 +48,7 @@ xrs1  outp cms vss rppd w=0.5u l=75u b=0                      ; ~40 k: light loa
 xrs2  outn cms vss rppd w=0.5u l=75u b=0
 
 * --- MIM across each sense resistor
-* Without C_f the drawn ~45 fF on cms puts a pole near 180 MHz inside the CM loop. With C_f the sense
+* Without C_f, the wiring on cms and R_s (~40 k) put a pole inside the CM loop. With C_f the sense
 * is a capacitive divider above ~25 MHz (pole ~23 MHz, zero ~27 MHz). Top plate on cms.
 xcf1  cms outp cap_cmim w=10u l=10u                           ; C_f 150 fF
 xcf2  cms outn cap_cmim w=10u l=10u

@@ -565,7 +565,7 @@ where it is listed). Figures come from the block benches named, at the corner na
   ratio and does not move Q. Fix: the bench gives couplings beyond that, per unit (dsm/wiring.py).
 - **Q 17.3 at tt with cpf 5 fF on the new extraction** (resonator_drawn, code 128; the first draw
   gave 27.5-34.2). Cause, found by removing one group of extracted capacitances at a time
-  (resonator_drawn at tt, cpf 65 fF: Q 35.6 with all): Y to ground 45 fF damps (removed: Q 108),
+  (resonator_drawn at tt, cpf 65 fF, edited copies of its extracted netlist, 2026-12-21, not kept: Q 35.6 with all): Y to ground 45 fF damps (removed: Q 108),
   Y to the opposite X helps (removed: 22.5), V_o to its own X damps (removed: 68); the OTA's
   drawing adds ~0.005 in 1/Q (the schematic OTA in the drawn network: Q 43.8). Fix for now: cpf
   60 fF (Q 30.4-32.9 over the corners, q_loaded 34.6-42.2); the network around an ideal amplifier
@@ -594,3 +594,7 @@ where it is listed). Figures come from the block benches named, at the corner na
   converged. Fix: a seeded operating point that fails falls back to the state after a supply ramp
   at the corner, as one from scratch does (dsm/trimsearch.py); with the run's own 27 C seed it
   converged that way in 7 minutes.
+- **`make datasheet` refused run ci-19ad4a0.** Cause: the new core_area row is placed at "the
+  bounding box of resonator", not at a corner, and dsm/datasheet.py read only corners. Fix: a drawn
+  cell's bounding box stands for the corner, and an area row's source is the layout (its test:
+  tests/test_datasheet.py).

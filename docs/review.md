@@ -45,7 +45,7 @@ signoff/pending.
 | V19 | full scale not measured at the corners | the `model` bench prints full_scale_v = 7 k_p I_u R_in from the DAC deck's cell currents and R_in as the resonator's AC gives it (tap per current over tap per input volt); the model takes it from there | full scale 0.831 (tt), 0.823 (ss_hot, from that run's parameter file), 0.824 (ss_cold), 0.833 V (ff_cold) (run ci-5bf9823; R_in as the loop sees it from the driver's source, 0.8 % above the pins'); within 0.8 V +-10 % |
 | V20 | the files do not read as the project's style | every cell, bench, script and configuration read against the specification's Style and rewritten in comments only (a title line, short labels, reasons beside the devices, history to docs/failures.md; the netlists, decks and code compared with comments stripped before and after); the README rewritten as a user guide (what the IP is, block diagram, results table, pins, commands, sign-off) with the run records moved to docs/runs.md and the cost note | cells/resonet.sp gives delta 3.5 % in the banks and cpf 60 fF; no cell carries a run figure or history; pytest 160 passed. Left, each listed: benches/f0_ideal.sp's title line cites a review id, several about strings cite plan sections |
 | V21 | the new benches and CI's 400 core-minutes | docs, "Cost of the whole-modulator transient", section "CI time": a core-minute table of every bench and three arrangements of the run; the model's samples use short decks; `typical` runs its model's block simulations beside its transient at nice 10 | run ci-5bf9823: 94 minutes, 520 CPU-minutes; run ci-6619453 (-j 26, command benches at nice 10): 73 minutes, 501 CPU-minutes, FAIL by time-outs; run ci-a1640f1 (the rows' order, cheaper model, loop-delay and dac_mm decks): 82 minutes, 490 CPU-minutes, green. Missed after three runs: typical's four transients are ~210 core-minutes and start at minute 17-22 behind the specification's rows (pending, ci-time) |
-| V22 | the layout budgets do not bound the couplings that set Q | rows on the couplings in signoff/resonator.toml from the command bench resonator_wiring (dsm/wiring.py: V_o to each X and their difference, Y to the opposite X, Y to ground, the tap, C_x with the pair's gate, the damping margin R_n/R_in - C_x/C_n(0), area), beyond the units' own fringe (0.438 fF a unit, a column extracted alone); each coupling's weight measured on the drawn netlist by removing it (resonator_drawn at tt on the second hand draw, cpf 65 fF: Q 35.6 with all) | on the third draw with cpf 50 fF (run ci-19ad4a0): V_o to X 4.92 fF (5, met), difference 4.58 (3), Y to the opposite X 16.1 (10), Y to ground 39.0 (20), tap 26.0 (30, met), C_x 298-305 fF (180), damping margin -0.17 to -0.18, area 6.39e4 um2 (5e4). Removing Y to ground took Q to 108, Y to the opposite X to 22.5, V_o to its X to 68, X to ground to 32.4: Y's load is the term that sets Q here, so cpf rose from 5 to 50 fF (60 fF overloaded the model at ff_cold) and q_ratio (the network around an ideal amplifier) is pending until Y meets its budget |
+| V22 | the layout budgets do not bound the couplings that set Q | rows on the couplings in signoff/resonator.toml from the command bench resonator_wiring (dsm/wiring.py: V_o to each X and their difference, Y to the opposite X, Y to ground, the tap, C_x with the pair's gate, the damping margin R_n/R_in - C_x/C_n(0), area), beyond the units' own fringe (0.438 fF a unit, a column extracted alone); each coupling's weight measured on the drawn netlist by removing it (resonator_drawn at tt on the second hand draw, cpf 65 fF, an edited copy of its extracted netlist run by ngspice, 2026-12-21, not kept: Q 35.6 with all) | on the third draw with cpf 50 fF (run ci-19ad4a0): V_o to X 4.92 fF (5, met), difference 4.58 (3), Y to the opposite X 16.1 (10), Y to ground 39.0 (20), tap 26.0 (30, met), C_x 298-305 fF (180), damping margin -0.17 to -0.18, area 6.39e4 um2 (5e4). Removing Y to ground took Q to 108, Y to the opposite X to 22.5, V_o to its X to 68, X to ground to 32.4: Y's load is the term that sets Q here, so cpf rose from 5 to 50 fF (60 fF overloaded the model at ff_cold) and q_ratio (the network around an ideal amplifier) is pending until Y meets its budget |
 | V23 | a Q mismatch row on a merged netlist | the row runs on signoff/resonator.toml's own extraction (Magic's, every MIM unit an instance), not on dsm/reduce.py's merged netlist or the schematic | in place (V18) |
 | V24 | a slow ramp counts the kick's residue into every threshold | thresholds from aimed pseudo-random samples at the sample rate (each sample a different threshold, shuffled), fitted from the sampled tap; the residue of the last decision at the next edge fitted separately (kick_mv, the model's kick_v term) | kick residue 1.84 / 1.52 / 1.57 / 2.17 mV a level (tt / ss_hot / ss_cold / ff_cold, run ci-5bf9823); the model adds kick_v d[n-1] to each sample |
 
@@ -78,3 +78,24 @@ Q 54.7 / 54.9 / 60.6 (tt) and 56.0 / 48.7 / 51.8 (ss_cold) at codes 0 / 128 / 25
 25-50 target. So once the OTA has its gain, delta goes from +1 % to about +1.5 % (rb = 1.97,
 cpf = 17.7 fF: two parameters of resonet), measured again with f0_ideal and trim; the fine term
 is then set on the extracted netlist.
+
+## Review of the fourth session's change (issue 14)
+
+Read: `git diff b27921c` file list and the diffs of cells/resonet.sp, cells/capbank_bit.sp,
+cells/ota.sp's C_f comment, benches/bank_ron.sp, benches/resonator_wiring.py, dsm/wiring.py,
+dsm/reduce.py, dsm/trimsearch.py's operating-point fallback, dsm/datasheet.py, the layout script's
+header, half and centre sections, signoff/resonator.toml, signoff/pending, the README results table,
+review rows V17, V20, V22 and the new notes in docs/failures.md. Not read line by line: the helpers'
+comment-only rewrites of the other cells, benches and dsm modules (checked by them with comments
+stripped), and the OTA block of the layout script (checked by DRC, LVS and its own benches).
+
+| finding | action |
+|---|---|
+| cells/ota.sp's C_f comment cited ~45 fF of wiring on cms from the first draw | the reason kept without the stale figure |
+| review-R3's bank_ron figures were printed before the deck took rb 1.93 and cpf 50 fF | said so in the pending row; not run again |
+| the V22 removal runs (Q 35.6 -> 108, 22.5, 68) named no date | named as edited copies of the extraction, 2026-12-21, not kept |
+| `make datasheet` failed on the area row's place | fixed and noted in docs/failures.md |
+| dsm/reduce.py's test that kept an end finger with other junctions apart now expects it merged | a changed rule, not a swapped case: merging with the mean geometry is exact where every perimeter is at least w (two fingers against their merge, ngspice, equal to 10 digits); the clipped case (a perimeter under w) is a new test that stays apart |
+| the planted fault on q_ratio catches nothing while q_ratio fails | pending (achbpdsm:faults:cp_bank_code_lines_swapped); no other row put in its place |
+| every colon row of signoff/pending failed in run ci-19ad4a0; no missed row outside it | none |
+| no limit or row window changed; the wiring bench gives couplings beyond the units' own fringe (0.438 fF a unit, from a column extracted alone), as the issue's "beyond the arrays' own" asks | none |
