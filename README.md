@@ -156,7 +156,8 @@ decimates I and Q by 16 in an order-3 CIC:
     make datasheet RUN=NAME   # docs/datasheet.md from the sign-off run left in build/signoff (generated)
     make test       # the measurement tests, then the sign-off runs, then signoff/pending
 
-`make test` is the test command, and CI runs it (`.ci/run`).
+`make test` is the test command, and CI runs it (`.ci/run`). A clean-clone `bash .ci/run` of commit 1bc68c8 (empty HOME, run ci-1bc68c8) took
+55.8 minutes wall and 339 CPU-minutes, exit 0 (achbpdsm OPEN, crossed PASS, resonator OPEN).
 
 ## Sign-off
 
