@@ -80,6 +80,13 @@ XMvc vbc vbc rx vss sg13_lv_nmos w=2u l=0.5u
 XRvc rx vss vss rppd w=1u l=292u                                ; R_x: 0.25 V / 3.3 uA = 76 k
 Xdc vbc vss cap_cmim w=36u l=36u                                ; 1.9 pF: the 14 cascode gates kick vbc at each clke edge
 
+* --- start-up: the cascode bias loop also rests with no current (vbc at 0 V, vbp at vdda)
+* While vbc is low, su is high and XMs3 draws vbp down, so that XMvp lifts vbc; vbc at its ~0.6 V
+* holds su near 0 V and XMs3 off.
+XMs1 su vss vdda vdda sg13_lv_pmos w=0.15u l=10u                ; weak pull-up, ~0.2 uA
+XMs2 su vbc vss vss sg13_lv_nmos w=1u l=0.5u                    ; sense: its uA at vbc ~Vth overrides XMs1
+XMs3 vbp su vss vss sg13_lv_nmos w=0.5u l=4u                    ; ~5 uA pull-down: vbc up in ~0.5 us on its 1.9 pF
+
 * --- cancelling sources: 3.5 I_u a side, the mean sink current of 7 cells
 XMxp outp vbp vdda vdda sg13_lv_pmos w=4u l=4u m=7
 XMxn outn vbp vdda vdda sg13_lv_pmos w=4u l=4u m=7
