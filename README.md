@@ -29,7 +29,7 @@ hand-written SPICE, and the benches, measurements and layout script (klayout.db)
 | resonet | cells/resonet.sp | the resonator's network: R_in, R_n ∥ C_n(+bank), R_p then C_p(+bank) cross-coupled in the ratio 2(1 - delta), the tap C_q, R_q and X's CM source |
 | resonator | cells/resonator.sp | ota and resonet, drawn as one layout (layout/resonator.py) |
 | comparator, ladder, quantizer | cells/comparator.sp, cells/ladder.sp, cells/quantizer.sp | seven StrongARM comparators with SR latches on a six-segment rppd ladder |
-| dac_cell, dac, dff | cells/dac_cell.sp, cells/dac.sp, cells/dff.sp | split return-to-zero current cells, retiming flip-flops, buffered copy of the bits for the logic |
+| dac_cell, dac, dff | cells/dac_cell.sp, cells/dac.sp, cells/dff.sp | split return-to-zero current cells, retiming flip-flops, buffered copy of the bits for the logic, cascode bias with its start-up |
 | clockgen | cells/clockgen.sp | clock buffers and the t_r delay |
 | bias | cells/bias.sp | V/R currents, constant-gm OTA bias, reference voltages, start-up |
 | bpdsm | cells/bpdsm.sp | the top cell |

@@ -185,6 +185,19 @@ where it is listed). Figures come from the block benches named, at the corner na
   V_EB ~0.85 V) and idac fell 18 %. Fix: 20/2 um, Vdsat under 0.1 V.
 - **Loop-delay bench, ss_cold: the operating point failed** (gmin and source stepping). Fix in
   the bench: `.option rshunt=1e12 itl1=500`.
+- **The DAC's cascode bias never started from a power-up** (issue "The DAC's cascode bias never
+  starts from a power-up"): after supply ramps of 200 ns and 20 us the DAC drew 0.00-0.04 uA from
+  vdda at all four corners, vbc 9-13 mV, idac at vdda, so the modulator ran open-loop. Cause: the
+  bias is a loop with a zero-current state (vbc at 0 V turns off XMdc and XMpc, vbp rests at vdda,
+  XMvp is off) and had no start-up path. The benches did not see it: `typical` and the model start
+  from an operating point that the solver put in the biased state, joint_startup judged only the
+  references and the common modes, and bias_startup loads idac with a plain NMOS diode. Fix: the
+  bench first (joint_startup judges every bias node and the DAC's current against a forced start
+  after both ramps; startup_ok 0 at every corner), then a start-up in the cell (a weak PMOS holds
+  su high while vbc is low, XMs3 draws vbp down). With XMs3 at 0.5/1 um (~20 uA) the 200 ns ramp
+  stopped at ss_cold with "timestep too small" in the bandgap's PNP; 0.5/4 um (~5 uA) runs at
+  every locked and crossed corner. The DAC's current then lands within 0.01 % of the forced start
+  (joint_startup, signoff sim at the four locked and six crossed corners, 2026-12-22).
 
 ## Benches and integration (benches/, dsm/)
 - **Loop-delay bench left two cells out** (full-scale current 33 uA, 5 of 7 cells, at tt and
