@@ -153,16 +153,22 @@ def overloaded(bits, tap, params):
     return bool(np.mean((tap > hi + step) | (tap < lo - step)) > OVERLOAD_FRACTION)
 
 
+def ends_sweep(sndrs, overload):
+    """True after a level that overloads, or after the second level in a row whose SNDR lies FALL_DB
+    under the best before it. A single low level is a dip (an idle tone at that level), not overload."""
+    def low(i):
+        return i >= 1 and sndrs[i] < max(sndrs[:i]) - FALL_DB
+    return bool(overload) or (len(sndrs) >= 2 and low(len(sndrs) - 1) and low(len(sndrs) - 2))
+
+
 def sweep(binary, params_path, full_scale_v, amps_dbfs=AMPS_DBFS, n=4096, seed=1, folder=".",
           settle=SETTLE, report=None):
-    """SNDR against input level: [(amp_dbfs, sndr_db, tone_dbfs)], ascending.
-
-    Stops after the first level whose SNDR lies FALL_DB under the best so far, or that overloads.
-    """
+    """SNDR against input level: [(amp_dbfs, sndr_db, tone_dbfs)], ascending, up to the level
+    where ends_sweep stops it."""
     params = read_params(params_path)
     fs = params["fs_hz"]
     k = spectrum.coherent_bin(F_TONE, n, fs)
-    out, best = [], -np.inf
+    out, sndrs = [], []
     for a in sorted(amps_dbfs):
         bits, tap = run(binary, params_path, full_scale_v * 10 ** (a / 20), k * fs / n, n, settle,
                         seed, 0.0, folder)
@@ -178,8 +184,8 @@ def sweep(binary, params_path, full_scale_v, amps_dbfs=AMPS_DBFS, n=4096, seed=1
         out.append((float(a), float(r["sndr_db"]), float(r["tone_dbfs"])))
         if report:
             report(*out[-1])
-        best = max(best, r["sndr_db"])
-        if r["sndr_db"] < best - FALL_DB or overloaded(bits, tap, params):
+        sndrs.append(float(r["sndr_db"]))
+        if ends_sweep(sndrs, overloaded(bits, tap, params)):
             break
     return out
 

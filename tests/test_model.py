@@ -288,6 +288,21 @@ def test_peak_and_fall_known_answers():
         model.peak([])
 
 
+def test_a_single_dip_does_not_end_the_sweep():
+    # the dip at -16 dBFS of the model at ff_cold: 30.5, 25.0, then 35.5 dB
+    assert not model.ends_sweep([16.3, 22.3, 25.7, 30.6, 25.0], False)
+    assert not model.ends_sweep([16.3, 22.3, 25.7, 30.6, 25.0, 35.5], False)
+    # collapse past the peak: the second level in a row under the best ends it, in either size order
+    assert not model.ends_sweep([44.0, 48.0, 41.5], False)
+    assert model.ends_sweep([44.0, 48.0, 41.5, 30.0], False)
+    assert model.ends_sweep([44.0, 48.0, 30.0, 41.5], False)
+    # a level that overloads ends it at once; one level alone never falls
+    assert model.ends_sweep([44.0, 48.0], True)
+    assert not model.ends_sweep([44.0], False)
+    # a low level must lie more than FALL_DB under the best before it
+    assert not model.ends_sweep([48.0, 48.0 - model.FALL_DB, 48.0 - model.FALL_DB], False)
+
+
 def test_levels_without_sndr_are_passed_over():
     nan = float("nan")
     rows = [(-40.0, nan, nan), (-10.0, 40.0, -10.0), (0.0, 48.0, 0.0), (1.0, nan, nan),

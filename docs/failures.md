@@ -233,6 +233,15 @@ where it is listed). Figures come from the block benches named, at the corner na
   block's PNP (pnpMPA of the bandgap) under trapezoidal integration, which had looked 5-25 %
   faster on short runs. Fix: back to gear, which ran 288 periods through; the bandgap's loop
   stability in a long transient is still to be checked on its own.
+- **sndr_peak at ff_cold fell from 47.40 to 30.56 dB with no change in the loop** (run ci-0088292,
+  after the DAC's start-up): the model's parameters there moved by about 1e-6 of themselves, and
+  its sweep stopped at -16 dBFS. Cause: at ff_cold the model's SNDR has a dip at -16 dBFS (30.5,
+  25.0 and 35.5 dB at -20, -16 and -12 dBFS, with or without the change, 4 records of 4096), and
+  the sweep ended after the first level 6 dB under the best, so one record's 0.1 dB decided
+  between a peak of 30.6 dB and 47.4 dB. Fix: the sweep ends after a level that overloads or after
+  two levels in a row 6 dB under the best (dsm/model.py, ends_sweep, with its tests); on the run's
+  own parameters the peaks are 47.41 (ff_cold), 46.76 (ss_hot, past a dip as well) and as before
+  at tt and ss_cold.
 
 ## Crossed corners and the whole circuit (session of 2026-12-20)
 - **Loop delay 2.52 ns at slow transistors, fast passives, 105 C, 1.08 V** (crossed corner sf_hot,
