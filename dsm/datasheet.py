@@ -33,6 +33,14 @@ TABLE27_COLUMNS = ("code", "f0_hz")
 SOURCES = {"model": "model", "ddc": "RTL", "flow": "routed logic"}
 FIGURE_SOURCES = {"typical.sndr_gap_db": "model against transistors"}
 
+# How a row is measured, where its limit alone does not say, and the case it does not cover
+ROW_NOTES = {
+    "loop_delay": ("clk rise to the DAC's differential current within 2 % of a full-scale step, input 2 mV "
+                   "past a threshold",
+                   "A decision within 0.5 mV of a threshold at ss_cold settles later than 2.5 ns "
+                   "(review-metastability-ss-cold)."),
+}
+
 # Pins of the top cell and the logic, checked against their sources
 CELL_PINS = {
     "inp": ("input", "IF input, positive side, around vcm (full scale 0.8 V differential peak)"),
@@ -559,9 +567,12 @@ def results_section(runs, run_name, pending):
         for row in run.rows:
             low, typ, high = summarize([(value, where) for value, where, _ in row.values])
             at = "-" if low is None else low[1] if low[1] == high[1] else f"{low[1]} / {high[1]}"
-            lines.append(f"| {row.name} ({cell(limit_text(row))}) | {fmt(first(low))} | {fmt(first(typ))} | "
+            condition, case = ROW_NOTES.get(row.name, ("", ""))
+            label = limit_text(row) + (f", {condition}" if condition else "")
+            status = state(row) + (f". {case}" if case else "")
+            lines.append(f"| {row.name} ({cell(label)}) | {fmt(first(low))} | {fmt(first(typ))} | "
                          f"{fmt(first(high))} | {row.unit or '-'} | {cell(at)} | {row.source} | {run_name} {name} | "
-                         f"{state(row)} |")
+                         f"{cell(status)} |")
             if row.item and "pending" in row.item:
                 key = pending_key(pending, name, "spec", row.name)
                 open_rows.append((key, state(row), pending[key]))

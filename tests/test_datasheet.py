@@ -120,7 +120,16 @@ def test_sources_and_states(root):
     assert rows["model_agreement"][7] == "not measured, pending"
     assert rows["f0_untrimmed"][7] == "printed"
     assert rows["resonator_q_target"][7] == "stretch, met"
-    assert rows["loop_delay"][7] == "met"
+    assert rows["loop_delay"][7].startswith("met. A decision within 0.5 mV of a threshold at ss_cold")
+
+
+def test_loop_delay_states_its_condition(root):
+    text = generate(root)
+    line = next(l for l in text.splitlines() if l.startswith("| loop_delay ("))
+    assert "(<= 2.5 ns, clk rise to the DAC's differential current within 2 % of a full-scale step, " \
+           "input 2 mV past a threshold)" in line
+    assert "(review-metastability-ss-cold)" in line
+    assert "settles later" not in next(l for l in text.splitlines() if l.startswith("| loop_delay_sf_hot ("))
 
 
 def test_open_rows_carry_their_key_and_reason(root):

@@ -60,7 +60,7 @@ value, and the run records give how each bench ran.
 | trim code (27 C, 1.2 V table) | extracted | 98 | 23 | 23 | 200 | ci-19ad4a0 | |
 | trim_step (<= 1 %) | extracted | 0.531 | 0.433 | 0.433 | 0.630 | ci-19ad4a0 | met |
 | trim_range (>= 0 %) | extracted | 25.55 | 6.64 | 6.64 | 8.73 | ci-19ad4a0 | met |
-| loop_delay (<= 2.5 ns) | schematic | 1.443 | 2.226 | 2.095 | 0.954 | ci-19ad4a0 | met |
+| loop_delay (<= 2.5 ns, clk rise to the DAC's differential current within 2 % of a full-scale step, input 2 mV past a threshold) | schematic | 1.443 | 2.226 | 2.095 | 0.954 | ci-19ad4a0 | met. A decision within 0.5 mV of a threshold at ss_cold settles later than 2.5 ns (review-metastability-ss-cold). |
 | power (<= 6 mW at tt) | extracted | 2.229 | (1.944) | (1.382) | (2.606) | ci-19ad4a0 | met |
 | sndr_transistor (printed, dB) | extracted | 43.90 | | | | ci-19ad4a0 | printed |
 | model_agreement (<= 4 dB) | model against transistors | 3.21 (model 40.69, sd 1.96 over 16 records) | | | | ci-19ad4a0 | met |
