@@ -37,10 +37,11 @@ hand-written SPICE, and the benches, measurements and layout script (klayout.db)
 
 ## Results
 
-Every figure below is from the clean-clone sign-off run ci-19ad4a0 (`make test` on commit 19ad4a0:
+Every figure below is from the clean-clone sign-off run ci-5aaf863 (`make test` on commit 5aaf863:
 achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN), on the resonator core as
-redrawn by hand (6.39e4 um2) with cpf 50 fF. In that run the drawn resonator passed DRC, LVS and
-extraction; three planted faults were caught, and the fourth (the C_p bank's code lines swapped) is
+redrawn by hand (6.39e4 um2) with cpf 50 fF and the DAC's cascode bias with its start-up. In that
+run the drawn resonator passed DRC, LVS and extraction; three planted faults were caught, and the
+fourth (the C_p bank's code lines swapped) is
 judged on q_ratio, which fails without it too (pending). The column
 "from" says where a figure comes from: the model, the schematics, the drawn resonator's extraction
 with the other blocks' schematics ("extracted"), the extracted resonator alone ("layout"), the RTL or
@@ -50,56 +51,60 @@ value, and the run records give how each bench ran.
 
 | row (limit) | from | tt (or the row's corner) | ss_hot | ss_cold | ff_cold | run | state |
 |---|---|---|---|---|---|---|---|
-| sndr_peak (>= 42 dB) | model | 47.68 at -0.5 dBFS | 46.47 at -1.0 dBFS | 48.01 at -1.0 dBFS | 47.40 at 0.0 dBFS | ci-19ad4a0 | met |
-| sndr_peak_stretch (>= 46 dB) | model | 47.68 | 46.47 | 48.01 | 47.40 | ci-19ad4a0 | stretch, met |
-| sndr_peak_mismatch (>= 42 dB, 8 samples) | model | 42.12-48.28 | | | | ci-19ad4a0 | met |
-| f0_trimmed (<= 3 %) | extracted | 0.125 | 2.357 | 1.144 | 1.446 | ci-19ad4a0 | met |
-| f0_trimmed_stretch (<= 1.5 %) | extracted | 0.125 | 2.357 | 1.144 | 1.446 | ci-19ad4a0 | stretch, missed at ss_hot (pending) |
-| f0_untrimmed (printed, %) | extracted | -6.22 | -23.71 | -21.22 | +16.41 | ci-19ad4a0 | printed |
-| q_loaded (20 to 60) | extracted | 32.72 | 31.57 | 37.63 | 33.35 | ci-19ad4a0 | met |
-| trim code (27 C, 1.2 V table) | extracted | 98 | 23 | 23 | 200 | ci-19ad4a0 | |
-| trim_step (<= 1 %) | extracted | 0.531 | 0.433 | 0.433 | 0.630 | ci-19ad4a0 | met |
-| trim_range (>= 0 %) | extracted | 25.55 | 6.64 | 6.64 | 8.73 | ci-19ad4a0 | met |
-| loop_delay (<= 2.5 ns, clk rise to the DAC's differential current within 2 % of a full-scale step, input 2 mV past a threshold) | schematic | 1.443 | 2.226 | 2.095 | 0.954 | ci-19ad4a0 | met. A decision within 0.5 mV of a threshold at ss_cold settles later than 2.5 ns (review-metastability-ss-cold). |
-| power (<= 6 mW at tt) | extracted | 2.229 | (1.944) | (1.382) | (2.606) | ci-19ad4a0 | met |
-| sndr_transistor (printed, dB) | extracted | 43.90 | | | | ci-19ad4a0 | printed |
-| model_agreement (<= 4 dB) | model against transistors | 3.21 (model 40.69, sd 1.96 over 16 records) | | | | ci-19ad4a0 | met |
-| ddc_bench: failed checks (0) | RTL | 0 | | | | ci-19ad4a0 | met |
-| flow_setup, flow_hold (>= 0 ns) | routed logic | 4.764, 0.126 | | | | ci-19ad4a0 | met |
-| flow_drc (0) | routed logic | 0 | | | | ci-19ad4a0 | met |
-| whole_circuit: transistor SNDR (>= 38 dB) | extracted | 43.90 | 40.00 | 43.52 | 40.87 | ci-19ad4a0 | met |
-| loop_gain (0.9 to 1.15) | extracted | 1.037 | 1.104 | 1.123 | 0.918 | ci-19ad4a0 | met |
-| model_loop_agreement (-5 to +5 %) | extracted | -12.11 | -4.20 | -8.02 | -15.10 | ci-19ad4a0 | missed at tt, ss_cold and ff_cold (pending) |
-| ota_startup (-100 to +100 mV) | extracted | -10.6 | +23.3 | +4.2 | -34.1 | ci-19ad4a0 | met |
-| bias_startup (1) | schematic | 1 | 1 | 1 | 1 | ci-19ad4a0 | met |
-| joint_startup (1) | extracted | 1 | 1 | 1 | 1 | ci-19ad4a0 | met |
-| bandgap_loop, constant_gm_loop (<= 10 %) | schematic | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ci-19ad4a0 | met |
-| comparator_offset_mismatch (<= 8 mV, 8 samples) | schematic | 6.964 | | | | ci-19ad4a0 | met |
-| dac_cell_mismatch (<= 0.3 %, 8 samples) | schematic | 0.281 | | | | ci-19ad4a0 | met |
-| loop_delay_mismatch (<= 2.5 ns, 8 samples) | schematic | 1.438-1.466 | | | | ci-19ad4a0 | met |
-| ota_dm_step (-5 to 23 %) | extracted | 7.68 | 2.38 | 8.66 | 11.17 | ci-19ad4a0 | met |
-| ota_cm_step (-5 to 13 %) | extracted | 3.22 | 4.44 | 1.11 | 5.55 | ci-19ad4a0 | met |
-| ota_gain (>= 60 dB) | schematic | 65.44 | 60.18 | 66.04 | 68.48 | ci-19ad4a0 | met |
-| q_ratio (25 to 100, codes 0, 128, 255) | schematic network, ideal amplifier | -370.3 / 98.5 / 66.2 | -316.8 to 90.6 | -428.3 to 75.8 | -426.7 to 104.5 | ci-19ad4a0 | missed: the ratio carries the drawn Y's load (pending) |
-| flow_router, flow_antenna (0) | routed logic | 0, 0 | | | | ci-19ad4a0 | met |
-| crossed: bank_im3 (<= -50 dBc) | extracted | sf_cold: -51.09 | | | | ci-19ad4a0 | met |
-| crossed: bank_ring_q (<= 10 %) | extracted | sf_cold: 0.010 | | | | ci-19ad4a0 | met |
-| crossed: loop_delay_sf_hot (<= 2.5 ns, 8 samples) | schematic | sf_hot: 2.161-2.195 | | | | ci-19ad4a0 | met |
-| resonator: resonator_q (5 to 60) | layout | 30.79 | 28.34 | 29.11 | 30.42 | ci-19ad4a0 | met |
-| resonator: resonator_q_target (>= 15) | layout | 30.79 | 28.34 | 29.11 | 30.42 | ci-19ad4a0 | stretch, met |
-| resonator: resonator_vo_cm (0.45 to 0.75 V) | layout | 0.589 | 0.620 | 0.616 | 0.566 | ci-19ad4a0 | met |
-| resonator: resonator_q_mismatch (20 to 60, 8 samples) | layout | 26.54-41.52 | | | | ci-19ad4a0 | met |
-| resonator: wiring_vo_x (<= 5 fF) | layout | 4.92 | 4.92 | 4.92 | 4.92 | ci-19ad4a0 | met |
-| resonator: wiring_vo_x_difference (<= 3 fF) | layout | 4.58 | 4.58 | 4.58 | 4.58 | ci-19ad4a0 | missed (pending) |
-| resonator: wiring_y_to_opposite_x (<= 10 fF) | layout | 16.08 | 16.08 | 16.08 | 16.08 | ci-19ad4a0 | missed (pending) |
-| resonator: wiring_y_to_ground (<= 20 fF) | layout | 39.04 | 39.04 | 39.04 | 39.04 | ci-19ad4a0 | missed (pending) |
-| resonator: wiring_tap (<= 30 fF) | layout | 26.03 | 26.03 | 26.03 | 26.03 | ci-19ad4a0 | met |
-| resonator: wiring_cx (<= 180 fF) | layout | 300.2 | 298.4 | 303.5 | 304.8 | ci-19ad4a0 | missed (pending) |
-| resonator: core_area (<= 5e4 um2) | layout | 6.39e4 (483 x 132 um) | | | | ci-19ad4a0 | missed (pending) |
+| sndr_peak (>= 42 dB) | model | 47.62 at -0.5 dBFS | 46.76 at -1.0 dBFS | 48.01 at -1.0 dBFS | 47.41 at 0.0 dBFS | ci-5aaf863 | met |
+| sndr_peak_stretch (>= 46 dB) | model | 47.62 | 46.76 | 48.01 | 47.41 | ci-5aaf863 | stretch, met |
+| sndr_peak_mismatch (>= 42 dB, 8 samples) | model | 42.07-48.09 | | | | ci-5aaf863 | met |
+| f0_trimmed (<= 3 %) | extracted | 0.125 | 2.357 | 1.144 | 1.446 | ci-5aaf863 | met |
+| f0_trimmed_stretch (<= 1.5 %) | extracted | 0.125 | 2.357 | 1.144 | 1.446 | ci-5aaf863 | stretch, missed at ss_hot (pending) |
+| f0_untrimmed (printed, %) | extracted | -6.22 | -23.71 | -21.22 | +16.41 | ci-5aaf863 | printed |
+| q_loaded (20 to 60) | extracted | 32.72 | 31.57 | 37.63 | 33.35 | ci-5aaf863 | met |
+| trim code (27 C, 1.2 V table) | extracted | 98 | 23 | 23 | 200 | ci-5aaf863 | |
+| trim_step (<= 1 %) | extracted | 0.531 | 0.433 | 0.433 | 0.630 | ci-5aaf863 | met |
+| trim_range (>= 0 %) | extracted | 25.55 | 6.64 | 6.64 | 8.73 | ci-5aaf863 | met |
+| loop_delay (<= 2.5 ns, clk rise to the DAC's differential current within 2 % of a full-scale step, input 2 mV past a threshold) | schematic | 1.443 | 2.226 | 2.095 | 0.954 | ci-5aaf863 | met. A decision within 0.5 mV of a threshold at ss_cold settles later than 2.5 ns (review-metastability-ss-cold). |
+| power (<= 6 mW at tt) | extracted | 2.230 | (1.944) | (1.383) | (2.607) | ci-5aaf863 | met |
+| sndr_transistor (printed, dB) | extracted | 42.99 | | | | ci-5aaf863 | printed |
+| model_agreement (<= 4 dB) | model against transistors | 2.29 (model 40.70, sd 1.96 over 16 records) | | | | ci-5aaf863 | met |
+| ddc_bench: failed checks (0) | RTL | 0 | | | | ci-5aaf863 | met |
+| flow_setup, flow_hold (>= 0 ns) | routed logic | 4.764, 0.126 | | | | ci-5aaf863 | met |
+| flow_drc (0) | routed logic | 0 | | | | ci-5aaf863 | met |
+| whole_circuit: transistor SNDR (>= 38 dB) | extracted | 42.99 | 40.00 | 43.52 | 40.87 | ci-5aaf863 | met |
+| loop_gain (0.9 to 1.15) | extracted | 1.036 | 1.104 | 1.123 | 0.918 | ci-5aaf863 | met |
+| model_loop_agreement (-5 to +5 %) | extracted | -12.25 | -4.22 | -8.02 | -15.13 | ci-5aaf863 | missed at tt, ss_cold and ff_cold (pending) |
+| ota_startup (-100 to +100 mV) | extracted | -10.6 | +23.3 | +4.2 | -34.1 | ci-5aaf863 | met |
+| bias_startup (1) | schematic | 1 | 1 | 1 | 1 | ci-5aaf863 | met |
+| joint_startup (1) | extracted | 1 | 1 | 1 | 1 | ci-5aaf863 | met |
+| bandgap_loop, constant_gm_loop (<= 10 %) | schematic | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ci-5aaf863 | met |
+| comparator_offset_mismatch (<= 8 mV, 8 samples) | schematic | 6.964 | | | | ci-5aaf863 | met |
+| dac_cell_mismatch (<= 0.3 %, 8 samples) | schematic | 0.281 | | | | ci-5aaf863 | met |
+| loop_delay_mismatch (<= 2.5 ns, 8 samples) | schematic | 1.437-1.466 | | | | ci-5aaf863 | met |
+| ota_dm_step (-5 to 23 %) | extracted | 7.68 | 2.38 | 8.66 | 11.17 | ci-5aaf863 | met |
+| ota_cm_step (-5 to 13 %) | extracted | 3.22 | 4.44 | 1.11 | 5.55 | ci-5aaf863 | met |
+| ota_gain (>= 60 dB) | schematic | 65.44 | 60.18 | 66.04 | 68.48 | ci-5aaf863 | met |
+| q_ratio (25 to 100, codes 0, 128, 255) | schematic network, ideal amplifier | -370.3 / 98.5 / 66.2 | -316.8 to 90.6 | -428.3 to 75.8 | -426.7 to 104.5 | ci-5aaf863 | missed: the ratio carries the drawn Y's load (pending) |
+| flow_router, flow_antenna (0) | routed logic | 0, 0 | | | | ci-5aaf863 | met |
+| crossed: bank_im3 (<= -50 dBc) | extracted | sf_cold: -51.09 | | | | ci-5aaf863 | met |
+| crossed: bank_ring_q (<= 10 %) | extracted | sf_cold: 0.010 | | | | ci-5aaf863 | met |
+| crossed: loop_delay_sf_hot (<= 2.5 ns, 8 samples) | schematic | sf_hot: 2.161-2.195 | | | | ci-5aaf863 | met |
+| resonator: resonator_q (5 to 60) | layout | 30.79 | 28.34 | 29.11 | 30.42 | ci-5aaf863 | met |
+| resonator: resonator_q_target (>= 15) | layout | 30.79 | 28.34 | 29.11 | 30.42 | ci-5aaf863 | stretch, met |
+| resonator: resonator_vo_cm (0.45 to 0.75 V) | layout | 0.589 | 0.620 | 0.616 | 0.566 | ci-5aaf863 | met |
+| resonator: resonator_q_mismatch (20 to 60, 8 samples) | layout | 26.54-41.52 | | | | ci-5aaf863 | met |
+| resonator: wiring_vo_x (<= 5 fF) | layout | 4.92 | 4.92 | 4.92 | 4.92 | ci-5aaf863 | met |
+| resonator: wiring_vo_x_difference (<= 3 fF) | layout | 4.58 | 4.58 | 4.58 | 4.58 | ci-5aaf863 | missed (pending) |
+| resonator: wiring_y_to_opposite_x (<= 10 fF) | layout | 16.08 | 16.08 | 16.08 | 16.08 | ci-5aaf863 | missed (pending) |
+| resonator: wiring_y_to_ground (<= 20 fF) | layout | 39.04 | 39.04 | 39.04 | 39.04 | ci-5aaf863 | missed (pending) |
+| resonator: wiring_tap (<= 30 fF) | layout | 26.03 | 26.03 | 26.03 | 26.03 | ci-5aaf863 | met |
+| resonator: wiring_cx (<= 180 fF) | layout | 300.2 | 298.4 | 303.5 | 304.8 | ci-5aaf863 | missed (pending) |
+| resonator: core_area (<= 5e4 um2) | layout | 6.39e4 (483 x 132 um) | | | | ci-5aaf863 | missed (pending) |
+
+The benches above start the whole circuit from its operating point. From a 200 ns supply ramp at tt
+it converts at 33.87 and 34.62 dB (two tone phases, 512 samples from 1.5 us, transients not kept),
+below the whole_circuit row's 38 dB; that stands in `signoff/pending` (powerup-sndr).
 
 Power is judged at tt only, and the figures in parentheses are printed beside it. The full scale that
 the model takes from each corner's block simulations is 0.822-0.833 V differential peak (run
-ci-19ad4a0). One 512-sample record of the transistor modulator is one draw of a chaotic loop, with an
+ci-5aaf863). One 512-sample record of the transistor modulator is one draw of a chaotic loop, with an
 sd of 1.8-3.0 dB, so read the whole_circuit row with the note "Whole-circuit SNDR of one record".
 
 ## Pins
@@ -118,7 +123,7 @@ The top cell (cells/bpdsm.sp):
 | vss | ground | ground |
 
 You take the trim code for the process of your die from the datasheet's trim table (tt 98, ss 23,
-ff 200 in run ci-19ad4a0).
+ff 200 in run ci-5aaf863).
 
 The resonator (cells/resonator.sp), the drawn block:
 
@@ -156,8 +161,8 @@ decimates I and Q by 16 in an order-3 CIC:
     make datasheet RUN=NAME   # docs/datasheet.md from the sign-off run left in build/signoff (generated)
     make test       # the measurement tests, then the sign-off runs, then signoff/pending
 
-`make test` is the test command, and CI runs it (`.ci/run`). A clean-clone `bash .ci/run` of commit 1bc68c8 (empty HOME, run ci-1bc68c8) took
-55.8 minutes wall and 339 CPU-minutes, exit 0 (achbpdsm OPEN, crossed PASS, resonator OPEN).
+`make test` is the test command, and CI runs it (`.ci/run`). A clean-clone `bash .ci/run` of commit 5aaf863 (empty HOME, run ci-5aaf863) took
+54.6 minutes wall and 335 CPU-minutes, exit 0 (achbpdsm OPEN, crossed PASS, resonator OPEN).
 
 ## Sign-off
 
@@ -192,7 +197,7 @@ the specification's.
 | docs/ | the documents below and their plots |
 
 Documents:
-- [achbpdsm datasheet](docs/datasheet.md), generated from run ci-19ad4a0 by `make datasheet`
+- [achbpdsm datasheet](docs/datasheet.md), generated from run ci-5aaf863 by `make datasheet`
 - [Run records](docs/runs.md): how each run was made, the model's figures, the long records and the block figures
 - [Whole-circuit SNDR of one record](docs/whole-circuit.md)
 - [Cost of the whole-modulator transient, and simulator settings](docs/simulation-speed.md), with CI time

@@ -197,7 +197,10 @@ where it is listed). Figures come from the block benches named, at the corner na
   su high while vbc is low, XMs3 draws vbp down). With XMs3 at 0.5/1 um (~20 uA) the 200 ns ramp
   stopped at ss_cold with "timestep too small" in the bandgap's PNP; 0.5/4 um (~5 uA) runs at
   every locked and crossed corner. The DAC's current then lands within 0.01 % of the forced start
-  (joint_startup, signoff sim at the four locked and six crossed corners, 2026-12-22).
+  (joint_startup, signoff sim at the four locked and six crossed corners, 2026-12-22). The whole
+  circuit from a 200 ns supply ramp at tt then converts with no level at +-7 and 2.229 mW, but at
+  33.87 and 34.62 dB against 42.99 dB from the operating point: still open (pending,
+  powerup-sndr).
 
 ## Benches and integration (benches/, dsm/)
 - **Loop-delay bench left two cells out** (full-scale current 33 uA, 5 of 7 cells, at tt and
