@@ -100,3 +100,18 @@ stripped), and the OTA block of the layout script (checked by DRC, LVS and its o
 | the planted fault on q_ratio catches nothing while q_ratio fails | pending (achbpdsm:faults:cp_bank_code_lines_swapped); no other row put in its place |
 | every colon row of signoff/pending failed in run ci-19ad4a0; no missed row outside it | none |
 | no limit or row window changed; the wiring bench gives couplings beyond the units' own fringe (0.438 fF a unit, from a column extracted alone), as the issue's "beyond the arrays' own" asks | none |
+
+## Review of the change for the DAC's start-up (issues 21 and 22)
+
+Read: `git diff 422f505` in full (cells/dac.sp, benches/joint_startup.sp, signoff/achbpdsm.toml's
+joint_startup row, dsm/model.py and its tests, dsm/datasheet.py and its tests, README, datasheet,
+run records, pending, failures). Run: `bash .ci/run` on a clean clone of 5aaf863 (ci-5aaf863) and
+two whole-circuit power-up transients at tt. Not run again after 5aaf863: the README, docs and
+pending text of the last commit.
+
+| finding | action |
+|---|---|
+| joint_startup's reference is drawn by bench current sinks on three PMOS gates | they act only in the forced-start run and are zero in the two judged runs; the deck says so |
+| the sweep's new stop rule moved ss_hot's peak too (46.47 to 46.76 dB, past the same kind of dip) | recorded in the design failures with the run's figures |
+| the whole circuit from a supply ramp converts at ~34 dB, not at the 43 dB of the operating-point start | pending (powerup-sndr) with what was seen beside it; not mended under this issue |
+| a power-up figure in the README named no date | dated |
