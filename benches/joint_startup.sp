@@ -40,18 +40,18 @@ ikvbp xdut.xdac.vbp 0 pwl(0 0 200n 0 210n 20u 700n 20u 710n 0)
 .control
 * Bias nodes, in order: bandgap and constant-gm mirror gates; the DAC's, the ladder's and the OTA's
 * input diodes; the ladder's PMOS diode; the DAC's cascode and PMOS gates; vcm, vocm, vcmq; the V_o
-* and X common modes. Each run is read 8 us after the supplies reach their value.
+* and X common modes. Each run is read 7 us after the supplies reach their value.
 set okall = 1
 set worst = 0
-* run 0 is the forced start, the others the own start with ramps of 200 ns and 20 us
-foreach run 0 200 20000
+* run 0 is the forced start, the others the own start with ramps of 200 ns, 1 us and 20 us
+foreach run 0 200 1000 20000
   let tr = max($run, 200)*1e-9
   if $run > 0
     alter @ikvg[pwl] = [ 0 0 1 0 ]
     alter @ikpg[pwl] = [ 0 0 1 0 ]
     alter @ikvbp[pwl] = [ 0 0 1 0 ]
   end
-  let tend = tr + 8e-6
+  let tend = tr + 7e-6
   alter @vdda[pwl] = [ 0 0 $&tr $&vdd_a ]
   alter @vddd[pwl] = [ 0 0 $&tr $&vdd_d ]
   alter @vddk[pwl] = [ 0 0 $&tr $&vdd_d ]

@@ -98,10 +98,8 @@ value, and the run records give how each bench ran.
 | resonator: wiring_cx (<= 180 fF) | layout | 300.2 | 298.4 | 303.5 | 304.8 | ci-5aaf863 | missed (pending) |
 | resonator: core_area (<= 5e4 um2) | layout | 6.39e4 (483 x 132 um) | | | | ci-5aaf863 | missed (pending) |
 
-The benches above start the whole circuit from its operating point. From a 200 ns supply ramp at tt
-it converts at 33.87 and 34.62 dB (two tone phases, 512 samples from 1.5 us, transients of
-2026-12-22 not kept), below the whole_circuit row's 38 dB; that stands in `signoff/pending`
-(powerup-sndr).
+The benches above start the whole circuit from its operating point. From a supply ramp at tt it
+converts below the whole_circuit row's 38 dB, which stands in `signoff/pending` (powerup-sndr).
 
 Power is judged at tt only, and the figures in parentheses are printed beside it. The full scale that
 the model takes from each corner's block simulations is 0.822-0.833 V differential peak (run

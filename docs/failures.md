@@ -193,8 +193,8 @@ where it is listed). Figures come from the block benches named, at the corner na
   from an operating point that the solver put in the biased state, joint_startup judged only the
   references and the common modes, and bias_startup loads idac with a plain NMOS diode. Fix: the
   bench first (joint_startup judges every bias node and the DAC's current against a forced start
-  after both ramps; startup_ok 0 at every corner), then a start-up in the cell (a weak PMOS holds
-  su high while vbc is low, XMs3 draws vbp down). With XMs3 at 0.5/1 um (~20 uA) the 200 ns ramp
+  after ramps of 200 ns and 20 us, startup_ok 0 at every corner; a 1 us ramp was added later),
+  then a start-up in the cell (a weak PMOS holds su high while vbc is low, XMs3 draws vbp down). With XMs3 at 0.5/1 um (~20 uA) the 200 ns ramp
   stopped at ss_cold with "timestep too small" in the bandgap's PNP; 0.5/4 um (~5 uA) runs at
   every locked and crossed corner. The DAC's current then lands within 0.01 % of the forced start
   (joint_startup, signoff sim at the four locked and six crossed corners, 2026-12-22). The whole

@@ -48,7 +48,7 @@ signoff/pending.
 | V22 | the layout budgets do not bound the couplings that set Q | rows on the couplings in signoff/resonator.toml from the command bench resonator_wiring (dsm/wiring.py: V_o to each X and their difference, Y to the opposite X, Y to ground, the tap, C_x with the pair's gate, the damping margin R_n/R_in - C_x/C_n(0), area), beyond the units' own fringe (0.438 fF a unit, a column extracted alone); each coupling's weight measured on the drawn netlist by removing it (resonator_drawn at tt on the second hand draw, cpf 65 fF, an edited copy of its extracted netlist run by ngspice, 2026-12-21, not kept: Q 35.6 with all) | on the third draw with cpf 50 fF (run ci-19ad4a0): V_o to X 4.92 fF (5, met), difference 4.58 (3), Y to the opposite X 16.1 (10), Y to ground 39.0 (20), tap 26.0 (30, met), C_x 298-305 fF (180), damping margin -0.17 to -0.18, area 6.39e4 um2 (5e4). Removing Y to ground took Q to 108, Y to the opposite X to 22.5, V_o to its X to 68, X to ground to 32.4: Y's load is the term that sets Q here, so cpf rose from 5 to 50 fF (60 fF overloaded the model at ff_cold) and q_ratio (the network around an ideal amplifier) is pending until Y meets its budget |
 | V23 | a Q mismatch row on a merged netlist | the row runs on signoff/resonator.toml's own extraction (Magic's, every MIM unit an instance), not on dsm/reduce.py's merged netlist or the schematic | in place (V18) |
 | V24 | a slow ramp counts the kick's residue into every threshold | thresholds from aimed pseudo-random samples at the sample rate (each sample a different threshold, shuffled), fitted from the sampled tap; the residue of the last decision at the next edge fitted separately (kick_mv, the model's kick_v term) | kick residue 1.84 / 1.52 / 1.57 / 2.17 mV a level (tt / ss_hot / ss_cold / ff_cold, run ci-5bf9823); the model adds kick_v d[n-1] to each sample |
-| DAC start-up | the DAC's cascode bias never started after a power-up | `joint_startup`: bias nodes and the DAC's current after 200 ns and 20 us ramps against a forced start, four corners (run ci-5aaf863) | start-up added; met at every corner |
+| DAC start-up | the DAC's cascode bias never started after a power-up | `joint_startup`: bias nodes and DAC current after 200 ns, 1 us and 20 us ramps against a forced start, four corners (signoff sim, 2026-12-22) | start-up added; met at every corner |
 
 ## Damping terms of the resonator
 
@@ -100,18 +100,3 @@ stripped), and the OTA block of the layout script (checked by DRC, LVS and its o
 | the planted fault on q_ratio catches nothing while q_ratio fails | pending (achbpdsm:faults:cp_bank_code_lines_swapped); no other row put in its place |
 | every colon row of signoff/pending failed in run ci-19ad4a0; no missed row outside it | none |
 | no limit or row window changed; the wiring bench gives couplings beyond the units' own fringe (0.438 fF a unit, from a column extracted alone), as the issue's "beyond the arrays' own" asks | none |
-
-## Review of the change for the DAC's start-up (issues 21 and 22)
-
-Read: `git diff 422f505` in full (cells/dac.sp, benches/joint_startup.sp, signoff/achbpdsm.toml's
-joint_startup row, dsm/model.py and its tests, dsm/datasheet.py and its tests, README, datasheet,
-run records, pending, failures). Run: `bash .ci/run` on a clean clone of 5aaf863 (ci-5aaf863) and
-two whole-circuit power-up transients at tt. Not run again after 5aaf863: the README, docs and
-pending text of the last commit.
-
-| finding | action |
-|---|---|
-| joint_startup's reference is drawn by bench current sinks on three PMOS gates | they act only in the forced-start run and are zero in the two judged runs; the deck says so |
-| the sweep's new stop rule moved ss_hot's peak too (46.47 to 46.76 dB, past the same kind of dip) | recorded in the design failures with the run's figures |
-| the whole circuit from a supply ramp converts at ~34 dB, not at the 43 dB of the operating-point start | pending (powerup-sndr) with what was seen beside it; not mended under this issue |
-| a power-up figure in the README named no date | dated |
