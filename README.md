@@ -160,8 +160,9 @@ decimates I and Q by 16 in an order-3 CIC:
     make datasheet RUN=NAME   # docs/datasheet.md from the sign-off run left in build/signoff (generated)
     make test       # the measurement tests, then the sign-off runs, then signoff/pending
 
-`make test` is the test command, and CI runs it (`.ci/run`). A clean-clone `bash .ci/run` of commit 5aaf863 (empty HOME, run ci-5aaf863) took
-54.6 minutes wall and 335 CPU-minutes, exit 0 (achbpdsm OPEN, crossed PASS, resonator OPEN).
+`make test` is the test command, and CI runs it (`.ci/run`). A clean-clone `bash .ci/run` of commit e42a077 (empty HOME, run ci-e42a077) took
+63.5 minutes wall and 395 CPU-minutes, exit 0 (achbpdsm OPEN, crossed PASS, resonator OPEN); the
+results below are from run ci-5aaf863 (54.6 minutes), whose circuit is the same.
 
 ## Sign-off
 

@@ -10,6 +10,7 @@ and a run that was not kept says so.
 | ci-a1640f1 | `bash .ci/run` (`make test`) with an empty HOME on a clean clone of commit a1640f1, 8 cores, nothing beside it but one model bench at ss_cold in its last half hour | 2026-12-21, 18:34-19:56 | exit 0, achbpdsm SIGNOFF OPEN, crossed SIGNOFF OPEN, resonator SIGNOFF PASS, all four planted faults caught |
 | ci-0088292 | the same on commit 0088292 (the DAC with its start-up), 8 cores, one whole-circuit power-up transient beside it at nice 19 from its 13th minute | 2026-12-22, 20:04-21:03 | exit 2, achbpdsm SIGNOFF FAIL (sndr_peak 30.56 dB at ff_cold: the model's sweep stopped at a dip, design failures), crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 59.1 minutes, 359 CPU-minutes |
 | ci-5aaf863 | the same on commit 5aaf863 (the model's sweep mended), 8 cores, one whole-circuit power-up transient beside it at nice 19 | 2026-12-22, 21:19-22:14 | exit 0, achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 54.6 minutes, 335 CPU-minutes; the README's results and the datasheet (`make datasheet RUN=ci-5aaf863` on that run's build/signoff) |
+| ci-e42a077 | the same on commit e42a077 (joint_startup with a 1 us ramp added), 8 cores, nothing beside it | 2026-12-22, 22:33-23:37 | exit 0, achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 63.5 minutes, 395 CPU-minutes |
 
 The figures are the benches' own prints in the run's build/signoff/{achbpdsm,crossed,resonator}/spec
 folders. The datasheet was made from it by `make datasheet RUN=ci-a1640f1`. The benches simulate the
