@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dsm import loopfit, model, modelparams, runner, spectrum, trimsearch  # noqa: E402
 
 T = 1 / 64e6
-SETTLE = 64              # settling periods: NTF poles at |p| ~0.4, tap R_q C_q 10 ns
+RAMP = 200e-9            # supplies and code lines from 0 V
+START = 224              # the record starts 3.5 us after the ramp starts: the stated start-up time
+SETTLE = 64              # the model's settling periods: NTF poles at |p| ~0.4, tap R_q C_q 10 ns
 PERIODS = 512             # the least record allowed; `--periods 2048` for make corners
 TONE_DBFS = -6.0
 FULL_SCALE_V = 0.8      # differential peak
@@ -22,18 +24,20 @@ def tran_deck(code, n_rec):
     k = spectrum.coherent_bin(16.25e6, n_rec)
     f_tone = k / (n_rec * T)
     amp = FULL_SCALE_V * 10 ** (TONE_DBFS / 20) / 2        # per side
-    t_start = SETTLE * T
-    t_stop = (SETTLE + n_rec) * T + T
+    t_start = START * T
+    t_stop = (START + n_rec) * T + T
     bits = trimsearch.bits(code)
     c = runner.corner()
-    tv = "\n".join(f"Vt{7 - i} t{7 - i} 0 dc {b * c['vddd']:.4f}" for i, b in enumerate(bits))
+    tv = "\n".join(f"Vt{7 - i} t{7 - i} 0 pwl(0 0 {RAMP:.3e} {b * c['vddd']:.4f})"
+                   for i, b in enumerate(bits))
     q = " ".join(f"q{i}" for i in range(6, -1, -1))
     t = " ".join(f"t{i}" for i in range(7, -1, -1))
+    # power-up: supplies, code lines, clock and tone from t = 0, no operating point but the one at 0 V
     # gear: a trapezoidal run stops with "timestep too small" in the bandgap's PNP
     body = f"""
 .include {runner.ROOT / 'benches' / 'drivers.sp'}
-Vdda vdda 0 {{vdd}}
-Vddd vddd 0 {{vddd}}
+Vdda vdda 0 pwl(0 0 {RAMP:.3e} {{vdd}})
+Vddd vddd 0 pwl(0 0 {RAMP:.3e} {{vddd}})
 Vclk clks 0 pulse(0 {{vddd}} 0 50p 50p {T / 2 - 50e-12:.6e} {T:.6e})
 Xck clks clk vddd 0 clkdriver
 Xdut inp inn clk {t} {q} vcm vdda vddd 0 bpdsm
@@ -43,7 +47,7 @@ Vinn sn vcmb dc 0 sin(0 {amp:.6f} {f_tone:.6f} 0 0 180)
 {tv}
 .option klu method=gear rshunt=1e12 itl1=500
 .save {' '.join(f'v(q{i})' for i in range(6, -1, -1))} i(vdda) i(vddd) v(xdut.qp) v(xdut.qn) v(xdut.clkc)
-.tran {T / 20:.6e} {t_stop:.6e} {t_start:.6e}
+.tran {T / 20:.6e} {t_stop:.6e}
 .control
 set wr_singlescale
 set wr_vecnames=false
@@ -132,12 +136,7 @@ def main():
     c = runner.corner()
     t0 = time.time()
     code, f0_table = trimsearch.product_code("table")
-    # Seed the operating point with the open-loop core's at this code, found at 27 C and 1.2 V and
-    # carried to the corner: from scratch it fails at ss_cold.
-    seed = trimsearch.nodesets("op27", temp=27, vdd=1.2, code=code)
-    seed = trimsearch.nodesets("op", code=code, seed=seed)
     body, k, f_tone, t_start = tran_deck(code, n_rec)
-    body = seed + "\n" + body
     text = runner.deck(body, "typical: whole modulator, transient", cells=trimsearch.CELLS)
 
     # Run the transient on one core and the model's block simulations beside it, niced: the
@@ -207,7 +206,8 @@ def main():
         print(f"{key} = {mod[key]:{fmt}}")
     print(f"model_loop_gap_pct = {100 * (mod['model_loop_a'] / loop['loop_a'] - 1):.2f}")
     print(f"periods = {n_rec}")
-    print(f"settle_periods = {SETTLE}")
+    print(f"ramp_ns = {1e9 * RAMP:.0f}")
+    print(f"start_us = {1e6 * t_start:.2f}")
     print(f"tran_time_s = {dt_tran:.0f}")
     print(f"run_time_s = {time.time() - t0:.0f}")
 

@@ -550,6 +550,30 @@ def first(pair):
     return None if pair is None else pair[0]
 
 
+def powerup_note(run, row):
+    """Beside whole_circuit: bench typical starts the circuit from a supply ramp and records from
+    start_us; the output is valid from there at the corners where the row is met."""
+    starts, ramps, met, at_tt = set(), set(), [], None
+    for value, where, _ in row.values:
+        corner, conditions, sample, statistic = parse_where(where)
+        if conditions or sample is not None or statistic is not None:
+            continue
+        folder = point_folder(run.folder, "typical", corner)
+        found = printed(folder)
+        starts.add(figure(found, "start_us", folder))
+        ramps.add(figure(found, "ramp_ns", folder))
+        if row.low is None or value >= row.low:
+            met.append(corner)
+        if corner == TYPICAL:
+            at_tt = value
+    if len(starts) != 1 or len(ramps) != 1:
+        raise DatasheetError(f"{run.folder}: bench typical's start_us and ramp_ns differ over the corners")
+    start, ramp = fmt(starts.pop()), fmt(ramps.pop())
+    where = (", ".join(met[:-1]) + " and " + met[-1]) if len(met) > 1 else met[0] if met else "no corner"
+    tt = f" (the record from {start} us gives {fmt(at_tt)} dB at tt)" if at_tt is not None else ""
+    return f"after a {ramp} ns supply ramp the output is valid from {start} us at {where}{tt}"
+
+
 def results_section(runs, run_name, pending):
     """The results table, and the open rows with their keys in signoff/pending."""
     lines = ["## Results", "",
@@ -568,6 +592,8 @@ def results_section(runs, run_name, pending):
             low, typ, high = summarize([(value, where) for value, where, _ in row.values])
             at = "-" if low is None else low[1] if low[1] == high[1] else f"{low[1]} / {high[1]}"
             condition, case = ROW_NOTES.get(row.name, ("", ""))
+            if row.name == "whole_circuit" and row.values:
+                condition = powerup_note(run, row)
             label = limit_text(row) + (f", {condition}" if condition else "")
             status = state(row) + (f". {case}" if case else "")
             lines.append(f"| {row.name} ({cell(label)}) | {fmt(first(low))} | {fmt(first(typ))} | "

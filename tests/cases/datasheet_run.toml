@@ -504,6 +504,8 @@ power_mw = 2.596
 power_vdda_mw = 2.2
 power_vddd_mw = 0.396
 sndr_transistor_db = 40
+ramp_ns = 200
+start_us = 3.50
 '''
 "runs/achbpdsm/spec/typical/ss_cold/cells.spice" = '''
 * The cells of bench typical
@@ -519,6 +521,8 @@ power_mw = 1.376
 power_vdda_mw = 1.15
 power_vddd_mw = 0.226
 sndr_transistor_db = 40
+ramp_ns = 200
+start_us = 3.50
 '''
 "runs/achbpdsm/spec/typical/ss_hot/cells.spice" = '''
 * The cells of bench typical
@@ -534,6 +538,8 @@ power_mw = 1.937
 power_vdda_mw = 1.65
 power_vddd_mw = 0.287
 sndr_transistor_db = 40
+ramp_ns = 200
+start_us = 3.50
 '''
 "runs/achbpdsm/spec/typical/tt/cells.spice" = '''
 * The cells of bench typical
@@ -549,6 +555,8 @@ power_mw = 2.221
 power_vdda_mw = 1.902
 power_vddd_mw = 0.319
 sndr_transistor_db = 40
+ramp_ns = 200
+start_us = 3.50
 '''
 "runs/achbpdsm/spec/values.csv" = '''
 row,where,value,unit,netlist
