@@ -135,18 +135,18 @@ def test_loop_delay_states_its_condition(root):
 def test_whole_circuit_states_its_start_up(root):
     text = generate(root)
     line = next(l for l in text.splitlines() if l.startswith("| whole_circuit ("))
-    assert "(>= 38 dB, after a 200 ns supply ramp the output is valid from 3.5 us at tt, ss_hot and " \
-           "ss_cold (the record from 3.5 us gives 42.39 dB at tt))" in line
+    assert "(>= 38 dB, after a 200 ns supply ramp the output is valid from 5 us at tt, ss_hot and " \
+           "ss_cold (the record from 5 us gives 42.39 dB at tt))" in line
 
 
 def test_whole_circuit_start_must_agree(root):
-    edit(root / "runs/achbpdsm/spec/typical/ss_hot/command.log", "start_us = 3.50", "start_us = 1.00")
+    edit(root / "runs/achbpdsm/spec/typical/ss_hot/command.log", "start_us = 5.00", "start_us = 1.00")
     with pytest.raises(datasheet.DatasheetError, match="start_us and ramp_ns differ"):
         generate(root)
 
 
 def test_whole_circuit_without_its_start(root):
-    edit(root / "runs/achbpdsm/spec/typical/tt/command.log", "start_us = 3.50\n", "")
+    edit(root / "runs/achbpdsm/spec/typical/tt/command.log", "start_us = 5.00\n", "")
     with pytest.raises(datasheet.DatasheetError, match="no line 'start_us = number'"):
         generate(root)
 

@@ -505,7 +505,7 @@ power_vdda_mw = 2.2
 power_vddd_mw = 0.396
 sndr_transistor_db = 40
 ramp_ns = 200
-start_us = 3.50
+start_us = 5.00
 '''
 "runs/achbpdsm/spec/typical/ss_cold/cells.spice" = '''
 * The cells of bench typical
@@ -522,7 +522,7 @@ power_vdda_mw = 1.15
 power_vddd_mw = 0.226
 sndr_transistor_db = 40
 ramp_ns = 200
-start_us = 3.50
+start_us = 5.00
 '''
 "runs/achbpdsm/spec/typical/ss_hot/cells.spice" = '''
 * The cells of bench typical
@@ -539,7 +539,7 @@ power_vdda_mw = 1.65
 power_vddd_mw = 0.287
 sndr_transistor_db = 40
 ramp_ns = 200
-start_us = 3.50
+start_us = 5.00
 '''
 "runs/achbpdsm/spec/typical/tt/cells.spice" = '''
 * The cells of bench typical
@@ -556,7 +556,7 @@ power_vdda_mw = 1.902
 power_vddd_mw = 0.319
 sndr_transistor_db = 40
 ramp_ns = 200
-start_us = 3.50
+start_us = 5.00
 '''
 "runs/achbpdsm/spec/values.csv" = '''
 row,where,value,unit,netlist
