@@ -37,9 +37,9 @@ hand-written SPICE, and the benches, measurements and layout script (klayout.db)
 
 ## Results
 
-Every figure below is from the clean-clone sign-off run ci-5aaf863 (`make test` on commit 5aaf863:
+Every figure below is from the clean-clone sign-off run ci-6e9c8de (`make test` on commit 6e9c8de:
 achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN), on the resonator core as
-redrawn by hand (6.39e4 um2) with cpf 50 fF and the DAC's cascode bias with its start-up. In that
+redrawn by hand (6.39e4 um2) with cpf 50 fF, the whole circuit started from a supply ramp. In that
 run the drawn resonator passed DRC, LVS and extraction; three planted faults were caught, and the
 fourth (the C_p bank's code lines swapped) is
 judged on q_ratio, which fails without it too (pending). The column
@@ -51,59 +51,59 @@ value, and the run records give how each bench ran.
 
 | row (limit) | from | tt (or the row's corner) | ss_hot | ss_cold | ff_cold | run | state |
 |---|---|---|---|---|---|---|---|
-| sndr_peak (>= 42 dB) | model | 47.62 at -0.5 dBFS | 46.76 at -1.0 dBFS | 48.01 at -1.0 dBFS | 47.41 at 0.0 dBFS | ci-5aaf863 | met |
-| sndr_peak_stretch (>= 46 dB) | model | 47.62 | 46.76 | 48.01 | 47.41 | ci-5aaf863 | stretch, met |
-| sndr_peak_mismatch (>= 42 dB, 8 samples) | model | 42.07-48.09 | | | | ci-5aaf863 | met |
-| f0_trimmed (<= 3 %) | extracted | 0.125 | 2.357 | 1.144 | 1.446 | ci-5aaf863 | met |
-| f0_trimmed_stretch (<= 1.5 %) | extracted | 0.125 | 2.357 | 1.144 | 1.446 | ci-5aaf863 | stretch, missed at ss_hot (pending) |
-| f0_untrimmed (printed, %) | extracted | -6.22 | -23.71 | -21.22 | +16.41 | ci-5aaf863 | printed |
-| q_loaded (20 to 60) | extracted | 32.72 | 31.57 | 37.63 | 33.35 | ci-5aaf863 | met |
-| trim code (27 C, 1.2 V table) | extracted | 98 | 23 | 23 | 200 | ci-5aaf863 | |
-| trim_step (<= 1 %) | extracted | 0.531 | 0.433 | 0.433 | 0.630 | ci-5aaf863 | met |
-| trim_range (>= 0 %) | extracted | 25.55 | 6.64 | 6.64 | 8.73 | ci-5aaf863 | met |
-| loop_delay (<= 2.5 ns, clk rise to the DAC's differential current within 2 % of a full-scale step, input 2 mV past a threshold) | schematic | 1.443 | 2.226 | 2.095 | 0.954 | ci-5aaf863 | met. A decision within 0.5 mV of a threshold at ss_cold settles later than 2.5 ns (review-metastability-ss-cold). |
-| power (<= 6 mW at tt) | extracted | 2.230 | (1.944) | (1.383) | (2.607) | ci-5aaf863 | met |
-| sndr_transistor (printed, dB) | extracted | 42.99 | | | | ci-5aaf863 | printed |
-| model_agreement (<= 4 dB) | model against transistors | 2.29 (model 40.70, sd 1.96 over 16 records) | | | | ci-5aaf863 | met |
-| ddc_bench: failed checks (0) | RTL | 0 | | | | ci-5aaf863 | met |
-| flow_setup, flow_hold (>= 0 ns) | routed logic | 4.764, 0.126 | | | | ci-5aaf863 | met |
-| flow_drc (0) | routed logic | 0 | | | | ci-5aaf863 | met |
-| whole_circuit: transistor SNDR (>= 38 dB) | extracted | 42.99 | 40.00 | 43.52 | 40.87 | ci-5aaf863 | met |
-| loop_gain (0.9 to 1.15) | extracted | 1.036 | 1.104 | 1.123 | 0.918 | ci-5aaf863 | met |
-| model_loop_agreement (-5 to +5 %) | extracted | -12.25 | -4.22 | -8.02 | -15.13 | ci-5aaf863 | missed at tt, ss_cold and ff_cold (pending) |
-| ota_startup (-100 to +100 mV) | extracted | -10.6 | +23.3 | +4.2 | -34.1 | ci-5aaf863 | met |
-| bias_startup (1) | schematic | 1 | 1 | 1 | 1 | ci-5aaf863 | met |
-| joint_startup (1) | extracted | 1 | 1 | 1 | 1 | ci-5aaf863 | met |
-| bandgap_loop, constant_gm_loop (<= 10 %) | schematic | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ci-5aaf863 | met |
-| comparator_offset_mismatch (<= 8 mV, 8 samples) | schematic | 6.964 | | | | ci-5aaf863 | met |
-| dac_cell_mismatch (<= 0.3 %, 8 samples) | schematic | 0.281 | | | | ci-5aaf863 | met |
-| loop_delay_mismatch (<= 2.5 ns, 8 samples) | schematic | 1.437-1.466 | | | | ci-5aaf863 | met |
-| ota_dm_step (-5 to 23 %) | extracted | 7.68 | 2.38 | 8.66 | 11.17 | ci-5aaf863 | met |
-| ota_cm_step (-5 to 13 %) | extracted | 3.22 | 4.44 | 1.11 | 5.55 | ci-5aaf863 | met |
-| ota_gain (>= 60 dB) | schematic | 65.44 | 60.18 | 66.04 | 68.48 | ci-5aaf863 | met |
-| q_ratio (25 to 100, codes 0, 128, 255) | schematic network, ideal amplifier | -370.3 / 98.5 / 66.2 | -316.8 to 90.6 | -428.3 to 75.8 | -426.7 to 104.5 | ci-5aaf863 | missed: the ratio carries the drawn Y's load (pending) |
-| flow_router, flow_antenna (0) | routed logic | 0, 0 | | | | ci-5aaf863 | met |
-| crossed: bank_im3 (<= -50 dBc) | extracted | sf_cold: -51.09 | | | | ci-5aaf863 | met |
-| crossed: bank_ring_q (<= 10 %) | extracted | sf_cold: 0.010 | | | | ci-5aaf863 | met |
-| crossed: loop_delay_sf_hot (<= 2.5 ns, 8 samples) | schematic | sf_hot: 2.161-2.195 | | | | ci-5aaf863 | met |
-| resonator: resonator_q (5 to 60) | layout | 30.79 | 28.34 | 29.11 | 30.42 | ci-5aaf863 | met |
-| resonator: resonator_q_target (>= 15) | layout | 30.79 | 28.34 | 29.11 | 30.42 | ci-5aaf863 | stretch, met |
-| resonator: resonator_vo_cm (0.45 to 0.75 V) | layout | 0.589 | 0.620 | 0.616 | 0.566 | ci-5aaf863 | met |
-| resonator: resonator_q_mismatch (20 to 60, 8 samples) | layout | 26.54-41.52 | | | | ci-5aaf863 | met |
-| resonator: wiring_vo_x (<= 5 fF) | layout | 4.92 | 4.92 | 4.92 | 4.92 | ci-5aaf863 | met |
-| resonator: wiring_vo_x_difference (<= 3 fF) | layout | 4.58 | 4.58 | 4.58 | 4.58 | ci-5aaf863 | missed (pending) |
-| resonator: wiring_y_to_opposite_x (<= 10 fF) | layout | 16.08 | 16.08 | 16.08 | 16.08 | ci-5aaf863 | missed (pending) |
-| resonator: wiring_y_to_ground (<= 20 fF) | layout | 39.04 | 39.04 | 39.04 | 39.04 | ci-5aaf863 | missed (pending) |
-| resonator: wiring_tap (<= 30 fF) | layout | 26.03 | 26.03 | 26.03 | 26.03 | ci-5aaf863 | met |
-| resonator: wiring_cx (<= 180 fF) | layout | 300.2 | 298.4 | 303.5 | 304.8 | ci-5aaf863 | missed (pending) |
-| resonator: core_area (<= 5e4 um2) | layout | 6.39e4 (483 x 132 um) | | | | ci-5aaf863 | missed (pending) |
+| sndr_peak (>= 42 dB) | model | 47.62 at -0.5 dBFS | 46.76 at -1.0 dBFS | 48.01 at -1.0 dBFS | 47.41 at 0.0 dBFS | ci-6e9c8de | met |
+| sndr_peak_stretch (>= 46 dB) | model | 47.62 | 46.76 | 48.01 | 47.41 | ci-6e9c8de | stretch, met |
+| sndr_peak_mismatch (>= 42 dB, 8 samples) | model | 42.07-48.09 | | | | ci-6e9c8de | met |
+| f0_trimmed (<= 3 %) | extracted | 0.125 | 2.357 | 1.144 | 1.446 | ci-6e9c8de | met |
+| f0_trimmed_stretch (<= 1.5 %) | extracted | 0.125 | 2.357 | 1.144 | 1.446 | ci-6e9c8de | stretch, missed at ss_hot (pending) |
+| f0_untrimmed (printed, %) | extracted | -6.22 | -23.71 | -21.22 | +16.41 | ci-6e9c8de | printed |
+| q_loaded (20 to 60) | extracted | 32.72 | 31.57 | 37.63 | 33.35 | ci-6e9c8de | met |
+| trim code (27 C, 1.2 V table) | extracted | 98 | 23 | 23 | 200 | ci-6e9c8de | |
+| trim_step (<= 1 %) | extracted | 0.531 | 0.433 | 0.433 | 0.630 | ci-6e9c8de | met |
+| trim_range (>= 0 %) | extracted | 25.55 | 6.64 | 6.64 | 8.73 | ci-6e9c8de | met |
+| loop_delay (<= 2.5 ns, clk rise to the DAC's differential current within 2 % of a full-scale step, input 2 mV past a threshold) | schematic | 1.443 | 2.226 | 2.095 | 0.954 | ci-6e9c8de | met. A decision within 0.5 mV of a threshold at ss_cold settles later than 2.5 ns (review-metastability-ss-cold). |
+| power (<= 6 mW at tt) | extracted | 2.230 | (1.944) | (1.383) | (2.607) | ci-6e9c8de | met |
+| sndr_transistor (printed, dB) | extracted | 40.30 | | | | ci-6e9c8de | printed |
+| model_agreement (<= 4 dB) | model against transistors | 0.40 (model 40.70, sd 1.96 over 16 records) | | | | ci-6e9c8de | met |
+| ddc_bench: failed checks (0) | RTL | 0 | | | | ci-6e9c8de | met |
+| flow_setup, flow_hold (>= 0 ns) | routed logic | 4.764, 0.126 | | | | ci-6e9c8de | met |
+| flow_drc (0) | routed logic | 0 | | | | ci-6e9c8de | met |
+| whole_circuit: transistor SNDR (>= 38 dB, 512 samples from 5 us after a 200 ns supply ramp) | extracted | 40.30 | 44.45 | 44.29 | 41.68 | ci-6e9c8de | met |
+| loop_gain (0.9 to 1.15) | extracted | 1.027 | 1.101 | 1.124 | 0.908 | ci-6e9c8de | met |
+| model_loop_agreement (-5 to +5 %) | extracted | -11.48 | -4.00 | -8.12 | -14.22 | ci-6e9c8de | missed at tt, ss_cold and ff_cold (pending) |
+| ota_startup (-100 to +100 mV) | extracted | -10.6 | +23.3 | +4.2 | -34.1 | ci-6e9c8de | met |
+| bias_startup (1) | schematic | 1 | 1 | 1 | 1 | ci-6e9c8de | met |
+| joint_startup (1) | extracted | 1 | 1 | 1 | 1 | ci-6e9c8de | met |
+| bandgap_loop, constant_gm_loop (<= 10 %) | schematic | 0, 0 | 0, 0 | 0, 0 | 0, 0 | ci-6e9c8de | met |
+| comparator_offset_mismatch (<= 8 mV, 8 samples) | schematic | 6.964 | | | | ci-6e9c8de | met |
+| dac_cell_mismatch (<= 0.3 %, 8 samples) | schematic | 0.281 | | | | ci-6e9c8de | met |
+| loop_delay_mismatch (<= 2.5 ns, 8 samples) | schematic | 1.437-1.466 | | | | ci-6e9c8de | met |
+| ota_dm_step (-5 to 23 %) | extracted | 7.68 | 2.38 | 8.66 | 11.17 | ci-6e9c8de | met |
+| ota_cm_step (-5 to 13 %) | extracted | 3.22 | 4.44 | 1.11 | 5.55 | ci-6e9c8de | met |
+| ota_gain (>= 60 dB) | schematic | 65.44 | 60.18 | 66.04 | 68.48 | ci-6e9c8de | met |
+| q_ratio (25 to 100, codes 0, 128, 255) | schematic network, ideal amplifier | -370.3 / 98.5 / 66.2 | -316.8 to 90.6 | -428.3 to 75.8 | -426.7 to 104.5 | ci-6e9c8de | missed: the ratio carries the drawn Y's load (pending) |
+| flow_router, flow_antenna (0) | routed logic | 0, 0 | | | | ci-6e9c8de | met |
+| crossed: bank_im3 (<= -50 dBc) | extracted | sf_cold: -51.09 | | | | ci-6e9c8de | met |
+| crossed: bank_ring_q (<= 10 %) | extracted | sf_cold: 0.010 | | | | ci-6e9c8de | met |
+| crossed: loop_delay_sf_hot (<= 2.5 ns, 8 samples) | schematic | sf_hot: 2.160-2.195 | | | | ci-6e9c8de | met |
+| resonator: resonator_q (5 to 60) | layout | 30.79 | 28.34 | 29.11 | 30.42 | ci-6e9c8de | met |
+| resonator: resonator_q_target (>= 15) | layout | 30.79 | 28.34 | 29.11 | 30.42 | ci-6e9c8de | stretch, met |
+| resonator: resonator_vo_cm (0.45 to 0.75 V) | layout | 0.589 | 0.620 | 0.616 | 0.566 | ci-6e9c8de | met |
+| resonator: resonator_q_mismatch (20 to 60, 8 samples) | layout | 26.54-41.52 | | | | ci-6e9c8de | met |
+| resonator: wiring_vo_x (<= 5 fF) | layout | 4.92 | 4.92 | 4.92 | 4.92 | ci-6e9c8de | met |
+| resonator: wiring_vo_x_difference (<= 3 fF) | layout | 4.58 | 4.58 | 4.58 | 4.58 | ci-6e9c8de | missed (pending) |
+| resonator: wiring_y_to_opposite_x (<= 10 fF) | layout | 16.08 | 16.08 | 16.08 | 16.08 | ci-6e9c8de | missed (pending) |
+| resonator: wiring_y_to_ground (<= 20 fF) | layout | 39.04 | 39.04 | 39.04 | 39.04 | ci-6e9c8de | missed (pending) |
+| resonator: wiring_tap (<= 30 fF) | layout | 26.03 | 26.03 | 26.03 | 26.03 | ci-6e9c8de | met |
+| resonator: wiring_cx (<= 180 fF) | layout | 300.2 | 298.4 | 303.5 | 304.8 | ci-6e9c8de | missed (pending) |
+| resonator: core_area (<= 5e4 um2) | layout | 6.39e4 (483 x 132 um) | | | | ci-6e9c8de | missed (pending) |
 
-The benches above start the whole circuit from its operating point. From a supply ramp at tt it
-converts below the whole_circuit row's 38 dB, which stands in `signoff/pending` (powerup-sndr).
+After a 200 ns supply ramp the output is valid from 5 us at tt, ss_hot, ss_cold and ff_cold (the
+record from 5 us gives 40.30 dB at tt).
 
 Power is judged at tt only, and the figures in parentheses are printed beside it. The full scale that
 the model takes from each corner's block simulations is 0.822-0.833 V differential peak (run
-ci-5aaf863). One 512-sample record of the transistor modulator is one draw of a chaotic loop, with an
+ci-6e9c8de). One 512-sample record of the transistor modulator is one draw of the loop, with an
 sd of 1.8-3.0 dB, so read the whole_circuit row with the note "Whole-circuit SNDR of one record".
 
 ## Pins
@@ -122,7 +122,7 @@ The top cell (cells/bpdsm.sp):
 | vss | ground | ground |
 
 You take the trim code for the process of your die from the datasheet's trim table (tt 98, ss 23,
-ff 200 in run ci-5aaf863).
+ff 200 in run ci-6e9c8de).
 
 The resonator (cells/resonator.sp), the drawn block:
 
@@ -160,9 +160,10 @@ decimates I and Q by 16 in an order-3 CIC:
     make datasheet RUN=NAME   # docs/datasheet.md from the sign-off run left in build/signoff (generated)
     make test       # the measurement tests, then the sign-off runs, then signoff/pending
 
-`make test` is the test command, and CI runs it (`.ci/run`). A clean-clone `bash .ci/run` of commit e42a077 (empty HOME, run ci-e42a077) took
-63.5 minutes wall and 395 CPU-minutes, exit 0 (achbpdsm OPEN, crossed PASS, resonator OPEN); the
-results below are from run ci-5aaf863 (54.6 minutes), whose circuit is the same.
+`make test` is the test command, and CI runs it (`.ci/run`). A clean-clone `bash .ci/run` of commit
+6e9c8de (empty HOME, run ci-6e9c8de, the results above) took 42.4 minutes wall and 235 CPU-minutes,
+exit 0 (achbpdsm OPEN, crossed PASS, resonator OPEN), on 8 cores with one other whole-circuit
+transient beside it for its first 24 minutes.
 
 ## Sign-off
 
@@ -197,7 +198,7 @@ the specification's.
 | docs/ | the documents below and their plots |
 
 Documents:
-- [achbpdsm datasheet](docs/datasheet.md), generated from run ci-5aaf863 by `make datasheet`
+- [achbpdsm datasheet](docs/datasheet.md), generated from run ci-6e9c8de by `make datasheet`
 - [Run records](docs/runs.md): how each run was made, the model's figures, the long records and the block figures
 - [Whole-circuit SNDR of one record](docs/whole-circuit.md)
 - [Cost of the whole-modulator transient, and simulator settings](docs/simulation-speed.md), with CI time

@@ -199,10 +199,24 @@ where it is listed). Figures come from the block benches named, at the corner na
   every locked and crossed corner. The DAC's current then lands within 0.01 % of the forced start
   (joint_startup, signoff sim at the four locked and six crossed corners, 2026-12-22). The whole
   circuit from a 200 ns supply ramp at tt then converts with no level at +-7 and 2.229 mW, but at
-  33.87 and 34.62 dB against 42.99 dB from the operating point: still open (pending,
-  powerup-sndr).
+  33.87 and 34.62 dB against 42.99 dB from the operating point (that record held the start-up:
+  the note "A power-up record that held the start-up").
 
 ## Benches and integration (benches/, dsm/)
+- **A power-up record that held the start-up** (issue "Documents: the time from a supply ramp to
+  a valid output, and the power-up row"): the pending row powerup-sndr judged 512 samples from
+  1.5 us after a 200 ns supply ramp (33.87 / 34.62 dB at tt) and named the off bank bits' switch
+  node m as a suspect. Cause: at 1.5 us the circuit is still starting (the issue's runs: the common
+  modes and the DAC's vbc within 5 mV by ~2.5 us at tt; the in-band error at its later level from
+  2.0 us at tt and 3.0 us at ss_hot); the m level was not shown to cost SNDR. No document said when
+  the output is valid. Fix: `typical` starts from the ramp (supplies and code lines from 0 V in
+  200 ns, clock and tone from t = 0) in place of a seeded operating point and judges 512 samples
+  from a stated start-up time at the four corners. The first cut read from 3.5 us (run ci-ddf4e30:
+  43.19 / 40.29 / 44.07 / 41.68 dB at tt / ss_hot / ss_cold / ff_cold), but at ss_hot the in-band
+  error in 3.5-4.5 us was still -28 to -32 dB re the tone in 1 us Hann windows, against -35 to
+  -46 dB from 4.5 us (tt at its later level from ~3 us, ss_cold ~2 us, ff_cold ~1.5 us; a scratch
+  script on that run's q.txt, not kept). The start-up time is 5 us: run ci-6e9c8de gives 40.30 /
+  44.45 / 44.29 / 41.68 dB, the same transient as run ci-ddf4e30 windowed later.
 - **Loop-delay bench left two cells out** (full-scale current 33 uA, 5 of 7 cells, at tt and
   ff_cold): the outermost comparators did not trip 2 mV past the ladder's own r6 - r0. Cause:
   their real thresholds sit a few mV from the tap voltages in that bench (tap kickback against an

@@ -49,6 +49,7 @@ signoff/pending.
 | V23 | a Q mismatch row on a merged netlist | the row runs on signoff/resonator.toml's own extraction (Magic's, every MIM unit an instance), not on dsm/reduce.py's merged netlist or the schematic | in place (V18) |
 | V24 | a slow ramp counts the kick's residue into every threshold | thresholds from aimed pseudo-random samples at the sample rate (each sample a different threshold, shuffled), fitted from the sampled tap; the residue of the last decision at the next edge fitted separately (kick_mv, the model's kick_v term) | kick residue 1.84 / 1.52 / 1.57 / 2.17 mV a level (tt / ss_hot / ss_cold / ff_cold, run ci-5bf9823); the model adds kick_v d[n-1] to each sample |
 | DAC start-up | the DAC's cascode bias never started after a power-up | `joint_startup`: bias nodes and DAC current after 200 ns, 1 us and 20 us ramps against a forced start, four corners (signoff sim, 2026-12-22) | start-up added; met at every corner |
+| power-up record | whole circuit judged only from an operating point; the ramp record held the start-up | `typical` from a 200 ns supply ramp, 512 samples from 5 us, four corners (run ci-6e9c8de) | 40.30-44.45 dB against 38; valid from 5 us |
 
 ## Damping terms of the resonator
 

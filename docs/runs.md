@@ -11,9 +11,11 @@ and a run that was not kept says so.
 | ci-0088292 | the same on commit 0088292 (the DAC with its start-up), 8 cores, one whole-circuit power-up transient beside it at nice 19 from its 13th minute | 2026-12-22, 20:04-21:03 | exit 2, achbpdsm SIGNOFF FAIL (sndr_peak 30.56 dB at ff_cold: the model's sweep stopped at a dip, design failures), crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 59.1 minutes, 359 CPU-minutes |
 | ci-5aaf863 | the same on commit 5aaf863 (the model's sweep mended), 8 cores, one whole-circuit power-up transient beside it at nice 19 | 2026-12-22, 21:19-22:14 | exit 0, achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 54.6 minutes, 335 CPU-minutes; the README's results and the datasheet (`make datasheet RUN=ci-5aaf863` on that run's build/signoff) |
 | ci-e42a077 | the same on commit e42a077 (joint_startup with a 1 us ramp added), 8 cores, nothing beside it | 2026-12-22, 22:33-23:37 | exit 0, achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 63.5 minutes, 395 CPU-minutes |
+| ci-ddf4e30 | the same on commit ddf4e30 (typical from a 200 ns supply ramp, the record from 3.5 us), 8 cores, nothing beside it | 2026-12-23, 04:54-05:30 | exit 0, achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 35.9 minutes, 216 CPU-minutes; whole_circuit 43.19 / 40.29 / 44.07 / 41.68 dB (tt / ss_hot / ss_cold / ff_cold) |
+| ci-6e9c8de | the same on commit 6e9c8de (the record from 5 us), 8 cores, one operating-point typical of commit d3fc6ab at tt beside it for its first 24 minutes | 2026-12-23, 05:34-06:16 | exit 0, achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 42.4 minutes, 235 CPU-minutes; the README's results and the datasheet (`python3 -m dsm.datasheet --run ci-6e9c8de` on that run's build/signoff) |
 
 The figures are the benches' own prints in the run's build/signoff/{achbpdsm,crossed,resonator}/spec
-folders. The datasheet was made from it by `make datasheet RUN=ci-a1640f1`. The benches simulate the
+folders. The datasheet was made from run ci-6e9c8de's (`make datasheet RUN=ci-6e9c8de`). The benches simulate the
 drawn resonator's extraction, with its parallel fingers merged (the cost note, "The drawn resonator,
 merged"), and the other blocks' schematics. Every bench feeds the IP's input and clock through
 benches/drivers.sp ("Real drivers" below). The model runs on each corner's own block simulations.
@@ -59,20 +61,23 @@ transistor run's input and record length (16 records, seeds and start phases apa
 
 ## Transistor runs (`typical`)
 
-| setting or figure | run ci-a1640f1 |
+| setting or figure | run ci-6e9c8de |
 |---|---|
-| record | 64 settling and 512 recorded periods |
+| start | a power-up: vdda, vddd and the code lines from 0 V in 200 ns, the clock (through its driver) and the tone from t = 0, no operating point but the one at 0 V |
+| record | 512 periods from 5 us (period 320) |
 | tone | -6 dBFS at 16.375 MHz |
-| bank code | the product's: 110 / 34 / 34 / 212 (tt / ss_hot / ss_cold / ff_cold) |
-| transient time | 53-58 minutes a corner on one thread (tran_time_s) |
-| q[6:0] at the sampling edges | stable at every edge but one at ss_cold (qr_unstable = 1, review table V11) |
-| power | includes the clock driver's ~8 uW from vddd: 2.229 mW at tt, against 2.221 mW before the drivers |
+| bank code | the product's: 98 / 23 / 23 / 200 (tt / ss_hot / ss_cold / ff_cold) |
+| transient time | 30.6-31.8 minutes a corner on one thread (tran_time_s) |
+| q[6:0] at the sampling edges | stable at every edge (qr_unstable = 0 at the four corners) |
+| power | over the record, the clock driver's ~8 uW from vddd included: 2.230 mW at tt |
 
-The transistor figures of run ci-a1640f1 equal those of run ci-5bf9823 to the last digit, since the
-transient's deck is the same byte for byte. One 512-sample record is one draw of the loop (the note
-"Whole-circuit SNDR of one record"). The ideal loop with tt's running figures, over 96 starts, gives a
-mean of 41.76 dB and an sd of 2.27 dB, and 10 % of its records lie under tt's 38.45 dB.
-docs/spectrum_tt.png is the transistor record at tt of run ci-da1e661 (written by benches/typical.py).
+Over their common 735 samples the bitstreams of runs ci-ddf4e30 (the record from 3.5 us) and
+ci-6e9c8de agree sample for sample at each corner: the same transient, windowed later. From
+sample 106 at ff_cold and sample 259 at ss_cold on, the bitstream repeats with the tone's period
+of 512 samples, so any 512-sample window there gives the same SNDR (41.68 and 44.29 dB); at tt and
+ss_hot it does not repeat (compared with a scratch script, not kept). One 512-sample record is one
+draw of the loop (the note "Whole-circuit SNDR of one record").
+docs/spectrum_tt.png is the transistor record at tt of run ci-6e9c8de (written by benches/typical.py).
 
 ## The loop as it runs
 
@@ -105,10 +110,11 @@ ff_cold).
 ## Long records and mismatch (`make corners`)
 
 Run corners-44da0a7 is `make corners SIM="signoff sim signoff/achbpdsm.toml -j 4"` with an empty
-HOME on a clean clone of commit 44da0a7 (this circuit, with 64 settling periods as now), 2026-12-21,
-02:54-05:52 UTC, on four cores beside other simulations. It exited 0. `typical_long` records 2048
-periods after 64 settling periods, with a -6 dBFS tone at 16.28125 MHz (the coherent bin nearest
-16.25 MHz for 2048 samples) and the same codes. Its transient took 2.6-2.8 hours a corner on one
+HOME on a clean clone of commit 44da0a7 (an earlier circuit, started from an operating point),
+2026-12-21, 02:54-05:52 UTC, on four cores beside other simulations. It exited 0. `typical_long`
+then recorded 2048 periods after 64 settling periods, with a -6 dBFS tone at 16.28125 MHz (the
+coherent bin nearest 16.25 MHz for 2048 samples) and that commit's codes (110 / 34 / 34 / 212). Its
+transient took 2.6-2.8 hours a corner on one
 thread. The ideal loop's figures are `python3 -m dsm.idealloop` over the run's folders (48 starts of
 2048 samples).
 

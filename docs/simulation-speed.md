@@ -32,12 +32,14 @@ Reading:
   the transient operating point (~34 s). At ss_cold it fails altogether from scratch, so the bench
   seeds it with the open-loop core's operating point (.nodeset, as the trim bench does).
 
-The record chosen for sign-off (`typical` at four corners in CI): 64 settling and 512 recorded
-periods. 512 is the least the issue allows. 577 periods at ~4-5 s were estimated at 45-50 minutes
-a corner, and took 53-58 minutes in run ci-a1640f1 ("CI time" below). 64 settling
-periods (1 us) are ample: the loop's NTF poles sit at |p| ~ 0.4 (a transient falls by 1e-3 in 8
-samples), the bias starts from its DC operating point, and the quantizer tap's R_q C_q is 10 ns.
-The long records (2048 periods) are `make corners`.
+The record chosen for sign-off (`typical` at four corners in CI): a power-up, with 320 start-up
+and 512 recorded periods (832 in all). 512 is the least the issue allows. The circuit starts from
+its supplies at 0 V, so the operating point and its seeds above belong to the other benches now.
+In run ci-6e9c8de the transient took 30.6-31.8 minutes a corner. The machine ran faster that day
+than before: beside that run, the operating-point `typical` of commit d3fc6ab (577 periods) took
+24 minutes at tt (tran_time_s 1436), and the model bench 2.7-6.9 minutes a run, against
+53-58 and 5.5-13.8 minutes in run ci-a1640f1. The long records (2048 periods after the same
+start-up) are `make corners`.
 
 ## The drawn resonator, merged, the linear solver and trapezoidal integration
 
@@ -129,9 +131,13 @@ minutes. Each run below is a clean clone with an empty HOME under `/usr/bin/time
 | ci-a1640f1 | the rows' order at -j 8; model 4-6 minutes a run on its own; loop delay on 11 periods; dac_mm at 100 ps; typical's model blocks at nice 10 | 82 | 490 | OPEN (green) |
 | ci-8613384 | the same, on the redrawn core (cpf 60 fF) | 67 | 365 | FAIL: model and typical at ss_cold found no operating point (mended), the model overloaded at ff_cold (cpf to 50 fF), bank_im3 met under its pending row |
 | ci-19ad4a0 | the same, on the redrawn core (cpf 50 fF); a failing seeded operating point falls back to a supply ramp (~7 minutes more at ss_cold in model and typical) | 66 | 402 | OPEN (green) |
+| ci-ddf4e30 | the same; typical from a supply ramp, 736 periods | 36 | 216 | OPEN (green) |
+| ci-6e9c8de | the same; typical from a supply ramp, 832 periods; one other typical at tt beside it for 24 minutes | 42 | 235 | OPEN (green) |
 
-The budget is missed (pending, ci-time). The wall time is typical's. Its four 577-period transients
-take 53-58 minutes each (about 50-55 CPU-minutes, read with ps during run ci-a1640f1). The sign-off
+Runs ci-ddf4e30 and ci-6e9c8de met the budget, on a machine faster than before (above);
+the specification's aim of 30 minutes is missed (pending, ci-time). The wall time is typical's. In
+run ci-a1640f1 its four 577-period transients took 53-58 minutes each (about 50-55 CPU-minutes,
+read with ps). The sign-off
 starts runs in the rows' order, the specification's first, so they start after the model's twelve
 runs, trim and loop delay. The benches of run ci-a1640f1, one thread a run (a bench's core-minutes
 are at most the sum of its runs):
