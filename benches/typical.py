@@ -12,7 +12,7 @@ from dsm import loopfit, model, modelparams, runner, spectrum, trimsearch  # noq
 
 T = 1 / 64e6
 RAMP = 200e-9            # supplies and code lines from 0 V
-START = 320              # the record starts 5 us after the ramp starts: the stated start-up time
+START = 320              # the record from 5 us, the stated start-up time: ss_hot settles by ~4.5 us
 SETTLE = 64              # the model's settling periods: NTF poles at |p| ~0.4, tap R_q C_q 10 ns
 PERIODS = 512             # the least record allowed; `--periods 2048` for make corners
 TONE_DBFS = -6.0

@@ -206,10 +206,9 @@ where it is listed). Figures come from the block benches named, at the corner na
 - **A power-up record that held the start-up** (issue "Documents: the time from a supply ramp to
   a valid output, and the power-up row"): the pending row powerup-sndr judged 512 samples from
   1.5 us after a 200 ns supply ramp (33.87 / 34.62 dB at tt) and named the off bank bits' switch
-  node m as a suspect. Cause: at 1.5 us the circuit is still starting (the issue's runs: the common
-  modes and the DAC's vbc within 5 mV by ~2.5 us at tt; the in-band error at its later level from
-  2.0 us at tt and 3.0 us at ss_hot); the m level was not shown to cost SNDR. No document said when
-  the output is valid. Fix: `typical` starts from the ramp (supplies and code lines from 0 V in
+  node m as a suspect. Cause: at 1.5 us the circuit is still starting (its in-band error reaches
+  its later level only from ~3 us at tt, figures below); the m level was not shown to cost SNDR.
+  No document said when the output is valid. Fix: `typical` starts from the ramp (supplies and code lines from 0 V in
   200 ns, clock and tone from t = 0) in place of a seeded operating point and judges 512 samples
   from a stated start-up time at the four corners. The first cut read from 3.5 us (run ci-ddf4e30:
   43.19 / 40.29 / 44.07 / 41.68 dB at tt / ss_hot / ss_cold / ff_cold), but at ss_hot the in-band

@@ -36,8 +36,8 @@ The record chosen for sign-off (`typical` at four corners in CI): a power-up, wi
 and 512 recorded periods (832 in all). 512 is the least the issue allows. The circuit starts from
 its supplies at 0 V, so the operating point and its seeds above belong to the other benches now.
 In run ci-6e9c8de the transient took 30.6-31.8 minutes a corner. The machine ran faster that day
-than before: beside that run, the operating-point `typical` of commit d3fc6ab (577 periods) took
-24 minutes at tt (tran_time_s 1436), and the model bench 2.7-6.9 minutes a run, against
+than before: beside that run, the operating-point `typical` of commit d3fc6ab (577 periods; `signoff
+sim` at tt on a clone, 2026-12-23, not kept) took 24 minutes (tran_time_s 1436), and the model bench 2.7-6.9 minutes a run, against
 53-58 and 5.5-13.8 minutes in run ci-a1640f1. The long records (2048 periods after the same
 start-up) are `make corners`.
 

@@ -71,8 +71,8 @@ Run corners-44da0a7 (run records, "Long records and mismatch"): 2048 samples at 
   (36.16 dB lies under all 96 of its records): a hint that the circuit does worse than its ideal
   loop at ff_cold, not a proof. The long record settles it: over 2048 samples ff_cold gives 41.28
   dB, at its ideal loop's 58th percentile, and every corner lies at the 31st-58th. The circuit runs
-  as its ideal loop; the 512-sample windows of that one transient happen to sit low. The bench judges the window
-  that starts at period 64, as it was set. It missed 38 dB at ff_cold in run ci-da1e661 (36.94 dB)
+  as its ideal loop; the 512-sample windows of that one transient happen to sit low. The bench then judged the window
+  that started at period 64, as it was then set. It missed 38 dB at ff_cold in run ci-da1e661 (36.94 dB)
   and met it in run ci-a1640f1 (39.91 dB).
 - The mean, 40-42 dB at about -6 dBFS, is the loop's: a second-order bandpass loop with a 3-bit
   quantizer and OSR 16. Within the budgets (A 0.9-1.15, the phase and Q of the corners) it moves by
