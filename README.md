@@ -161,7 +161,7 @@ decimates I and Q by 16 in an order-3 CIC:
     make test       # the measurement tests, then the sign-off runs, then signoff/pending
 
 `make test` is the test command, and CI runs it (`.ci/run`). A clean-clone `bash .ci/run` of commit
-cde855f (empty HOME, run ci-cde855f, 8 cores, nothing beside it) took 39.7 minutes wall and 229
+090fa46 (empty HOME, run ci-090fa46, 8 cores, nothing beside it) took 34.9 minutes wall and 203
 CPU-minutes, exit 0 (achbpdsm OPEN, crossed PASS, resonator OPEN). Its figures equal those of run
 ci-6e9c8de, the results above, to the last digit.
 

@@ -14,6 +14,7 @@ and a run that was not kept says so.
 | ci-ddf4e30 | the same on commit ddf4e30 (typical from a 200 ns supply ramp, the record from 3.5 us), 8 cores, nothing beside it | 2026-12-23, 04:54-05:30 | exit 0, achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 35.9 minutes, 216 CPU-minutes; whole_circuit 43.19 / 40.29 / 44.07 / 41.68 dB (tt / ss_hot / ss_cold / ff_cold) |
 | ci-6e9c8de | the same on commit 6e9c8de (the record from 5 us), 8 cores, one operating-point typical of commit d3fc6ab at tt beside it for its first 24 minutes | 2026-12-23, 05:34-06:16 | exit 0, achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 42.4 minutes, 235 CPU-minutes; the README's results and the datasheet (`python3 -m dsm.datasheet --run ci-6e9c8de` on that run's build/signoff) |
 | ci-cde855f | the same on commit cde855f (documents of run ci-6e9c8de), 8 cores, nothing beside it | 2026-12-23, 06:22-07:02 | exit 0, achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 39.7 minutes, 229 CPU-minutes; every figure of the sign-off equal to run ci-6e9c8de's |
+| ci-090fa46 | the same on commit 090fa46 (the review of the change: documents, pending and a comment), 8 cores, nothing beside it | 2026-12-23, 07:04-07:39 | exit 0, achbpdsm SIGNOFF OPEN, crossed SIGNOFF PASS, resonator SIGNOFF OPEN; 34.9 minutes, 203 CPU-minutes; every figure of the sign-off equal to run ci-6e9c8de's |
 
 The figures are the benches' own prints in the run's build/signoff/{achbpdsm,crossed,resonator}/spec
 folders. The datasheet was made from run ci-6e9c8de's (`make datasheet RUN=ci-6e9c8de`). The benches simulate the

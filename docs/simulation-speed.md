@@ -134,8 +134,9 @@ minutes. Each run below is a clean clone with an empty HOME under `/usr/bin/time
 | ci-ddf4e30 | the same; typical from a supply ramp, 736 periods | 36 | 216 | OPEN (green) |
 | ci-6e9c8de | the same; typical from a supply ramp, 832 periods; one other typical at tt beside it for 24 minutes | 42 | 235 | OPEN (green) |
 | ci-cde855f | the same, nothing beside it | 40 | 229 | OPEN (green) |
+| ci-090fa46 | the same, nothing beside it | 35 | 203 | OPEN (green) |
 
-Runs ci-ddf4e30, ci-6e9c8de and ci-cde855f met the budget, on a machine faster than before (above);
+Runs ci-ddf4e30, ci-6e9c8de, ci-cde855f and ci-090fa46 met the budget, on a machine faster than before (above);
 the specification's aim of 30 minutes is missed (pending, ci-time). The wall time is typical's. In
 run ci-a1640f1 its four 577-period transients took 53-58 minutes each (about 50-55 CPU-minutes,
 read with ps). The sign-off
